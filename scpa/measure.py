@@ -1,0 +1,163 @@
+# ============================================================================
+# measure.py : class-E figures from a transient of the whole PA
+# ============================================================================
+
+import numpy as np
+
+F0 = 2.4e9
+LOAD_OHM = 50.0
+WINDOW_CYCLES = 10
+WINDOWS = 3
+SETTLED_DB = 0.01
+SAMPLES_PER_CYCLE = 256
+SLOPE_STEP = 2e-12
+
+NODES = {
+    "out": "v(rfout)",
+    "drain": "v(xpa.drain)",
+    "gate": "v(xpa.gate)",
+    "pd": "v(pd)",
+    "rfin": "v(rfin)",
+    "input_current": "i(vsense)",
+    "vdd_current": "i(vdd)",
+    "vddpa_current": "i(vddpa)",
+}
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Unsettled(MeasureError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def crossings(time, values, level, rising):
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def uniform(time, values, start, cycles, f0=F0):
+    grid = start + np.arange(cycles * SAMPLES_PER_CYCLE) / (SAMPLES_PER_CYCLE * f0)
+    return grid, np.interp(grid, time, values)
+
+
+def harmonics(samples, cycles, orders=(1, 2, 3)):
+    """Peak amplitudes of the given harmonics over a whole number of cycles."""
+    spectrum = np.fft.rfft(samples) / len(samples)
+    return {order: 2 * abs(spectrum[order * cycles]) for order in orders}
+
+
+def fundamental_power(time, out, start, cycles, f0=F0, load=LOAD_OHM):
+    _, samples = uniform(time, out, start, cycles, f0)
+    return harmonics(samples, cycles, (1,))[1] ** 2 / (2 * load)
+
+
+def db(ratio):
+    return 10 * np.log10(ratio)
+
+
+# ----------------------------------------------------------------------------
+# Enable interval and settling
+# ----------------------------------------------------------------------------
+
+def enabled_interval(time, pd, vdd):
+    falls = crossings(time, pd, vdd / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasureError("pd never falls, so the PA is never enabled")
+    rises = crossings(time, pd, vdd / 2, rising=True)
+    rises = rises[rises > falls[0]]
+    end = rises[0] if len(rises) else time[-1]
+    return falls[0], end
+
+
+def steady_windows(time, out, enable, disable, f0=F0):
+    """Starts of the three windows ahead of disable, refused unless settled."""
+    length = WINDOW_CYCLES / f0
+    last_end = disable - 1 / f0
+    starts = [last_end - (WINDOWS - k) * length for k in range(WINDOWS)]
+    if starts[0] < enable:
+        raise MeasureError(f"run too short: {WINDOWS} windows of {WINDOW_CYCLES} cycles do not fit after enable")
+    powers = [fundamental_power(time, out, start, WINDOW_CYCLES, f0) for start in starts]
+    if min(powers) <= 0:
+        raise Unsettled("no output in a window")
+    drift = abs(db(powers[-1] / powers[-2]))
+    if drift > SETTLED_DB:
+        raise Unsettled(f"output moved {drift:.4f} dB between the last two windows (limit {SETTLED_DB} dB)")
+    return starts
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def supply_power(time, current, start, cycles, volts, name, f0=F0):
+    _, samples = uniform(time, current, start, cycles, f0)
+    power = -volts * samples.mean()
+    if power <= 0:
+        raise MeasureError(f"{name} supply absorbs {-power * 1e3:.3g} mW: its current sign is inverted or the source is miswired")
+    return power
+
+
+def switching_instants(time, gate, drain, start, stop, vdd):
+    """Worst drain voltage and slope where the gate rises through 10% of VDD."""
+    instants = crossings(time, gate, 0.1 * vdd, rising=True)
+    instants = instants[(instants >= start) & (instants <= stop)]
+    if len(instants) == 0:
+        raise MeasureError("the switch gate never rises in the measured window")
+    volts = np.interp(instants, time, drain)
+    slopes = (np.interp(instants + SLOPE_STEP, time, drain) - np.interp(instants - SLOPE_STEP, time, drain)) / (2 * SLOPE_STEP)
+    return np.max(np.abs(volts)), np.max(np.abs(slopes))
+
+
+def pa_figures(waves, vdd, f0=F0, load=LOAD_OHM, nodes=NODES):
+    time = waves.time
+    trace = {key: waves[name] for key, name in nodes.items()}
+    enable, disable = enabled_interval(time, trace["pd"], vdd)
+    starts = steady_windows(time, trace["out"], enable, disable, f0)
+    start, cycles = starts[-1], WINDOW_CYCLES
+    stop = start + cycles / f0
+
+    # output spectrum
+    _, out = uniform(time, trace["out"], start, cycles, f0)
+    amplitude = harmonics(out, cycles)
+    pout = amplitude[1] ** 2 / (2 * load)
+
+    # supplies and input
+    p_vddpa = supply_power(time, trace["vddpa_current"], start, cycles, vdd, "vddpa", f0)
+    p_vdd = supply_power(time, trace["vdd_current"], start, cycles, vdd, "vdd", f0)
+    _, vin = uniform(time, trace["rfin"], start, cycles, f0)
+    _, iin = uniform(time, trace["input_current"], start, cycles, f0)
+    pin = np.mean(vin * iin)
+    if pin < 0:
+        raise MeasureError(f"input power {pin * 1e3:.3g} mW is negative: the input sense current is reversed")
+    drain_efficiency = pout / p_vddpa
+    if drain_efficiency > 1:
+        raise MeasureError(f"drain efficiency {100 * drain_efficiency:.1f}% exceeds 100%")
+
+    # drain stress from enable to the end of the run
+    span = time >= enable
+    peak = np.max(trace["drain"][span])
+
+    von, slope = switching_instants(time, trace["gate"], trace["drain"], start, stop, vdd)
+    return {
+        "pout_dbm": db(pout / 1e-3),
+        "de_pct": 100 * drain_efficiency,
+        "pae_pct": 100 * (pout - pin) / (p_vdd + p_vddpa),
+        "ptotal_mw": 1e3 * (p_vdd + p_vddpa),
+        "vds_peak_ratio": peak / vdd,
+        "vds_peak_v": peak,
+        "h2_dbc": 20 * np.log10(amplitude[2] / amplitude[1]),
+        "h3_dbc": 20 * np.log10(amplitude[3] / amplitude[1]),
+        "von_ratio": von / vdd,
+        "slope_ratio": slope / (2 * np.pi * f0 * vdd),
+    }

@@ -1,0 +1,86 @@
+# ============================================================================
+# synthetic.py : writes synthetic PA raw files with known figures
+# ============================================================================
+
+import struct
+
+import numpy as np
+
+F0 = 2.4e9
+VDD = 1.8
+SAMPLES_PER_CYCLE = 64
+CYCLES = 34
+ENABLE_CYCLE = 0.5
+DISABLE_CYCLE = 33.0
+GATE_RISE = 100e-12
+
+def write_raw(path, traces, title="synthetic PA waveforms, written by tests/cases/synthetic.py"):
+    names = list(traces)
+    points = len(traces["time"])
+    header = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
+        header.append(f"\t{index}\t{name}\t{kind}")
+    header.append("Binary:")
+    data = np.column_stack([traces[name] for name in names]).astype("<f8")
+    with open(path, "wb") as stream:
+        stream.write(("\n".join(header) + "\n").encode())
+        stream.write(data.tobytes())
+
+
+def case(amplitude=1.0, h2_dbc=-30.0, h3_dbc=-40.0, envelope_decay=0.0,
+         von=0.05, slope=0.2, peak=3.6, vddpa_ma=10.0, vdd_ma=2.0,
+         input_mw=1.8, spike=None, worst_cycle=None, drop=()):
+    """Traces of one run, with the figures that they must give.
+
+    The drain follows von + s sin(theta) + (P/2)(1 - cos theta) in VDD units, with theta
+    zero where the gate rises through 10% of VDD, so its value and slope there are
+    exactly von and slope, and its peak is von + P/2 + sqrt(s^2 + P^2/4).
+    """
+    omega = 2 * np.pi * F0
+    time = np.arange(CYCLES * SAMPLES_PER_CYCLE + 1) / (SAMPLES_PER_CYCLE * F0)
+    cycle = time * F0
+    enabled = (cycle >= ENABLE_CYCLE) & (cycle < DISABLE_CYCLE)
+
+    # pd with 100 ps edges
+    edge = 100e-12
+    t_fall, t_rise = ENABLE_CYCLE / F0, DISABLE_CYCLE / F0
+    pd = VDD * np.clip(1 - (time - t_fall) / edge, 0, 1) + VDD * np.clip((time - t_rise) / edge, 0, 1)
+
+    # output with its harmonics
+    envelope = amplitude * (1 + envelope_decay * np.exp(-time / 20e-9))
+    out = envelope * (np.sin(omega * time)
+                      + 10 ** (h2_dbc / 20) * np.sin(2 * omega * time + 0.3)
+                      + 10 ** (h3_dbc / 20) * np.sin(3 * omega * time + 0.7))
+    out = np.where(enabled, out, 0.0)
+
+    # gate, rising a quarter into each cycle
+    phase = (cycle - 0.25) % 1.0 / F0
+    gate = np.where(phase < 0.5 / F0, np.minimum(VDD * phase / GATE_RISE, VDD), np.maximum(VDD - VDD * (phase - 0.5 / F0) / GATE_RISE, 0))
+    gate = np.where(enabled, gate, 0.0)
+    crossing = (np.floor(cycle - 0.25) + 0.25) / F0 + 0.1 * GATE_RISE
+    theta = omega * (time - crossing)
+    drain_von = np.full_like(time, von)
+    if worst_cycle is not None:
+        index, value = worst_cycle
+        drain_von = np.where(np.floor(cycle - 0.25) == index, value, drain_von)
+    rise = peak - von
+    height = (rise ** 2 - slope ** 2) / rise
+    drain = VDD * (drain_von + slope * np.sin(theta) + height / 2 * (1 - np.cos(theta)))
+    drain = np.where(enabled, drain, 0.0)
+    if spike is not None:
+        at_cycle, level = spike
+        drain = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, VDD * level, drain)
+
+    # supplies and input
+    vin = 0.6 * np.sin(omega * time)
+    iin = 2 * input_mw * 1e-3 / 0.6 * np.sin(omega * time)
+    traces = {
+        "time": time, "v(rfout)": out, "v(xpa.drain)": drain, "v(xpa.gate)": gate, "v(pd)": pd,
+        "v(rfin)": vin, "i(vsense)": iin,
+        "i(vdd)": np.full_like(time, -vdd_ma * 1e-3), "i(vddpa)": np.full_like(time, -vddpa_ma * 1e-3),
+    }
+    for name in drop:
+        traces.pop(name)
+    return traces

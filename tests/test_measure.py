@@ -1,0 +1,121 @@
+# ============================================================================
+# test_measure.py : known-answer tests of the PA measurement code
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+
+from scpa.measure import MeasureError, Unsettled, pa_figures
+from scpa.raw import RawError, Waveforms
+from synthetic import VDD, case, write_raw
+
+
+def figures(tmp_path, name="run.raw", **options):
+    path = tmp_path / name
+    write_raw(path, case(**options))
+    return pa_figures(Waveforms(path), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_known_sine_and_second_harmonic(tmp_path):
+    result = figures(tmp_path)
+    assert result["pout_dbm"] == pytest.approx(10.0, abs=0.05)
+    assert result["h2_dbc"] == pytest.approx(-30.0, abs=0.1)
+    assert result["h3_dbc"] == pytest.approx(-40.0, abs=0.1)
+
+
+def test_efficiencies_and_supply(tmp_path):
+    result = figures(tmp_path)
+    assert result["de_pct"] == pytest.approx(100 * 10 / 18, abs=0.3)
+    assert result["ptotal_mw"] == pytest.approx(21.6, abs=0.05)
+    assert result["pae_pct"] == pytest.approx(100 * (10 - 1.8) / 21.6, abs=0.3)
+
+
+def test_power_off_by_two_is_seen(tmp_path):
+    full = figures(tmp_path, "full.raw")
+    half = figures(tmp_path, "half.raw", amplitude=1 / np.sqrt(2))
+    assert full["pout_dbm"] - half["pout_dbm"] == pytest.approx(3.01, abs=0.05)
+    assert half["pout_dbm"] == pytest.approx(7.0, abs=0.05)
+    assert half["de_pct"] == pytest.approx(full["de_pct"] / 2, rel=0.01)
+
+
+def test_switching_figures(tmp_path):
+    result = figures(tmp_path, von=0.05, slope=0.2)
+    assert result["von_ratio"] == pytest.approx(0.05, abs=0.005)
+    assert result["slope_ratio"] == pytest.approx(0.2, abs=0.02)
+    reversed_slope = figures(tmp_path, "falling.raw", von=0.08, slope=-0.3)
+    assert reversed_slope["von_ratio"] == pytest.approx(0.08, abs=0.005)
+    assert reversed_slope["slope_ratio"] == pytest.approx(0.3, abs=0.03)
+
+
+def test_drain_peak(tmp_path):
+    result = figures(tmp_path, peak=3.6)
+    assert result["vds_peak_ratio"] == pytest.approx(3.6, abs=0.02)
+    assert result["vds_peak_v"] == pytest.approx(3.6 * VDD, abs=0.04)
+
+
+# ----------------------------------------------------------------------------
+# Worst of unequal values, in both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cycle", [2.3, 31.6])
+def test_peak_found_early_or_late(tmp_path, cycle):
+    result = figures(tmp_path, peak=3.6, spike=(cycle, 4.2))
+    assert result["vds_peak_ratio"] == pytest.approx(4.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("cycle", [22, 31])
+def test_worst_switching_cycle_first_or_last(tmp_path, cycle):
+    result = figures(tmp_path, von=0.05, worst_cycle=(cycle, 0.3))
+    assert result["von_ratio"] == pytest.approx(0.3, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Refused inputs
+# ----------------------------------------------------------------------------
+
+def test_inverted_supply_sign_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="sign"):
+        figures(tmp_path, vddpa_ma=-10.0)
+
+
+def test_decaying_envelope_is_unsettled(tmp_path):
+    with pytest.raises(Unsettled):
+        figures(tmp_path, envelope_decay=0.1)
+
+
+def test_truncated_raw_file(tmp_path):
+    path = tmp_path / "whole.raw"
+    write_raw(path, case())
+    data = path.read_bytes()
+    cut = tmp_path / "truncated.raw"
+    cut.write_bytes(data[: len(data) * 2 // 3])
+    with pytest.raises(RawError, match="truncated"):
+        Waveforms(cut)
+
+
+def test_missing_node(tmp_path):
+    path = tmp_path / "nodrain.raw"
+    write_raw(path, case(drop=("v(xpa.drain)",)))
+    with pytest.raises(RawError, match="xpa.drain"):
+        pa_figures(Waveforms(path), VDD)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(RawError, match="no such"):
+        Waveforms(tmp_path / "absent.raw")
+
+
+def test_garbled_header(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(b"Title: not a raw file\nsome text\n")
+    with pytest.raises(RawError):
+        Waveforms(path)
