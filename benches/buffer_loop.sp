@@ -1,0 +1,74 @@
+* ============================================================================
+* buffer_loop.sp : input buffer feedback loop gain and phase margin
+* ============================================================================
+
+* Middlebrook double injection at the body of the feedback resistor. Both
+* probes are current sources on the cell's inner nets, because a series
+* source cannot be placed inside the cell. A floating current across the
+* resistor body is its Thevenin twin, a series voltage of that current times
+* the body resistance, so the body resistance is measured first with a DC
+* current through it.
+
+* supplies and pad
+vdd   vdd  0  {vdd}
+vpd   pd   0  0
+vrf   src  0  0
+rsrc  src  in 50
+
+* buffer, driver and last-stage gate
+xbuf  in  out pd  vdd 0 scpa_buffer
+xdrv  out drv vdd 0   scpa_driver
+xload drv 0 sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+
+* probes
+iseries  xbuf.xrf.rb  xbuf.tap      dc 1u ac 0
+ishunt   0            xbuf.xrf.rb  dc 0  ac 0
+
+.control
+
+* body resistance, DC current through it
+op
+let rbody = (v(xbuf.tap) - v(xbuf.xrf.rb))/1u
+alter @iseries[dc] = 0
+
+* voltage injection
+alter @iseries[acmag] = 1
+ac dec 40 100k 20g
+let vreturn = v(xbuf.xrf.rb)
+let vsent   = v(xbuf.xrf.rb) + op1.rbody
+
+* current injection
+alter @iseries[acmag] = 0
+alter @ishunt[acmag]  = 1
+ac dec 40 100k 20g
+let isent   = (v(xbuf.xrf.rb) - v(xbuf.tap))/op1.rbody
+let ireturn = 1 - isent
+
+* loop gain
+let tv    = -ac1.vreturn/ac1.vsent
+let ti    = ireturn/isent
+let loop  = (tv*ti - 1)/(tv + ti + 2)
+let gain  = db(loop)
+let phase = 180/pi*cph(loop)
+
+* unity-gain crossing
+* Found by sign change on the swept points, so that a loop with no crossing
+* prints a phase margin of zero instead of a stale measure.
+let n     = length(gain)
+let above = gain gt 0
+let cross = mean(above)*n - 1
+let pm_deg   = 0
+let ugf_mhz  = 0
+let dc_db    = gain[0]
+if cross ge 0
+  if cross < n - 1
+    let next    = cross + 1
+    let share   = gain[cross]/(gain[cross] - gain[next])
+    let pm_deg  = 180 + phase[cross] + share*(phase[next] - phase[cross])
+    let ugf_mhz = real(frequency[cross])/1e6
+  end
+end
+print pm_deg ugf_mhz dc_db
+.endc
+
+.end

@@ -1,0 +1,62 @@
+* ============================================================================
+* buffer_start.sp : input buffer bias settling after power-down release
+* ============================================================================
+
+* supplies
+vbuf  vbuf  0  {vdd}
+vdrv  vdrv  0  {vdd}
+vpd   pd    0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
+
+* carrier, 0 dBm behind 50 ohm
+vrf   src   0  sin(0 0.632 2.4g)
+rsrc  src   in 50
+
+* buffer, driver and last-stage gate
+xbuf  in  out pd   vbuf 0 scpa_buffer
+xdrv  out drv vdrv 0    scpa_driver
+xload drv 0 sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+
+.save v(xbuf.gate) v(drv) v(vbuf) i(vbuf)
+
+.control
+tran 8.3333p 40n
+
+* carrier-cycle means of the gate
+* The run is resampled at 50 points a cycle, so a sliding mean over one
+* cycle is the difference of the running integral 50 points apart.
+linearize v(xbuf.gate) v(drv) v(vbuf) i(vbuf)
+let period    = 1/2.4g
+let points    = 50
+let n         = length(time)
+let supply    = v(vbuf)[n-1]
+let ends      = time[points, n-1]
+let integral  = integ(v(xbuf.gate))
+let bias      = (integral[points, n-1] - integral[0, n-1-points])/period
+let final     = bias[length(bias) - 1]
+
+* settling time, tolerance 2% of VDD
+let release   = 1.05n
+let tolerance = 0.02*supply
+let outside   = abs(bias - final) gt tolerance
+let settle    = vecmax(outside*ends) - release
+if settle < 0
+  let settle = 0
+end
+
+* Count a run as never settled when its final bias lies outside the middle
+* half of the supply, because an input node stuck near a rail looks flat.
+if abs(final - supply/2) > supply/4
+  let settle = time[n-1] - release
+end
+
+* figures over the last 10 ns
+let tail      = n - 1200
+let high      = v(drv) gt supply/2
+let settle_ns = settle*1e9
+let bias_v    = final
+let duty_pct  = 100*mean(high[tail, n-1])
+let power_mw  = -1e3*supply*mean(i(vbuf)[tail, n-1])
+print settle_ns bias_v duty_pct power_mw
+.endc
+
+.end
