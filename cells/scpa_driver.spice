@@ -11,9 +11,9 @@
 xd1n  mid  in  vss vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6  ps=17.2
 xd1p  mid  in  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 
-* d2, fan-out of about 3.8 into the last stage
-xd2n  out  mid vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
-xd2p  out  mid vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.70 pd=50.3 ps=62.9
+* d2, fan-out of about 3 into the last stage
+xd2n  out  mid vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6  ad=6.09 as=8.12 pd=43.7 ps=58.3
+xd2p  out  mid vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=12.2 as=14.2 pd=87.5 ps=102
 
 * estimated wiring, d1 to d2
 cw1   mid  vss 4f
