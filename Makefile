@@ -1,0 +1,51 @@
+# ============================================================================
+# Makefile : SelfCoupled PA set-up, runs and tests
+# ============================================================================
+
+PYTHON  ?= /usr/bin/python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+CONFIG  := signoff/scpa.toml
+RUN     := build/signoff/scpa.sim.pa/spec/pa/tt
+
+export PATH := $(CURDIR)/$(BIN):$(PATH)
+
+.PHONY: all setup pa plot test signoff pending clean
+
+all: pa
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+setup: $(BIN)/activate
+
+$(BIN)/activate: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --requirement requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# PA at typical, figures and waveform plot
+# ----------------------------------------------------------------------------
+
+pa: setup
+	signoff sim $(CONFIG) pa --corner tt | tee build/pa_tt.txt
+	$(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
+
+plot: setup
+	$(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: setup
+	$(BIN)/python -m pytest -q tests
+	signoff run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,31 @@
+* ============================================================================
+* pa.sp : whole PA from power-down through steady state and back
+* ============================================================================
+
+* supplies
+vdd    vdd    0  {vdd}
+vddpa  vddpa  0  {vdd}
+
+* power-down, released at 1 ns and asserted again at 60 ns
+vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 60n 0 60.1n {vdd})
+
+* carrier, 0 dBm available behind 50 ohm
+vrf    src    0  sin(0 0.632 2.4g)
+rsrc   src    sense 50
+vsense sense  rfin  0
+
+* IP and load
+xpa    rfin rfout pd vdd vddpa 0 scpa_top
+rload  rfout  0  50
+
+.include cells/scpa_top.spice
+
+.save v(rfout) v(xpa.drain) v(xpa.gate) v(pd) v(rfin) i(vsense) i(vdd) i(vddpa)
+
+.control
+set num_threads=1
+tran 1p 62n 0 2p
+write pa.raw v(rfout) v(xpa.drain) v(xpa.gate) v(pd) v(rfin) i(vsense) i(vdd) i(vddpa)
+.endc
+
+.end

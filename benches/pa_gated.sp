@@ -1,0 +1,50 @@
+* ============================================================================
+* pa_gated.sp : PA enabled with no carrier before and after a burst
+* ============================================================================
+
+* supplies
+vdd    vdd    0  {vdd}
+vddpa  vddpa  0  {vdd}
+
+* power-down, released at 1 ns and asserted again at 60 ns
+vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 60n 0 60.1n {vdd})
+
+* carrier burst from 15 ns to 45 ns, 0 dBm available behind 50 ohm
+* The second source cancels the first exactly, because the burst is a whole
+* number of cycles long (72).
+vrfon  src    mid  sin(0 0.632 2.4g 15n)
+vrfoff mid    0    sin(0 0.632 2.4g 45n 0 180)
+rsrc   src    rfin 50
+
+* IP and load
+xpa    rfin rfout pd vdd vddpa 0 scpa_top
+rload  rfout  0  50
+
+.include cells/scpa_top.spice
+
+.save v(vdd) v(xpa.drain) i(vdd) i(vddpa)
+
+.control
+set num_threads=1
+tran 1p 62n 0 2p
+linearize v(vdd) v(xpa.drain) i(vdd) i(vddpa)
+let supply = v(vdd)[0]
+
+* supply power with no carrier, 10-15 ns and 55-60 ns
+let power  = -1e3*supply*(i(vdd) + i(vddpa))
+let before = (time ge 10n) & (time lt 15n)
+let after  = (time ge 55n) & (time lt 60n)
+let before_mw = mean(power*before)/mean(before)
+let after_mw  = mean(power*after)/mean(after)
+let idle_mw = before_mw
+if after_mw > before_mw
+  let idle_mw = after_mw
+end
+
+* drain peak from release to the end
+let enabled = time ge 1.05n
+let vds_peak_ratio = vecmax(v(xpa.drain)*enabled)/supply
+print idle_mw before_mw after_mw vds_peak_ratio
+.endc
+
+.end

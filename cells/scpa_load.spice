@@ -1,0 +1,31 @@
+* ============================================================================
+* scpa_load.spice : coupled pair, harmonic trap and match inductors
+* ============================================================================
+
+.subckt scpa_load vddpa drain ser mid trap rfout
+
+* coupled pair, fluxes adding
+* Both dots are at the first node, so current from vddpa into the drain and on
+* into ser is series-aiding. L1 alone is the class-E feed inductance, and
+* L2 = 0.128 L1 sets the turns ratio n = 1 + k sqrt(L2/L1) near 1.29.
+l1     vddpa x1    2.85n
+r1     x1    drain 3.31
+l2     drain x2    0.364n
+r2     x2    ser   0.549
+k12    l1    l2    0.8
+
+* inter-winding capacitance, estimated
+* The windings run side by side, so half sits between their starts and half
+* between their ends.
+cw1    vddpa drain 20f
+cw2    drain ser   20f
+
+* second-harmonic trap, 3.88 nH with the core's 0.28 pF
+lt     mid   x3    3.88n
+rt     x3    trap  4.50
+
+* match inductor, series toward the 50 ohm load
+lm     mid   x4    4.29n
+rm     x4    rfout 4.98
+
+.ends scpa_load

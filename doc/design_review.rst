@@ -1,0 +1,103 @@
+=========================
+SelfCoupled PA plan review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reading and hand calculation,
+and every finding below was fixed in the plan before the first circuit. The
+table gives each failing case, its severity, the fix and the run or test that
+now covers it. The last row is a case from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pair was mapped onto the class-E equations as if the drain saw
+       L1 + M. With ``vddpa`` at AC ground the drain sees L1 alone, so that
+       sizing gave q = 1.9 and no zero-voltage switching.
+     - high
+     - L1 alone is the feed inductance. The pair is an autotransformer with
+       n = 1 + M/L1 (kept near 1.3) followed by its leakage, and the network
+       is tuned with the drain-impedance AC bench and the transient.
+     - ``load_z`` bench, ``zvs_voltage`` and ``zvs_slope`` rows
+   * - 2
+     - Losses were booked as extra supply power, so the planned load
+       resistance drew too little supply power for 9 dBm at tt.
+     - high
+     - The load resistance is chosen with the switch and feed-winding losses
+       included, and the feed winding takes Q = 13.
+     - ``pout_typical`` and ``drain_efficiency`` rows
+   * - 3
+     - The switch-loss budget of 12% is below what R_on times C_oss allows
+       (15 to 25% of the supply power at any load resistance).
+     - medium
+     - Switch loss budget 20%, switch width set by its output capacitance,
+       and larger gate and driver budgets.
+     - ``pa`` figures ``de_pct``, ``ptotal_mw`` and ``pae_pct``
+   * - 4
+     - Releasing pd turned the switch fully on for several nanoseconds, and
+       the first turn-off could swing the drain past its 10.5 V rating. The
+       peak was taken over the settled window only.
+     - high
+     - The buffer input is held low in power-down, so the duty ramps up from
+       zero when pd falls. ``pa`` starts in power-down and takes the drain
+       peak from release to the end of the run.
+     - ``vds_peak`` row, ``pa`` run
+   * - 5
+     - With only a header cut, the feedback resistor tied input to output in
+       power-down and the chain idled at its trip points (about 0.8 mA).
+     - medium
+     - Header and footer cut by pd, feedback switch opened, input held low and
+       output parked high.
+     - ``pa_off`` bench and its power-down current row, ``buffer_start``
+   * - 6
+     - Sampling the drain where the gate crosses VDD/2 measures the
+       gate-drain kick, so a tuned network would read 0.22 of VDD.
+     - medium
+     - Drain voltage and slope are taken where the gate rises through 10% of
+       VDD.
+     - measurement tests, ``zvs_voltage`` and ``zvs_slope`` rows
+   * - 7
+     - The carrier amplitude was doubled (1.26 V is +6 dBm available).
+     - medium
+     - 0.632 V open-circuit behind 50 ohm for 0 dBm, and the buffer is checked
+       from -10 dBm to +3 dBm.
+     - ``pa`` source, ``buffer_levels`` bench
+   * - 8
+     - The trap capacitor moves by -13% to +14% over the capacitor corners,
+       so a trap that just meets the stretch goal at tt misses -25 dBc at the
+       corners.
+     - medium
+     - Second harmonic budgeted at -38 dBc at tt and -27 dBc at every corner.
+     - ``h2`` row at every corner
+   * - 9
+     - ff with high passives, the likeliest worst case for the drain peak and
+       switching, was missing from the hand crossings.
+     - low
+     - Crossing added to those run by hand before the corners close.
+     - not run yet, listed in ``signoff/pending``
+   * - 10
+     - A slow drift could pass the steady-state test.
+     - low
+     - Three windows of ten cycles, the last two within 0.01 dB, or the run
+       is refused.
+     - measurement tests (decaying envelope refused)
+   * - 11
+     - Enabled with no carrier, the buffer idles at its trip point and the
+       following inversions can leave the switch on, so the supply drives the
+       switch through L1. Every bench ran the carrier from before release to
+       after power-down.
+     - high
+     - d1's trip point is skewed below the buffer's idle output, so the idle
+       switch gate is low. ``pa_gated`` enables the PA with no carrier before
+       and after a burst.
+     - ``pa_gated`` bench and its idle power and drain peak rows,
+       ``buffer_levels`` idle margin
