@@ -6,8 +6,18 @@
 * probes are current sources on the cell's inner nets, because a series
 * source cannot be placed inside the cell. A floating current across the
 * resistor body is its Thevenin twin, a series voltage of that current times
-* the body resistance, so the body resistance is measured first with a DC
-* current through it.
+* the body resistance, so the body resistance is measured first at a DC
+* operating point, as the voltage across it over its own current. Part of a
+* DC test current leaves through the offset resistor, so the injected
+* current alone would give a wrong value.
+
+* last driver stage of the core, 120 um and 240 um
+* The switch gate and its wiring stand as a 0.8 pF capacitor on its output.
+.subckt last_stage drv vdd vss
+xlsn   sw    drv  vss  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
+xlsp   sw    drv  vdd  vdd  sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=40 ad=34.8 as=36.5 pd=252 ps=264
+xcsw   sw    vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends last_stage
 
 * supplies and pad
 vdd   vdd  0  {vdd}
@@ -15,20 +25,21 @@ vpd   pd   0  0
 vrf   src  0  0
 rsrc  src  in 50
 
-* buffer, driver and last-stage gate
+* buffer, driver and last stage
 xbuf  in  out pd  vdd 0 scpa_buffer
 xdrv  out drv vdd 0   scpa_driver
-xload drv 0 sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xlast drv vdd 0   last_stage
 
 * probes
 iseries  xbuf.xrf.rb  xbuf.tap      dc 1u ac 0
 ishunt   0            xbuf.xrf.rb  dc 0  ac 0
 
 .control
+set num_threads=1
 
-* body resistance, DC current through it
+* body resistance
 op
-let rbody = (v(xbuf.tap) - v(xbuf.xrf.rb))/1u
+let rbody = (v(xbuf.xrf.rb) - v(xbuf.tap))/@r.xbuf.xrf.rbody[i]
 alter @iseries[dc] = 0
 
 * voltage injection

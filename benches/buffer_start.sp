@@ -2,6 +2,14 @@
 * buffer_start.sp : input buffer bias settling after power-down release
 * ============================================================================
 
+* last driver stage of the core, 120 um and 240 um
+* The switch gate and its wiring stand as a 0.8 pF capacitor on its output.
+.subckt last_stage drv vdd vss
+xlsn   sw    drv  vss  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
+xlsp   sw    drv  vdd  vdd  sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=40 ad=34.8 as=36.5 pd=252 ps=264
+xcsw   sw    vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends last_stage
+
 * supplies
 vbuf  vbuf  0  {vdd}
 vdrv  vdrv  0  {vdd}
@@ -11,14 +19,16 @@ vpd   pd    0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
 vrf   src   0  sin(0 0.632 2.4g)
 rsrc  src   in 50
 
-* buffer, driver and last-stage gate
+* buffer, driver and last stage
 xbuf  in  out pd   vbuf 0 scpa_buffer
 xdrv  out drv vdrv 0    scpa_driver
-xload drv 0 sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xlast drv vdrv 0  last_stage
 
 .save v(xbuf.gate) v(drv) v(vbuf) i(vbuf)
 
 .control
+set num_threads=1
+
 tran 8.3333p 40n
 
 * carrier-cycle means of the gate
