@@ -2,6 +2,14 @@
 * buffer_levels.sp : input buffer idle level, drive range and power-down
 * ============================================================================
 
+* last driver stage of the core, 120 um and 240 um
+* The switch gate and its wiring stand as a 0.8 pF capacitor on its output.
+.subckt last_stage drv vdd vss
+xlsn   sw    drv  vss  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
+xlsp   sw    drv  vdd  vdd  sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=40 ad=34.8 as=36.5 pd=252 ps=264
+xcsw   sw    vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends last_stage
+
 * supplies and pd levels
 vdd    vdd   0  {vdd}
 vidle  vidle 0  {vdd}
@@ -18,45 +26,49 @@ rsrci  0     ini  50
 xbufi  ini   outi en   vidle 0 scpa_buffer
 vshift dini  outi dc 0
 xdrvi  dini  drvi vdd  0     scpa_driver
-xloadi drvi  0    sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xlasti drvi  vdd  0    last_stage
 
 * power-down, no carrier
 rsrco  0     ino  50
 xbufo  ino   outo dis  voff  0 scpa_buffer
 xdrvo  outo  drvo vdd  0     scpa_driver
-xloado drvo  0    sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xlasto drvo  vdd  0    last_stage
 
 * -10 dBm carrier
 vrfl   srcl  0    sin(0 0.2 2.4g)
 rsrcl  srcl  inl  50
 xbufl  inl   outl en   vdd   0 scpa_buffer
 xdrvl  outl  drvl vdd  0     scpa_driver
-xloadl drvl  0    sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xlastl drvl  vdd  0    last_stage
 
 * +3 dBm carrier, enabled
 vrfh   srch  0    sin(0 0.89 2.4g)
 rsrch  srch  inh  50
 xbufh  inh   outh pdh  vdd   0 scpa_buffer
 xdrvh  outh  drvh vdd  0     scpa_driver
-xloadh drvh  0    sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xlasth drvh  vdd  0    last_stage
 
 * +3 dBm carrier, powered down
 vrfp   srcp  0    sin(0 0.89 2.4g)
 rsrcp  srcp  inp  50
 xbufp  inp   outp pdp  vdd   0 scpa_buffer
 xdrvp  outp  drvp vdd  0     scpa_driver
-xloadp drvp  0    sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xlastp drvp  vdd  0    last_stage
 
-.save v(vdd) v(pdh) v(pdp) v(outi) v(dini) v(xdrvi.mid) i(vidle) i(voff) v(outl) v(drvl)
-.save v(outh) v(xbufh.gate) v(xbufh.foot) v(xbufh.head) v(xbufh.tap) v(xbufh.pdb)
-.save v(outp) v(xbufp.gate) v(xbufp.foot) v(xbufp.head) v(xbufp.tap) v(xbufp.pdb)
+.save v(vdd) v(outi) v(dini) v(xdrvi.mid) v(xbufi.gate) i(vidle) i(voff) v(outl) v(drvl)
+.save v(pdh) v(outh) v(xdrvh.mid) v(xbufh.gate) v(xbufh.foot) v(xbufh.head) v(xbufh.tap)
+.save v(xbufh.pdb) v(xbufh.hold) v(xbufh.bias1) v(xbufh.bias2)
+.save v(pdp) v(outp) v(xdrvp.mid) v(xbufp.gate) v(xbufp.foot) v(xbufp.head) v(xbufp.tap)
+.save v(xbufp.pdb) v(xbufp.hold) v(xbufp.bias1) v(xbufp.bias2)
 
 .control
+set num_threads=1
 
 * idle level and power-down current
 op
 let supply  = v(vdd)
 let idle_v  = v(outi)
+let bias_v  = v(xbufi.gate)
 let idle_ua = -1e6*i(vidle)
 let pd_na   = -1e9*i(voff)
 
@@ -69,7 +81,7 @@ let margin_mv = -1e3*trip
 
 * carrier runs
 tran 5p 20n
-linearize v(vdd) v(pdh) v(pdp) v(outl) v(drvl) v(outh) v(xbufh.gate) v(xbufh.foot) v(xbufh.head) v(xbufh.tap) v(xbufh.pdb) v(outp) v(xbufp.gate) v(xbufp.foot) v(xbufp.head) v(xbufp.tap) v(xbufp.pdb)
+linearize
 let supply = op1.supply
 let late   = time ge 12n
 let first  = length(late) - mean(late)*length(late)
@@ -83,53 +95,81 @@ let swing_pct  = 100*(vecmax(drive) - vecmin(drive))/supply
 let duty_pct   = 100*mean(drive gt supply/2)
 
 * largest gate voltage at +3 dBm
-* Each gate of the cell is paired with its channel terminals, and the
-* running worst case is the elementwise maximum (a + b + |a - b|)/2.
+* Every gate of the buffer and of d1 is taken against each channel and body
+* terminal of its own device, over the whole run.
 foreach run h p
-  let pd    = v(pd{$run})
-  let gate  = v(xbuf{$run}.gate)
-  let drain = v(out{$run})
-  let foot  = v(xbuf{$run}.foot)
-  let head  = v(xbuf{$run}.head)
-  let tap   = v(xbuf{$run}.tap)
-  let pdb   = v(xbuf{$run}.pdb)
-  let rail  = v(vdd)
-  let worst = abs(gate - drain)
-  let pair  = abs(gate - foot)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(gate - head)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pdb - foot)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pdb)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pd - rail)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pd - head)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pdb - tap)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pdb - gate)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pd - tap)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pd - gate)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pdb - drain)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair  = abs(pdb - rail)
-  let worst = (worst + pair + abs(worst - pair))/2
-  let gate_{$run} = vecmax(worst)
+  let n_gate  = v(xbuf{$run}.gate)
+  let n_out   = v(out{$run})
+  let n_foot  = v(xbuf{$run}.foot)
+  let n_head  = v(xbuf{$run}.head)
+  let n_tap   = v(xbuf{$run}.tap)
+  let n_pd    = v(pd{$run})
+  let n_pdb   = v(xbuf{$run}.pdb)
+  let n_hold  = v(xbuf{$run}.hold)
+  let n_bias1 = v(xbuf{$run}.bias1)
+  let n_bias2 = v(xbuf{$run}.bias2)
+  let n_mid   = v(xdrv{$run}.mid)
+  let n_vdd   = v(vdd)
+  let n_vss   = 0*time
+  let worst   = 0
+
+  foreach node n_out n_foot n_head n_vss n_vdd
+    let peak = vecmax(abs(n_gate - {$node}))
+    if peak > worst
+      let worst = peak
+    end
+  end
+  foreach node n_head n_vdd n_tap n_gate n_hold n_vss n_pdb
+    let peak = vecmax(abs(n_pd - {$node}))
+    if peak > worst
+      let worst = peak
+    end
+  end
+  foreach node n_foot n_vss n_tap n_gate n_out n_vdd
+    let peak = vecmax(abs(n_pdb - {$node}))
+    if peak > worst
+      let worst = peak
+    end
+  end
+  foreach node n_mid n_vss n_vdd
+    let peak = vecmax(abs(n_out - {$node}))
+    if peak > worst
+      let worst = peak
+    end
+  end
+
+  * divider pfets, gate on drain
+  let peak = vecmax(abs(n_bias1 - n_vdd))
+  if peak > worst
+    let worst = peak
+  end
+  let peak = vecmax(abs(n_bias2 - n_bias1))
+  if peak > worst
+    let worst = peak
+  end
+  let peak = vecmax(abs(n_hold - n_bias2))
+  if peak > worst
+    let worst = peak
+  end
+  let peak = vecmax(abs(n_hold))
+  if peak > worst
+    let worst = peak
+  end
+
+  let gate_{$run} = worst
+  let input_max_{$run} = vecmax(n_gate[first, last])
 end
 
 * figures
-let idle_v    = op1.idle_v
-let idle_ua   = op1.idle_ua
-let pd_na     = op1.pd_na
-let margin_mv = dc1.margin_mv
-let gate_v    = gate_h
-let gate_pd_v = gate_p
-print idle_v margin_mv idle_ua pd_na buffer_pct swing_pct duty_pct gate_v gate_pd_v
+let idle_v      = op1.idle_v
+let bias_v      = op1.bias_v
+let idle_ua     = op1.idle_ua
+let pd_na       = op1.pd_na
+let margin_mv   = dc1.margin_mv
+let gate_v      = gate_h
+let gate_pd_v   = gate_p
+let pd_input_v  = input_max_p
+print idle_v bias_v margin_mv idle_ua pd_na buffer_pct swing_pct duty_pct gate_v gate_pd_v pd_input_v
 .endc
 
 .end

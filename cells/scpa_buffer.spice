@@ -4,36 +4,83 @@
 
 .subckt scpa_buffer in out pd vdd vss
 
+* ----------------------------------------------------------------------------
+* Signal path
+* ----------------------------------------------------------------------------
+
 * coupling capacitor, bottom plate on the pad side
-* About 1 pF, so that about 90% of the pad swing reaches the gate.
-xcc   gate in   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* About 0.65 pF. The gate keeps about 80% of the pad swing, and the small
+* value lets the power-down hold attenuate the carrier.
+xcc   gate in   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
-* inverter, trip point skewed high
-* Wp/Wn of 8 puts the idle level about 100 mV above d1's trip point at
-* typical, so that with no carrier the switch gate idles low.
-xmn   out  gate foot vss sky130_fd_pr__nfet_01v8 w=12  l=0.15 nf=6  ad=1.74 as=2.32 pd=13.7 ps=18.3
-xmp   out  gate head vdd sky130_fd_pr__pfet_01v8 w=96  l=0.15 nf=24 ad=13.9 as=15.1 pd=103  ps=112
+* inverter
+* Wp/Wn of 4 keeps the trip point near mid-supply, so that the gate swing at
+* +3 dBm stays inside the rating. The idle margin comes from the offset
+* resistor, not from skew.
+xmn   out  gate foot vss sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6  ad=3.48  as=4.64  pd=25.7  ps=34.3
+xmp   out  gate head vdd sky130_fd_pr__pfet_01v8 w=96  l=0.15 nf=24 ad=13.9  as=15.1  pd=103   ps=112
 
-* footer and header, cut by pd
-* The header is twice the inverter pfet, so that it takes little of the skew.
-* The footer is twice the inverter nfet.
-xfn   foot pdb  vss  vss sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6  ad=3.48 as=4.64 pd=25.7 ps=34.3
-xhp   head pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=27.8 as=29.6 pd=201  ps=214
+* footer and header, cut by pd, twice the inverter devices
+xfn   foot pdb  vss  vss sky130_fd_pr__nfet_01v8 w=48  l=0.15 nf=12 ad=6.96  as=8.12  pd=51.5  ps=60.1
+xhp   head pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=27.8  as=29.6  pd=201   ps=214
+
+* supply decoupling at the inverter
+* In power-down the on pfet couples the gate ripple onto head and out, so
+* head carries 2 pF and foot 0.8 pF to keep both within the rails.
+xchd  head vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcfd  foot vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ----------------------------------------------------------------------------
+* Bias loop
+* ----------------------------------------------------------------------------
 
 * feedback resistor, about 4 kohm
-* Sets the bias settling time with the coupling capacitor (about 5 ns).
+* Sets the bias settling time with the gate capacitance.
 xrf   out  tap  vss      sky130_fd_pr__res_high_po w=0.69 l=7.5
 
+* offset resistor, about 46 kohm to the footer
+* Its current through the feedback resistor lifts the idle output about 9%
+* above the inverter's trip point, so that with no carrier d1 reads a high
+* and the switch gate idles low. Both resistors are the same poly, so the
+* offset tracks the trip point over corners.
+xro   tap  foot vss      sky130_fd_pr__res_high_po w=0.35 l=45
+
 * feedback switch, open in power-down
-xsn   tap  pdb  gate vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xsp   tap  pd   gate vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* The nfet is small because its gate is pdb, which must not be kicked above
+* the rail by the output swing.
+xsn   tap  pdb  gate vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsp   tap  pd   gate vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* power-down hold, input low and output high
-xkn   gate pd   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp   out  pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ----------------------------------------------------------------------------
+* Power-down hold, input low and output high
+* ----------------------------------------------------------------------------
 
+* input hold
+* The gate is switched onto a 2.6 pF capacitor held at VDD/4, not onto
+* ground. Against the 0.65 pF coupling capacitor this cuts the carrier at
+* the gate to about a third, and the positive level keeps the residue from
+* swinging below ground, where every gate tied to a rail would see more than
+* VDD. VDD/4 is below the trip point, so the soft start is kept.
+xkn   gate pd   hold vss sky130_fd_pr__nfet_01v8 w=100  l=0.15 nf=20 ad=14.5  as=16.0  pd=106   ps=116
+xch   hold vss  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* VDD/4 divider
+* Four equal diode-connected pfets, each with its body on its source, draw
+* only leakage and split the supply evenly.
+xb1   bias1 bias1 vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb2   bias2 bias2 bias1 bias1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb3   hold  hold  bias2 bias2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb4   vss   vss   hold  hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output park
+xkp   out  pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ----------------------------------------------------------------------------
 * pd inverter
-xin   pdb  pd   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xip   pdb  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* ----------------------------------------------------------------------------
+
+* The 8 um pfet holds pdb at the rail against the footer's gate coupling.
+xin   pdb  pd   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xip   pdb  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.2
 
 .ends scpa_buffer

@@ -4,12 +4,12 @@
 
 .subckt scpa_driver in out vdd vss
 
-* d1, trip point skewed low
-* Wp/Wn of 1.5 puts the trip point well below the buffer's self-biased
-* level, so that with no carrier the buffer reads as high here and the
-* switch gate idles low.
-xd1n  mid  in  vss vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.6  ps=17.2
-xd1p  mid  in  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+* d1, Wp/Wn of 3
+* Sized at about a third of d2's width, so that its rising edge can charge
+* d2 within half a carrier cycle at ss_hot. The idle margin over its trip
+* point is set in the buffer.
+xd1n  mid  in  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4  ad=2.32 as=3.48 pd=17.2 ps=25.7
+xd1p  mid  in  vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 
 * d2, fan-out of about 3 into the last stage
 xd2n  out  mid vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6  ad=6.09 as=8.12 pd=43.7 ps=58.3
