@@ -65,12 +65,13 @@ xkn   gate pd   hold vss sky130_fd_pr__nfet_01v8 w=100  l=0.15 nf=20 ad=14.5  as
 xch   hold vss  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * VDD/4 divider
-* Four equal diode-connected pfets, each with its body on its source, draw
-* only leakage and split the supply evenly.
-xb1   bias1 bias1 vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xb2   bias2 bias2 bias1 bias1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xb3   hold  hold  bias2 bias2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xb4   vss   vss   hold  hold  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Four equal diode-connected pfets, each with its body on its source, split
+* the supply evenly. They draw about 50 nA at typical, enough to hold the
+* node against the leakage of the open feedback switch at 85 C.
+xb1   bias1 bias1 vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xb2   bias2 bias2 bias1 bias1 sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xb3   hold  hold  bias2 bias2 sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xb4   vss   vss   hold  hold  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * output park
 xkp   out  pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
