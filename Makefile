@@ -30,6 +30,7 @@ $(BIN)/activate: requirements.txt
 # ----------------------------------------------------------------------------
 
 pa: setup
+	mkdir -p build
 	signoff sim $(CONFIG) pa --corner tt | tee build/pa_tt.txt
 	$(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
 

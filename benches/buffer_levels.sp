@@ -2,12 +2,12 @@
 * buffer_levels.sp : input buffer idle level, drive range and power-down
 * ============================================================================
 
-* last driver stage of the core, 120 um and 240 um
-* The switch gate and its wiring stand as a 0.8 pF capacitor on its output.
+* last driver stage of the core, 276 um and 246 um
+* The switch gate and its wiring stand as a 1.2 pF capacitor on its output.
 .subckt last_stage drv vdd vss
-xlsn   sw    drv  vss  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
-xlsp   sw    drv  vdd  vdd  sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=40 ad=34.8 as=36.5 pd=252 ps=264
-xcsw   sw    vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xlsn   sw    drv  vss  vss  sky130_fd_pr__nfet_01v8 w=276 l=0.15 nf=46 ad=40.0 as=41.8 pd=289 ps=302
+xlsp   sw    drv  vdd  vdd  sky130_fd_pr__pfet_01v8 w=246 l=0.15 nf=41 ad=36.5 as=36.5 pd=264 ps=264
+xcsw   sw    vss  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .ends last_stage
 
 * supplies and pd levels

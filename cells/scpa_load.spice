@@ -7,11 +7,11 @@
 * coupled pair, fluxes adding
 * Both dots are at the first node, so current from vddpa into the drain and on
 * into ser is series-aiding. L1 alone is the class-E feed inductance, and
-* L2 = 0.128 L1 sets the turns ratio n = 1 + k sqrt(L2/L1) near 1.29.
-l1     vddpa x1    2.85n
-r1     x1    drain 3.31
-l2     drain x2    0.364n
-r2     x2    ser   0.549
+* L2 = 0.098 L1 sets the turns ratio n = 1 + k sqrt(L2/L1) to 1.25.
+l1     vddpa x1    4.39n
+r1     x1    drain 5.10
+l2     drain x2    0.429n
+r2     x2    ser   0.647
 k12    l1    l2    0.8
 
 * inter-winding capacitance, estimated
@@ -20,12 +20,12 @@ k12    l1    l2    0.8
 cw1    vddpa drain 20f
 cw2    drain ser   20f
 
-* second-harmonic trap, 3.88 nH with the core's 0.28 pF
-lt     mid   x3    3.88n
-rt     x3    trap  4.50
+* second-harmonic trap, 5.16 nH with the core's 0.21 pF
+lt     mid   x3    5.16n
+rt     x3    trap  5.99
 
 * match inductor, series toward the 50 ohm load
-lm     mid   x4    4.29n
-rm     x4    rfout 4.98
+lm     mid   x4    7.83n
+rm     x4    rfout 9.08
 
 .ends scpa_load

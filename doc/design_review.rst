@@ -1,6 +1,6 @@
-=========================
+==========================
 SelfCoupled PA plan review
-=========================
+==========================
 
 1. Findings
 ===========
@@ -96,8 +96,9 @@ now covers it. The last row is a case from a second reading of the plan.
        switch through L1. Every bench ran the carrier from before release to
        after power-down.
      - high
-     - d1's trip point is skewed below the buffer's idle output, so the idle
-       switch gate is low. ``pa_gated`` enables the PA with no carrier before
-       and after a burst.
-     - ``pa_gated`` bench and its idle power and drain peak rows,
-       ``buffer_levels`` idle margin
+     - An offset resistor in the buffer's feedback path lifts its idle output
+       above d1's trip point by 65 mV or more at every corner, about 26
+       mismatch sigmas, so the idle switch gate is low. ``pa_gated`` enables
+       the PA with no carrier before and after a burst.
+     - ``pa_gated`` bench with the ``idle_power`` and ``gated_vds_peak``
+       rows, ``buffer_idle_margin`` and ``buffer_idle_margin_spread`` rows

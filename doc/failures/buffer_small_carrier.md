@@ -8,4 +8,4 @@ Three changes were simulated with the real last stage as the load.
 2. The buffer was scaled to two and four times its width, and once run without header and footer as a bound. Its own drain capacitance grows with its current, so its output swing stopped at 55% to 63% and the driver output at 14% or less.
 3. The idle margin was cut from 65 mV to 28 mV at ss_cold to centre d1 on the buffer output, and the inverter supply was decoupled at head and foot. The driver output reached 3.7%.
 
-The remaining lever is the current density at ss_cold, which the resistive-feedback inverter of nfet_01v8 and pfet_01v8 cannot raise, because its bias point is fixed by the supply and the thresholds. Best figure: 2.2% driver swing at ss_cold, 102% or more at the other three corners (`buffer_levels`, schematic).
+The remaining lever is the current density at ss_cold, which the resistive-feedback inverter of nfet_01v8 and pfet_01v8 cannot raise, because its bias point is fixed by the supply and the thresholds. With the last stage at its present size (276 um and 246 um), the driver swing is 1.8% at ss_cold and 97% to 103% at the other three corners (`buffer_levels`, schematic).
