@@ -76,7 +76,7 @@ Every binding row of the specification is met on the schematic at every corner. 
 - PAE is 24.7% at tt against the 36% stretch goal, because the buffer and driver draw about 19 mW, most of it to switch the 1.2 pF gate.
 - The second harmonic misses the −35 dBc stretch goal at the three outer corners, where the trap detunes with the MIM corners.
 
-The drain waveform at tt in steady state is shown below. The drain reaches zero with zero slope as the gate rises through 10% of VDD. The drain peaks twice in each off interval, because the low-Q series branch and the trap load the drain at the harmonics.
+The drain waveform at tt in steady state is shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run at tt. The drain reaches zero with zero slope as the gate rises through 10% of VDD. The drain peaks twice in each off interval, because the low-Q series branch and the trap load the drain at the harmonics.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
