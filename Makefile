@@ -7,10 +7,11 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 CONFIG  := signoff/scpa.toml
 RUN     := build/signoff/scpa.sim.pa/spec/pa/tt
+PLOT    := $(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
 
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: all setup pa plot test signoff pending clean
+.PHONY: all setup pa plot test pending clean
 
 all: pa
 
@@ -32,10 +33,10 @@ $(BIN)/activate: requirements.txt
 pa: setup
 	mkdir -p build
 	signoff sim $(CONFIG) pa --corner tt | tee build/pa_tt.txt
-	$(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
+	$(PLOT)
 
 plot: setup
-	$(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
+	$(PLOT)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -23,7 +23,6 @@ let z_f0_re    = real(v(drain)[0])
 let z_f0_im    = imag(v(drain)[0])
 let z_2f0_ohm  = abs(v(drain)[1])
 let z_3f0_ohm  = abs(v(drain)[2])
-let z_mid_f0_re = real(v(mid)[0]/(v(drain)[0]))
 print z_f0_re z_f0_im z_2f0_ohm z_3f0_ohm
 .endc
 

@@ -25,7 +25,7 @@ rload  rfout  0  50
 .control
 set num_threads=1
 tran 1p 62n 0 2p
-write pa.raw v(rfout) v(xpa.drain) v(xpa.gate) v(pd) v(rfin) i(vsense) i(vdd) i(vddpa)
+write pa.raw
 .endc
 
 .end

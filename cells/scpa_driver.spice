@@ -5,7 +5,7 @@
 .subckt scpa_driver in out vdd vss
 
 * d1, Wp/Wn of 3
-* Sized at about a third of d2's width, so that its rising edge can charge
+* Sized at about half of d2's width, so that its rising edge can charge
 * d2 within half a carrier cycle at ss_hot. The idle margin over its trip
 * point is set in the buffer.
 xd1n  mid  in  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4  ad=2.32 as=3.48 pd=17.2 ps=25.7
