@@ -73,6 +73,7 @@ Every binding row of the specification is met on the schematic at every corner. 
 
 - The chain does not square a −10 dBm carrier at ss_cold (1.8% driver swing), because the self-biased inverter runs just above its thresholds there. It squares from about −3 dBm.
 - At ff_cold the supply equals the 1.98 V gate ceiling, and the buffer and d1 gates reach 1.994 V enabled and 1.992 V in power-down at +3 dBm.
+- At ff_cold the switch gate, driven by the last stage's 1.8 V devices, swings from −0.08 V to 2.055 V (`pa` at ff_cold), over the same 1.98 V ceiling. No row holds this figure yet.
 - PAE is 24.7% at tt against the 36% stretch goal, because the buffer and driver draw about 19 mW, most of it to switch the 1.2 pF gate.
 - The second harmonic misses the −35 dBc stretch goal at the three outer corners, where the trap detunes with the MIM corners.
 
