@@ -2,9 +2,10 @@
 * pa.sp : whole PA from power-down through steady state and back
 * ============================================================================
 
-* supplies
-vdd    vdd    0  {vdd}
-vddpa  vddpa  0  {vdd}
+* supplies through the package
+vdd    vdd_src   0  {vdd}
+vddpa  vddpa_src 0  {vdd}
+xpkg   vdd_src vddpa_src vdd vddpa package
 
 * power-down, released at 1 ns and asserted again at 60 ns
 vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 60n 0 60.1n {vdd})
@@ -19,8 +20,9 @@ xpa    rfin rfout pd vdd vddpa 0 scpa_top
 rload  rfout  0  50
 
 .include cells/scpa_top.spice
+.include benches/package.spice
 
-.save v(rfout) v(xpa.drain) v(xpa.gate) v(pd) v(rfin) i(vsense) i(vdd) i(vddpa)
+.save v(rfout) v(xpa.drain) v(xpa.gate) v(pd) v(rfin) v(vdd) v(vddpa) i(vsense) i(vdd) i(vddpa)
 
 .control
 set num_threads=1

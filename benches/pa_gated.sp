@@ -2,9 +2,10 @@
 * pa_gated.sp : PA enabled with no carrier before and after a burst
 * ============================================================================
 
-* supplies
-vdd    vdd    0  {vdd}
-vddpa  vddpa  0  {vdd}
+* supplies through the package
+vdd    vdd_src   0  {vdd}
+vddpa  vddpa_src 0  {vdd}
+xpkg   vdd_src vddpa_src vdd vddpa package
 
 * power-down, released at 1 ns and asserted again at 60 ns
 vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 60n 0 60.1n {vdd})
@@ -21,6 +22,7 @@ xpa    rfin rfout pd vdd vddpa 0 scpa_top
 rload  rfout  0  50
 
 .include cells/scpa_top.spice
+.include benches/package.spice
 
 .save v(vdd) v(xpa.drain) i(vdd) i(vddpa)
 

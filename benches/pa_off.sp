@@ -2,11 +2,13 @@
 * pa_off.sp : whole PA held in power-down with the carrier running
 * ============================================================================
 
-* supplies, one pair for each copy
-vdd    vdd    0  {vdd}
-vddpa  vddpa  0  {vdd}
-vddh   vddh   0  {vdd}
-vddpah vddpah 0  {vdd}
+* supplies through the package, one pair for each copy
+vdd    vdd_src    0  {vdd}
+vddpa  vddpa_src  0  {vdd}
+vddh   vddh_src   0  {vdd}
+vddpah vddpah_src 0  {vdd}
+xpkg   vdd_src  vddpa_src  vdd  vddpa  package
+xpkgh  vddh_src vddpah_src vddh vddpah package
 vpd    pd     0  {vdd}
 
 * carriers, 0 dBm and the largest input of +3 dBm, behind 50 ohm
@@ -22,6 +24,7 @@ xpah   rfinh rfouth pd vddh vddpah 0 scpa_top
 rloadh rfouth 0  50
 
 .include cells/scpa_top.spice
+.include benches/package.spice
 
 .save v(rfout) v(rfouth) i(vdd) i(vddpa) i(vddh) i(vddpah)
 

@@ -2,7 +2,7 @@
 * scpa_core.spice : last driver stage, class-E switch and MIM capacitors
 * ============================================================================
 
-.subckt scpa_core drv gate pd drain ser mid trap vdd vss
+.subckt scpa_core drv gate pd drain ser mid trap vdd vddpa vss
 
 * last driver stage
 * 46 and 41 fingers of 6 um into the 1.2 pF switch gate. The pfet is no wider
@@ -31,6 +31,17 @@ xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
 
 * match capacitor, about 52 fF beside the trap's own shunt capacitance
 xcm    mid   vss  sky130_fd_pr__cap_mim_m3_1 w=4.96 l=4.96
+
+* vdd decoupling beside the last stage
+* The short-channel bank, about 16 pF, carries the gate-charge edges. The
+* long-channel bank, about 60 pF, has a channel resistance of about 2 ohm
+* that damps the ring of the bond wire on pd edges.
+xdvf   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=50 ad=72.5 as=72.5 pd=550 ps=550 m=4
+xdvs   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=300 l=8 nf=30 ad=43.5 as=43.5 pd=330 ps=330 m=3
+
+* vddpa decoupling at the top of L1, about 60 pF
+* MIM, because the top of L1 rings above 1.98 V on pd edges at ff_cold.
+xdpa   vddpa vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 
 * estimated wiring, drain and gate
 cwd    drain vss  8f

@@ -1,0 +1,11 @@
+* ============================================================================
+* package.spice : bond wires from the bench supplies to the IP
+* ============================================================================
+
+* 1 nH and 0.2 ohm in each supply lead
+.subckt package vdd_src vddpa_src vdd vddpa
+lvdd   vdd_src   xvdd   1n
+rvdd   xvdd      vdd    0.2
+lvddpa vddpa_src xvddpa 1n
+rvddpa xvddpa    vddpa  0.2
+.ends package
