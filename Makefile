@@ -11,7 +11,7 @@ PLOT    := $(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
 
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: all setup pa plot test pending clean
+.PHONY: all setup pa plot test tune crossings pending clean
 
 all: pa
 
@@ -37,6 +37,16 @@ pa: setup
 
 plot: setup
 	$(PLOT)
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, whose results are committed under doc/
+# ----------------------------------------------------------------------------
+
+tune: setup
+	$(BIN)/python -m scpa.tune --apply
+
+crossings: setup
+	$(BIN)/python -m scpa.crossings
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -33,11 +33,11 @@ xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
 xcm    mid   vss  sky130_fd_pr__cap_mim_m3_1 w=4.96 l=4.96
 
 * vdd decoupling beside the last stage
-* The short-channel bank, about 16 pF, carries the gate-charge edges. The
-* long-channel bank, about 60 pF, has a channel resistance of about 2 ohm
-* that damps the ring of the bond wire on pd edges.
-xdvf   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=500 l=1 nf=50 ad=72.5 as=72.5 pd=550 ps=550 m=4
-xdvs   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=300 l=8 nf=30 ad=43.5 as=43.5 pd=330 ps=330 m=3
+* The short-channel bank, about 33 pF, carries the gate-charge edges. The
+* long-channel bank, about 120 pF, has enough channel resistance to damp the
+* ring of the bond wire on pd edges.
+xdvf   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=500 l=1  nf=50 ad=72.5 as=75.4 pd=515 ps=535 m=8
+xdvs   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=150 l=16 nf=15 ad=23.2 as=23.2 pd=165 ps=165 m=12
 
 * vddpa decoupling at the top of L1, about 60 pF
 * MIM, because the top of L1 rings above 1.98 V on pd edges at ff_cold.

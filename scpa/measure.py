@@ -21,6 +21,15 @@ NODES = {
     "input_current": "i(vsense)",
     "vdd_current": "i(vdd)",
     "vddpa_current": "i(vddpa)",
+    "vdd_rail": "v(vdd)",
+}
+
+# lossy branches of the load network: inductor current, resistor ends
+BRANCHES = {
+    "l1": ("i(l.xpa.xload.l1)", "v(xpa.xload.x1)", "v(xpa.drain)"),
+    "l2": ("i(l.xpa.xload.l2)", "v(xpa.xload.x2)", "v(xpa.ser)"),
+    "trap": ("i(l.xpa.xload.lt)", "v(xpa.xload.x3)", "v(xpa.trap)"),
+    "match": ("i(l.xpa.xload.lm)", "v(xpa.xload.x4)", "v(rfout)"),
 }
 
 
@@ -108,6 +117,31 @@ def supply_power(time, current, start, cycles, volts, name, f0=F0):
     return power
 
 
+def branch_loss(waves, branch, start, cycles, f0=F0):
+    current, near, far = (waves[name] for name in branch)
+    _, drop = uniform(waves.time, near - far, start, cycles, f0)
+    _, flow = uniform(waves.time, current, start, cycles, f0)
+    loss = np.mean(drop * flow)
+    if loss < 0:
+        raise MeasureError(f"branch {branch[0]} returns {-loss * 1e3:.3g} mW: its current or node order is reversed")
+    return loss
+
+
+def rise_time(time, gate, start, stop, vdd):
+    """Mean 10 to 90% rise of the gate over the rising edges inside the window."""
+    lows = crossings(time, gate, 0.1 * vdd, rising=True)
+    highs = crossings(time, gate, 0.9 * vdd, rising=True)
+    lows = lows[(lows >= start) & (lows < stop)]
+    rises = []
+    for low in lows:
+        later = highs[highs > low]
+        if len(later):
+            rises.append(later[0] - low)
+    if not rises:
+        raise MeasureError("the switch gate never rises through 90% of VDD in the measured window")
+    return float(np.mean(rises))
+
+
 def switching_instants(time, gate, drain, start, stop, vdd):
     """Worst drain voltage and slope where the gate rises through 10% of VDD."""
     instants = crossings(time, gate, 0.1 * vdd, rising=True)
@@ -144,9 +178,17 @@ def pa_figures(waves, vdd, f0=F0, load=LOAD_OHM, nodes=NODES):
     if drain_efficiency > 1:
         raise MeasureError(f"drain efficiency {100 * drain_efficiency:.1f}% exceeds 100%")
 
-    # drain stress from enable to the end of the run
+    # drain, gate and rail stress from enable to the end of the run
     span = time >= enable
     peak = np.max(trace["drain"][span])
+    rail = trace["vdd_rail"]
+    gate_stress = np.max(np.maximum(trace["gate"], rail - trace["gate"])[span])
+    _, ripple = uniform(time, rail, start, cycles, f0)
+
+    # loss split over the vddpa power
+    # The switch is booked with what the load and the four branches leave.
+    shares = {name: branch_loss(waves, branch, start, cycles, f0) / p_vddpa for name, branch in BRANCHES.items()}
+    shares["switch"] = 1 - drain_efficiency - sum(shares.values())
 
     von, slope = switching_instants(time, trace["gate"], trace["drain"], start, stop, vdd)
     return {
@@ -160,4 +202,9 @@ def pa_figures(waves, vdd, f0=F0, load=LOAD_OHM, nodes=NODES):
         "h3_dbc": 20 * np.log10(amplitude[3] / amplitude[1]),
         "von_ratio": von / vdd,
         "slope_ratio": slope / (2 * np.pi * f0 * vdd),
+        "gate_rise_ps": 1e12 * rise_time(time, trace["gate"], start, stop, vdd),
+        "gate_stress_v": gate_stress,
+        "vdd_ripple_mv": 1e3 * (ripple.max() - ripple.min()),
+        "vdd_peak_v": np.max(rail[span]),
+        **{f"loss_{name}_pct": 100 * share for name, share in shares.items()},
     }

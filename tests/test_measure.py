@@ -62,6 +62,41 @@ def test_drain_peak(tmp_path):
     assert result["vds_peak_v"] == pytest.approx(3.6 * VDD, abs=0.04)
 
 
+def test_gate_rise_and_rail(tmp_path):
+    result = figures(tmp_path, ripple_mv=30.0)
+    assert result["gate_rise_ps"] == pytest.approx(80.0, abs=1.0)
+    assert result["vdd_ripple_mv"] == pytest.approx(30.0, abs=0.5)
+    assert result["vdd_peak_v"] == pytest.approx(VDD + 0.015, abs=1e-3)
+    assert result["gate_stress_v"] == pytest.approx(VDD + 0.015, abs=1e-3)
+
+
+def test_loss_split(tmp_path):
+    result = figures(tmp_path)
+    p_vddpa = VDD * 10.0
+    assert result["loss_l1_pct"] == pytest.approx(100 * 1.5 / p_vddpa, rel=0.01)
+    assert result["loss_l2_pct"] == pytest.approx(100 * 0.1 / p_vddpa, rel=0.01)
+    assert result["loss_trap_pct"] == pytest.approx(100 * 0.4 / p_vddpa, rel=0.01)
+    assert result["loss_match_pct"] == pytest.approx(100 * 0.8 / p_vddpa, rel=0.01)
+    booked = sum(result[f"loss_{name}_pct"] for name in ("l1", "l2", "trap", "match", "switch"))
+    assert booked + result["de_pct"] == pytest.approx(100, abs=1e-9)
+
+
+def test_loss_split_sees_a_doubled_winding_loss(tmp_path):
+    base = figures(tmp_path, "base.raw")
+    doubled = figures(tmp_path, "doubled.raw", losses_mw={"l1": 3.0, "l2": 0.1, "lt": 0.4, "lm": 0.8})
+    assert doubled["loss_l1_pct"] == pytest.approx(2 * base["loss_l1_pct"], rel=0.01)
+    assert doubled["loss_switch_pct"] == pytest.approx(base["loss_switch_pct"] - base["loss_l1_pct"], rel=0.01)
+
+
+def test_reversed_branch_current_is_refused(tmp_path):
+    path = tmp_path / "reversed.raw"
+    traces = case()
+    traces["i(l.xpa.xload.l1)"] = -traces["i(l.xpa.xload.l1)"]
+    write_raw(path, traces)
+    with pytest.raises(MeasureError, match="reversed"):
+        pa_figures(Waveforms(path), VDD)
+
+
 # ----------------------------------------------------------------------------
 # Worst of unequal values, in both orders
 # ----------------------------------------------------------------------------
@@ -70,6 +105,13 @@ def test_drain_peak(tmp_path):
 def test_peak_found_early_or_late(tmp_path, cycle):
     result = figures(tmp_path, peak=3.6, spike=(cycle, 4.2))
     assert result["vds_peak_ratio"] == pytest.approx(4.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("cycle", [2.3, 31.6])
+def test_rail_and_gate_peaks_found_early_or_late(tmp_path, cycle):
+    result = figures(tmp_path, rail_spike=(cycle, 2.02), gate_spike=(cycle + 0.1, 2.06))
+    assert result["vdd_peak_v"] == pytest.approx(2.02, abs=1e-6)
+    assert result["gate_stress_v"] == pytest.approx(2.06, abs=1e-6)
 
 
 @pytest.mark.parametrize("cycle", [22, 31])

@@ -13,6 +13,9 @@ CYCLES = 34
 ENABLE_CYCLE = 0.5
 DISABLE_CYCLE = 33.0
 GATE_RISE = 100e-12
+BRANCH_LOSSES_MW = {"l1": 1.5, "l2": 0.1, "lt": 0.4, "lm": 0.8}
+BRANCH_NODES = {"l1": ("v(xpa.xload.x1)", "v(xpa.drain)"), "l2": ("v(xpa.xload.x2)", "v(xpa.ser)"),
+                "lt": ("v(xpa.xload.x3)", "v(xpa.trap)"), "lm": ("v(xpa.xload.x4)", "v(rfout)")}
 
 def write_raw(path, traces, title="synthetic PA waveforms, written by tests/cases/synthetic.py"):
     names = list(traces)
@@ -31,7 +34,8 @@ def write_raw(path, traces, title="synthetic PA waveforms, written by tests/case
 
 def case(amplitude=1.0, h2_dbc=-30.0, h3_dbc=-40.0, envelope_decay=0.0,
          von=0.05, slope=0.2, peak=3.6, vddpa_ma=10.0, vdd_ma=2.0,
-         input_mw=1.8, spike=None, worst_cycle=None, drop=()):
+         input_mw=1.8, spike=None, worst_cycle=None, ripple_mv=20.0, rail_spike=None,
+         gate_spike=None, losses_mw=BRANCH_LOSSES_MW, drop=()):
     """Traces of one run, with the figures that they must give.
 
     The drain follows von + s sin(theta) + (P/2)(1 - cos theta) in VDD units, with theta
@@ -59,6 +63,9 @@ def case(amplitude=1.0, h2_dbc=-30.0, h3_dbc=-40.0, envelope_decay=0.0,
     phase = (cycle - 0.25) % 1.0 / F0
     gate = np.where(phase < 0.5 / F0, np.minimum(VDD * phase / GATE_RISE, VDD), np.maximum(VDD - VDD * (phase - 0.5 / F0) / GATE_RISE, 0))
     gate = np.where(enabled, gate, 0.0)
+    if gate_spike is not None:
+        at_cycle, level = gate_spike
+        gate = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, level, gate)
     crossing = (np.floor(cycle - 0.25) + 0.25) / F0 + 0.1 * GATE_RISE
     theta = omega * (time - crossing)
     drain_von = np.full_like(time, von)
@@ -81,6 +88,24 @@ def case(amplitude=1.0, h2_dbc=-30.0, h3_dbc=-40.0, envelope_decay=0.0,
         "v(rfin)": vin, "i(vsense)": iin,
         "i(vdd)": np.full_like(time, -vdd_ma * 1e-3), "i(vddpa)": np.full_like(time, -vddpa_ma * 1e-3),
     }
+
+    # core rail with its ripple
+    rail = VDD + ripple_mv * 1e-3 / 2 * np.sin(omega * time + 0.4)
+    if rail_spike is not None:
+        at_cycle, level = rail_spike
+        rail = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, level, rail)
+    traces["v(vdd)"] = rail
+
+    # lossy branches, 1 ohm each, with the far node the one that the figures use
+    # The resistor drop is I sin, so the mean loss is I^2/2.
+    for name, (near, far) in BRANCH_NODES.items():
+        peak = np.sqrt(2 * losses_mw[name] * 1e-3)
+        flow = peak * np.sin(omega * time + 0.2)
+        if far not in traces:
+            traces[far] = 0.1 * np.sin(omega * time)
+        traces[f"i(l.xpa.xload.{name})"] = flow
+        traces[near] = traces[far] + flow
+
     for name in drop:
         traces.pop(name)
     return traces

@@ -1,0 +1,249 @@
+# ============================================================================
+# tune.py : corner search over the switch stage and load network
+# ============================================================================
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+F0 = 2.4e9
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold")
+COPIED = ("cells", "benches", "signoff", "scpa", "layout", "Makefile")
+
+# metal-5 winding 10 um wide, from an operating point of the kit's resistor at 27 C
+OHM_PER_UM = 2.775e-3
+
+# ----------------------------------------------------------------------------
+# Knobs
+# ----------------------------------------------------------------------------
+
+# name: (start, step, low, high)
+KNOBS = {
+    "l1_nh":       (4.39,  0.30, 2.0, 9.0),
+    "l2_nh":       (0.429, 0.10, 0.1, 2.0),
+    "lm_nh":       (7.83,  0.50, 3.0, 14.0),
+    "lt_nh":       (5.16,  0.30, 3.0, 8.0),
+    "cs_um":       (13.56, 1.00, 6.0, 30.0),
+    "ct_um":       (10.17, 0.50, 6.0, 20.0),
+    "cm_um":       (4.96,  0.50, 2.0, 12.0),
+    "csh_um":      (2.00,  1.00, 2.0, 12.0),
+    "sw_fingers":  (60,    6,    30,  90),
+}
+
+WINDINGS = {"l1": ("l1_nh", "r1", 13), "l2": ("l2_nh", "r2", 10), "lt": ("lt_nh", "rt", 13), "lm": ("lm_nh", "rm", 13)}
+MIMS = {"xcs": "cs_um", "xct": "ct_um", "xcm": "cm_um", "xcsh": "csh_um"}
+
+# aims with margin over the specification's limits, and the scale of one unit of margin
+AIMS = [
+    # figure, corners, aim, sense, scale
+    ("pout_dbm",       ("tt",),  9.5,  +1, 1.0),
+    ("pout_dbm",       CORNERS,  6.7,  +1, 1.0),
+    ("de_pct",         CORNERS,  33.0, +1, 3.0),
+    ("von_ratio",      ("tt",),  0.08, -1, 0.1),
+    ("slope_ratio",    ("tt",),  0.40, -1, 0.2),
+    ("von_ratio",      CORNERS,  0.40, -1, 0.1),
+    ("h2_dbc",         CORNERS,  -27,  -1, 3.0),
+    ("vds_peak_ratio", CORNERS,  3.8,  -1, 0.3),
+    ("ptotal_mw",      ("tt",),  55.0, -1, 5.0),
+]
+
+
+def replace_line(text, instance, rewrite):
+    pattern = re.compile(rf"^{re.escape(instance)}\s.*$", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise SystemExit(f"tune: instance {instance} is not found exactly once")
+    return pattern.sub(lambda match: rewrite(match.group(0)), text)
+
+
+def set_field(line, key, value):
+    return re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+
+
+def apply(values, root):
+    """Write the knob values into the cells and the layout script under root."""
+    load = root / "cells/scpa_load.spice"
+    text = load.read_text()
+    for inductor, (knob, resistor, quality) in WINDINGS.items():
+        henry = values[knob] * 1e-9
+        length = 2 * math.pi * F0 * henry / quality / OHM_PER_UM
+        text = replace_line(text, inductor, lambda line: re.sub(r"\S+n$", f"{values[knob]:.4g}n", line))
+        text = replace_line(text, resistor, lambda line: set_field(line, "l", f"{length:.0f}"))
+    load.write_text(text)
+
+    core = root / "cells/scpa_core.spice"
+    text = core.read_text()
+    for instance, knob in MIMS.items():
+        side = f"{values[knob]:.2f}"
+        text = replace_line(text, instance, lambda line: set_field(set_field(line, "w", side), "l", side))
+    fingers = int(values["sw_fingers"])
+    finger_width = 10
+    junction = {"w": fingers * finger_width, "nf": fingers,
+                "ad": f"{(fingers // 2) * finger_width * 0.5:.0f}", "as": f"{(fingers // 2 + 1) * finger_width * 0.5:.0f}",
+                "pd": f"{(fingers // 2) * (2 * finger_width + 1):.0f}", "ps": f"{(fingers // 2 + 1) * (2 * finger_width + 1):.0f}"}
+
+    def switch(line):
+        for key, value in junction.items():
+            line = set_field(line, key, value)
+        return line
+
+    core.write_text(replace_line(text, "xsw", switch))
+
+    script = root / "layout/scpa_core.tcl"
+    if script.exists():
+        text = script.read_text()
+        for name, value in (("cs_side", values["cs_um"]), ("ct_side", values["ct_um"]), ("cm_side", values["cm_um"]),
+                            ("csh_side", values["csh_um"]), ("sw_fingers", fingers)):
+            text = re.sub(rf"^(set\s+{name}\s+)\S+", rf"\g<1>{value:g}", text, flags=re.MULTILINE)
+        script.write_text(text)
+
+
+# ----------------------------------------------------------------------------
+# Evaluation
+# ----------------------------------------------------------------------------
+
+def figures_of(output, corner):
+    for line in output.splitlines():
+        if line.startswith(f"pa {corner}:"):
+            return {key: float(value) for key, value in re.findall(r"(\w+)=(-?[\d.e+-]+)", line)}
+    return None
+
+
+def evaluate(values, source, work, corners, pool):
+    root = Path(tempfile.mkdtemp(prefix="candidate-", dir=work))
+    for name in COPIED:
+        path = source / name
+        if path.is_dir():
+            shutil.copytree(path, root / name)
+        elif path.exists():
+            shutil.copy(path, root / name)
+    apply(values, root)
+    if (root / "layout/scpa_core.tcl").exists():
+        subprocess.run(["make", "-s", "layout"], cwd=root, check=True, capture_output=True)
+
+    def run(corner):
+        command = ["signoff", "sim", "signoff/scpa.toml", "pa", "--corner", corner, "--out", f"build/{corner}"]
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+        return corner, figures_of(done.stdout, corner)
+
+    results = dict(pool.map(run, corners))
+    shutil.rmtree(root)
+    return results
+
+
+def score(results):
+    """Worst margin over the aims, in units of each aim's scale; a failed run scores minus infinity."""
+    worst = math.inf
+    for figure, corners, aim, sense, scale in AIMS:
+        for corner in corners:
+            if corner not in results:
+                continue
+            figures = results[corner]
+            if figures is None or figure not in figures:
+                return -math.inf
+            worst = min(worst, sense * (figures[figure] - aim) / scale)
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Coordinate search
+# ----------------------------------------------------------------------------
+
+def search(source, budget, jobs, corners, knobs):
+    values = {name: KNOBS[name][0] for name in KNOBS}
+    values.update(read_values(source))
+    steps = {name: KNOBS[name][1] for name in knobs}
+    work = Path(source, "build/tune")
+    work.mkdir(parents=True, exist_ok=True)
+    log = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        best = evaluate(values, source, work, corners, pool)
+        best_score = score(best)
+        log.append((dict(values), best_score, best))
+        print(f"start: score {best_score:.3f}", flush=True)
+        count = 1
+        while count < budget and any(step >= KNOBS[name][1] / 8 for name, step in steps.items()):
+            improved = False
+            for name in knobs:
+                if count >= budget:
+                    break
+                for direction in (+1, -1):
+                    low, high = KNOBS[name][2:]
+                    trial = dict(values)
+                    trial[name] = min(high, max(low, values[name] + direction * steps[name]))
+                    if name == "sw_fingers":
+                        trial[name] = 2 * round(trial[name] / 2)
+                    if trial[name] == values[name]:
+                        continue
+                    results = evaluate(trial, source, work, corners, pool)
+                    trial_score = score(results)
+                    count += 1
+                    log.append((dict(trial), trial_score, results))
+                    print(f"{count:3d} {name} = {trial[name]:.4g}: score {trial_score:.3f} (best {best_score:.3f})", flush=True)
+                    if trial_score > best_score:
+                        values, best, best_score, improved = trial, results, trial_score, True
+                        break
+            if not improved:
+                steps = {name: step / 2 for name, step in steps.items()}
+    return values, best, best_score, log
+
+
+def read_values(source):
+    """The values now in the cells, so that a search starts where the design is."""
+    values = {}
+    load = (source / "cells/scpa_load.spice").read_text()
+    for inductor, (knob, _, _) in WINDINGS.items():
+        match = re.search(rf"^{inductor}\s.*?(\S+)n\s*$", load, re.MULTILINE)
+        values[knob] = float(match.group(1))
+    core = (source / "cells/scpa_core.spice").read_text()
+    for instance, knob in MIMS.items():
+        values[knob] = float(re.search(rf"^{instance}\s.*\bw=(\S+)", core, re.MULTILINE).group(1))
+    values["sw_fingers"] = int(re.search(r"^xsw\s.*\bnf=(\d+)", core, re.MULTILINE).group(1))
+    return values
+
+
+def report(values, best, best_score, corners, path):
+    lines = ["# Switch stage tuning", "",
+             "Written by `make tune` (scpa/tune.py), a coordinate search over whole-IP `pa` transients",
+             f"at {', '.join(corners)}. The figures are those of the best candidate, from the netlists that",
+             "`signoff/scpa.toml` simulates (the core extracted where it has a layout).", "",
+             "The values found are listed below.", "", "| Knob | Value |", "|---|---|"]
+    lines += [f"| `{name}` | {value:.4g} |" for name, value in values.items()]
+    lines += ["", f"The worst margin over the aims is {best_score:.3f} units. The figures at each corner are below.", ""]
+    names = ["pout_dbm", "de_pct", "von_ratio", "slope_ratio", "h2_dbc", "vds_peak_ratio", "ptotal_mw", "loss_switch_pct"]
+    lines += ["| Corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    for corner in corners:
+        figures = best.get(corner) or {}
+        lines.append(f"| {corner} | " + " | ".join(f"{figures.get(name, float('nan')):.4g}" for name in names) + " |")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m scpa.tune")
+    parser.add_argument("--budget", type=int, default=60, help="candidates to simulate at the most")
+    parser.add_argument("--jobs", type=int, default=5, help="simulations at once")
+    parser.add_argument("--knobs", default=",".join(KNOBS), help="comma-separated knobs to move")
+    parser.add_argument("--apply", action="store_true", help="write the best values into the cells")
+    parser.add_argument("--report", default="doc/tune.md")
+    options = parser.parse_args(argv)
+    knobs = options.knobs.split(",")
+    unknown = set(knobs) - set(KNOBS)
+    if unknown:
+        raise SystemExit(f"tune: unknown knobs {sorted(unknown)}")
+    source = Path.cwd()
+    values, best, best_score, _ = search(source, options.budget, options.jobs, CORNERS, knobs)
+    if best_score == -math.inf:
+        raise SystemExit("tune: no candidate ran at every corner")
+    report(values, best, best_score, CORNERS, options.report)
+    if options.apply:
+        apply(values, source)
+    print(f"best score {best_score:.3f}: " + ", ".join(f"{name}={value:.4g}" for name, value in values.items()))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
