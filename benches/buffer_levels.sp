@@ -2,13 +2,26 @@
 * buffer_levels.sp : input buffer idle level, drive range and power-down
 * ============================================================================
 
-* load of the driver, the core's last stage
-.include benches/last_stage.spice
+* driver, core, load and package behind each buffer
+* Every copy of the chain has its own package, so that no copy rings another.
+* The IP rail is a port, so that a buffer can take it through a 0 V source
+* where its own current is read.
+.subckt pa_rest in pd supply vdd
+xpkg   supply supply vdd   vddpa package
+xdrv   in     drv   vdd    0     scpa_driver
+xcore  drv    gate  pd     drain ser   mid trap vdd vddpa 0 scpa_core
+xload  vddpa  drain ser    mid   trap  rfout scpa_load
+rload  rfout  0     50
+.ends pa_rest
+
+.include cells/scpa_buffer.spice
+.include cells/scpa_driver.spice
+.include cells/scpa_core.spice
+.include cells/scpa_load.spice
+.include benches/package.spice
 
 * supplies and pd levels
 vdd    vdd   0  {vdd}
-vidle  vidle 0  {vdd}
-voff   voff  0  {vdd}
 ven    en    0  0
 vdis   dis   0  {vdd}
 vpdh   pdh   0  0
@@ -17,43 +30,40 @@ vpdp   pdp   0  {vdd}
 * idle, no carrier
 * The shift source sits between buffer and driver, so a DC sweep of it finds
 * d1's trip point while the buffer stays at its own idle level.
-rsrci  0     ini  50
-xbufi  ini   outi en   vidle 0 scpa_buffer
-vshift dini  outi dc 0
-xdrvi  dini  drvi vdd  0     scpa_driver
-xlasti drvi  vdd  0    last_stage
+rsrci  0     ini   50
+vidle  vddi  vbufi 0
+xbufi  ini   outi  en    vbufi 0 scpa_buffer
+vshift dini  outi  dc 0
+xresti dini  en    vdd   vddi  pa_rest
 
 * power-down, no carrier
-rsrco  0     ino  50
-xbufo  ino   outo dis  voff  0 scpa_buffer
-xdrvo  outo  drvo vdd  0     scpa_driver
-xlasto drvo  vdd  0    last_stage
+rsrco  0     ino   50
+voff   vddo  vbufo 0
+xbufo  ino   outo  dis   vbufo 0 scpa_buffer
+xresto outo  dis   vdd   vddo  pa_rest
 
 * -10 dBm carrier
-vrfl   srcl  0    sin(0 0.2 2.4g)
-rsrcl  srcl  inl  50
-xbufl  inl   outl en   vdd   0 scpa_buffer
-xdrvl  outl  drvl vdd  0     scpa_driver
-xlastl drvl  vdd  0    last_stage
+vrfl   srcl  0     sin(0 0.2 2.4g)
+rsrcl  srcl  inl   50
+xbufl  inl   outl  en    vddl  0 scpa_buffer
+xrestl outl  en    vdd   vddl  pa_rest
 
 * +3 dBm carrier, enabled
-vrfh   srch  0    sin(0 0.89 2.4g)
-rsrch  srch  inh  50
-xbufh  inh   outh pdh  vdd   0 scpa_buffer
-xdrvh  outh  drvh vdd  0     scpa_driver
-xlasth drvh  vdd  0    last_stage
+vrfh   srch  0     sin(0 0.89 2.4g)
+rsrch  srch  inh   50
+xbufh  inh   outh  pdh   vddh  0 scpa_buffer
+xresth outh  pdh   vdd   vddh  pa_rest
 
 * +3 dBm carrier, powered down
-vrfp   srcp  0    sin(0 0.89 2.4g)
-rsrcp  srcp  inp  50
-xbufp  inp   outp pdp  vdd   0 scpa_buffer
-xdrvp  outp  drvp vdd  0     scpa_driver
-xlastp drvp  vdd  0    last_stage
+vrfp   srcp  0     sin(0 0.89 2.4g)
+rsrcp  srcp  inp   50
+xbufp  inp   outp  pdp   vddp  0 scpa_buffer
+xrestp outp  pdp   vdd   vddp  pa_rest
 
-.save v(vdd) v(outi) v(dini) v(xdrvi.mid) v(xbufi.gate) i(vidle) i(voff) v(outl) v(drvl)
-.save v(pdh) v(outh) v(xdrvh.mid) v(xbufh.gate) v(xbufh.foot) v(xbufh.head) v(xbufh.tap)
+.save v(vdd) v(outi) v(dini) v(xresti.xdrv.mid) v(xbufi.gate) i(vidle) i(voff) v(outl) v(xrestl.drv)
+.save v(pdh) v(vddh) v(outh) v(xresth.xdrv.mid) v(xbufh.gate) v(xbufh.foot) v(xbufh.head) v(xbufh.tap)
 .save v(xbufh.pdb) v(xbufh.hold) v(xbufh.bias1) v(xbufh.bias2)
-.save v(pdp) v(outp) v(xdrvp.mid) v(xbufp.gate) v(xbufp.foot) v(xbufp.head) v(xbufp.tap)
+.save v(pdp) v(vddp) v(outp) v(xrestp.xdrv.mid) v(xbufp.gate) v(xbufp.foot) v(xbufp.head) v(xbufp.tap)
 .save v(xbufp.pdb) v(xbufp.hold) v(xbufp.bias1) v(xbufp.bias2)
 
 .control
@@ -64,15 +74,46 @@ op
 let supply  = v(vdd)
 let idle_v  = v(outi)
 let bias_v  = v(xbufi.gate)
-let idle_ua = -1e6*i(vidle)
-let pd_na   = -1e9*i(voff)
+let idle_ua = 1e6*i(vidle)
+let pd_na   = 1e9*i(voff)
 
 * d1 trip point
-* Counted from the swept points, so that no failed measure can leave a value.
-dc vshift -0.6 0.3 1m
-let below     = v(xdrvi.mid) gt v(dini)
-let trip      = -0.6 + 1m*(mean(below)*length(below) - 1)
-let margin_mv = -1e3*trip
+* Bisected on a 1 mV grid from -600 mV to 300 mV, one operating point a step.
+* A DC sweep needs gmin stepping at every point at ff_cold, where the core's
+* last stage idles with its output at ground, and then takes minutes. The
+* shift is kept in mV in shell variables, because every op opens a new plot.
+set low  = -600
+set high = 300
+alter vshift dc = 0.3
+op
+let below = v(xresti.xdrv.mid) gt v(dini)
+if below
+  set low = 300
+else
+  alter vshift dc = -0.6
+  op
+  let below = v(xresti.xdrv.mid) gt v(dini)
+  if below eq 0
+    set low  = -601
+    set high = -600
+  end
+end
+let span = $high - $low
+while span > 1
+  let step = floor(($low + $high)/2)
+  let volts = step/1000
+  set step = "$&step"
+  alter vshift dc = $&volts
+  op
+  let below = v(xresti.xdrv.mid) gt v(dini)
+  if below
+    set low = $step
+  else
+    set high = $step
+  end
+  let span = $high - $low
+end
+alter vshift dc = 0
 
 * carrier runs
 tran 5p 20n
@@ -84,7 +125,7 @@ let last   = length(late) - 1
 
 * squaring at -10 dBm
 let buffer     = v(outl)[first, last]
-let drive      = v(drvl)[first, last]
+let drive      = v(xrestl.drv)[first, last]
 let buffer_pct = 100*(vecmax(buffer) - vecmin(buffer))/supply
 let swing_pct  = 100*(vecmax(drive) - vecmin(drive))/supply
 let duty_pct   = 100*mean(drive gt supply/2)
@@ -103,8 +144,8 @@ foreach run h p
   let n_hold  = v(xbuf{$run}.hold)
   let n_bias1 = v(xbuf{$run}.bias1)
   let n_bias2 = v(xbuf{$run}.bias2)
-  let n_mid   = v(xdrv{$run}.mid)
-  let n_vdd   = v(vdd)
+  let n_mid   = v(xrest{$run}.xdrv.mid)
+  let n_vdd   = v(vdd{$run})
   let n_vss   = 0*time
   let worst   = 0
 
@@ -156,11 +197,11 @@ foreach run h p
 end
 
 * figures
+let margin_mv   = -1*$low
 let idle_v      = op1.idle_v
 let bias_v      = op1.bias_v
 let idle_ua     = op1.idle_ua
 let pd_na       = op1.pd_na
-let margin_mv   = dc1.margin_mv
 let gate_v      = gate_h
 let gate_pd_v   = gate_p
 let pd_input_v  = input_max_p

@@ -11,43 +11,46 @@
 * DC test current leaves through the offset resistor, so the injected
 * current alone would give a wrong value.
 
-* load of the driver, the core's last stage
-.include benches/last_stage.spice
+* supplies through the package
+vdd    vdd_src   0  {vdd}
+vddpa  vddpa_src 0  {vdd}
+xpkg   vdd_src vddpa_src vdd vddpa package
 
-* supplies and pad
-vdd   vdd  0  {vdd}
-vpd   pd   0  0
-vrf   src  0  0
-rsrc  src  in 50
+* enabled, pad behind 50 ohm
+vpd    pd     0  0
+vrf    src    0  0
+rsrc   src    rfin 50
 
-* buffer, driver and last stage
-xbuf  in  out pd  vdd 0 scpa_buffer
-xdrv  out drv vdd 0   scpa_driver
-xlast drv vdd 0   last_stage
+* IP and load
+xpa    rfin rfout pd vdd vddpa 0 scpa_top
+rload  rfout  0  50
+
+.include cells/scpa_top.spice
+.include benches/package.spice
 
 * probes
-iseries  xbuf.xrf.rb  xbuf.tap      dc 1u ac 0
-ishunt   0            xbuf.xrf.rb  dc 0  ac 0
+iseries  xpa.xbuf.xrf.rb  xpa.xbuf.tap     dc 1u ac 0
+ishunt   0                xpa.xbuf.xrf.rb  dc 0  ac 0
 
 .control
 set num_threads=1
 
 * body resistance
 op
-let rbody = (v(xbuf.xrf.rb) - v(xbuf.tap))/@r.xbuf.xrf.rbody[i]
+let rbody = (v(xpa.xbuf.xrf.rb) - v(xpa.xbuf.tap))/@r.xpa.xbuf.xrf.rbody[i]
 alter @iseries[dc] = 0
 
 * voltage injection
 alter @iseries[acmag] = 1
 ac dec 40 100k 20g
-let vreturn = v(xbuf.xrf.rb)
-let vsent   = v(xbuf.xrf.rb) + op1.rbody
+let vreturn = v(xpa.xbuf.xrf.rb)
+let vsent   = v(xpa.xbuf.xrf.rb) + op1.rbody
 
 * current injection
 alter @iseries[acmag] = 0
 alter @ishunt[acmag]  = 1
 ac dec 40 100k 20g
-let isent   = (v(xbuf.xrf.rb) - v(xbuf.tap))/op1.rbody
+let isent   = (v(xpa.xbuf.xrf.rb) - v(xpa.xbuf.tap))/op1.rbody
 let ireturn = 1 - isent
 
 * loop gain

@@ -2,24 +2,33 @@
 * buffer_start.sp : input buffer bias settling after power-down release
 * ============================================================================
 
-* load of the driver, the core's last stage
-.include benches/last_stage.spice
-
-* supplies
-vbuf  vbuf  0  {vdd}
-vdrv  vdrv  0  {vdd}
-vpd   pd    0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
+* supplies through the package
+* The buffer takes its rail through a 0 V source, so that its own current
+* can be read apart from the driver and the last stage.
+vdd    vdd_src   0  {vdd}
+vddpa  vddpa_src 0  {vdd}
+xpkg   vdd_src vddpa_src vdd vddpa package
+vbuf   vdd    vbuf  0
+vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
 
 * carrier, 0 dBm behind 50 ohm
-vrf   src   0  sin(0 0.632 2.4g)
-rsrc  src   in 50
+vrf    src    0  sin(0 0.632 2.4g)
+rsrc   src    rfin 50
 
-* buffer, driver and last stage
-xbuf  in  out pd   vbuf 0 scpa_buffer
-xdrv  out drv vdrv 0    scpa_driver
-xlast drv vdrv 0  last_stage
+* buffer, driver, core and load
+xbuf   rfin   out   pd    vbuf  0     scpa_buffer
+xdrv   out    drv   vdd   0     scpa_driver
+xcore  drv    gate  pd    drain ser   mid  trap vdd vddpa 0 scpa_core
+xload  vddpa  drain ser   mid   trap  rfout scpa_load
+rload  rfout  0     50
 
-.save v(xbuf.gate) v(drv) v(vbuf) i(vbuf)
+.include cells/scpa_buffer.spice
+.include cells/scpa_driver.spice
+.include cells/scpa_core.spice
+.include cells/scpa_load.spice
+.include benches/package.spice
+
+.save v(xbuf.gate) v(drv) v(vdd_src) i(vbuf)
 
 .control
 set num_threads=1
@@ -29,11 +38,11 @@ tran 8.3333p 40n
 * carrier-cycle means of the gate
 * The run is resampled at 50 points a cycle, so a sliding mean over one
 * cycle is the difference of the running integral 50 points apart.
-linearize v(xbuf.gate) v(drv) v(vbuf) i(vbuf)
+linearize v(xbuf.gate) v(drv) v(vdd_src) i(vbuf)
 let period    = 1/2.4g
 let points    = 50
 let n         = length(time)
-let supply    = v(vbuf)[n-1]
+let supply    = v(vdd_src)[n-1]
 let ends      = time[points, n-1]
 let integral  = integ(v(xbuf.gate))
 let bias      = (integral[points, n-1] - integral[0, n-1-points])/period
@@ -60,7 +69,7 @@ let high      = v(drv) gt supply/2
 let settle_ns = settle*1e9
 let bias_v    = final
 let duty_pct  = 100*mean(high[tail, n-1])
-let power_mw  = -1e3*supply*mean(i(vbuf)[tail, n-1])
+let power_mw  = 1e3*supply*mean(i(vbuf)[tail, n-1])
 print settle_ns bias_v duty_pct power_mw
 .endc
 
