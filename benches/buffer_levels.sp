@@ -62,9 +62,9 @@ xrestp outp  pdp   vdd   vddp  pa_rest
 
 .save v(vdd) v(outi) v(dini) v(xresti.xdrv.mid) v(xbufi.gate) i(vidle) i(voff) v(outl) v(xrestl.drv)
 .save v(pdh) v(vddh) v(outh) v(xresth.xdrv.mid) v(xbufh.gate) v(xbufh.foot) v(xbufh.head) v(xbufh.tap)
-.save v(xbufh.pdb) v(xbufh.hold) v(xbufh.bias1) v(xbufh.bias2)
+.save v(xbufh.pdb) v(xbufh.hold) v(xbufh.bias1) v(xbufh.bias2) v(xbufh.rail)
 .save v(pdp) v(vddp) v(outp) v(xrestp.xdrv.mid) v(xbufp.gate) v(xbufp.foot) v(xbufp.head) v(xbufp.tap)
-.save v(xbufp.pdb) v(xbufp.hold) v(xbufp.bias1) v(xbufp.bias2)
+.save v(xbufp.pdb) v(xbufp.hold) v(xbufp.bias1) v(xbufp.bias2) v(xbufp.rail)
 
 .control
 set num_threads=1
@@ -144,18 +144,19 @@ foreach run h p
   let n_hold  = v(xbuf{$run}.hold)
   let n_bias1 = v(xbuf{$run}.bias1)
   let n_bias2 = v(xbuf{$run}.bias2)
+  let n_rail  = v(xbuf{$run}.rail)
   let n_mid   = v(xrest{$run}.xdrv.mid)
   let n_vdd   = v(vdd{$run})
   let n_vss   = 0*time
   let worst   = 0
 
-  foreach node n_out n_foot n_head n_vss n_vdd
+  foreach node n_out n_foot n_head n_vss n_rail
     let peak = vecmax(abs(n_gate - {$node}))
     if peak > worst
       let worst = peak
     end
   end
-  foreach node n_head n_vdd n_tap n_gate n_hold n_vss n_pdb
+  foreach node n_head n_rail n_vdd n_tap n_gate n_hold n_vss n_pdb
     let peak = vecmax(abs(n_pd - {$node}))
     if peak > worst
       let worst = peak
@@ -188,6 +189,12 @@ foreach run h p
     let worst = peak
   end
   let peak = vecmax(abs(n_hold))
+  if peak > worst
+    let worst = peak
+  end
+
+  * rail filter capacitor
+  let peak = vecmax(abs(n_rail))
   if peak > worst
     let worst = peak
   end

@@ -7,8 +7,8 @@ vdd    vdd_src   0  {vdd}
 vddpa  vddpa_src 0  {vdd}
 xpkg   vdd_src vddpa_src vdd vddpa package
 
-* power-down, released at 1 ns and asserted again at 60 ns
-vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 60n 0 60.1n {vdd})
+* power-down, released at 1 ns and asserted again at 100 ns
+vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 100n 0 100.1n {vdd})
 
 * carrier burst from 15 ns to 45 ns, 0 dBm available behind 50 ohm
 * The second source cancels the first exactly, because the burst is a whole
@@ -28,14 +28,18 @@ rload  rfout  0  50
 
 .control
 set num_threads=1
-tran 1p 62n 0 2p
+tran 1p 102n 0 2p
 linearize v(vdd) v(xpa.drain) i(vdd) i(vddpa)
 let supply = v(vdd)[0]
 
-* supply power with no carrier, 10-15 ns and 55-60 ns
+* supply power with no carrier, 10-15 ns and 80-100 ns
+* The vddpa rail rings through its bond wire for tens of ns after the burst
+* (about 150 mA at first at ff_cold, decaying over some 10 ns), and its mean
+* over a few periods reads as mW of power. The second window therefore starts
+* 35 ns after the burst and spans 20 ns.
 let power  = -1e3*supply*(i(vdd) + i(vddpa))
 let before = (time ge 10n) & (time lt 15n)
-let after  = (time ge 55n) & (time lt 60n)
+let after  = (time ge 80n) & (time lt 100n)
 let before_mw = mean(power*before)/mean(before)
 let after_mw  = mean(power*after)/mean(after)
 let idle_mw = before_mw

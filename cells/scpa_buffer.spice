@@ -17,12 +17,21 @@ xcc   gate in   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * Wp/Wn of 4 keeps the trip point near mid-supply, so that the gate swing at
 * +3 dBm stays inside the rating. The idle margin comes from the offset
 * resistor, not from skew.
-xmn   out  gate foot vss sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6  ad=3.48  as=4.64  pd=25.7  ps=34.3
-xmp   out  gate head vdd sky130_fd_pr__pfet_01v8 w=96  l=0.15 nf=24 ad=13.9  as=15.1  pd=103   ps=112
+xmn   out  gate foot vss  sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6  ad=3.48  as=4.64  pd=25.7  ps=34.3
+xmp   out  gate head rail sky130_fd_pr__pfet_01v8 w=96  l=0.15 nf=24 ad=13.9  as=15.1  pd=103   ps=112
 
 * footer and header, cut by pd, twice the inverter devices
-xfn   foot pdb  vss  vss sky130_fd_pr__nfet_01v8 w=48  l=0.15 nf=12 ad=6.96  as=8.12  pd=51.5  ps=60.1
-xhp   head pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=27.8  as=29.6  pd=201   ps=214
+xfn   foot pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=48  l=0.15 nf=12 ad=6.96  as=8.12  pd=51.5  ps=60.1
+xhp   head pd   rail rail sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=27.8  as=29.6  pd=201   ps=214
+
+* rail filter, about 43 ohm and 28 pF
+* Above the bias loop's bandwidth the inverter amplifies its own supply. Fed
+* straight from vdd, its output moved 3.9 times the vdd ripple at 550 MHz,
+* which closed a loop through the bond wire, d1 and the last stage and kept
+* the switch gate toggling after a burst. Through the filter it moves about
+* 0.6 times the ripple, as much as d1's trip point does.
+xrs   vdd  rail vss       sky130_fd_pr__res_high_po w=5.73 l=1 m=3
+xcr   vss  rail vss  vss  sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.4 pd=309 ps=329 m=3
 
 * supply decoupling at the inverter
 * In power-down the on pfet couples the gate ripple onto head and out, so
