@@ -63,8 +63,10 @@ xrestp outp  pdp   vdd   vddp  pa_rest
 .save v(vdd) v(outi) v(dini) v(xresti.xdrv.mid) v(xbufi.gate) i(vidle) i(voff) v(outl) v(xrestl.drv)
 .save v(pdh) v(vddh) v(outh) v(xresth.xdrv.mid) v(xbufh.gate) v(xbufh.foot) v(xbufh.head) v(xbufh.tap)
 .save v(xbufh.pdb) v(xbufh.hold) v(xbufh.bias1) v(xbufh.bias2) v(xbufh.rail)
+.save v(xbufh.floor) v(xbufh.park)
 .save v(pdp) v(vddp) v(outp) v(xrestp.xdrv.mid) v(xbufp.gate) v(xbufp.foot) v(xbufp.head) v(xbufp.tap)
 .save v(xbufp.pdb) v(xbufp.hold) v(xbufp.bias1) v(xbufp.bias2) v(xbufp.rail)
+.save v(xbufp.floor) v(xbufp.park)
 
 .control
 set num_threads=1
@@ -145,6 +147,8 @@ foreach run h p
   let n_bias1 = v(xbuf{$run}.bias1)
   let n_bias2 = v(xbuf{$run}.bias2)
   let n_rail  = v(xbuf{$run}.rail)
+  let n_floor = v(xbuf{$run}.floor)
+  let n_park  = v(xbuf{$run}.park)
   let n_mid   = v(xrest{$run}.xdrv.mid)
   let n_vdd   = v(vdd{$run})
   let n_vss   = 0*time
@@ -156,19 +160,19 @@ foreach run h p
       let worst = peak
     end
   end
-  foreach node n_head n_rail n_vdd n_tap n_gate n_hold n_vss n_pdb
+  foreach node n_head n_rail n_tap n_gate n_hold n_vss n_pdb
     let peak = vecmax(abs(n_pd - {$node}))
     if peak > worst
       let worst = peak
     end
   end
-  foreach node n_foot n_vss n_tap n_gate n_out n_vdd
+  foreach node n_foot n_floor n_vss n_tap n_gate n_park n_rail
     let peak = vecmax(abs(n_pdb - {$node}))
     if peak > worst
       let worst = peak
     end
   end
-  foreach node n_mid n_vss n_vdd
+  foreach node n_mid n_vss n_vdd n_park n_rail
     let peak = vecmax(abs(n_out - {$node}))
     if peak > worst
       let worst = peak

@@ -13,31 +13,43 @@
 * value lets the power-down hold attenuate the carrier.
 xcc   gate in   sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
-* inverter
-* Wp/Wn of 4 keeps the trip point near mid-supply, so that the gate swing at
-* +3 dBm stays inside the rating. The idle margin comes from the offset
-* resistor, not from skew.
-xmn   out  gate foot vss  sky130_fd_pr__nfet_01v8 w=24  l=0.15 nf=6  ad=3.48  as=4.64  pd=25.7  ps=34.3
-xmp   out  gate head rail sky130_fd_pr__pfet_01v8 w=96  l=0.15 nf=24 ad=13.9  as=15.1  pd=103   ps=112
+* inverter, low-threshold devices
+* With standard devices the inverter self-biased only just above the sum of
+* its thresholds at ss_cold and had no gain left at 2.4 GHz, so a -10 dBm
+* carrier did not reach the switch. Wp/Wn of 4 keeps the trip point near
+* mid-supply. The pfet is at its 0.35 um minimum length.
+xmn   out  gate foot vss  sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=5  ad=3.48  as=3.48  pd=25.7  ps=25.7
+xmp   out  gate head rail sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=20 ad=11.6  as=12.8  pd=85.8  ps=94.4
 
-* footer and header, cut by pd, twice the inverter devices
-xfn   foot pdb  vss  vss  sky130_fd_pr__nfet_01v8 w=48  l=0.15 nf=12 ad=6.96  as=8.12  pd=51.5  ps=60.1
-xhp   head pd   rail rail sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=27.8  as=29.6  pd=201   ps=214
+* footer and header, cut by pd
+xfn   foot pdb  floor vss  sky130_fd_pr__nfet_01v8 w=48  l=0.15 nf=12 ad=6.96  as=8.12  pd=51.5  ps=60.1
+xhp   head pd   rail  rail sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=27.8  as=29.6  pd=201   ps=214
 
-* rail filter, about 43 ohm and 28 pF
+* ----------------------------------------------------------------------------
+* Filtered rails
+* ----------------------------------------------------------------------------
+
+* supply filter, about 43 ohm and 28 pF
 * Above the bias loop's bandwidth the inverter amplifies its own supply. Fed
 * straight from vdd, its output moved 3.9 times the vdd ripple at 550 MHz,
 * which closed a loop through the bond wire, d1 and the last stage and kept
-* the switch gate toggling after a burst. Through the filter it moves about
-* 0.6 times the ripple, as much as d1's trip point does.
-xrs   vdd  rail vss       sky130_fd_pr__res_high_po w=5.73 l=1 m=3
-xcr   vss  rail vss  vss  sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.4 pd=309 ps=329 m=3
+* the switch gate toggling after a burst. Through the filter it moves 0.44
+* times the ripple, less than d1's trip point does.
+xrs   vdd   rail  vss      sky130_fd_pr__res_high_po w=5.73 l=1 m=3
+xcr   vss   rail  vss vss  sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.4 pd=309 ps=329 m=3
 
-* supply decoupling at the inverter
+* ground filter, about 43 ohm and 10 pF
+* Lifts the low level of the output by the inverter current times 43 ohm, so
+* that d1's pfet stays within 1.98 V when vdd rings above its level at
+* ff_cold. The two equal drops also keep the trip point at mid-supply.
+xrg   floor vss   vss      sky130_fd_pr__res_high_po w=5.73 l=1 m=3
+xcg   floor vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* decoupling at the inverter
 * In power-down the on pfet couples the gate ripple onto head and out, so
 * head carries 2 pF and foot 0.8 pF to keep both within the rails.
-xchd  head vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcfd  foot vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xchd  head  vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcfd  foot  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ----------------------------------------------------------------------------
 * Bias loop
@@ -47,18 +59,18 @@ xcfd  foot vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Sets the bias settling time with the gate capacitance.
 xrf   out  tap  vss      sky130_fd_pr__res_high_po w=0.69 l=7.5
 
-* offset resistor, about 46 kohm to the footer
-* Its current through the feedback resistor lifts the idle output about 9%
+* offset resistor, about 71 kohm to the footer
+* Its current through the feedback resistor lifts the idle output about 50 mV
 * above the inverter's trip point, so that with no carrier d1 reads a high
 * and the switch gate idles low. Both resistors are the same poly, so the
 * offset tracks the trip point over corners.
-xro   tap  foot vss      sky130_fd_pr__res_high_po w=0.35 l=45
+xro   tap  foot vss      sky130_fd_pr__res_high_po w=0.35 l=70
 
 * feedback switch, open in power-down
 * The nfet is small because its gate is pdb, which must not be kicked above
 * the rail by the output swing.
-xsn   tap  pdb  gate vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xsp   tap  pd   gate vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsn   tap  pdb  gate vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsp   tap  pd   gate rail sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Power-down hold, input low and output high
@@ -82,15 +94,19 @@ xb2   bias2 bias2 bias1 bias1 sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16
 xb3   hold  hold  bias2 bias2 sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
 xb4   vss   vss   hold  hold  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
-* output park
-xkp   out  pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* output park, a switch and a diode
+* The diode parks the output below the rail. Parked at the rail, the carrier
+* residue on the output rose above 1.98 V at ff_cold.
+xkp   park pdb  rail rail sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xkd   out  out  park rail sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
 * pd inverter
 * ----------------------------------------------------------------------------
 
-* The 8 um pfet holds pdb at the rail against the footer's gate coupling.
-xin   pdb  pd   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xip   pdb  pd   vdd  vdd sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.2
+* The 8 um pfet holds pdb at the rail against the footer's gate coupling, and
+* the 8 um nfet holds it at ground against the carrier residue in power-down.
+xin   pdb  pd   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.2
+xip   pdb  pd   rail rail sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.2
 
 .ends scpa_buffer

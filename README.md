@@ -21,7 +21,7 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `scpa_buffer` | MIM coupling capacitor, resistive-feedback inverter with offset resistor, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park | `in out pd vdd vss` |
+| `scpa_buffer` | MIM coupling capacitor, low-threshold resistive-feedback inverter with offset resistor, RC filters in its supply and ground, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park, pd inverter | `in out pd vdd vss` |
 | `scpa_driver` | tapered inverters d1 and d2 | `in out vdd vss` |
 | `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp, shunt fill, series Cs, trap Ct and match Cm | `drv gate pd drain ser mid trap vdd vss` |
 | `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser mid trap rfout` |
@@ -56,23 +56,22 @@ The figures below come from the schematic, with estimated wire loads, at the fou
 | Third harmonic, dBc (`pa`) | | −18.4 | −19.8 | −16.9 | −20.5 |
 | Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.030 | 0.287 | 0.474 | 0.003 |
 | Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.21 | 0.43 | 1.98 | 0.11 |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 2.54 | 1.00 | 0.18 | 6.56 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.94 | 2.55 | 2.61 | 3.61 |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 6.5 | 9.2 | 8.6 | 4.5 |
-| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.4 | 87.1 | 86.6 | 95.5 |
-| Driver swing at −10 dBm, % of VDD (`buffer_levels`) | project ≥ 90 | 102 | 97 | 1.8 | 103 |
-| Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 87 | 82 | 65 | 92 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_levels`) | project ≤ 1.98 | 1.83 | 1.67 | 1.70 | 1.994 |
-| Largest gate voltage at +3 dBm, powered down, V (`buffer_levels`) | project ≤ 1.98 | 1.81 | 1.64 | 1.65 | 1.992 |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.30 | 1.51 | 0.83 | 7.11 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.84 | 2.37 | 2.57 | 3.08 |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.4 | 5.1 |
+| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.7 | 88.8 | 93.4 | 91.6 |
+| Driver swing at −10 dBm, % of VDD (`buffer_levels`) | project ≥ 90 | 102 | 97 | 94 | 103 |
+| Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 112 | 108 | 137 | 120 |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_levels`) | project ≤ 1.98 | 1.80 | 1.67 | 1.69 | 1.946 |
+| Largest gate voltage at +3 dBm, powered down, V (`buffer_levels`) | project ≤ 1.98 | 1.80 | 1.65 | 1.62 | 1.98012 |
 
-At tt the power-down supply current is 0.083 µA with a 0 dBm carrier and 0.087 µA at +3 dBm (`pa_off`), against the project's 1 µA. With the core's capacitors the load network presents 57.7 + j66.2 Ω to the drain at 2.4 GHz, 49 Ω at 4.8 GHz and 73 Ω at 7.2 GHz (`load_z` at tt).
+At tt the power-down supply current is 0.088 µA with a 0 dBm carrier and 0.091 µA at +3 dBm (`pa_off`), against the project's 1 µA. With the core's capacitors the load network presents 57.7 + j66.2 Ω to the drain at 2.4 GHz, 49 Ω at 4.8 GHz and 73 Ω at 7.2 GHz (`load_z` at tt).
 
 ### 3.1 Figures not met
 
 Every binding row of the specification is met on the schematic at every corner. The items below are not met and stand in `signoff/pending` with these figures.
 
-- The chain does not square a −10 dBm carrier at ss_cold (1.8% driver swing), because the self-biased inverter runs just above its thresholds there. It squares from about −3 dBm.
-- At ff_cold the supply equals the 1.98 V gate ceiling, and the buffer and d1 gates reach 1.994 V enabled and 1.992 V in power-down at +3 dBm.
+- At ff_cold the supply and pd equal the 1.98 V gate ceiling, and in power-down the +3 dBm carrier residue lifts the largest gate voltage of the buffer and d1 to 1.98012 V. Enabled, it stays at 1.946 V.
 - At ff_cold the switch gate, driven by the last stage's 1.8 V devices, swings from −0.08 V to 2.055 V (`pa` at ff_cold), over the same 1.98 V ceiling. No row holds this figure yet.
 - PAE is 24.7% at tt against the 36% stretch goal, because the buffer and driver draw about 19 mW, most of it to switch the 1.2 pF gate.
 - The second harmonic misses the −35 dBc stretch goal at the three outer corners, where the trap detunes with the MIM corners.
@@ -116,12 +115,12 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 | Bench | Run | Figures |
 |---|---|---|
 | `pa` | whole IP, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio` |
-| `pa_gated` | whole IP enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 15 ns | `idle_mw`, `vds_peak_ratio` |
+| `pa_gated` | whole IP enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
 | `pa_off` | whole IP in power-down with 0 dBm and +3 dBm carriers | `current_ua`, `current_3dbm_ua` |
 | `load_z` | AC of the load network with the core's capacitors, from the drain | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm` |
-| `buffer_loop` | buffer loaded by the driver, loop broken at the feedback resistor | `pm_deg` |
-| `buffer_start` | buffer and driver, pd released with a 100 ps edge | `settle_ns` |
-| `buffer_levels` | idle margin over d1, −10 dBm squaring, gate voltages at +3 dBm | `margin_mv`, `swing_pct`, `gate_v`, `gate_pd_v` |
+| `buffer_loop` | whole IP on the package, loop broken at the feedback resistor | `pm_deg` |
+| `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
+| `buffer_levels` | five copies of the chain with core and load, each on its own package: idle margin over d1, −10 dBm squaring, gate voltages at +3 dBm | `margin_mv`, `swing_pct`, `gate_v`, `gate_pd_v` |
 
 The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses three windows of ten cycles before pd rises and refuses a run whose output moves by more than 0.01 dB between the last two. The switching figures are taken where the gate rises through 10% of VDD, and the drain peak is taken from release to the end of the run. Its tests under `tests/` run on synthetic raw files written by `tests/cases/synthetic.py`.
 

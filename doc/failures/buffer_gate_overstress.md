@@ -1,7 +1,19 @@
-# Gate voltage at +3 dBm at ff_cold (open)
+# Gate voltage at +3 dBm at ff_cold
 
-With pd high the input was held at ground by a small nfet, so the coupled carrier swung it about 0.8 V below ground and gates tied to the rails saw up to 2.76 V. Enabled at ff_cold, pdb was kicked 50 mV above the rail by the output swing through the feedback switch and the footer gate, and reached 2.03 V.
+With pd high the input was held at ground by a small nfet, so the coupled carrier swung it about 0.8 V below ground and gates tied to the rails saw up to 2.76 V. The input is now switched in power-down onto a 2.6 pF capacitor held at VDD/4, which leaves about a third of the carrier at the gate and keeps that residue above ground. Head and foot are decoupled, the feedback switch nfet is 1 um and the pd inverter pfet 8 um, so pdb stays at the rail when enabled. At tt, ss_hot, ss_cold and sf_cold every gate stays below 1.81 V in both states.
 
-The input is now switched in power-down onto a 2.6 pF capacitor held at VDD/4. Against the 0.65 pF coupling capacitor this leaves about a third of the carrier at the gate, and the positive level keeps that residue above ground. Head and foot are decoupled, so the residue coupled through the on pfet stays near the rails. The feedback switch nfet is 1 um and the pd inverter pfet 8 um, so pdb stays at the rail when enabled.
+At ff_cold the supply itself is 1.98 V, the limit for every gate of the buffer and d1, so any ripple beyond a rail counts against it. Once the buffer benches fed `vdd` through the package, the IP rail rang to 2.01 V as the carrier started, and the figures were 2.015 V enabled and 1.9915 V in power-down (`buffer_levels`, schematic).
 
-At tt, ss_hot and ss_cold every gate now stays below 1.83 V in both states. At ff_cold the supply itself is 1.98 V, so any ripple beyond a rail counts against the ceiling. The enabled figure of 1.994 V is the buffer output overshooting the supply on its edges, seen by d1's nfet gate against ground. The power-down figure of 1.992 V is the residual carrier on the parked output. Best figures at ff_cold: 1.994 V enabled and 1.992 V in power-down (`buffer_levels`, schematic).
+## Enabled, mended
+
+The enabled figure came from pdb, which followed the ringing rail through the pd inverter, and from d1's pfet, whose gate (the buffer output) reached ground while its source rang above 1.98 V. The pd inverter, the output park and the bodies of the header and feedback switch pfets now sit on the buffer's filtered rail, which stays below 1.94 V. The footer returns to ground through a 43 ohm poly resistor decoupled by 10 pF, so the output's low level rises with the inverter current, and its lowest point is 75 mV at ff_cold. The enabled figure is now 1.946 V at ff_cold. With the standard-threshold inverter, a footer cut from 48 um to 16 um lifted the low level as well (1.966 V), but its drop is a MOS resistance that moves with the corner.
+
+## Power-down, open
+
+The output is parked high in power-down, and the carrier residue couples through the on inverter pfet onto head and out. Parked at the rail, the output rose about 19 mV above the 1.98 V supply at ff_cold, which d1's nfet sees against ground. Three changes were simulated at ff_cold with the low-threshold inverter.
+
+1. The park pfet was widened from 2 um to 8 um. The output still rose to 1.9977 V, because the residue is injected faster than the park can absorb it and head's 2 pF sets the ripple.
+2. The hold capacitor was raised from 2.6 pF to 5.2 pF, which halves the residue at the gate. The figure fell to 1.9922 V.
+3. The output is now parked through a diode-connected pfet in series with the park switch, so it sits about 0.13 V below the rail at ff_cold, and the pd inverter nfet was widened from 2 um to 8 um. The output then stays below 1.88 V, and the largest gate voltage is pd against pdb and the filtered rail against ground, both within 0.12 mV of the supply (1.98012 V).
+
+The last figure is the floor of this row at ff_cold, because pd itself is at 1.98 V against gates and channels tied to ground, and every node tied to a rail carries some residue of the +3 dBm carrier. Best figure at ff_cold: 1.98012 V in power-down (`buffer_levels`, schematic).
