@@ -5,11 +5,11 @@
 .subckt scpa_core drv gate pd drain ser mid trap vdd vddpa vss
 
 * last driver stage
-* 46 and 41 fingers of 6 um into the 1.2 pF switch gate. The pfet is no wider
-* than the nfet, so that the gate falls fast and rises late and the switch is
-* on for about 42% of the cycle, the duty for which the load is tuned.
-xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8 w=276 l=0.15 nf=46 ad=40.0 as=41.8 pd=289 ps=302
-xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8 w=246 l=0.15 nf=41 ad=36.5 as=36.5 pd=264 ps=264
+* Balanced for a fast rise into the 1.2 pF switch gate. The duty is set ahead
+* of it, in the driver. The nfet is low-threshold so that a narrow one turns
+* the switch off fast while loading drv little.
+xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
+xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=280 l=0.15 nf=56 ad=40.6 as=42.0 pd=296 ps=307
 
 * gate clamp, on in power-down
 xclamp gate  pd   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
