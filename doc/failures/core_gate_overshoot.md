@@ -5,13 +5,13 @@ In the `pa` run at ff_cold on the schematic the switch gate, which is the output
 The two excursions have different causes.
 
 1. The gate rises about 50 mV above `vdd` at the start of each turn-off. As drv rises, the last stage's gate-drain overlap and the pfet's channel charge push the gate up before the nfet conducts. The rise is a charge ratio, so it does not shrink with the width of the stage. It was 70 mV with the earlier last stage of 276 um and 246 um.
-2. The gate falls below ground just before each turn-on. The drain falls from its peak at up to 75 V/ns and couples through the switch's gate-drain capacitance while the last stage's nfet holds the gate low.
+2. The gate falls below ground just before each turn-on. The drain falls from its peak at up to about 100 V/ns and couples through the switch's gate-drain capacitance while the last stage's nfet holds the gate low.
 
 The following were simulated on the `pa` bench at ff_cold.
 
 1. A low-threshold last-stage nfet, which conducts earlier on drv's rise, lowered the peak from 2.061 V to 2.047 V.
-2. A d2 pull-up of 60 um to 130 um left the steady-state excursion above `vdd` at 50 to 55 mV.
+2. A d2 pull-up of 60 um, 70 um and 100 um gave peaks of 2.051 V, 2.050 V and 2.045 V.
 3. An inverter driven from drv with a 16 fF to 36 fF MIM capacitor onto the gate, to cancel the kick, changed nothing, because its output moves only after the kick.
-4. A wider last-stage nfet (120 um, 200 um and 276 um) raised the undershoot from -0.132 V to -0.080 V and -0.057 V. It added 0.75 mW and 1.8 mW of driver power at tt, and it shortened the on-time by 3% and 5% of the cycle.
+4. A wider last-stage nfet (120 um, 200 um and 276 um) reduced the undershoot from -0.132 V to -0.080 V and -0.057 V. It added 0.75 mW and 1.8 mW of driver power at tt, and it shortened the on-time by 3% and 5% of the cycle.
 
 No row holds the gate swing yet. What remains is a last stage whose devices tolerate the swing (a cascode, or thick-oxide devices) at the cost of width and driver power, after which the load network must be retuned for the new gate timing.
