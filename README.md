@@ -1,6 +1,6 @@
 # SelfCoupled PA
 
-SelfCoupled PA is a 2.4 GHz class-E power amplifier, delivered as hard IP in SKY130, for the Bluetooth LE radio of a wearable health monitor. It delivers 10 dBm into 50 Ω from one 1.8 V rail. A self-biased inverter squares the carrier, a tapered inverter chain drives a thick-oxide switch with a full 1.8 V gate swing, and the switch drives a class-E load network.
+SelfCoupled PA is a 2.4 GHz class-E power amplifier, delivered as hard IP in SKY130, for the Bluetooth LE radio of a wearable health monitor. It delivers 10 dBm into 50 Ω from one 1.8 V rail. A self-biased inverter squares the carrier, an inverter and a NAND that shortens each pulse by a fixed delay drive a thick-oxide switch with a full 1.8 V gate swing, and the switch drives a class-E load network.
 
 The DC-feed inductor L1 is finite and is inter-wound with the output series inductor L2 as one coupled pair (k = 0.8), with the dots placed so that the fluxes add for current from `vddpa` through the drain to the output. The drain sees L1 alone as its feed inductance, and the pair acts as an autotransformer with turns ratio n = 1 + M/L1 followed by a small leakage inductance. The feed inductance shrinks from an RF choke to 4.4 nH, and the load resistance at the drain is raised by n² toward the output network.
 
@@ -22,7 +22,7 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 | Cell | Contents | Ports |
 |---|---|---|
 | `scpa_buffer` | MIM coupling capacitor, resistive-feedback inverter with offset resistor, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park | `in out pd vdd vss` |
-| `scpa_driver` | tapered inverters d1 and d2 | `in out vdd vss` |
+| `scpa_driver` | inverter d1, two-inverter delay, NAND d2 of d1's output and its delayed copy | `in out vdd vss` |
 | `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp, shunt fill, series Cs, trap Ct and match Cm | `drv gate pd drain ser mid trap vdd vss` |
 | `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser mid trap rfout` |
 | `scpa_top` | wiring of the four blocks | `rfin rfout pd vdd vddpa vss` |
@@ -73,7 +73,7 @@ Every binding row of the specification is met on the schematic at every corner. 
 
 - The chain does not square a −10 dBm carrier at ss_cold (1.8% driver swing), because the self-biased inverter runs just above its thresholds there. It squares from about −3 dBm.
 - At ff_cold the supply equals the 1.98 V gate ceiling, and the buffer and d1 gates reach 1.994 V enabled and 1.992 V in power-down at +3 dBm.
-- At ff_cold the switch gate, driven by the last stage's 1.8 V devices, swings from −0.08 V to 2.055 V (`pa` at ff_cold), over the same 1.98 V ceiling. No row holds this figure yet.
+- At ff_cold the switch gate, driven by the last stage's 1.8 V devices, swings from −0.13 V to 2.05 V (`pa` at ff_cold), over the same 1.98 V ceiling. No row holds this figure yet.
 - PAE is 24.7% at tt against the 36% stretch goal, because the buffer and driver draw about 19 mW, most of it to switch the 1.2 pF gate.
 - The second harmonic misses the −35 dBc stretch goal at the three outer corners, where the trap detunes with the MIM corners.
 
@@ -88,7 +88,7 @@ The load network was tuned on the transient of the whole IP, because the series 
 | Element | Value | Note |
 |---|---|---|
 | Switch | 600 µm, 60 fingers, L 0.5 µm | about 7 Ω on, 260 fF output capacitance |
-| Last driver stage | nfet 276 µm, pfet 246 µm | gate falls fast and rises late, on for 42% of the cycle |
+| Last driver stage | low-threshold nfet 120 µm, pfet 280 µm | balanced, gate rise 60 ps at tt |
 | L1 | 4.39 nH, Q 13 | class-E feed inductance |
 | L2 | 0.429 nH, Q 10, k = 0.8 | n = 1.25 |
 | Inter-winding capacitance | 2 × 20 fF | estimated |
