@@ -43,8 +43,4 @@ xdvs   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=300 l=8 nf=30 ad=43.5 as=43
 * MIM, because the top of L1 rings above 1.98 V on pd edges at ff_cold.
 xdpa   vddpa vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 
-* estimated wiring, drain and gate
-cwd    drain vss  8f
-cwg    gate  vss  15f
-
 .ends scpa_core
