@@ -6,12 +6,15 @@ PYTHON  ?= /usr/bin/python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 CONFIG  := signoff/scpa.toml
+CORE    := signoff/scpa_core.toml
 RUN     := build/signoff/scpa.sim.pa/spec/pa/tt
 PLOT    := $(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
+GDS     := build/gds/scpa_core.gds
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: all setup pa plot test pending clean
+.PHONY: all setup pa plot layout layout-png test pending clean
 
 all: pa
 
@@ -39,11 +42,25 @@ plot: setup
 	$(PLOT)
 
 # ----------------------------------------------------------------------------
+# Drawn core and its picture
+# ----------------------------------------------------------------------------
+
+layout: $(GDS)
+
+$(GDS): layout/scpa_core.tcl
+	mkdir -p build/gds
+	$(MAGIC) layout/scpa_core.tcl
+
+layout-png: $(GDS)
+	$(PYTHON_EXE) layout/scpa_core_png.py $(GDS) doc/scpa_core_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: setup
+test: setup layout
 	$(BIN)/python -m pytest -q tests
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 pending:

@@ -1,0 +1,484 @@
+# ============================================================================
+# scpa_core.tcl : drawn core, last stage, switch, MIM and decoupling
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+
+#                  device           width  length  fingers  multiplier
+set mos(xsw)      {nfet_g5v0d10v5   600    0.5     60       1}
+set mos(xlsn)     {nfet_01v8        276    0.15    46       1}
+set mos(xlsp)     {pfet_01v8        246    0.15    41       1}
+set mos(xclamp)   {nfet_01v8        2      0.15    1        1}
+set mos(xdvf)     {nfet_01v8        500    1       50       4}
+set mos(xdvs)     {nfet_01v8        300    8       30       3}
+
+#                  width  length  count
+set mim(xcsh)     {1      1       1}
+set mim(xcs)      {13.56  13.56   1}
+set mim(xct)      {10.17  10.17   1}
+set mim(xcm)      {4.96   4.96    1}
+set mim(xdpa)     {30     30      33}
+
+# ----------------------------------------------------------------------------
+# Generator geometry
+# ----------------------------------------------------------------------------
+
+# Poly contact offset from the finger end and the shortest gate that sets
+# the finger pitch, as the kit's generator draws them. The generator rounds
+# half the gate to the 5 nm grid, so the pitch is rounded the same way.
+#                      contact  shortest
+set kit(nfet_01v8)      {0.275   0.185}
+set kit(pfet_01v8)      {0.32    0.185}
+set kit(nfet_g5v0d10v5) {0.275   0}
+
+proc ongrid {value} {expr {round($value * 200.0) / 200.0}}
+
+proc area {layer x1 y1 x2 y2} {
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    paint $layer
+}
+
+proc via {type x1 y1 x2 y2} {
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    sky130::${type}_draw
+}
+
+# Generate one row of a transistor in its ring and keep its geometry.
+proc mos {name args} {
+    global mos kit geo
+    lassign $mos($name) device width length fingers multiplier
+    lassign $kit($device) contact shortest
+    set finger [expr {double($width) / $fingers}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $finger \
+        l $length nf $fingers m 1 guard 1 full_metal 1 {*}$args]
+    set ring {}
+    foreach value [cellname list property $cell FIXED_BBOX] {
+        lappend ring [magic::i2u $value]
+    }
+    set geo($name) [dict create cell $cell finger $finger fingers $fingers \
+        multiplier $multiplier pad [expr {$finger / 2 + $contact}] ring $ring \
+        pitch [expr {0.01 * (round(100 * max($length, $shortest) + 1e-6) + 29)}]]
+}
+
+# Place a generated cell with its origin at x, y.
+proc put {name cell x y} {
+    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    getcell $cell child 0 0
+    identify $name
+}
+
+proc place {name x y} {
+    global geo
+    set x [ongrid $x]
+    set y [ongrid $y]
+    put $name [dict get $geo($name) cell] $x $y
+    lassign [dict get $geo($name) ring] x1 y1 x2 y2
+    dict set geo($name) x $x
+    dict set geo($name) y $y
+    dict set geo($name) box [list [expr {$x + $x1}] [expr {$y + $y1}] \
+        [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+proc half {name dimension} {
+    global geo
+    lassign [dict get $geo($name) ring] x1 y1 x2 y2
+    expr {$dimension eq "x" ? $x2 : $y2}
+}
+
+proc value {name key} {
+    global geo
+    dict get $geo($name) $key
+}
+
+proc stripe {name index} {
+    global geo
+    dict with geo($name) {
+        return [ongrid [expr {$x + ($index - $fingers / 2.0) * $pitch}]]
+    }
+}
+
+# Via1 on every second stripe from the first, over y1 to y2 about the
+# device centre, joined by a metal2 strap.
+proc strap {name first y1 y2 {every 2}} {
+    set centre [value $name y]
+    set fingers [value $name fingers]
+    for {set index $first} {$index <= $fingers} {incr index $every} {
+        set x [stripe $name $index]
+        area m1 [expr {$x - 0.13}] [expr {$centre + $y1 - 0.05}] \
+            [expr {$x + 0.13}] [expr {$centre + $y2 + 0.05}]
+        area via1 [expr {$x - 0.13}] [expr {$centre + $y1}] \
+            [expr {$x + 0.13}] [expr {$centre + $y2}]
+        lappend used $x
+    }
+    area m2 [expr {[lindex $used 0] - 0.13}] [expr {$centre + $y1 - 0.05}] \
+        [expr {[lindex $used end] + 0.13}] [expr {$centre + $y2 + 0.05}]
+}
+
+# Carry a strap up one metal, with vias over the stripes between the ones
+# that the strap contacts.
+proc stack {name first y1 y2 metal} {
+    set centre [value $name y]
+    set via [dict get {m3 via2 m4 via3} $metal]
+    set fingers [value $name fingers]
+    for {set index $first} {$index < $fingers} {incr index 2} {
+        set x [stripe $name $index]
+        via $via [expr {$x - 0.16}] [expr {$centre + $y1}] [expr {$x + 0.16}] [expr {$centre + $y2}]
+        lappend used $x
+    }
+    area $metal [expr {[lindex $used 0] - 0.5}] [expr {$centre + $y1 - 0.05}] \
+        [expr {[lindex $used end] + 0.5}] [expr {$centre + $y2 + 0.05}]
+}
+
+# Place a MIM capacitor with the lower left corner of its bottom plate at x, y.
+# Returns the plate corners and the right edge of the bottom-plate contact.
+proc capacitor {name x y} {
+    global mim
+    lassign $mim($name) width length
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
+    set plate {}
+    foreach value [cellname list property $cell FIXED_BBOX] {
+        lappend plate [magic::i2u $value]
+    }
+    lassign $plate x1 y1 x2 y2
+    put $name $cell [expr {$x - $x1}] [expr {$y - $y1}]
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}] [magic::i2u $bx2]]
+}
+
+proc label_port {name layer index x1 y1 x2 y2} {
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    label $name c $layer
+    port make $index
+}
+
+box values 0 0 0 0
+load scpa_core
+
+# ----------------------------------------------------------------------------
+# Class-E switch
+# ----------------------------------------------------------------------------
+
+mos xsw viagl 100 viagr 100
+place xsw 0 0
+lassign [value xsw box] sx1 sy1 sx2 sy2
+set finger [value xsw finger]
+set pad    [value xsw pad]
+set inner1 [expr {$sx1 + 0.4}]
+set inner2 [expr {$sx2 - 0.4}]
+
+# gate bars at both finger ends, joined by metal3 links at both sides
+foreach side {1 -1} {
+    set near [expr {$side * ($pad - 0.115)}]
+    set far  [expr {$side * ($sy2 + 1.2)}]
+    set lower [expr {min($near, $far)}]
+    set upper [expr {max($near, $far)}]
+    area m1 $inner1 $lower $inner2 $upper
+    set metal [expr {$side * ($pad + 0.15)}]
+    area m2 [expr {$sx1 - 3.2}] [expr {min($metal, $far)}] [expr {$sx2 + 3.2}] [expr {max($metal, $far)}]
+    area via1 [expr {$inner1 + 0.1}] [expr {$side > 0 ? $pad + 0.2 : $lower + 0.065}] \
+        [expr {$inner2 - 0.1}] [expr {$side > 0 ? $upper - 0.065 : -$pad - 0.2}]
+    foreach x [list [expr {$sx1 - 2.2}] [expr {$sx2 + 2.2}]] {
+        via via2 [expr {$x - 0.9}] [expr {min($metal, $far) + 0.15}] [expr {$x + 0.9}] [expr {max($metal, $far) - 0.15}]
+    }
+}
+foreach x [list [expr {$sx1 - 2.2}] [expr {$sx2 + 2.2}]] {
+    area m3 [expr {$x - 1.0}] [expr {$sy1 - 1.2}] [expr {$x + 1.0}] [expr {$sy2 + 1.2}]
+}
+set gate_top [expr {$sy2 + 1.2}]
+set gate_low [expr {$pad + 0.15}]
+set gate_bottom [expr {$sy1 - 1.2}]
+
+# Source and drain take thin straps, because a strap over the fingers couples
+# the drain to every source stripe under it. The drain strap runs across the
+# middle of the fingers, away from both gate bars.
+set band 1.5
+set rail1 [expr {$sx1 - 6.5}]
+set rail2 [expr {$sx1 - 4.5}]
+
+# source strap on the even stripes, tied to the ring and the vss rail
+set source2 [expr {$finger / 2 - 0.1}]
+set source1 [expr {$source2 - $band}]
+strap xsw 0 $source1 $source2
+stack xsw 1 $source1 $source2 m3
+foreach x [list $sx1 $sx2] {
+    area m1 [expr {$x - 0.13}] [expr {$source1 - 0.05}] [expr {$x + 0.13}] [expr {$source2 + 0.05}]
+    area via1 [expr {$x - 0.13}] $source1 [expr {$x + 0.13}] $source2
+}
+area m2 $rail1 [expr {$source1 - 0.05}] [expr {$sx2 + 0.2}] [expr {$source2 + 0.05}]
+via via2 [expr {$rail1 + 0.1}] $source1 [expr {$rail2 - 0.1}] $source2
+
+# drain strap on the odd stripes, out to the drain pad under the gate link
+set pad1 [expr {$sx2 + 4.2}]
+set pad2 [expr {$sx2 + 7.0}]
+set drain2 [expr {$band / 2 + 0.05}]
+set drain1 [expr {-$drain2}]
+strap xsw 1 [expr {$drain1 + 0.05}] [expr {$drain2 - 0.05}]
+stack xsw 2 [expr {$drain1 + 0.05}] [expr {$drain2 - 0.05}] m3
+stack xsw 2 [expr {$drain1 + 0.05}] [expr {$drain2 - 0.05}] m4
+area m2 [stripe xsw 1] $drain1 $pad2 $drain2
+area m4 [expr {$sx1 + 0.5}] $drain1 $pad2 $drain2
+via via2 [expr {$pad1 + 0.1}] [expr {$drain1 + 0.05}] [expr {$pad2 - 0.1}] [expr {$drain2 - 0.05}]
+area m3 $pad1 $drain1 $pad2 $drain2
+via via3 [expr {$pad1 + 0.15}] [expr {$drain1 + 0.05}] [expr {$pad2 - 0.15}] [expr {$drain2 - 0.05}]
+
+# ----------------------------------------------------------------------------
+# Last driver stage
+# ----------------------------------------------------------------------------
+
+# Short fingers take their poly contacts at alternate ends, so both rows of
+# contacts are strapped. The ring metal covers the upper part of each side
+# only, to let the lower strap out to the side links.
+mos xlsn viagl -60 viagr -60
+mos xlsp viagl -60 viagr -60
+set base [expr {$gate_top + 1.6}]
+set gap 2.5
+place xlsn [expr {-$gap / 2 - [half xlsn x]}] [expr {$base + [half xlsn y]}]
+place xlsp [expr {$gap / 2 + [half xlsp x]}] [expr {$base + [half xlsp y]}]
+set drv_bottom [expr {max([lindex [value xlsn box] 3], [lindex [value xlsp box] 3]) + 0.25}]
+set drv_top [expr {$drv_bottom + 1.0}]
+
+foreach name {xlsn xlsp} {
+    lassign [value $name box] x1 y1 x2 y2
+    set centre [value $name y]
+    set finger [value $name finger]
+    set pad [value $name pad]
+    set fingers [value $name fingers]
+
+    # output on the odd stripes, each dropped onto the switch gate bar
+    set low [expr {$centre - $finger / 2 + 0.1}]
+    for {set index 1} {$index <= $fingers} {incr index 2} {
+        set x [stripe $name $index]
+        area m1 [expr {$x - 0.13}] [expr {$low - 0.05}] [expr {$x + 0.13}] [expr {$low + $band + 0.05}]
+        area via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$low + $band}]
+        area m2 [expr {$x - 0.13}] [expr {$gate_top - 1.0}] [expr {$x + 0.13}] [expr {$low + $band + 0.05}]
+    }
+
+    # supply on the even stripes and the ring
+    set supply2 [expr {$finger / 2 - 0.1}]
+    set supply1 [expr {$supply2 - $band}]
+    strap $name 0 $supply1 $supply2
+    stack $name 1 $supply1 $supply2 m3
+    foreach x [list $x1 $x2] {
+        area m1 [expr {$x - 0.13}] [expr {$centre + $supply1 - 0.05}] [expr {$x + 0.13}] [expr {$centre + $supply2 + 0.05}]
+        area via1 [expr {$x - 0.13}] [expr {$centre + $supply1}] [expr {$x + 0.13}] [expr {$centre + $supply2}]
+    }
+    area m2 [expr {$x1 - 0.2}] [expr {$centre + $supply1 - 0.05}] [expr {$x2 + 0.2}] [expr {$centre + $supply2 + 0.05}]
+    dict set geo($name) supply [list [expr {$centre + $supply1 - 0.05}] [expr {$centre + $supply2 + 0.05}]]
+
+    # drv on both rows of poly contacts, up to the drv bar
+    area m1 [expr {$x1 - 1.1}] [expr {$centre - $pad - 0.115}] [expr {$x2 + 1.1}] [expr {$centre - $pad + 0.115}]
+    area m1 [expr {$x1 + 0.4}] [expr {$centre + $pad - 0.115}] [expr {$x2 - 0.4}] $drv_top
+    area via1 [expr {$x1 + 0.5}] [expr {$drv_bottom + 0.1}] [expr {$x2 - 0.5}] [expr {$drv_top - 0.1}]
+    foreach x [list [expr {$x1 - 0.85}] [expr {$x2 + 0.85}]] {
+        area m1 [expr {$x - 0.25}] [expr {$centre - $pad - 0.115}] [expr {$x + 0.25}] $drv_top
+        area via1 [expr {$x - 0.23}] [expr {$drv_bottom + 0.1}] [expr {$x + 0.23}] [expr {$drv_top - 0.1}]
+    }
+}
+lassign [value xlsn box] nx1 ny1 nx2 ny2
+lassign [value xlsp box] px1 py1 px2 py2
+area m2 [expr {$nx1 - 1.1}] $drv_bottom [expr {$px2 + 1.1}] $drv_top
+area m2 [expr {min($sx1 - 3.2, $nx1)}] $gate_low [expr {max($sx2 + 3.2, $px2)}] $gate_top
+
+# nfet source west to the vss rail, pfet source east to the vdd trunk
+lassign [value xlsn supply] supply1 supply2
+area m3 $rail1 $supply1 [expr {$nx2 - 0.5}] $supply2
+lassign [value xlsp supply] vdd1 vdd2
+set island1 [expr {max($pad1, $px2 + 1.5)}]
+set island2 [expr {$island1 + 2.8}]
+area m3 [expr {$px1 + 0.5}] $vdd1 $island2 $vdd2
+via via3 [expr {$island1 + 0.15}] [expr {$vdd1 + 0.05}] [expr {$island2 - 0.15}] [expr {$vdd2 - 0.05}]
+
+# ----------------------------------------------------------------------------
+# Gate clamp
+# ----------------------------------------------------------------------------
+
+mos xclamp viagl 100 viagr 100
+place xclamp [expr {$sx1 + 4.0}] [expr {$gate_bottom - 2.0 - [half xclamp y]}]
+lassign [value xclamp box] cx1 cy1 cx2 cy2
+set centre [value xclamp y]
+set finger [value xclamp finger]
+set pad [value xclamp pad]
+set source [stripe xclamp 0]
+set drain [stripe xclamp 1]
+strap xclamp 1 [expr {-$finger / 2 + 0.1}] [expr {$finger / 2 - 0.1}]
+area m2 [expr {$drain - 0.13}] [expr {$centre - $finger / 2 + 0.05}] [expr {$drain + 0.13}] [expr {$gate_bottom + 0.5}]
+strap xclamp 0 [expr {-$finger / 2 + 0.1}] [expr {$finger / 2 - 0.1}]
+area m1 [expr {$cx1 - 0.13}] [expr {$centre - $finger / 2 + 0.05}] [expr {$cx1 + 0.13}] [expr {$centre + $finger / 2 - 0.05}]
+area via1 [expr {$cx1 - 0.13}] [expr {$centre - $finger / 2 + 0.1}] [expr {$cx1 + 0.13}] [expr {$centre + $finger / 2 - 0.1}]
+area m2 [expr {$cx1 - 2.5}] [expr {$centre - $finger / 2 + 0.05}] [expr {$source + 0.13}] [expr {$centre + $finger / 2 - 0.05}]
+via via2 [expr {$cx1 - 2.4}] [expr {$centre - $finger / 2 + 0.15}] [expr {$cx1 - 1.1}] [expr {$centre + $finger / 2 - 0.15}]
+set clamp_vss [list [expr {$cx1 - 2.5}] [expr {$cx1 - 1.0}] [expr {$centre + $finger / 2 - 0.05}]]
+area m1 [expr {[value xclamp x] - 0.3}] [expr {$centre + $pad - 0.115}] [expr {[value xclamp x] + 0.3}] [expr {$centre + $pad + 0.2}]
+set pd_pad [list [expr {[value xclamp x] - 0.3}] [expr {$cy1 - 1.5}] [expr {[value xclamp x] + 0.3}] [expr {$centre - $pad + 0.115}]]
+area m1 {*}$pd_pad
+
+# ----------------------------------------------------------------------------
+# Shunt fill
+# ----------------------------------------------------------------------------
+
+# The vddpa bank starts below the clamp, and the plate of every capacitor on
+# vss reaches down to its bottom-plate sheet.
+set top [expr {[lindex $pd_pad 1] - 2.5}]
+set shunt [capacitor xcsh [expr {$pad2 + 1.5}] [expr {-[lindex $mim(xcsh) 1] / 2 - 0.2}]]
+lassign $shunt hx1 hy1 hx2 hy2
+area m3 $hx1 $top [expr {$hx1 + 1.4}] $hy1
+area m4 $pad2 -0.3 [expr {($hx1 + $hx2) / 2}] 0.3
+
+# ----------------------------------------------------------------------------
+# vdd decoupling banks
+# ----------------------------------------------------------------------------
+
+# Every row is drawn as its own device in its own ring, so that no diffusion
+# is more than 15 um from a substrate tap. Neighbouring rows share the ring.
+proc bank {name left bottom} {
+    global geo
+    mos $name viagt 100 viagb 100
+    set rows [value $name multiplier]
+    set height [expr {2 * [half $name y]}]
+    set finger [value $name finger]
+    set pad [value $name pad]
+    set pitch [value $name pitch]
+    for {set index 0} {$index < $rows} {incr index} {
+        set y [expr {$bottom + ($index + 0.5) * $height}]
+        place $name [expr {$left + [half $name x]}] $y
+        identify ${name}_$index
+        lassign [value $name box] x1 y1 x2 y2
+
+        # source and drain through the ring sheet to the vss plane
+        strap $name 0 [expr {-$finger / 2 + 0.1}] [expr {$finger / 2 - 0.1}] 1
+        for {set gate 0} {$gate < [value $name fingers]} {incr gate} {
+            set x [expr {[stripe $name $gate] + $pitch / 2}]
+            via via2 [expr {$x - ($pitch - 0.9) / 2}] [expr {$y - $finger / 2 + 0.2}] \
+                [expr {$x + ($pitch - 0.9) / 2}] [expr {$y + $finger / 2 - 0.2}]
+        }
+        foreach ring [list $y1 $y2] {
+            area m1 [expr {$x1 + 0.45}] [expr {$ring - 0.13}] [expr {$x2 - 0.45}] [expr {$ring + 0.13}]
+            area via1 [expr {$x1 + 0.5}] [expr {$ring - 0.13}] [expr {$x2 - 0.5}] [expr {$ring + 0.13}]
+        }
+        area m2 [expr {$x1 + 0.4}] [expr {$y1 - 0.5}] [expr {$x2 - 0.4}] [expr {$y2 + 0.5}]
+
+        # gate contacts out to the vdd rails at both sides
+        foreach side {-1 1} {
+            set bar [expr {$y + $side * $pad}]
+            area m1 [expr {$x1 - 1.6}] [expr {$bar - 0.115}] [expr {$x2 + 1.6}] [expr {$bar + 0.115}]
+            foreach x [list [expr {$x1 - 1.1}] [expr {$x2 + 1.1}]] {
+                area m1 [expr {$x - 0.45}] [expr {$bar - 0.13}] [expr {$x + 0.45}] [expr {$bar + 0.13}]
+                area via1 [expr {$x - 0.4}] [expr {$bar - 0.13}] [expr {$x + 0.4}] [expr {$bar + 0.13}]
+            }
+        }
+    }
+
+    # vdd rails up to the vdd plane in metal4
+    set top [expr {$bottom + $rows * $height}]
+    dict set geo($name) box [list $x1 $bottom $x2 $top]
+    foreach x [list [expr {$x1 - 1.1}] [expr {$x2 + 1.1}]] {
+        area m2 [expr {$x - 0.5}] [expr {$bottom + 0.3}] [expr {$x + 0.5}] [expr {$top - 0.3}]
+        set y [expr {($bottom + $top) / 2}]
+        via via2 [expr {$x - 0.45}] [expr {$y - 0.6}] [expr {$x + 0.45}] [expr {$y + 0.6}]
+        area m3 [expr {$x - 0.5}] [expr {$y - 0.7}] [expr {$x + 0.5}] [expr {$y + 0.7}]
+        via via3 [expr {$x - 0.45}] [expr {$y - 0.6}] [expr {$x + 0.45}] [expr {$y + 0.6}]
+    }
+    area m4 [expr {$x1 - 1.6}] [expr {$bottom - 0.5}] [expr {$x2 + 1.6}] [expr {$top + 0.5}]
+    area m3 [expr {$x1 - 0.2}] [expr {$bottom - 0.5}] [expr {$x2 + 0.2}] [expr {$top + 0.5}]
+}
+
+# short-channel bank beside the last stage, long-channel bank above both
+set fast_left [expr {max([lindex $shunt 4], $island2) + 3.5}]
+bank xdvf $fast_left [expr {$top + 2.0}]
+lassign [value xdvf box] fx1 fy1 fx2 fy2
+set slow_bottom [expr {max($fy2, $drv_top) + 3.0}]
+bank xdvs [expr {$rail2 + 3.5}] $slow_bottom
+lassign [value xdvs box] vx1 vy1 vx2 vy2
+
+# vss plane down to the vddpa bank, vdd plane up to the long-channel bank
+area m3 [expr {$fx1 - 0.2}] $top [expr {$fx2 + 0.2}] $slow_bottom
+area m4 [expr {$fx1 - 1.6}] $fy2 [expr {$fx2 + 1.6}] $slow_bottom
+area m4 $island1 $vdd1 [expr {$fx1 - 1.6}] $vdd2
+
+# vss rail from the vddpa bank to the last-stage nfet
+area m3 $rail1 $top $rail2 [lindex [value xlsn supply] 1]
+area m3 [lindex $clamp_vss 0] $top [lindex $clamp_vss 1] [lindex $clamp_vss 2]
+
+# ----------------------------------------------------------------------------
+# Series, trap and match capacitors
+# ----------------------------------------------------------------------------
+
+set floor [expr {$top + 1.6}]
+set trap [capacitor xct [expr {$fx2 + 5.0}] $floor]
+set series [capacitor xcs [expr {[lindex $trap 4] + 2.5}] $floor]
+set match [capacitor xcm [expr {[lindex $series 4] + 2.5}] $floor]
+foreach cap [list $trap $match] {
+    lassign $cap x1 y1 x2 y2
+    area m3 $x1 $top [expr {$x1 + 1.4}] $y1
+}
+
+# bottom plate of the series capacitor to the top plate of the match one
+lassign $series ex1 ey1 ex2 ey2 eright
+lassign $match mx1 my1 mx2 my2
+area m4 [expr {$eright - 1.0}] [expr {($my1 + $my2) / 2 - 0.5}] [expr {($mx1 + $mx2) / 2}] [expr {($my1 + $my2) / 2 + 0.5}]
+
+# ----------------------------------------------------------------------------
+# vddpa decoupling bank
+# ----------------------------------------------------------------------------
+
+# Units are tiled below the rest of the core, as many columns as fit under
+# the long-channel bank, on one metal3 sheet that is their bottom plate.
+lassign $mim(xdpa) width length count
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
+set plate {}
+foreach value [cellname list property $unit FIXED_BBOX] {
+    lappend plate [magic::i2u $value]
+}
+lassign $plate ux1 uy1 ux2 uy2
+put xdpa_0 $unit 0 0
+select cell xdpa_0
+lassign [box values] bx1 by1 bx2 by2
+delete
+set pitch_x [magic::i2u [expr {$bx2 - $bx1}]]
+set pitch_y [expr {$uy2 - $uy1 + 1.0}]
+set columns [expr {max(1, min($count, int(($vx2 + 1.6 - $rail1) / $pitch_x)))}]
+set rows [expr {($count + $columns - 1) / $columns}]
+set columns [expr {($count + $rows - 1) / $rows}]
+set origin_x [expr {$rail1 - $ux1}]
+set origin_y [expr {$top - $uy2}]
+for {set index 0} {$index < $count} {incr index} {
+    put xdpa_$index $unit [expr {$origin_x + ($index % $columns) * $pitch_x}] \
+        [expr {$origin_y - ($index / $columns) * $pitch_y}]
+}
+set bank_bottom [expr {$top - $rows * $pitch_y + 1.0}]
+set bank_right [expr {$rail1 + $columns * $pitch_x}]
+area m3 $rail1 $bank_bottom $bank_right $top
+
+# top plates joined by columns and a bar along the bottom
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {$origin_x + $column * $pitch_x + ($ux1 + $ux2) / 2}]
+    area m4 [expr {$x - $width / 3}] [expr {$bank_bottom - 3.0}] [expr {$x + $width / 3}] $origin_y
+}
+area m4 $rail1 [expr {$bank_bottom - 3.0}] $bank_right [expr {$bank_bottom - 1.0}]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+proc middle {box} {
+    lassign $box x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2 - 0.5}] [expr {($y1 + $y2) / 2 - 0.5}] \
+        [expr {($x1 + $x2) / 2 + 0.5}] [expr {($y1 + $y2) / 2 + 0.5}]
+}
+
+label_port drv   m2 1  -0.5 $drv_bottom 0.5 $drv_top
+label_port gate  m2 2  -0.5 $gate_low 0.5 $gate_top
+label_port pd    m1 3  {*}$pd_pad
+label_port drain m4 4  $pad1 $drain1 $pad2 $drain2
+label_port ser   m4 5  {*}[middle $series]
+label_port mid   m4 6  {*}[middle $match]
+label_port trap  m4 7  {*}[middle $trap]
+label_port vdd   m4 8  $island1 $vdd1 $island2 $vdd2
+label_port vddpa m4 9  $rail1 [expr {$bank_bottom - 3.0}] [expr {$rail1 + 2.0}] [expr {$bank_bottom - 1.0}]
+label_port vss   m3 10 $rail1 $source1 $rail2 $source2
+
+gds write build/gds/scpa_core.gds
+quit -noprompt
