@@ -20,6 +20,9 @@ xpa    rfin rfout pd vdd vddpa 0 scpa_top
 rload  rfout  0  50
 
 .include cells/scpa_top.spice
+.include cells/scpa_buffer.spice
+.include cells/scpa_driver.spice
+.include cells/scpa_load.spice
 .include benches/package.spice
 
 .save v(rfout) v(xpa.drain) v(xpa.gate) v(pd) v(rfin) v(vdd) v(vddpa) i(vsense) i(vdd) i(vddpa)
