@@ -169,17 +169,19 @@ set pad    [value xsw pad]
 set inner1 [expr {$sx1 + 0.4}]
 set inner2 [expr {$sx2 - 0.4}]
 
-# gate bars at both finger ends, joined by metal3 links at both sides
+# Gate bars at both finger ends, joined by metal3 links at both sides. The
+# metal1 stays on the row of poly contacts and metal2 crosses the ring, to
+# keep the gate off the ring's local interconnect.
 foreach side {1 -1} {
-    set near [expr {$side * ($pad - 0.115)}]
-    set far  [expr {$side * ($sy2 + 1.2)}]
-    set lower [expr {min($near, $far)}]
-    set upper [expr {max($near, $far)}]
-    area m1 $inner1 $lower $inner2 $upper
-    set metal [expr {$side * ($pad + 0.15)}]
+    set far [expr {$side * ($sy2 + 1.2)}]
+    set b1 [expr {$side * ($pad - 0.135)}]
+    set b2 [expr {$side * ($pad + 0.18)}]
+    area m1 $inner1 [expr {min($b1, $b2)}] $inner2 [expr {max($b1, $b2)}]
+    set v1 [expr {$side * ($pad - 0.11)}]
+    set v2 [expr {$side * ($pad + 0.15)}]
+    area via1 [expr {$inner1 + 0.1}] [expr {min($v1, $v2)}] [expr {$inner2 - 0.1}] [expr {max($v1, $v2)}]
+    set metal [expr {$side * ($pad - 0.16)}]
     area m2 [expr {$sx1 - 3.2}] [expr {min($metal, $far)}] [expr {$sx2 + 3.2}] [expr {max($metal, $far)}]
-    area via1 [expr {$inner1 + 0.1}] [expr {$side > 0 ? $pad + 0.2 : $lower + 0.065}] \
-        [expr {$inner2 - 0.1}] [expr {$side > 0 ? $upper - 0.065 : -$pad - 0.2}]
     foreach x [list [expr {$sx1 - 2.2}] [expr {$sx2 + 2.2}]] {
         via via2 [expr {$x - 0.9}] [expr {min($metal, $far) + 0.15}] [expr {$x + 0.9}] [expr {max($metal, $far) - 0.15}]
     }
@@ -188,7 +190,7 @@ foreach x [list [expr {$sx1 - 2.2}] [expr {$sx2 + 2.2}]] {
     area m3 [expr {$x - 1.0}] [expr {$sy1 - 1.2}] [expr {$x + 1.0}] [expr {$sy2 + 1.2}]
 }
 set gate_top [expr {$sy2 + 1.2}]
-set gate_low [expr {$pad + 0.15}]
+set gate_low [expr {$pad - 0.16}]
 set gate_bottom [expr {$sy1 - 1.2}]
 
 # Source and drain take thin straps, because a strap over the fingers couples
@@ -199,7 +201,7 @@ set rail1 [expr {$sx1 - 6.5}]
 set rail2 [expr {$sx1 - 4.5}]
 
 # source strap on the even stripes, tied to the ring and the vss rail
-set source2 [expr {$finger / 2 - 0.1}]
+set source2 [expr {$finger / 2 - 0.4}]
 set source1 [expr {$source2 - $band}]
 strap xsw 0 $source1 $source2
 stack xsw 1 $source1 $source2 m3
