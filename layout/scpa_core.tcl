@@ -122,7 +122,7 @@ proc stack {name first y1 y2 metal} {
     set centre [value $name y]
     set via [dict get {m3 via2 m4 via3} $metal]
     set fingers [value $name fingers]
-    for {set index $first} {$index < $fingers} {incr index 2} {
+    for {set index $first} {$index <= $fingers} {incr index 2} {
         set x [stripe $name $index]
         via $via [expr {$x - 0.16}] [expr {$centre + $y1}] [expr {$x + 0.16}] [expr {$centre + $y2}]
         lappend used $x
@@ -227,58 +227,78 @@ area m3 $pad1 $drain1 $pad2 $drain2
 via via3 [expr {$pad1 + 0.15}] [expr {$drain1 + 0.05}] [expr {$pad2 - 0.15}] [expr {$drain2 - 0.05}]
 
 # ----------------------------------------------------------------------------
-# Last driver stage
+# Last driver stage and gate clamp
 # ----------------------------------------------------------------------------
 
-# Short fingers take their poly contacts at alternate ends, so both rows of
-# contacts are strapped. The ring metal covers the upper part of each side
-# only, to let the lower strap out to the side links.
-mos xlsn viagl -60 viagr -60
-mos xlsp viagl -60 viagr -60
-set base [expr {$gate_top + 1.6}]
-set gap 2.5
-place xlsn [expr {-$gap / 2 - [half xlsn x]}] [expr {$base + [half xlsn y]}]
-place xlsp [expr {$gap / 2 + [half xlsp x]}] [expr {$base + [half xlsp y]}]
-set drv_bottom [expr {max([lindex [value xlsn box] 3], [lindex [value xlsp box] 3]) + 0.25}]
-set drv_top [expr {$drv_bottom + 1.0}]
-
-foreach name {xlsn xlsp} {
+# Output stripes dropped one by one onto a switch gate bar at the near end of
+# the fingers, supply on a strap at the far end, and the input taken from both
+# rows of poly contacts to an input bar beyond the far end. Side is 1 for a
+# gate bar below the device and -1 for one above.
+proc driver {name side reach input1 input2} {
+    global band geo
     lassign [value $name box] x1 y1 x2 y2
     set centre [value $name y]
     set finger [value $name finger]
     set pad [value $name pad]
     set fingers [value $name fingers]
+    set width [expr {min($band, ($finger - 0.8) / 2)}]
 
-    # output on the odd stripes, each dropped onto the switch gate bar
-    set low [expr {$centre - $finger / 2 + 0.1}]
+    # output on the odd stripes
+    set near [expr {$centre - $side * ($finger / 2 - 0.1)}]
+    set inner [expr {$near + $side * $width}]
+    set low [expr {min($near, $inner)}]
+    set high [expr {max($near, $inner)}]
     for {set index 1} {$index <= $fingers} {incr index 2} {
         set x [stripe $name $index]
-        area m1 [expr {$x - 0.13}] [expr {$low - 0.05}] [expr {$x + 0.13}] [expr {$low + $band + 0.05}]
-        area via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$low + $band}]
-        area m2 [expr {$x - 0.13}] [expr {$gate_top - 1.0}] [expr {$x + 0.13}] [expr {$low + $band + 0.05}]
+        area m1 [expr {$x - 0.13}] [expr {$low - 0.05}] [expr {$x + 0.13}] [expr {$high + 0.05}]
+        area via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+        area m2 [expr {$x - 0.13}] [expr {min($reach, $low - 0.05)}] [expr {$x + 0.13}] [expr {max($reach, $high + 0.05)}]
     }
 
     # supply on the even stripes and the ring
-    set supply2 [expr {$finger / 2 - 0.1}]
-    set supply1 [expr {$supply2 - $band}]
-    strap $name 0 $supply1 $supply2
-    stack $name 1 $supply1 $supply2 m3
+    set far [expr {$side * ($finger / 2 - 0.1)}]
+    set low [expr {min($far, $far - $side * $width)}]
+    set high [expr {max($far, $far - $side * $width)}]
+    strap $name 0 $low $high
+    stack $name 1 $low $high m3
     foreach x [list $x1 $x2] {
-        area m1 [expr {$x - 0.13}] [expr {$centre + $supply1 - 0.05}] [expr {$x + 0.13}] [expr {$centre + $supply2 + 0.05}]
-        area via1 [expr {$x - 0.13}] [expr {$centre + $supply1}] [expr {$x + 0.13}] [expr {$centre + $supply2}]
+        area m1 [expr {$x - 0.13}] [expr {$centre + $low - 0.05}] [expr {$x + 0.13}] [expr {$centre + $high + 0.05}]
+        area via1 [expr {$x - 0.13}] [expr {$centre + $low}] [expr {$x + 0.13}] [expr {$centre + $high}]
     }
-    area m2 [expr {$x1 - 0.2}] [expr {$centre + $supply1 - 0.05}] [expr {$x2 + 0.2}] [expr {$centre + $supply2 + 0.05}]
-    dict set geo($name) supply [list [expr {$centre + $supply1 - 0.05}] [expr {$centre + $supply2 + 0.05}]]
+    area m2 [expr {$x1 - 0.2}] [expr {$centre + $low - 0.05}] [expr {$x2 + 0.2}] [expr {$centre + $high + 0.05}]
+    dict set geo($name) supply [list [expr {$centre + $low - 0.05}] [expr {$centre + $high + 0.05}]]
 
-    # drv on both rows of poly contacts, up to the drv bar
-    area m1 [expr {$x1 - 1.1}] [expr {$centre - $pad - 0.115}] [expr {$x2 + 1.1}] [expr {$centre - $pad + 0.115}]
-    area m1 [expr {$x1 + 0.4}] [expr {$centre + $pad - 0.115}] [expr {$x2 - 0.4}] $drv_top
-    area via1 [expr {$x1 + 0.5}] [expr {$drv_bottom + 0.1}] [expr {$x2 - 0.5}] [expr {$drv_top - 0.1}]
+    # input on both rows of poly contacts, the near row through side links
+    set edge [expr {$side > 0 ? $input2 : $input1}]
+    set row [expr {$centre - $side * $pad}]
+    area m1 [expr {$x1 - 1.1}] [expr {$row - 0.115}] [expr {$x2 + 1.1}] [expr {$row + 0.115}]
+    set row [expr {$centre + $side * $pad}]
+    area m1 [expr {$x1 + 0.4}] [expr {min($row - $side * 0.115, $edge)}] [expr {$x2 - 0.4}] [expr {max($row - $side * 0.115, $edge)}]
+    area via1 [expr {$x1 + 0.5}] [expr {$input1 + 0.1}] [expr {$x2 - 0.5}] [expr {$input2 - 0.1}]
     foreach x [list [expr {$x1 - 0.85}] [expr {$x2 + 0.85}]] {
-        area m1 [expr {$x - 0.25}] [expr {$centre - $pad - 0.115}] [expr {$x + 0.25}] $drv_top
-        area via1 [expr {$x - 0.23}] [expr {$drv_bottom + 0.1}] [expr {$x + 0.23}] [expr {$drv_top - 0.1}]
+        set row [expr {$centre - $side * ($pad + 0.115)}]
+        area m1 [expr {$x - 0.25}] [expr {min($row, $edge)}] [expr {$x + 0.25}] [expr {max($row, $edge)}]
+        area via1 [expr {$x - 0.23}] [expr {$input1 + 0.1}] [expr {$x + 0.23}] [expr {$input2 - 0.1}]
     }
+    area m2 [expr {$x1 - 1.1}] $input1 [expr {$x2 + 1.1}] $input2
 }
+
+# Short fingers take their poly contacts at alternate ends, so both rows of
+# contacts are strapped. The ring metal covers only the far part of each side,
+# to let the near row of contacts out to the side links.
+mos xlsn viagl -60 viagr -60
+mos xlsp viagl -60 viagr -60
+mos xclamp viagl +60 viagr +60
+
+# last stage over the switch, nfet to the west, both rings level at the top
+set ring_top [expr {$gate_top + 1.6 + 2 * max([half xlsn y], [half xlsp y])}]
+set gap 2.5
+place xlsn [expr {-$gap / 2 - [half xlsn x]}] [expr {$ring_top - [half xlsn y]}]
+place xlsp [expr {$gap / 2 + [half xlsp x]}] [expr {$ring_top - [half xlsp y]}]
+set drv_bottom [expr {$ring_top + 0.25}]
+set drv_top [expr {$drv_bottom + 1.0}]
+driver xlsn 1 [expr {$gate_top - 1.0}] $drv_bottom $drv_top
+driver xlsp 1 [expr {$gate_top - 1.0}] $drv_bottom $drv_top
 lassign [value xlsn box] nx1 ny1 nx2 ny2
 lassign [value xlsp box] px1 py1 px2 py2
 area m2 [expr {$nx1 - 1.1}] $drv_bottom [expr {$px2 + 1.1}] $drv_top
@@ -293,29 +313,14 @@ set island2 [expr {$island1 + 2.8}]
 area m3 [expr {$px1 + 0.5}] $vdd1 $island2 $vdd2
 via via3 [expr {$island1 + 0.15}] [expr {$vdd1 + 0.05}] [expr {$island2 - 0.15}] [expr {$vdd2 - 0.05}]
 
-# ----------------------------------------------------------------------------
-# Gate clamp
-# ----------------------------------------------------------------------------
-
-mos xclamp viagl 100 viagr 100
-place xclamp [expr {$sx1 + 4.0}] [expr {$gate_bottom - 2.0 - [half xclamp y]}]
+# clamp under the switch, with pd on a bar below it
+place xclamp [expr {$sx1 + 4.0 + [half xclamp x]}] [expr {$gate_bottom - 1.6 - [half xclamp y]}]
 lassign [value xclamp box] cx1 cy1 cx2 cy2
-set centre [value xclamp y]
-set finger [value xclamp finger]
-set pad [value xclamp pad]
-set source [stripe xclamp 0]
-set drain [stripe xclamp 1]
-strap xclamp 1 [expr {-$finger / 2 + 0.1}] [expr {$finger / 2 - 0.1}]
-area m2 [expr {$drain - 0.13}] [expr {$centre - $finger / 2 + 0.05}] [expr {$drain + 0.13}] [expr {$gate_bottom + 0.5}]
-strap xclamp 0 [expr {-$finger / 2 + 0.1}] [expr {$finger / 2 - 0.1}]
-area m1 [expr {$cx1 - 0.13}] [expr {$centre - $finger / 2 + 0.05}] [expr {$cx1 + 0.13}] [expr {$centre + $finger / 2 - 0.05}]
-area via1 [expr {$cx1 - 0.13}] [expr {$centre - $finger / 2 + 0.1}] [expr {$cx1 + 0.13}] [expr {$centre + $finger / 2 - 0.1}]
-area m2 [expr {$cx1 - 2.5}] [expr {$centre - $finger / 2 + 0.05}] [expr {$source + 0.13}] [expr {$centre + $finger / 2 - 0.05}]
-via via2 [expr {$cx1 - 2.4}] [expr {$centre - $finger / 2 + 0.15}] [expr {$cx1 - 1.1}] [expr {$centre + $finger / 2 - 0.15}]
-set clamp_vss [list [expr {$cx1 - 2.5}] [expr {$cx1 - 1.0}] [expr {$centre + $finger / 2 - 0.05}]]
-area m1 [expr {[value xclamp x] - 0.3}] [expr {$centre + $pad - 0.115}] [expr {[value xclamp x] + 0.3}] [expr {$centre + $pad + 0.2}]
-set pd_pad [list [expr {[value xclamp x] - 0.3}] [expr {$cy1 - 1.5}] [expr {[value xclamp x] + 0.3}] [expr {$centre - $pad + 0.115}]]
-area m1 {*}$pd_pad
+set pd_bar [list [expr {$cx1 - 1.1}] [expr {$cy1 - 1.25}] [expr {$cx2 + 1.1}] [expr {$cy1 - 0.25}]]
+driver xclamp -1 [expr {$gate_bottom + 1.0}] [lindex $pd_bar 1] [lindex $pd_bar 3]
+lassign [value xclamp supply] clamp1 clamp2
+set clamp_vss [list [expr {$cx1 - 3.5}] [expr {$cx1 - 2.0}] $clamp2]
+area m3 [lindex $clamp_vss 0] $clamp1 [expr {$cx2 - 0.5}] $clamp2
 
 # ----------------------------------------------------------------------------
 # Shunt fill
@@ -323,7 +328,7 @@ area m1 {*}$pd_pad
 
 # The vddpa bank starts below the clamp, and the plate of every capacitor on
 # vss reaches down to its bottom-plate sheet.
-set top [expr {[lindex $pd_pad 1] - 2.5}]
+set top [expr {[lindex $pd_bar 1] - 2.5}]
 set shunt [capacitor xcsh [expr {$pad2 + 1.5}] [expr {-[lindex $mim(xcsh) 1] / 2 - 0.2}]]
 lassign $shunt hx1 hy1 hx2 hy2
 area m3 $hx1 $top [expr {$hx1 + 1.4}] $hy1
@@ -473,7 +478,7 @@ proc middle {box} {
 
 label_port drv   m2 1  -0.5 $drv_bottom 0.5 $drv_top
 label_port gate  m2 2  -0.5 $gate_low 0.5 $gate_top
-label_port pd    m1 3  {*}$pd_pad
+label_port pd    m2 3  {*}$pd_bar
 label_port drain m4 4  $pad1 $drain1 $pad2 $drain2
 label_port ser   m4 5  {*}[middle $series]
 label_port mid   m4 6  {*}[middle $match]
