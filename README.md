@@ -23,7 +23,7 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 |---|---|---|
 | `scpa_buffer` | MIM coupling capacitor, resistive-feedback inverter with offset resistor, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park | `in out pd vdd vss` |
 | `scpa_driver` | tapered inverters d1 and d2 | `in out vdd vss` |
-| `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp, shunt fill, series Cs, trap Ct and match Cm | `drv gate pd drain ser mid trap vdd vss` |
+| `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp, shunt fill, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 5) | `drv gate pd drain ser mid trap vdd vddpa vss` |
 | `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser mid trap rfout` |
 | `scpa_top` | wiring of the four blocks | `rfin rfout pd vdd vddpa vss` |
 
@@ -42,7 +42,7 @@ The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is br
 
 ## 3. Results
 
-The figures below come from the schematic, with estimated wire loads, at the four corners of the specification. Each comes from one run of `signoff sim signoff/scpa.toml BENCH --corner CORNER`, where BENCH is named in the first column. The core is not drawn yet, so no figure is from an extracted layout, and the model does not exist yet.
+The figures below come from the schematic, with estimated wire loads in the core, at the four corners of the specification. Each comes from one run of `signoff sim signoff/scpa.toml BENCH --corner CORNER`, where BENCH is named in the first column. They predate the drawn core, and the model does not exist yet. The figures with the core extracted are in section 5.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -76,6 +76,7 @@ Every binding row of the specification is met on the schematic at every corner. 
 - At ff_cold the switch gate, driven by the last stage's 1.8 V devices, swings from −0.08 V to 2.055 V (`pa` at ff_cold), over the same 1.98 V ceiling. No row holds this figure yet.
 - PAE is 24.7% at tt against the 36% stretch goal, because the buffer and driver draw about 19 mW, most of it to switch the 1.2 pF gate.
 - The second harmonic misses the −35 dBc stretch goal at the three outer corners, where the trap detunes with the MIM corners.
+- With the core extracted (section 5) the network is detuned. The output power at ss_hot is 5.72 dBm against 6, the drain at switch-on is 0.148 of VDD at tt against 0.1 and its slope 1.33 against 0.5, and the soft-switching row fails at ss_hot, ss_cold and sf_cold.
 
 The drain waveform at tt in steady state is shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run at tt. The drain reaches zero with zero slope as the gate rises through 10% of VDD. The drain peaks twice in each off interval, because the low-Q series branch and the trap load the drain at the harmonics.
 
@@ -96,20 +97,65 @@ The load network was tuned on the transient of the whole IP, because the series 
 | Lt, Ct | 5.16 nH (Q 13), 0.21 pF MIM | series trap at 4.8 GHz |
 | Lm, Cm | 7.83 nH (Q 13), 52 fF MIM | L-section to 50 Ω |
 
-## 5. Set-up and use
+## 5. Drawn core
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make, Python 3 with `venv`, and the sign-off command `signoff`, which is installed on the design machines. The Python packages (NumPy, spicelib, Matplotlib and pytest) come from the package index into `.venv`.
+The core is drawn by one Magic script, `layout/scpa_core.tcl`, which places the kit's generated devices and draws its own straps. `make layout` runs it headless and writes `build/gds/scpa_core.gds`, which is not kept in the repository. Every device size is set in the table at the top of the script, so a change of sizes in `cells/scpa_core.spice` is a change of numbers there.
 
-The first command runs the PA at typical, prints its figures, and writes the drain and gate plot to `doc/drain_gate_tt.png`. The second runs the measurement tests and then the whole sign-off.
+The switch is one generated device of 60 fingers in one guard ring. Its gate is strapped at both ends of the fingers, and the two gate bars are joined by metal3 links at both sides of the ring. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. The clamp sits under the switch on the lower bar. The drain strap crosses the middle of the fingers and leaves to the east, where the drain pad and the shunt fill are, and the source strap runs along the top of the fingers to the vss rail on the west. Both straps are 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below on one metal3 sheet, which is the bottom plate of every capacitor on vss.
+
+![Drawn core](doc/scpa_core_layout.png)
+
+The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-png`). Every port is labelled in the top cell on the metal listed below.
+
+| Port | Metal | Place |
+|---|---|---|
+| `drv` | 2 | bar over the last stage |
+| `gate` | 2 | upper gate bar of the switch |
+| `pd` | 2 | bar under the clamp |
+| `drain` | 4 | drain pad east of the switch |
+| `ser`, `mid`, `trap` | 4 | top plates of Cs, Cm and Ct |
+| `vdd` | 4 | trunk east of the last stage |
+| `vddpa` | 4 | bar under the vddpa bank |
+| `vss` | 3 | rail west of the switch |
+
+`signoff/scpa_core.toml` lists the core alone. It holds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the output power at every corner with the core extracted (capacitance only) inside the whole IP. `signoff/scpa.toml` simulates the same extraction in every bench. The extraction gives the figures below, against 8 fF on the drain and 15 fF on the gate in the schematic before.
+
+| Figure | Value |
+|---|---|
+| Area (`scpa_core.area_um2`) | 63 076 µm² |
+| Wiring capacitance, all nets (`scpa_core.wiring_fF`) | 5811 fF |
+| of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2535 fF and 2912 fF |
+| Drain to `vss`, drain to gate | 75 fF, 32 fF |
+| Gate to `vss`, `vdd` and `drv` | 113 fF, 46 fF, 13 fF |
+| `ser` to `mid`, `mid` to `vss`, `trap` to `vss` | 17 fF, 9 fF, 10 fF |
+
+Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The `pa` figures with the core extracted are compared with the schematic below. The network is still tuned for the estimated wire loads, so zero-voltage switching is lost at tt and the output power at ss_hot misses its row (`doc/failures/core_extracted_pout.md`).
+
+| Figure (`pa`) | tt, schematic | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|---|
+| Output power, dBm | 10.47 | 9.95 | 5.72 | 7.64 | 12.86 | 8.47 |
+| Drain efficiency, % | 42.4 | 43.9 | 31.0 | 40.0 | 55.8 | 46.8 |
+| Power-added efficiency, % | 24.5 | 21.7 | 12.5 | 18.2 | 30.9 | 21.5 |
+| Total supply power, mW | 45.2 | 45.1 | 29.3 | 31.5 | 62.3 | 32.4 |
+| Peak drain voltage over VDD | 2.67 | 2.50 | 2.03 | 2.17 | 2.73 | 2.44 |
+| Second harmonic, dBc | −40.7 | −37.4 | −26.5 | −28.3 | −37.7 | −28.8 |
+| Drain at switch-on over VDD | 0.021 | 0.148 | 0.525 | 1.30 | 0.083 | 2.07 |
+| Drain slope at switch-on over ω·VDD | 0.23 | 1.33 | 1.06 | 2.02 | 0.68 | 0.18 |
+
+## 6. Set-up and use
+
+The project needs ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, GNU make, Python 3 with `venv`, and the sign-off command `signoff`, which is installed on the design machines. The layout picture needs the `klayout` module of `$PYTHON_EXE`. The Python packages (NumPy, spicelib, Matplotlib and pytest) come from the package index into `.venv`.
+
+The first command runs the PA at typical, prints its figures, and writes the drain and gate plot to `doc/drain_gate_tt.png`. The second draws the core, runs the measurement tests and then the sign-off of the drawn core and of the whole IP.
 
 ```
 make pa
 make test
 ```
 
-`signoff run signoff/scpa.toml` judges every row of the specification at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+`signoff run signoff/scpa.toml` judges every row of the specification at every corner, and `signoff run signoff/scpa_core.toml` the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-## 6. Verification
+## 7. Verification
 
 The benches are plain ngspice decks under `benches/`. They feed the carrier through 50 Ω and load each block with its next stage.
 
@@ -127,12 +173,12 @@ The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses th
 
 No row holds the `load_z` figures, so the sign-off does not run that bench. It is run by hand with `signoff sim` while the network is tuned.
 
-Two faults are planted by the sign-off in a copy of the project. The buffer's feedback resistor tied to the pad side must fail `buffer_startup`, and the series winding connected backwards must fail `zvs_voltage`.
+Three faults are planted by the sign-off in a copy of the project. The buffer's feedback resistor tied to the pad side must fail `buffer_startup`, and the series winding connected backwards must fail `zvs_voltage`. In the layout script the switch's drain strap put on the source stripes must fail LVS.
 
-## 7. Notes
+## 8. Notes
 
-One `pa` run (62 ns, 1 ps step, at most 2 ps) takes 3.7 s of CPU time in ngspice on one thread, and about 5 s with its measurement.
+One `pa` run (62 ns, 1 ps step, at most 2 ps) takes 3.7 s of CPU time in ngspice on one thread on the schematic, and about 5 s with its measurement. With the core extracted it takes about 100 s, because the extraction holds one device for each of the 438 fingers. The 290 fingers of the two vdd banks take two thirds of that time.
 
-The ss_cold corner has the least margin on the soft-switching row (0.474 against 0.5) and misses the zero-slope figure, which the specification holds at typical only. The drawn core will add capacitance at the drain, and the smallest MIM fill (about 3 fF) is the only trim left there, so the network will be retuned on the extracted netlist.
+The ss_cold corner has the least margin on the soft-switching row on the schematic (0.474 against 0.5) and misses the zero-slope figure, which the specification holds at typical only. The drawn core adds capacitance at the drain and on the switch gate, and the smallest MIM fill (about 3 fF) is the only trim left at the drain, so the network must be retuned on the extracted netlist.
 
 The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The review of the plan is in `doc/design_review.rst`.
