@@ -33,11 +33,12 @@ xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
 xcm    mid   vss  sky130_fd_pr__cap_mim_m3_1 w=4.96 l=4.96
 
 * vdd decoupling beside the last stage
-* The short-channel bank, about 33 pF, carries the gate-charge edges. The
-* long-channel bank, about 120 pF, has enough channel resistance to damp the
-* ring of the bond wire on pd edges.
-xdvf   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=500 l=1  nf=50 ad=72.5 as=75.4 pd=515 ps=535 m=8
-xdvs   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=150 l=16 nf=15 ad=23.2 as=23.2 pd=165 ps=165 m=12
+* The short-channel bank, about 16 pF, carries the gate-charge edges. The
+* long-channel bank, about 100 pF, has enough channel resistance to damp the
+* ring of the bond wire on pd edges. Wide fingers keep the extracted core
+* to few devices.
+xdvf   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=500 l=2  nf=20 ad=72.5 as=79.8 pd=516 ps=568 m=2
+xdvs   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=375 l=16 nf=15 ad=58.0 as=58.0 pd=406 ps=406 m=2
 
 * vddpa decoupling at the top of L1, about 60 pF
 * MIM, because the top of L1 rings above 1.98 V on pd edges at ff_cold.

@@ -8,11 +8,11 @@
 
 #                  device           width  length  fingers  multiplier
 set mos(xsw)      {nfet_g5v0d10v5   600    0.5     60       1}
-set mos(xlsn)     {nfet_01v8        276    0.15    46       1}
-set mos(xlsp)     {pfet_01v8        246    0.15    41       1}
+set mos(xlsn)     {nfet_01v8_lvt    120    0.15    20       1}
+set mos(xlsp)     {pfet_01v8        280    0.15    56       1}
 set mos(xclamp)   {nfet_01v8        2      0.15    1        1}
-set mos(xdvf)     {nfet_01v8        500    1       50       4}
-set mos(xdvs)     {nfet_01v8        300    8       30       3}
+set mos(xdvf)     {nfet_01v8        500    2       20       2}
+set mos(xdvs)     {nfet_01v8        375    16      15       2}
 
 #                  width  length  count
 set mim(xcsh)     {1      1       1}
@@ -30,6 +30,7 @@ set mim(xdpa)     {30     30      33}
 # half the gate to the 5 nm grid, so the pitch is rounded the same way.
 #                      contact  shortest
 set kit(nfet_01v8)      {0.275   0.185}
+set kit(nfet_01v8_lvt)  {0.275   0.185}
 set kit(pfet_01v8)      {0.32    0.185}
 set kit(nfet_g5v0d10v5) {0.275   0}
 

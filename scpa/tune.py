@@ -114,7 +114,15 @@ def figures_of(output, corner):
     return None
 
 
-def evaluate(values, source, work, corners, pool):
+def wiring(extracted):
+    """The wiring capacitors of an extracted core, as lines for its schematic."""
+    lines = [line for line in Path(extracted).read_text().splitlines() if re.match(r"^Cw\d+\s", line)]
+    if not lines:
+        raise SystemExit(f"tune: no wiring capacitors in {extracted}")
+    return lines
+
+
+def evaluate(values, source, work, corners, pool, proxy=None):
     root = Path(tempfile.mkdtemp(prefix="candidate-", dir=work))
     for name in COPIED:
         path = source / name
@@ -123,11 +131,19 @@ def evaluate(values, source, work, corners, pool):
         elif path.exists():
             shutil.copy(path, root / name)
     apply(values, root)
-    if (root / "layout/scpa_core.tcl").exists():
+    if proxy:
+        # The schematic carries the extraction's wiring, which runs ten times
+        # faster than the extracted core and is close to it while the drawn
+        # sizes move little.
+        core = root / "cells/scpa_core.spice"
+        core.write_text(core.read_text().replace(".ends scpa_core", "\n".join(proxy) + "\n.ends scpa_core"))
+    elif (root / "layout/scpa_core.tcl").exists():
         subprocess.run(["make", "-s", "layout"], cwd=root, check=True, capture_output=True)
 
     def run(corner):
         command = ["signoff", "sim", "signoff/scpa.toml", "pa", "--corner", corner, "--out", f"build/{corner}"]
+        if proxy:
+            command.append("--schematic")
         done = subprocess.run(command, cwd=root, capture_output=True, text=True)
         return corner, figures_of(done.stdout, corner)
 
@@ -154,7 +170,7 @@ def score(results):
 # Coordinate search
 # ----------------------------------------------------------------------------
 
-def search(source, budget, jobs, corners, knobs):
+def search(source, budget, jobs, corners, knobs, proxy=None):
     values = {name: KNOBS[name][0] for name in KNOBS}
     values.update(read_values(source))
     steps = {name: KNOBS[name][1] for name in knobs}
@@ -162,7 +178,7 @@ def search(source, budget, jobs, corners, knobs):
     work.mkdir(parents=True, exist_ok=True)
     log = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        best = evaluate(values, source, work, corners, pool)
+        best = evaluate(values, source, work, corners, pool, proxy)
         best_score = score(best)
         log.append((dict(values), best_score, best))
         print(f"start: score {best_score:.3f}", flush=True)
@@ -180,7 +196,7 @@ def search(source, budget, jobs, corners, knobs):
                         trial[name] = 2 * round(trial[name] / 2)
                     if trial[name] == values[name]:
                         continue
-                    results = evaluate(trial, source, work, corners, pool)
+                    results = evaluate(trial, source, work, corners, pool, proxy)
                     trial_score = score(results)
                     count += 1
                     log.append((dict(trial), trial_score, results))
@@ -230,13 +246,15 @@ def main(argv):
     parser.add_argument("--knobs", default=",".join(KNOBS), help="comma-separated knobs to move")
     parser.add_argument("--apply", action="store_true", help="write the best values into the cells")
     parser.add_argument("--report", default="doc/tune.md")
+    parser.add_argument("--proxy", metavar="EXTRACTED", help="simulate the schematic with this extraction's wiring capacitors")
     options = parser.parse_args(argv)
     knobs = options.knobs.split(",")
     unknown = set(knobs) - set(KNOBS)
     if unknown:
         raise SystemExit(f"tune: unknown knobs {sorted(unknown)}")
     source = Path.cwd()
-    values, best, best_score, _ = search(source, options.budget, options.jobs, CORNERS, knobs)
+    proxy = wiring(options.proxy) if options.proxy else None
+    values, best, best_score, _ = search(source, options.budget, options.jobs, CORNERS, knobs, proxy)
     if best_score == -math.inf:
         raise SystemExit("tune: no candidate ran at every corner")
     report(values, best, best_score, CORNERS, options.report)
