@@ -6,7 +6,7 @@ PYTHON  ?= /usr/bin/python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 CONFIG  := signoff/scpa.toml
-CORE    := signoff/scpa_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/scpa.sim.pa/spec/pa/tt
 PLOT    := $(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
 GDS     := build/gds/scpa_core.gds
@@ -68,10 +68,10 @@ crossings: setup layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# Every configuration runs, and a failed one fails the target at the end.
 test: setup layout
 	$(BIN)/python -m pytest -q tests
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	cat signoff/pending

@@ -21,7 +21,7 @@ xsw    drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=150 
 
 * shunt fill, about 3 fF
 * Kept at the smallest MIM, as a place for trimming the shunt capacitance.
-xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=1.00 l=1.00
 
 * series capacitor, about 0.38 pF
 xcs    ser   mid  sky130_fd_pr__cap_mim_m3_1 w=13.56 l=13.56

@@ -8,10 +8,10 @@
 * Both dots are at the first node, so current from vddpa into the drain and on
 * into ser is series-aiding. L1 alone is the class-E feed inductance, and
 * L2 = 0.098 L1 sets the turns ratio n = 1 + k sqrt(L2/L1) to 1.25.
-l1     vddpa x1    4.39n
-r1     x1    drain sky130_fd_pr__res_generic_m5 w=10 l=1838
-l2     drain x2    0.429n
-r2     x2    ser   sky130_fd_pr__res_generic_m5 w=10 l=233
+l1     vddpa x1    4.69n
+r1     x1    drain sky130_fd_pr__res_generic_m5 w=10 l=1960
+l2     drain x2    0.229n
+r2     x2    ser   sky130_fd_pr__res_generic_m5 w=10 l=124
 k12    l1    l2    0.8
 
 * inter-winding capacitance, estimated
@@ -21,11 +21,11 @@ cw1    vddpa drain 20f
 cw2    drain ser   20f
 
 * second-harmonic trap, 5.16 nH with the core's 0.21 pF
-lt     mid   x3    5.16n
-rt     x3    trap  sky130_fd_pr__res_generic_m5 w=10 l=2159
+lt     mid   x3    4.26n
+rt     x3    trap  sky130_fd_pr__res_generic_m5 w=10 l=1781
 
 * match inductor, series toward the 50 ohm load
-lm     mid   x4    7.83n
-rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=3272
+lm     mid   x4    8.33n
+rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=3482
 
 .ends scpa_load

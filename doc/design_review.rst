@@ -102,3 +102,81 @@ now covers it. The last row is a case from a second reading of the plan.
        the PA with no carrier before and after a burst.
      - ``pa_gated`` bench with the ``idle_power`` and ``gated_vds_peak``
        rows, ``buffer_idle_margin`` and ``buffer_idle_margin_spread`` rows
+
+2. Findings on the first circuit
+================================
+
+The first circuit was reviewed as it landed, with its netlists, benches and
+waveforms read and the ``pa`` bench rerun at several corners and crossings.
+Each finding below has the run or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The supplies were ideal. With 1 nH and 0.2 ohm on each rail and no
+       decoupling, ``vdd`` at the IP swung from 1.45 to 2.02 V at tt and the
+       drain at switch-on rose to 0.24 of VDD.
+     - high
+     - The whole-IP and buffer benches feed both rails through one package
+       file. The core carries a short-channel and a damped long-channel MOS
+       bank on ``vdd`` and 60 pF of MIM on ``vddpa``, and the buffer takes its
+       own rail through an RC filter.
+     - ``pa`` figures ``vdd_ripple_mv`` and ``vdd_peak_v`` with the
+       ``vdd_ripple`` and ``rail_peak`` rows, ``pa_gated``, ``pa_off``
+   * - 13
+     - The winding resistances were fixed over corners, although metal 5 is
+       1.40 times its typical resistance at ss_hot.
+     - high
+     - Every winding's series resistance is the kit's
+       ``sky130_fd_pr__res_generic_m5``, 10 um wide and sized for Q 13 or 10
+       at 27 C, and the network is retuned with it.
+     - ``drain_efficiency`` and ``pout`` rows at ss_hot, ``pa`` loss split
+   * - 14
+     - The switch duty was set by the last stage's pfet against its nfet, and
+       at sf_cold the drain stood at 1.12 of VDD at switch-on.
+     - high
+     - The duty is set by a delay. d2 is a NAND of d1's output and a copy
+       delayed through two inverters, and the last stage is balanced. sf_cold
+       is a sign-off corner, and sf and fs at both supply and temperature
+       extremes are crossings.
+     - ``soft_switching`` row at sf_cold, ``doc/crossings.md``
+   * - 15
+     - Switch loss and driver power were over budget (31% of the ``vddpa``
+       power in the switch at tt, a 150 ps gate rise, 19 mW in the buffer and
+       driver).
+     - medium
+     - The balanced last stage rises in about 60 ps. ``pa`` prints the loss
+       split and the gate rise, so that the budget is measured on every run.
+     - ``pa`` figures ``loss_*_pct`` and ``gate_rise_ps``, ``pae`` stretch
+       row
+   * - 16
+     - The buffer benches loaded the buffer with a hand copy of the last stage
+       and a MIM in place of the switch gate, on ideal rails.
+     - medium
+     - ``buffer_loop``, ``buffer_start`` and ``buffer_levels`` drive the real
+       core with its load network on the package model, so that they see the
+       extracted core.
+     - buffer rows at every corner, on the extracted core
+   * - 17
+     - The planned model read typical passive values and switched a fixed
+       on-resistance.
+     - high
+     - The model is to take every passive at the corner from the simulator
+       and be driven by the corner's gate waveform. It is not built yet.
+     - comes with the model, ``model_pout`` row (pending)
+   * - 18
+     - The series branch filters nothing at the carrier, so only the
+       L-section filters the harmonics (H3 at the load about -18 dBc).
+     - low
+     - No row in the specification. The datasheet gives H2 and H3 at the load
+       and the filtering that the chip must add.
+     - ``pa`` figure ``h3_dbc``, datasheet section 3, and the model's
+       harmonics when it comes
+

@@ -15,10 +15,10 @@ set mos(xdvf)     {nfet_01v8        500    2       20       2}
 set mos(xdvs)     {nfet_01v8        375    16      15       2}
 
 #                  width  length  count
-set mim(xcsh)     {1      1       1}
+set mim(xcsh)     {1.00  1.00       1}
 set mim(xcs)      {13.56  13.56   1}
 set mim(xct)      {10.17  10.17   1}
-set mim(xcm)      {4.96   4.96    1}
+set mim(xcm)      {4.96  4.96    1}
 set mim(xdpa)     {30     30      33}
 
 # ----------------------------------------------------------------------------

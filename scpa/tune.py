@@ -97,9 +97,11 @@ def apply(values, root):
     script = root / "layout/scpa_core.tcl"
     if script.exists():
         text = script.read_text()
-        for name, value in (("cs_side", values["cs_um"]), ("ct_side", values["ct_um"]), ("cm_side", values["cm_um"]),
-                            ("csh_side", values["csh_um"]), ("sw_fingers", fingers)):
-            text = re.sub(rf"^(set\s+{name}\s+)\S+", rf"\g<1>{value:g}", text, flags=re.MULTILINE)
+        for instance, knob in MIMS.items():
+            side = f"{values[knob]:.2f}"
+            text = re.sub(rf"^(set mim\({instance}\)\s+{{)\S+\s+\S+", rf"\g<1>{side}  {side}", text, flags=re.MULTILINE)
+        text = re.sub(r"^(set mos\(xsw\)\s+{\S+\s+)\S+(\s+\S+\s+)\S+",
+                      rf"\g<1>{fingers * finger_width}\g<2>{fingers}", text, flags=re.MULTILINE)
         script.write_text(text)
 
 
@@ -177,7 +179,7 @@ def search(source, budget, jobs, corners, knobs, proxy=None):
     work = Path(source, "build/tune")
     work.mkdir(parents=True, exist_ok=True)
     log = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=2) as both:
         best = evaluate(values, source, work, corners, pool, proxy)
         best_score = score(best)
         log.append((dict(values), best_score, best))
@@ -188,22 +190,25 @@ def search(source, budget, jobs, corners, knobs, proxy=None):
             for name in knobs:
                 if count >= budget:
                     break
+                low, high = KNOBS[name][2:]
+                trials = []
                 for direction in (+1, -1):
-                    low, high = KNOBS[name][2:]
                     trial = dict(values)
                     trial[name] = min(high, max(low, values[name] + direction * steps[name]))
                     if name == "sw_fingers":
                         trial[name] = 2 * round(trial[name] / 2)
-                    if trial[name] == values[name]:
-                        continue
-                    results = evaluate(trial, source, work, corners, pool, proxy)
-                    trial_score = score(results)
+                    if trial[name] != values[name]:
+                        trials.append(trial)
+
+                # both directions at once, the better one kept if it gains
+                outcomes = list(both.map(lambda trial: evaluate(trial, source, work, corners, pool, proxy), trials))
+                for trial, results in zip(trials, outcomes):
                     count += 1
+                    trial_score = score(results)
                     log.append((dict(trial), trial_score, results))
                     print(f"{count:3d} {name} = {trial[name]:.4g}: score {trial_score:.3f} (best {best_score:.3f})", flush=True)
                     if trial_score > best_score:
                         values, best, best_score, improved = trial, results, trial_score, True
-                        break
             if not improved:
                 steps = {name: step / 2 for name, step in steps.items()}
     return values, best, best_score, log
