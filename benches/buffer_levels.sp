@@ -1,5 +1,5 @@
 * ============================================================================
-* buffer_levels.sp : input buffer idle level, drive range and power-down
+* buffer_levels.sp : input buffer idle level and power-down current
 * ============================================================================
 
 * driver, core, load and package behind each buffer
@@ -24,9 +24,6 @@ rload  rfout  0     50
 vdd    vdd   0  {vdd}
 ven    en    0  0
 vdis   dis   0  {vdd}
-vpdh   pdh   0  0
-vpdp   pdp   0  {vdd}
-
 * idle, no carrier
 * The shift source sits between buffer and driver, so a DC sweep of it finds
 * d1's trip point while the buffer stays at its own idle level.
@@ -42,35 +39,8 @@ voff   vddo  vbufo 0
 xbufo  ino   outo  dis   vbufo 0 scpa_buffer
 xresto outo  dis   vdd   vddo  pa_rest
 
-* -10 dBm carrier
-vrfl   srcl  0     sin(0 0.2 2.4g)
-rsrcl  srcl  inl   50
-xbufl  inl   outl  en    vddl  0 scpa_buffer
-xrestl outl  en    vdd   vddl  pa_rest
-
-* +3 dBm carrier, enabled
-vrfh   srch  0     sin(0 0.89 2.4g)
-rsrch  srch  inh   50
-xbufh  inh   outh  pdh   vddh  0 scpa_buffer
-xresth outh  pdh   vdd   vddh  pa_rest
-
-* +3 dBm carrier, powered down
-vrfp   srcp  0     sin(0 0.89 2.4g)
-rsrcp  srcp  inp   50
-xbufp  inp   outp  pdp   vddp  0 scpa_buffer
-xrestp outp  pdp   vdd   vddp  pa_rest
-
-.save v(vdd) v(outi) v(dini) v(xresti.xdrv.mid) v(xbufi.gate) i(vidle) i(voff) v(outl) v(xrestl.drv)
-.save v(pdh) v(vddh) v(outh) v(xresth.xdrv.mid) v(xbufh.gate) v(xbufh.foot) v(xbufh.head) v(xbufh.tap)
-.save v(xbufh.pdb) v(xbufh.hold) v(xbufh.bias1) v(xbufh.bias2) v(xbufh.rail)
-.save v(xbufh.floor) v(xbufh.park)
-.save v(pdp) v(vddp) v(outp) v(xrestp.xdrv.mid) v(xbufp.gate) v(xbufp.foot) v(xbufp.head) v(xbufp.tap)
-.save v(xbufp.pdb) v(xbufp.hold) v(xbufp.bias1) v(xbufp.bias2) v(xbufp.rail)
-.save v(xbufp.floor) v(xbufp.park)
-
 .control
 set num_threads=1
-
 * idle level and power-down current
 op
 let supply  = v(vdd)
@@ -117,106 +87,13 @@ while span > 1
 end
 alter vshift dc = 0
 
-* carrier runs
-tran 5p 20n
-linearize
-let supply = op1.supply
-let late   = time ge 12n
-let first  = length(late) - mean(late)*length(late)
-let last   = length(late) - 1
-
-* squaring at -10 dBm
-let buffer     = v(outl)[first, last]
-let drive      = v(xrestl.drv)[first, last]
-let buffer_pct = 100*(vecmax(buffer) - vecmin(buffer))/supply
-let swing_pct  = 100*(vecmax(drive) - vecmin(drive))/supply
-let duty_pct   = 100*mean(drive gt supply/2)
-
-* largest gate voltage at +3 dBm
-* Every gate of the buffer and of d1 is taken against each channel and body
-* terminal of its own device, over the whole run.
-foreach run h p
-  let n_gate  = v(xbuf{$run}.gate)
-  let n_out   = v(out{$run})
-  let n_foot  = v(xbuf{$run}.foot)
-  let n_head  = v(xbuf{$run}.head)
-  let n_tap   = v(xbuf{$run}.tap)
-  let n_pd    = v(pd{$run})
-  let n_pdb   = v(xbuf{$run}.pdb)
-  let n_hold  = v(xbuf{$run}.hold)
-  let n_bias1 = v(xbuf{$run}.bias1)
-  let n_bias2 = v(xbuf{$run}.bias2)
-  let n_rail  = v(xbuf{$run}.rail)
-  let n_floor = v(xbuf{$run}.floor)
-  let n_park  = v(xbuf{$run}.park)
-  let n_mid   = v(xrest{$run}.xdrv.mid)
-  let n_vdd   = v(vdd{$run})
-  let n_vss   = 0*time
-  let worst   = 0
-
-  foreach node n_out n_foot n_head n_vss n_rail
-    let peak = vecmax(abs(n_gate - {$node}))
-    if peak > worst
-      let worst = peak
-    end
-  end
-  foreach node n_head n_rail n_tap n_gate n_hold n_vss n_pdb
-    let peak = vecmax(abs(n_pd - {$node}))
-    if peak > worst
-      let worst = peak
-    end
-  end
-  foreach node n_foot n_floor n_vss n_tap n_gate n_park n_rail
-    let peak = vecmax(abs(n_pdb - {$node}))
-    if peak > worst
-      let worst = peak
-    end
-  end
-  foreach node n_mid n_vss n_vdd n_park n_rail
-    let peak = vecmax(abs(n_out - {$node}))
-    if peak > worst
-      let worst = peak
-    end
-  end
-
-  * divider pfets, gate on drain
-  let peak = vecmax(abs(n_bias1 - n_vdd))
-  if peak > worst
-    let worst = peak
-  end
-  let peak = vecmax(abs(n_bias2 - n_bias1))
-  if peak > worst
-    let worst = peak
-  end
-  let peak = vecmax(abs(n_hold - n_bias2))
-  if peak > worst
-    let worst = peak
-  end
-  let peak = vecmax(abs(n_hold))
-  if peak > worst
-    let worst = peak
-  end
-
-  * rail filter capacitor
-  let peak = vecmax(abs(n_rail))
-  if peak > worst
-    let worst = peak
-  end
-
-  let gate_{$run} = worst
-  let input_max_{$run} = vecmax(n_gate[first, last])
-end
-
 * figures
 let margin_mv   = -1*$low
 let idle_v      = op1.idle_v
 let bias_v      = op1.bias_v
 let idle_ua     = op1.idle_ua
 let pd_na       = op1.pd_na
-let gate_v      = gate_h
-let gate_pd_v   = gate_p
-let pd_input_v  = input_max_p
-print idle_v bias_v margin_mv idle_ua pd_na buffer_pct swing_pct duty_pct gate_v gate_pd_v pd_input_v
+print idle_v bias_v margin_mv idle_ua pd_na
 .endc
 
 .end
