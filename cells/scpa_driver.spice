@@ -18,7 +18,7 @@ xd1p  mid    in     vdd    vdd sky130_fd_pr__pfet_01v8     w=72  l=0.15 nf=18 ad
 xc1n  late_n mid    vss    vss sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2
 xc1p  late_n mid    vdd    vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6
 xc2n  late   late_n vss    vss sky130_fd_pr__nfet_01v8     w=6   l=0.15 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6
-xc2p  late   late_n vdd    vdd sky130_fd_pr__pfet_01v8     w=24  l=0.15 nf=4  ad=3.48 as=5.22 pd=25.2 ps=37.7
+xc2p  late   late_n vdd    vdd sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=4  ad=2.32 as=3.48 pd=17.2 ps=25.7
 
 * d2, NAND of mid and late into the last stage
 * The switch is on while mid and late are both high, for the high time of mid

@@ -154,18 +154,31 @@ def evaluate(values, source, work, corners, pool, proxy=None):
     return results
 
 
-def score(results):
-    """Worst margin over the aims, in units of each aim's scale; a failed run scores minus infinity."""
-    worst = math.inf
+def margins(results):
+    """Margin of every aim at every corner, in units of the aim's scale; None where a run failed."""
+    found = {}
     for figure, corners, aim, sense, scale in AIMS:
         for corner in corners:
             if corner not in results:
                 continue
             figures = results[corner]
             if figures is None or figure not in figures:
-                return -math.inf
-            worst = min(worst, sense * (figures[figure] - aim) / scale)
-    return worst
+                return None
+            found[f"{figure}@{corner}"] = sense * (figures[figure] - aim) / scale
+    return found
+
+
+def score(results):
+    """Worst margin over the aims; a failed run scores minus infinity."""
+    found = margins(results)
+    return min(found.values()) if found else -math.inf
+
+
+def worst_aims(results, count=3):
+    found = margins(results)
+    if not found:
+        return "a run failed"
+    return ", ".join(f"{name} {value:+.2f}" for name, value in sorted(found.items(), key=lambda item: item[1])[:count])
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +196,7 @@ def search(source, budget, jobs, corners, knobs, proxy=None):
         best = evaluate(values, source, work, corners, pool, proxy)
         best_score = score(best)
         log.append((dict(values), best_score, best))
-        print(f"start: score {best_score:.3f}", flush=True)
+        print(f"start: score {best_score:.3f}, worst {worst_aims(best)}", flush=True)
         count = 1
         while count < budget and any(step >= KNOBS[name][1] / 8 for name, step in steps.items()):
             improved = False
@@ -206,7 +219,7 @@ def search(source, budget, jobs, corners, knobs, proxy=None):
                     count += 1
                     trial_score = score(results)
                     log.append((dict(trial), trial_score, results))
-                    print(f"{count:3d} {name} = {trial[name]:.4g}: score {trial_score:.3f} (best {best_score:.3f})", flush=True)
+                    print(f"{count:3d} {name} = {trial[name]:.4g}: score {trial_score:.3f} (best {best_score:.3f}), worst {worst_aims(results)}", flush=True)
                     if trial_score > best_score:
                         values, best, best_score, improved = trial, results, trial_score, True
             if not improved:
