@@ -26,7 +26,7 @@ rload  rfout  0  50
 .include benches/package.spice
 
 .save v(rfout) v(xpa.drain) v(xpa.gate) v(pd) v(rfin) v(vdd) v(vddpa) i(vsense) i(vdd) i(vddpa)
-.save i(l.xpa.xload.l1) i(l.xpa.xload.l2) i(l.xpa.xload.lt) i(l.xpa.xload.lm)
+.save @r.xpa.xload.r1[i] @r.xpa.xload.r2[i] @r.xpa.xload.rt[i] @r.xpa.xload.rm[i]
 .save v(xpa.xload.x1) v(xpa.xload.x2) v(xpa.xload.x3) v(xpa.xload.x4) v(xpa.ser) v(xpa.trap)
 
 .control

@@ -24,12 +24,12 @@ NODES = {
     "vdd_rail": "v(vdd)",
 }
 
-# lossy branches of the load network: inductor current, resistor ends
+# winding resistors of the load network: current, then its two ends
 BRANCHES = {
-    "l1": ("i(l.xpa.xload.l1)", "v(xpa.xload.x1)", "v(xpa.drain)"),
-    "l2": ("i(l.xpa.xload.l2)", "v(xpa.xload.x2)", "v(xpa.ser)"),
-    "trap": ("i(l.xpa.xload.lt)", "v(xpa.xload.x3)", "v(xpa.trap)"),
-    "match": ("i(l.xpa.xload.lm)", "v(xpa.xload.x4)", "v(rfout)"),
+    "l1": ("i(@r.xpa.xload.r1[i])", "v(xpa.xload.x1)", "v(xpa.drain)"),
+    "l2": ("i(@r.xpa.xload.r2[i])", "v(xpa.xload.x2)", "v(xpa.ser)"),
+    "trap": ("i(@r.xpa.xload.rt[i])", "v(xpa.xload.x3)", "v(xpa.trap)"),
+    "match": ("i(@r.xpa.xload.rm[i])", "v(xpa.xload.x4)", "v(rfout)"),
 }
 
 
@@ -123,7 +123,7 @@ def branch_loss(waves, branch, start, cycles, f0=F0):
     _, flow = uniform(waves.time, current, start, cycles, f0)
     loss = np.mean(drop * flow)
     if loss < 0:
-        raise MeasureError(f"branch {branch[0]} returns {-loss * 1e3:.3g} mW: its current or node order is reversed")
+        raise MeasureError(f"resistor {branch[0]} returns {-loss * 1e3:.3g} mW: its current or node order is reversed")
     return loss
 
 

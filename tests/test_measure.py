@@ -83,7 +83,7 @@ def test_loss_split(tmp_path):
 
 def test_loss_split_sees_a_doubled_winding_loss(tmp_path):
     base = figures(tmp_path, "base.raw")
-    doubled = figures(tmp_path, "doubled.raw", losses_mw={"l1": 3.0, "l2": 0.1, "lt": 0.4, "lm": 0.8})
+    doubled = figures(tmp_path, "doubled.raw", losses_mw={"r1": 3.0, "r2": 0.1, "rt": 0.4, "rm": 0.8})
     assert doubled["loss_l1_pct"] == pytest.approx(2 * base["loss_l1_pct"], rel=0.01)
     assert doubled["loss_switch_pct"] == pytest.approx(base["loss_switch_pct"] - base["loss_l1_pct"], rel=0.01)
 
@@ -91,7 +91,7 @@ def test_loss_split_sees_a_doubled_winding_loss(tmp_path):
 def test_reversed_branch_current_is_refused(tmp_path):
     path = tmp_path / "reversed.raw"
     traces = case()
-    traces["i(l.xpa.xload.l1)"] = -traces["i(l.xpa.xload.l1)"]
+    traces["i(@r.xpa.xload.r1[i])"] = -traces["i(@r.xpa.xload.r1[i])"]
     write_raw(path, traces)
     with pytest.raises(MeasureError, match="reversed"):
         pa_figures(Waveforms(path), VDD)

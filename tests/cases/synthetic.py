@@ -13,9 +13,9 @@ CYCLES = 34
 ENABLE_CYCLE = 0.5
 DISABLE_CYCLE = 33.0
 GATE_RISE = 100e-12
-BRANCH_LOSSES_MW = {"l1": 1.5, "l2": 0.1, "lt": 0.4, "lm": 0.8}
-BRANCH_NODES = {"l1": ("v(xpa.xload.x1)", "v(xpa.drain)"), "l2": ("v(xpa.xload.x2)", "v(xpa.ser)"),
-                "lt": ("v(xpa.xload.x3)", "v(xpa.trap)"), "lm": ("v(xpa.xload.x4)", "v(rfout)")}
+BRANCH_LOSSES_MW = {"r1": 1.5, "r2": 0.1, "rt": 0.4, "rm": 0.8}
+BRANCH_NODES = {"r1": ("v(xpa.xload.x1)", "v(xpa.drain)"), "r2": ("v(xpa.xload.x2)", "v(xpa.ser)"),
+                "rt": ("v(xpa.xload.x3)", "v(xpa.trap)"), "rm": ("v(xpa.xload.x4)", "v(rfout)")}
 
 def write_raw(path, traces, title="synthetic PA waveforms, written by tests/cases/synthetic.py"):
     names = list(traces)
@@ -96,14 +96,14 @@ def case(amplitude=1.0, h2_dbc=-30.0, h3_dbc=-40.0, envelope_decay=0.0,
         rail = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, level, rail)
     traces["v(vdd)"] = rail
 
-    # lossy branches, 1 ohm each, with the far node the one that the figures use
+    # winding resistors, 1 ohm each, with the far node the one that the figures use
     # The resistor drop is I sin, so the mean loss is I^2/2.
     for name, (near, far) in BRANCH_NODES.items():
         peak = np.sqrt(2 * losses_mw[name] * 1e-3)
         flow = peak * np.sin(omega * time + 0.2)
         if far not in traces:
             traces[far] = 0.1 * np.sin(omega * time)
-        traces[f"i(l.xpa.xload.{name})"] = flow
+        traces[f"i(@r.xpa.xload.{name}[i])"] = flow
         traces[near] = traces[far] + flow
 
     for name in drop:
