@@ -1,8 +1,8 @@
 # SelfCoupled PA
 
-SelfCoupled PA is a 2.4 GHz class-E power amplifier, delivered as hard IP in SKY130, for the Bluetooth LE radio of a wearable health monitor. It delivers 10 dBm into 50 Ω from one 1.8 V rail. A self-biased inverter squares the carrier, a tapered inverter chain drives a thick-oxide switch with a full 1.8 V gate swing, and the switch drives a class-E load network.
+SelfCoupled PA is a 2.4 GHz class-E power amplifier, delivered as hard IP in SKY130, for the Bluetooth LE radio of a wearable health monitor. It delivers 10 dBm into 50 Ω from one 1.8 V rail. A self-biased inverter squares the carrier, a driver whose delay sets the switch duty drives a thick-oxide switch with a full 1.8 V gate swing, and the switch drives a class-E load network.
 
-The DC-feed inductor L1 is finite and is inter-wound with the output series inductor L2 as one coupled pair (k = 0.8), with the dots placed so that the fluxes add for current from `vddpa` through the drain to the output. The drain sees L1 alone as its feed inductance, and the pair acts as an autotransformer with turns ratio n = 1 + M/L1 followed by a small leakage inductance. The feed inductance shrinks from an RF choke to 4.4 nH, and the load resistance at the drain is raised by n² toward the output network.
+The DC-feed inductor L1 is finite and is inter-wound with the output series inductor L2 as one coupled pair (k = 0.8), with the dots placed so that the fluxes add for current from `vddpa` through the drain to the output. The drain sees L1 alone as its feed inductance, and the pair acts as an autotransformer with turns ratio n = 1 + M/L1 followed by a small leakage inductance. The feed inductance shrinks from an RF choke to 4.7 nH, and the load resistance at the drain is raised by n² toward the output network.
 
 ## 1. Block diagram
 
@@ -22,7 +22,7 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 | Cell | Contents | Ports |
 |---|---|---|
 | `scpa_buffer` | MIM coupling capacitor, low-threshold resistive-feedback inverter with offset resistor, RC filters in its supply and ground, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park, pd inverter | `in out pd vdd vss` |
-| `scpa_driver` | tapered inverters d1 and d2 | `in out vdd vss` |
+| `scpa_driver` | inverter d1, a two-inverter delay and the NAND d2 that sets the switch duty | `in out vdd vss` |
 | `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp, shunt fill, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 5) | `drv gate pd drain ser mid trap vdd vddpa vss` |
 | `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser mid trap rfout` |
 | `scpa_top` | wiring of the four blocks | `rfin rfout pd vdd vddpa vss` |
@@ -42,59 +42,85 @@ The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is br
 
 ## 3. Results
 
-The figures below come from the schematic, with estimated wire loads in the core, at the four corners of the specification. Each comes from one run of `signoff sim signoff/scpa.toml BENCH --corner CORNER`, where BENCH is named in the first column. They predate the drawn core, and the model does not exist yet. The figures with the core extracted are in section 5.
+The figures below come from the whole IP with the drawn core extracted (capacitance only) and the buffer, driver and load network on the schematic, at the five corners of the specification. Each comes from one run of `signoff sim signoff/scpa.toml BENCH --corner CORNER --samples 0`, where BENCH is named in the first column. The model does not exist yet, so no figure comes from it.
 
-| Figure | Specification | tt | ss_hot | ss_cold | ff_cold |
+| Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|---|
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 9.47 | 5.22 | 6.36 | 12.66 | 7.75 |
+| Drain efficiency, % (`pa`) | ≥ 30 | 41.9 | 29.3 | 35.0 | 58.3 | 38.3 |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 20.5 | 11.6 | 14.8 | 31.5 | 17.7 |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 42.9 | 28.1 | 28.8 | 58.3 | 33.4 |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.62 | 2.17 | 2.38 | 2.82 | 2.56 |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 4.72 | 3.51 | 3.86 | 5.58 | 4.15 |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −33.9 | −35.6 | −37.3 | −26.7 | −39.0 |
+| Third harmonic, dBc (`pa`) |  | −20.3 | −21.0 | −16.9 | −24.5 | −16.6 |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.054 | 0.400 | 0.214 | 0.060 | 0.094 |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.23 | 0.18 | 0.07 | 0.25 | 1.26 |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 66 | 87 | 87 | 54 | 84 |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.983 | 1.798 | 1.905 | 2.118 | 1.899 |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 12.5 | 10.5 | 10.3 | 15.2 | 10.8 |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.829 | 1.645 | 1.645 | 2.011 | 1.649 |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.74 | 1.74 | 0.86 | 8.04 | 1.27 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.48 | 2.24 | 2.44 | 2.85 | 2.65 |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.3 | 10.2 | 10.2 | 5.1 | 9.3 |
+| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 88.3 | 86.2 | 93.4 | 90.0 | 87.6 |
+| Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 59 | 67 | 106 | 63 | 66 |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.5 | 87.7 | 78.4 | 104.9 | 99.6 |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.793 | 1.654 | 1.674 | 1.945 | 1.649 |
+| Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8002 | 1.6459 | 1.6203 | 1.9801 | 1.6203 |
+
+At tt the power-down supply current is 0.095 µA with a 0 dBm carrier and 0.098 µA at +3 dBm (`pa_off`), against the project's 1 µA. With the core extracted the load network presents 66.8 + j83.2 Ω to the drain at 2.4 GHz, 54 Ω at 4.8 GHz and 70 Ω at 7.2 GHz (`load_z` at tt).
+
+The third harmonic at the load is −17 dBc to −25 dBc, or about −7 dBm at tt. Only the L-section filters it, because the series branch resonates far above the carrier, so a Bluetooth LE transmitter must add about 25 dB of rejection at 7.2 GHz and 15 dB at 4.8 GHz between `rfout` and the antenna to keep its spurious emissions near −30 dBm.
+
+### 3.1 Loss split
+
+The `pa` bench splits the `vddpa` power over the measured window, as shown below (extracted core). The winding losses come from each winding resistor's voltage and current, and the switch is booked with what the load and the windings leave.
+
+| Share of the vddpa power, % | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.47 | 7.06 | 8.11 | 12.89 |
-| Drain efficiency, % (`pa`) | ≥ 30 | 43.2 | 34.3 | 37.8 | 52.6 |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 24.7 | 16.7 | 19.5 | 32.0 |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 44.9 | 30.1 | 32.8 | 60.5 |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.66 | 2.25 | 2.41 | 2.75 |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 4.79 | 3.65 | 3.90 | 5.44 |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −40.8 | −28.7 | −29.9 | −29.7 |
-| Third harmonic, dBc (`pa`) | | −18.4 | −19.8 | −16.9 | −20.5 |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.030 | 0.287 | 0.474 | 0.003 |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.21 | 0.43 | 1.98 | 0.11 |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.30 | 1.51 | 0.83 | 7.11 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.84 | 2.37 | 2.57 | 3.08 |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.4 | 5.1 |
-| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.7 | 88.8 | 93.4 | 91.6 |
-| Driver swing at −10 dBm, % of VDD (`buffer_levels`) | project ≥ 90 | 102 | 97 | 94 | 103 |
-| Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 112 | 108 | 137 | 120 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_levels`) | project ≤ 1.98 | 1.80 | 1.67 | 1.69 | 1.946 |
-| Largest gate voltage at +3 dBm, powered down, V (`buffer_levels`) | project ≤ 1.98 | 1.80 | 1.65 | 1.62 | 1.98012 |
+| Load (drain efficiency) | 41.9 | 29.3 | 35.0 | 58.3 | 38.3 |
+| Switch | 31.3 | 39.7 | 39.8 | 21.2 | 33.9 |
+| Feed winding L1 | 15.5 | 18.9 | 14.6 | 11.0 | 16.4 |
+| Series winding L2 | 0.1 | 0.2 | 0.2 | 0.1 | 0.2 |
+| Trap inductor | 2.9 | 3.8 | 3.6 | 1.9 | 3.7 |
+| Match inductor | 8.2 | 8.1 | 6.8 | 7.4 | 7.5 |
 
-At tt the power-down supply current is 0.088 µA with a 0 dBm carrier and 0.091 µA at +3 dBm (`pa_off`), against the project's 1 µA. With the core's capacitors the load network presents 57.7 + j66.2 Ω to the drain at 2.4 GHz, 49 Ω at 4.8 GHz and 73 Ω at 7.2 GHz (`load_z` at tt).
+### 3.2 Figures not met
 
-### 3.1 Figures not met
+The items below are not met with the core extracted and stand in `signoff/pending` with these figures.
 
-Every binding row of the specification is met on the schematic at every corner. The items below are not met and stand in `signoff/pending` with these figures.
+- At ss_hot the output power is 5.22 dBm against 6 and the drain efficiency 29.3% against 30%. The switch takes 40% of the `vddpa` power there, and every retune that raised the output power at ss_hot lost zero-voltage switching at tt or ss_hot (`doc/failures/core_extracted_pout.md`).
+- The driver swing at −10 dBm is 78.4% at ss_cold and 87.7% at ss_hot against 90%, because the extracted gate wiring slows the NAND pulse at the slow corners.
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.011 V, the last stage sees 2.118 V (1.983 V at tt), and in power-down the +3 dBm carrier residue lifts the largest buffer gate voltage to 1.9801 V.
+- PAE is 20.5% at tt against the 36% stretch goal, and the second harmonic misses the −35 dBc stretch goal at tt and ff_cold.
 
-- At ff_cold the supply and pd equal the 1.98 V gate ceiling, and in power-down the +3 dBm carrier residue lifts the largest gate voltage of the buffer and d1 to 1.98012 V. Enabled, it stays at 1.946 V.
-- At ff_cold the switch gate, driven by the last stage's 1.8 V devices, swings from −0.08 V to 2.055 V (`pa` at ff_cold), over the same 1.98 V ceiling. No row holds this figure yet.
-- PAE is 24.7% at tt against the 36% stretch goal, because the buffer and driver draw about 19 mW, most of it to switch the 1.2 pF gate.
-- The second harmonic misses the −35 dBc stretch goal at the three outer corners, where the trap detunes with the MIM corners.
-- With the core extracted (section 5) the network is detuned. The output power at ss_hot is 5.72 dBm against 6, the drain at switch-on is 0.148 of VDD at tt against 0.1 and its slope 1.33 against 0.5, and the soft-switching row fails at ss_hot, ss_cold and sf_cold.
-
-The drain waveform at tt in steady state is shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run at tt. The drain reaches zero with zero slope as the gate rises through 10% of VDD. The drain peaks twice in each off interval, because the low-Q series branch and the trap load the drain at the harmonics.
+The drain waveform at tt in steady state is shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run at tt.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
 ## 4. Design values
 
-The load network was tuned on the transient of the whole IP, because the series branch has a loaded Q below 0.5 and the class-E design equations only give a starting point. The values below are in the cells.
+The switch stage was tuned on transients of the whole IP with the core extracted, because the series branch has a loaded Q below 0.5 and the class-E design equations only give a starting point. `make tune` runs the search (`scpa/tune.py`) and writes its result to `doc/tune.md`. The searches and sweeps that set the present values are recorded in `doc/failures/core_extracted_pout.md`, and the values below are in the cells.
 
 | Element | Value | Note |
 |---|---|---|
-| Switch | 600 µm, 60 fingers, L 0.5 µm | about 7 Ω on, 260 fF output capacitance |
-| Last driver stage | nfet 276 µm, pfet 246 µm | gate falls fast and rises late, on for 42% of the cycle |
-| L1 | 4.39 nH, Q 13 | class-E feed inductance |
-| L2 | 0.429 nH, Q 10, k = 0.8 | n = 1.25 |
+| Switch | 600 µm, 60 fingers, L 0.5 µm | about 7 Ω on |
+| Last driver stage | low-threshold nfet 120 µm, pfet 280 µm | balanced, gate rise 66 ps at tt |
+| Driver | d1, two-inverter delay, NAND d2 | on-time is d1's high time less one delay |
+| L1 | 4.69 nH, Q 13 | class-E feed inductance |
+| L2 | 0.229 nH, Q 10, k = 0.8 | n = 1.18 |
+| Winding resistance | `sky130_fd_pr__res_generic_m5`, 10 µm wide | Q 13 and 10 at 27 °C, 1.4 times typical at ss_hot |
 | Inter-winding capacitance | 2 × 20 fF | estimated |
 | Cs | 0.38 pF MIM | |
-| Lt, Ct | 5.16 nH (Q 13), 0.21 pF MIM | series trap at 4.8 GHz |
-| Lm, Cm | 7.83 nH (Q 13), 52 fF MIM | L-section to 50 Ω |
+| Lt, Ct | 4.5 nH (Q 13), 0.21 pF MIM | series trap near 5.2 GHz |
+| Lm, Cm | 8.33 nH (Q 13), 52 fF MIM | L-section to 50 Ω |
+| vdd decoupling | 16 pF nfet L 2 µm, 100 pF nfet L 16 µm | in the core |
+| vddpa decoupling | 60 pF MIM | in the core |
+
+### 4.1 Operating conditions
+
+The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a carrier from −10 dBm to +3 dBm available from a 50 Ω source. It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire (`benches/package.spice`). The core carries the decoupling listed above, and the chip must add nothing at the IP, but the package leads must not exceed that inductance, and `vss` must be a low-impedance ground such as an exposed pad.
 
 ## 5. Drawn core
 
@@ -128,18 +154,7 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 | Gate to `vss`, `vdd` and `drv` | 113 fF, 46 fF, 13 fF |
 | `ser` to `mid`, `mid` to `vss`, `trap` to `vss` | 17 fF, 9 fF, 10 fF |
 
-Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The `pa` figures with the core extracted are compared with the schematic below. The network is still tuned for the estimated wire loads, so zero-voltage switching is lost at tt and the output power at ss_hot misses its row (`doc/failures/core_extracted_pout.md`).
-
-| Figure (`pa`) | tt, schematic | tt | ss_hot | ss_cold | ff_cold | sf_cold |
-|---|---|---|---|---|---|---|
-| Output power, dBm | 10.47 | 9.95 | 5.72 | 7.64 | 12.86 | 8.47 |
-| Drain efficiency, % | 42.4 | 43.9 | 31.0 | 40.0 | 55.8 | 46.8 |
-| Power-added efficiency, % | 24.5 | 21.7 | 12.5 | 18.2 | 30.9 | 21.5 |
-| Total supply power, mW | 45.2 | 45.1 | 29.3 | 31.5 | 62.3 | 32.4 |
-| Peak drain voltage over VDD | 2.67 | 2.50 | 2.03 | 2.17 | 2.73 | 2.44 |
-| Second harmonic, dBc | −40.7 | −37.4 | −26.5 | −28.3 | −37.7 | −28.8 |
-| Drain at switch-on over VDD | 0.021 | 0.148 | 0.525 | 1.30 | 0.083 | 2.07 |
-| Drain slope at switch-on over ω·VDD | 0.23 | 1.33 | 1.06 | 2.02 | 0.68 | 0.18 |
+Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The wiring figures above are from the first drawing with 10 µm decoupling fingers. The decoupling banks are now drawn with 25 µm fingers, and the core's area is 68 396 µm² (`signoff run signoff/scpa_core.toml --only drc,lvs`). Every figure of section 3 is simulated on this extraction.
 
 ## 6. Set-up and use
 
@@ -160,13 +175,14 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 
 | Bench | Run | Figures |
 |---|---|---|
-| `pa` | whole IP, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio` |
+| `pa` | whole IP on the package, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `gate_rise_ps`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `loss_*_pct` |
 | `pa_gated` | whole IP enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
 | `pa_off` | whole IP in power-down with 0 dBm and +3 dBm carriers | `current_ua`, `current_3dbm_ua` |
 | `load_z` | AC of the load network with the core's capacitors, from the drain | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm` |
 | `buffer_loop` | whole IP on the package, loop broken at the feedback resistor | `pm_deg` |
 | `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
-| `buffer_levels` | five copies of the chain with core and load, each on its own package: idle margin over d1, −10 dBm squaring, gate voltages at +3 dBm | `margin_mv`, `swing_pct`, `gate_v`, `gate_pd_v` |
+| `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin over d1 and power-down current, operating points only | `margin_mv`, `pd_na` |
+| `buffer_drive` | three copies of the chain: −10 dBm squaring, gate voltages at +3 dBm enabled and powered down | `swing_pct`, `gate_v`, `gate_pd_v` |
 
 The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses three windows of ten cycles before pd rises and refuses a run whose output moves by more than 0.01 dB between the last two. The switching figures are taken where the gate rises through 10% of VDD, and the drain peak is taken from release to the end of the run. Its tests under `tests/` run on synthetic raw files written by `tests/cases/synthetic.py`.
 
@@ -176,8 +192,8 @@ Three faults are planted by the sign-off in a copy of the project. The buffer's 
 
 ## 8. Notes
 
-One `pa` run (62 ns, 1 ps step, at most 2 ps) takes 3.7 s of CPU time in ngspice on one thread on the schematic, and about 5 s with its measurement. With the core extracted it takes about 100 s, because the extraction holds one device for each of the 438 fingers. The 290 fingers of the two vdd banks take two thirds of that time.
+One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 5 s of CPU time in ngspice on one thread with the schematic core, and about 50 s with the core extracted, because the extraction holds one transistor for each of its 207 fingers. The decoupling banks were drawn with 25 µm fingers to keep that number down.
 
-The ss_cold corner has the least margin on the soft-switching row on the schematic (0.474 against 0.5) and misses the zero-slope figure, which the specification holds at typical only. The drawn core adds capacitance at the drain and on the switch gate, and the smallest MIM fill (about 3 fF) is the only trim left at the drain, so the network must be retuned on the extracted netlist.
+The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner.
 
-The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The review of the plan is in `doc/design_review.rst`.
+The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The review of the plan and of the first circuit is in `doc/design_review.rst`.
