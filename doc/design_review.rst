@@ -83,7 +83,8 @@ now covers it. The last row is a case from a second reading of the plan.
        switching, was missing from the hand crossings.
      - low
      - Crossing added to those run by hand before the corners close.
-     - not run yet, listed in ``signoff/pending``
+     - ``make crossings`` and ``doc/crossings.md``, misses listed in
+       ``signoff/pending``
    * - 10
      - A slow drift could pass the steady-state test.
      - low

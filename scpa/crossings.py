@@ -57,7 +57,8 @@ def table(results, corners, rows):
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner.get('res', 'typical')} |")
     views = sorted({view for (_, _, view) in results.values() if view})
-    lines += ["", f"The rows judged at each crossing are below ({', '.join(views) or 'no view reported'}). "
+    lines += ["", "The rows judged at each crossing are below. A cell with a layout in signoff/scpa.toml is simulated as its "
+              f"extraction, the others as schematics (signoff's label: {', '.join(views) or 'none reported'}). "
               "A row marked with an asterisk was missed.", ""]
     names = [name for name in rows if any(name in verdicts for (_, verdicts, _) in results.values())]
     lines += ["| Crossing | " + " | ".join(names) + " | Benches not run |", "|---" * (len(names) + 2) + "|"]

@@ -23,7 +23,7 @@ The crossings are listed below with their process, supply, temperature and passi
 | fs_cold_1v98 | fs | 1.98 | -20 | low |
 | fs_hot_1v98 | fs | 1.98 | 85 | low |
 
-The rows judged at each crossing are below (schematic). A row marked with an asterisk was missed.
+The rows judged at each crossing are below. A cell with a layout in signoff/scpa.toml is simulated as its extraction, the others as schematics (signoff's label: schematic). A row marked with an asterisk was missed.
 
 | Crossing | pout | drain_efficiency | vds_peak | h2 | soft_switching | buffer_stability | buffer_startup | vdd_ripple | rail_peak | last_stage_overstress | buffer_idle_margin | buffer_small_carrier | buffer_gate_enabled | buffer_gate_off | buffer_settling_budget | buffer_margin_budget | Benches not run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
