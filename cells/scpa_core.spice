@@ -5,32 +5,36 @@
 .subckt scpa_core drv gate pd drain ser mid trap vdd vddpa vss
 
 * last driver stage
-* Balanced for a fast rise into the 1.2 pF switch gate. The duty is set ahead
-* of it, in the driver. The nfet is low-threshold so that a narrow one turns
+* Balanced for a fast rise into the 1.6 pF switch gate, 1.3 times the stage
+* that served 60 fingers. The duty is set ahead of it, in the driver. The nfet is low-threshold so that a narrow one turns
 * the switch off fast while loading drv little.
-xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
-xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=280 l=0.15 nf=56 ad=40.6 as=42.0 pd=296 ps=307
+xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.6 as=24.4 pd=164 ps=176
+xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=360 l=0.15 nf=72 ad=52.2 as=53.7 pd=381 ps=392
 
 * gate clamp, on in power-down
 xclamp gate  pd   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * class-E switch
-* 60 fingers of 10 um. About 7 ohm on and 260 fF of output capacitance, which
-* is nearly all of the class-E shunt capacitance at this load resistance.
-xsw    drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=150 as=155 pd=630 ps=651
+* 78 fingers of 10 um. About 5.4 ohm on and 340 fF of output capacitance,
+* which is nearly all of the class-E shunt capacitance. The width is 1.3 times
+* the first switch, with the network's impedance 1.3 times lower, for the
+* output power at ss_hot.
+xsw    drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=780 l=0.5 nf=78 ad=195 as=200 pd=819 ps=840
 
 * shunt fill, about 3 fF
 * Kept at the smallest MIM, as a place for trimming the shunt capacitance.
 xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=1.00 l=1.00
 
-* series capacitor, about 0.38 pF
-xcs    ser   mid  sky130_fd_pr__cap_mim_m3_1 w=13.56 l=13.56
+* series capacitor, about 0.31 pF
+xcs    ser   mid  sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
-* trap capacitor, about 0.21 pF with Lt at 4.8 GHz
-xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
+* trap capacitor, about 0.27 pF, with Lt resonant at 5.1 GHz
+xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
 
-* match capacitor, about 52 fF beside the trap's own shunt capacitance
-xcm    mid   vss  sky130_fd_pr__cap_mim_m3_1 w=4.96 l=4.96
+* match capacitor, about 3 fF
+* The trap's own shunt capacitance at f0 now does the match's work, so this
+* is kept at the smallest MIM as a place for trimming.
+xcm    mid   vss  sky130_fd_pr__cap_mim_m3_1 w=1.00 l=1.00
 
 * vdd decoupling beside the last stage
 * The short-channel bank, about 16 pF, carries the gate-charge edges. The

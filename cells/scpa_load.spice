@@ -8,10 +8,10 @@
 * Both dots are at the first node, so current from vddpa into the drain and on
 * into ser is series-aiding. L1 alone is the class-E feed inductance, and
 * L2 = 0.049 L1 sets the turns ratio n = 1 + k sqrt(L2/L1) to 1.18.
-l1     vddpa x1    4.69n
-r1     x1    drain sky130_fd_pr__res_generic_m5 w=10 l=1960
-l2     drain x2    0.229n
-r2     x2    ser   sky130_fd_pr__res_generic_m5 w=10 l=124
+l1     vddpa x1    3.61n
+r1     x1    drain sky130_fd_pr__res_generic_m5 w=10 l=1509
+l2     drain x2    0.176n
+r2     x2    ser   sky130_fd_pr__res_generic_m5 w=10 l=96
 k12    l1    l2    0.8
 
 * inter-winding capacitance, estimated
@@ -20,14 +20,14 @@ k12    l1    l2    0.8
 cw1    vddpa drain 20f
 cw2    drain ser   20f
 
-* second-harmonic trap, 4.5 nH with the core's 0.21 pF
-* Resonant near 5.2 GHz, above 2f0, so that ff_cold with its low MIM values
+* second-harmonic trap, 3.58 nH with the core's 0.27 pF
+* Resonant near 5.1 GHz, above 2f0, so that ff_cold with its low MIM values
 * keeps its rejection.
-lt     mid   x3    4.5n
-rt     x3    trap  sky130_fd_pr__res_generic_m5 w=10 l=1881
+lt     mid   x3    3.58n
+rt     x3    trap  sky130_fd_pr__res_generic_m5 w=10 l=1496
 
 * match inductor, series toward the 50 ohm load
-lm     mid   x4    8.33n
-rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=3482
+lm     mid   x4    7.25n
+rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=3031
 
 .ends scpa_load

@@ -34,6 +34,7 @@ KNOBS = {
     "cm_um":       (4.96,  0.50, 2.0, 12.0),
     "csh_um":      (2.00,  1.00, 2.0, 12.0),
     "sw_fingers":  (60,    6,    30,  90),
+    "c2p_um":      (16,    4,    4,   40),
 }
 
 WINDINGS = {"l1": ("l1_nh", "r1", 13), "l2": ("l2_nh", "r2", 10), "lt": ("lt_nh", "rt", 13), "lm": ("lm_nh", "rm", 13)}
@@ -65,6 +66,24 @@ def set_field(line, key, value):
     return re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
 
 
+def sized(width, count, diffusion, digits):
+    """A rewrite of a transistor line to this width and finger count, with the
+    junction areas and perimeters of shared diffusion; digits 0 rounds to whole
+    numbers, otherwise to that many significant digits."""
+    finger = width / count
+    drains, sources = max(1, count // 2), count // 2 + 1
+    form = (lambda value: f"{value:.0f}") if digits == 0 else (lambda value: f"{value:.{digits}g}")
+    fields = {"w": form(width) if digits else f"{width:.0f}", "nf": count,
+              "ad": form(drains * finger * diffusion), "as": form(sources * finger * diffusion),
+              "pd": form(drains * (2 * finger + 2 * diffusion)), "ps": form(sources * (2 * finger + 2 * diffusion))}
+
+    def rewrite(line):
+        for key, value in fields.items():
+            line = set_field(line, key, value)
+        return line
+    return rewrite
+
+
 def apply(values, root):
     """Write the knob values into the cells and the layout script under root."""
     load = root / "cells/scpa_load.spice"
@@ -81,18 +100,15 @@ def apply(values, root):
     for instance, knob in MIMS.items():
         side = f"{values[knob]:.2f}"
         text = replace_line(text, instance, lambda line: set_field(set_field(line, "w", side), "l", side))
+    # the switch, fingers of 10 um with 0.5 um of diffusion each side
     fingers = int(values["sw_fingers"])
-    finger_width = 10
-    junction = {"w": fingers * finger_width, "nf": fingers,
-                "ad": f"{(fingers // 2) * finger_width * 0.5:.0f}", "as": f"{(fingers // 2 + 1) * finger_width * 0.5:.0f}",
-                "pd": f"{(fingers // 2) * (2 * finger_width + 1):.0f}", "ps": f"{(fingers // 2 + 1) * (2 * finger_width + 1):.0f}"}
+    core.write_text(replace_line(text, "xsw", sized(fingers * 10, fingers, 0.5, 0)))
 
-    def switch(line):
-        for key, value in junction.items():
-            line = set_field(line, key, value)
-        return line
-
-    core.write_text(replace_line(text, "xsw", switch))
+    # the delay's pull-up, in fingers of about 4 um, sets when late rises
+    driver = root / "cells/scpa_driver.spice"
+    width = values["c2p_um"]
+    count = max(1, round(width / 4))
+    driver.write_text(replace_line(driver.read_text(), "xc2p", sized(width, count, 0.29, 3)))
 
     script = root / "layout/scpa_core.tcl"
     if script.exists():
@@ -101,7 +117,7 @@ def apply(values, root):
             side = f"{values[knob]:.2f}"
             text = re.sub(rf"^(set mim\({instance}\)\s+{{)\S+\s+\S+", rf"\g<1>{side}  {side}", text, flags=re.MULTILINE)
         text = re.sub(r"^(set mos\(xsw\)\s+{\S+\s+)\S+(\s+\S+\s+)\S+",
-                      rf"\g<1>{fingers * finger_width}\g<2>{fingers}", text, flags=re.MULTILINE)
+                      rf"\g<1>{fingers * 10}\g<2>{fingers}", text, flags=re.MULTILINE)
         script.write_text(text)
 
 
@@ -164,7 +180,8 @@ def margins(results):
             figures = results[corner]
             if figures is None or figure not in figures:
                 return None
-            found[f"{figure}@{corner}"] = sense * (figures[figure] - aim) / scale
+            # keyed by the aim too, since a figure can have a tighter aim at tt
+            found[f"{figure}@{corner}:{aim:g}"] = sense * (figures[figure] - aim) / scale
     return found
 
 
@@ -227,6 +244,32 @@ def search(source, budget, jobs, corners, knobs, proxy=None):
     return values, best, best_score, log
 
 
+def grid(source, jobs, corners, axes):
+    """Every combination of the listed knob values, from the design's own values; the best is kept."""
+    base = {name: KNOBS[name][0] for name in KNOBS}
+    base.update(read_values(source))
+    work = Path(source, "build/tune")
+    work.mkdir(parents=True, exist_ok=True)
+    names = list(axes)
+    points = [dict(base)]
+    for name in names:
+        points = [dict(point, **{name: value}) for point in points for value in axes[name]]
+    best, best_values, best_score = None, base, -math.inf
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=max(1, jobs // len(corners))) as many:
+        outcomes = many.map(lambda point: evaluate(point, source, work, corners, pool), points)
+        for count, (point, results) in enumerate(zip(points, outcomes), 1):
+            trial_score = score(results)
+            shown = ", ".join(f"{name} = {point[name]:.4g}" for name in names)
+            print(f"{count:3d} {shown}: score {trial_score:.3f}, worst {worst_aims(results)}", flush=True)
+            for corner in corners:
+                figures = (results or {}).get(corner) or {}
+                print(f"      {corner}: " + ", ".join(f"{key} {figures.get(key, float('nan')):.4g}"
+                                                    for key in ("pout_dbm", "de_pct", "von_ratio", "h2_dbc")), flush=True)
+            if trial_score > best_score:
+                best, best_values, best_score = results, point, trial_score
+    return best_values, best, best_score
+
+
 def read_values(source):
     """The values now in the cells, so that a search starts where the design is."""
     values = {}
@@ -238,6 +281,8 @@ def read_values(source):
     for instance, knob in MIMS.items():
         values[knob] = float(re.search(rf"^{instance}\s.*\bw=(\S+)", core, re.MULTILINE).group(1))
     values["sw_fingers"] = int(re.search(r"^xsw\s.*\bnf=(\d+)", core, re.MULTILINE).group(1))
+    driver = (source / "cells/scpa_driver.spice").read_text()
+    values["c2p_um"] = float(re.search(r"^xc2p\s.*\bw=(\S+)", driver, re.MULTILINE).group(1))
     return values
 
 
@@ -265,17 +310,38 @@ def main(argv):
     parser.add_argument("--apply", action="store_true", help="write the best values into the cells")
     parser.add_argument("--report", default="doc/tune.md")
     parser.add_argument("--proxy", metavar="EXTRACTED", help="simulate the schematic with this extraction's wiring capacitors")
+    parser.add_argument("--grid", action="append", metavar="KNOB=V1,V2,...",
+                        help="simulate every combination of these knob values instead of the coordinate search")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners to simulate")
     options = parser.parse_args(argv)
+    corners = tuple(options.corners.split(","))
+    if set(corners) - set(CORNERS):
+        raise SystemExit(f"tune: unknown corners {sorted(set(corners) - set(CORNERS))}")
+    if options.grid:
+        axes = {}
+        for item in options.grid:
+            name, _, values = item.partition("=")
+            if name not in KNOBS or not values:
+                raise SystemExit(f"tune: cannot read the grid axis {item!r}")
+            axes[name] = [float(value) for value in values.split(",")]
+        values, best, best_score = grid(Path.cwd(), options.jobs, corners, axes)
+        if best_score == -math.inf:
+            raise SystemExit("tune: no grid point ran at every corner")
+        report(values, best, best_score, corners, options.report)
+        if options.apply:
+            apply(values, Path.cwd())
+        print(f"best score {best_score:.3f}: " + ", ".join(f"{name}={value:.4g}" for name, value in values.items()))
+        return
     knobs = options.knobs.split(",")
     unknown = set(knobs) - set(KNOBS)
     if unknown:
         raise SystemExit(f"tune: unknown knobs {sorted(unknown)}")
     source = Path.cwd()
     proxy = wiring(options.proxy) if options.proxy else None
-    values, best, best_score, _ = search(source, options.budget, options.jobs, CORNERS, knobs, proxy)
+    values, best, best_score, _ = search(source, options.budget, options.jobs, corners, knobs, proxy)
     if best_score == -math.inf:
         raise SystemExit("tune: no candidate ran at every corner")
-    report(values, best, best_score, CORNERS, options.report)
+    report(values, best, best_score, corners, options.report)
     if options.apply:
         apply(values, source)
     print(f"best score {best_score:.3f}: " + ", ".join(f"{name}={value:.4g}" for name, value in values.items()))
