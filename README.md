@@ -195,4 +195,6 @@ One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 5 s of CPU time in ngs
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run (9 minutes on 8 threads) met every row at every crossing but 19: the drain efficiency at fs_hot (28.6%), and at the six 1.98 V crossings the rail peak, the last-stage stress and the power-down gate voltage, as at ff_cold.
 
+`.ci/run` in a fresh clone, with an empty HOME, took 5 min 43 s of wall time and 26 min of CPU time on 8 cores. Its last sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`) and SIGNOFF OPEN for the whole IP, every open row being in `signoff/pending`.
+
 The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The review of the plan and of the first circuit is in `doc/design_review.rst`.
