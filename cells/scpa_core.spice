@@ -6,8 +6,9 @@
 
 * last driver stage
 * Balanced for a fast rise into the 1.6 pF switch gate, 1.3 times the stage
-* that served 60 fingers. The duty is set ahead of it, in the driver. The nfet is low-threshold so that a narrow one turns
-* the switch off fast while loading drv little.
+* that served 60 fingers. The duty is set ahead of it, in the driver. The
+* nfet is low-threshold so that a narrow one turns the switch off fast while
+* loading drv little.
 xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.6 as=24.4 pd=164 ps=176
 xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=360 l=0.15 nf=72 ad=52.2 as=53.7 pd=381 ps=392
 

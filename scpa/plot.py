@@ -50,7 +50,7 @@ def main(argv):
     if len(argv) != 3:
         sys.exit("usage: python3 -m scpa.plot RAWFILE PNGFILE")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    title = "Drain and gate at tt in steady state, schematic (dotted: gate at 10% of VDD)"
+    title = "Drain and gate at tt in steady state, core extracted (dotted: gate at 10% of VDD)"
     plot(argv[1], argv[2], vdd, title)
 
 

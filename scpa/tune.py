@@ -73,7 +73,7 @@ def sized(width, count, diffusion, digits):
     finger = width / count
     drains, sources = max(1, count // 2), count // 2 + 1
     form = (lambda value: f"{value:.0f}") if digits == 0 else (lambda value: f"{value:.{digits}g}")
-    fields = {"w": form(width) if digits else f"{width:.0f}", "nf": count,
+    fields = {"w": form(width), "nf": count,
               "ad": form(drains * finger * diffusion), "as": form(sources * finger * diffusion),
               "pd": form(drains * (2 * finger + 2 * diffusion)), "ps": form(sources * (2 * finger + 2 * diffusion))}
 

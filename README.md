@@ -94,7 +94,7 @@ The items below are not met with the core extracted and stand in `signoff/pendin
 - At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.020 V, the last stage sees 2.110 V, and in power-down the +3 dBm carrier residue lifts the largest buffer gate voltage to 1.9801 V.
 - PAE is 21.0% at tt against the 36% stretch goal, and the second harmonic misses the −35 dBc stretch goal at tt and ff_cold.
 
-The drain waveform at tt in steady state is shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run at tt.
+The drain waveform at tt in steady state is shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt, with the core extracted.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
