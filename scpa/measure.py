@@ -153,21 +153,35 @@ def switching_instants(time, gate, drain, start, stop, vdd):
     return np.max(np.abs(volts)), np.max(np.abs(slopes))
 
 
-def pa_figures(waves, vdd, f0=F0, load=LOAD_OHM, nodes=NODES):
+def carrier_phase(grid, samples, f0=F0):
+    """Phase of the fundamental in degrees against the source carrier sin(2 pi f0 t)."""
+    phasor = np.mean(samples * np.exp(-2j * np.pi * f0 * grid))
+    # Turn by +90 degrees, because the carrier's own phasor is -j/2.
+    degrees = np.degrees(np.angle(1j * phasor))
+    return 180 - (180 - degrees) % 360
+
+
+def pa_figures(waves, vdd, vddpa=None, f0=F0, load=LOAD_OHM, nodes=NODES):
+    vddpa = vdd if vddpa is None else vddpa
+    if min(vdd, vddpa) <= 0:
+        raise MeasureError(f"supplies must be positive, got vdd {vdd} V and vddpa {vddpa} V")
     time = waves.time
     trace = {key: waves[name] for key, name in nodes.items()}
+    for key, values in trace.items():
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"trace {nodes[key]} holds values that are not finite")
     enable, disable = enabled_interval(time, trace["pd"], vdd)
     starts = steady_windows(time, trace["out"], enable, disable, f0)
     start, cycles = starts[-1], WINDOW_CYCLES
     stop = start + cycles / f0
 
     # output spectrum
-    _, out = uniform(time, trace["out"], start, cycles, f0)
+    grid, out = uniform(time, trace["out"], start, cycles, f0)
     amplitude = harmonics(out, cycles)
     pout = amplitude[1] ** 2 / (2 * load)
 
     # supplies and input
-    p_vddpa = supply_power(time, trace["vddpa_current"], start, cycles, vdd, "vddpa", f0)
+    p_vddpa = supply_power(time, trace["vddpa_current"], start, cycles, vddpa, "vddpa", f0)
     p_vdd = supply_power(time, trace["vdd_current"], start, cycles, vdd, "vdd", f0)
     _, vin = uniform(time, trace["rfin"], start, cycles, f0)
     _, iin = uniform(time, trace["input_current"], start, cycles, f0)
@@ -196,12 +210,14 @@ def pa_figures(waves, vdd, f0=F0, load=LOAD_OHM, nodes=NODES):
         "de_pct": 100 * drain_efficiency,
         "pae_pct": 100 * (pout - pin) / (p_vdd + p_vddpa),
         "ptotal_mw": 1e3 * (p_vdd + p_vddpa),
-        "vds_peak_ratio": peak / vdd,
+        "out_amplitude_v": amplitude[1],
+        "phase_deg": carrier_phase(grid, out, f0),
+        "vds_peak_ratio": peak / vddpa,
         "vds_peak_v": peak,
         "h2_dbc": 20 * np.log10(amplitude[2] / amplitude[1]),
         "h3_dbc": 20 * np.log10(amplitude[3] / amplitude[1]),
-        "von_ratio": von / vdd,
-        "slope_ratio": slope / (2 * np.pi * f0 * vdd),
+        "von_ratio": von / vddpa,
+        "slope_ratio": slope / (2 * np.pi * f0 * vddpa),
         "gate_rise_ps": 1e12 * rise_time(time, trace["gate"], start, stop, vdd),
         "gate_stress_v": gate_stress,
         "vdd_ripple_mv": 1e3 * (ripple.max() - ripple.min()),

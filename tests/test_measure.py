@@ -12,13 +12,15 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
 from scpa.measure import MeasureError, Unsettled, pa_figures
 from scpa.raw import RawError, Waveforms
-from synthetic import VDD, case, write_raw
+from synthetic import F0, VDD, case, write_raw
 
 
-def figures(tmp_path, name="run.raw", **options):
+def figures(tmp_path, name="run.raw", vddpa=None, **options):
     path = tmp_path / name
+    if vddpa is not None:
+        options["vddpa"] = vddpa
     write_raw(path, case(**options))
-    return pa_figures(Waveforms(path), VDD)
+    return pa_figures(Waveforms(path), VDD, vddpa)
 
 
 # ----------------------------------------------------------------------------
@@ -37,6 +39,11 @@ def test_efficiencies_and_supply(tmp_path):
     assert result["de_pct"] == pytest.approx(100 * 10 / 18, abs=0.3)
     assert result["ptotal_mw"] == pytest.approx(21.6, abs=0.05)
     assert result["pae_pct"] == pytest.approx(100 * (10 - 1.8) / 21.6, abs=0.3)
+
+
+def test_output_amplitude(tmp_path):
+    assert figures(tmp_path, "full.raw")["out_amplitude_v"] == pytest.approx(1.0, abs=0.002)
+    assert figures(tmp_path, "half.raw", amplitude=0.5)["out_amplitude_v"] == pytest.approx(0.5, abs=0.001)
 
 
 def test_power_off_by_two_is_seen(tmp_path):
@@ -98,6 +105,65 @@ def test_reversed_branch_current_is_refused(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Separate PA supply
+# ----------------------------------------------------------------------------
+
+def test_split_supplies(tmp_path):
+    result = figures(tmp_path, vddpa=1.2)
+    p_vddpa = 1.2 * 10.0
+    assert result["ptotal_mw"] == pytest.approx(p_vddpa + VDD * 2.0, abs=0.05)
+    assert result["de_pct"] == pytest.approx(100 * 10 / p_vddpa, abs=0.3)
+    assert result["pae_pct"] == pytest.approx(100 * (10 - 1.8) / (p_vddpa + VDD * 2.0), abs=0.3)
+    assert result["loss_l1_pct"] == pytest.approx(100 * 1.5 / p_vddpa, rel=0.01)
+    assert result["vds_peak_ratio"] == pytest.approx(3.6, abs=0.02)
+    assert result["vds_peak_v"] == pytest.approx(3.6 * 1.2, abs=0.03)
+    assert result["von_ratio"] == pytest.approx(0.05, abs=0.005)
+    assert result["slope_ratio"] == pytest.approx(0.2, abs=0.02)
+    assert result["gate_rise_ps"] == pytest.approx(80.0, abs=1.0)
+
+
+def test_wrong_pa_supply_is_seen(tmp_path):
+    path = tmp_path / "split.raw"
+    write_raw(path, case(vddpa=1.2))
+    right = pa_figures(Waveforms(path), VDD, vddpa=1.2)
+    wrong = pa_figures(Waveforms(path), VDD)
+    assert wrong["ptotal_mw"] - right["ptotal_mw"] == pytest.approx((VDD - 1.2) * 10.0, abs=1e-6)
+    assert wrong["de_pct"] == pytest.approx(right["de_pct"] * 1.2 / VDD, rel=1e-9)
+    assert wrong["vds_peak_ratio"] == pytest.approx(right["vds_peak_ratio"] * 1.2 / VDD, rel=1e-9)
+    assert wrong["von_ratio"] == pytest.approx(right["von_ratio"] * 1.2 / VDD, rel=1e-9)
+
+
+def test_pa_supply_defaults_to_vdd(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, case())
+    assert pa_figures(Waveforms(path), VDD) == pa_figures(Waveforms(path), VDD, vddpa=VDD)
+
+
+# ----------------------------------------------------------------------------
+# Phase against the carrier
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase, expected", [(0, 0), (-30, -30), (75, 75), (170, 170), (-170, -170), (190, -170), (-190, 170)])
+def test_phase_against_carrier(tmp_path, phase, expected):
+    assert figures(tmp_path, phase_deg=phase)["phase_deg"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("phase", [-30, 75])
+def test_phase_uses_absolute_time(tmp_path, phase):
+    result = figures(tmp_path, phase_deg=phase, disable_cycle=32.7)
+    assert result["phase_deg"] == pytest.approx(phase, abs=0.01)
+
+
+@pytest.mark.parametrize("phase, delay", [(40, 20e-12), (40, -35e-12), (170, -20e-12), (-100, 1 / F0)])
+def test_phase_follows_a_shifted_output(tmp_path, phase, delay):
+    base = figures(tmp_path, "base.raw", phase_deg=phase)["phase_deg"]
+    shifted = figures(tmp_path, "shifted.raw", phase_deg=phase, out_delay=delay)["phase_deg"]
+    turn = (shifted - base + 360 * F0 * delay + 180) % 360 - 180
+    assert turn == pytest.approx(0, abs=0.01)
+    assert -180 < shifted <= 180
+
+
+# ----------------------------------------------------------------------------
 # Worst of unequal values, in both orders
 # ----------------------------------------------------------------------------
 
@@ -149,6 +215,30 @@ def test_missing_node(tmp_path):
     write_raw(path, case(drop=("v(xpa.drain)",)))
     with pytest.raises(RawError, match="xpa.drain"):
         pa_figures(Waveforms(path), VDD)
+
+
+def test_missing_output(tmp_path):
+    path = tmp_path / "noout.raw"
+    write_raw(path, case(drop=("v(rfout)",)))
+    with pytest.raises(RawError, match=r"v\(rfout\) is missing"):
+        pa_figures(Waveforms(path), VDD)
+
+
+def test_garbled_output_is_refused(tmp_path):
+    path = tmp_path / "nan.raw"
+    traces = case()
+    traces["v(rfout)"][1000:1010] = np.nan
+    write_raw(path, traces)
+    with pytest.raises(MeasureError, match=r"v\(rfout\) holds values that are not finite"):
+        pa_figures(Waveforms(path), VDD)
+
+
+@pytest.mark.parametrize("vddpa", [0.0, -1.2])
+def test_pa_supply_must_be_positive(tmp_path, vddpa):
+    path = tmp_path / "run.raw"
+    write_raw(path, case())
+    with pytest.raises(MeasureError, match="positive"):
+        pa_figures(Waveforms(path), VDD, vddpa)
 
 
 def test_missing_file(tmp_path):

@@ -32,31 +32,33 @@ def write_raw(path, traces, title="synthetic PA waveforms, written by tests/case
         stream.write(data.tobytes())
 
 
-def case(amplitude=1.0, h2_dbc=-30.0, h3_dbc=-40.0, envelope_decay=0.0,
-         von=0.05, slope=0.2, peak=3.6, vddpa_ma=10.0, vdd_ma=2.0,
+def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0,
+         envelope_decay=0.0, vddpa=VDD, von=0.05, slope=0.2, peak=3.6, vddpa_ma=10.0, vdd_ma=2.0,
          input_mw=1.8, spike=None, worst_cycle=None, ripple_mv=20.0, rail_spike=None,
-         gate_spike=None, losses_mw=BRANCH_LOSSES_MW, drop=()):
+         gate_spike=None, losses_mw=BRANCH_LOSSES_MW, disable_cycle=DISABLE_CYCLE, drop=()):
     """Traces of one run, with the figures that they must give.
 
-    The drain follows von + s sin(theta) + (P/2)(1 - cos theta) in VDD units, with theta
+    The output fundamental is amplitude sin(2 pi F0 (t - out_delay) + phase_deg).
+    The drain follows von + s sin(theta) + (P/2)(1 - cos theta) in vddpa units, with theta
     zero where the gate rises through 10% of VDD, so its value and slope there are
     exactly von and slope, and its peak is von + P/2 + sqrt(s^2 + P^2/4).
     """
     omega = 2 * np.pi * F0
     time = np.arange(CYCLES * SAMPLES_PER_CYCLE + 1) / (SAMPLES_PER_CYCLE * F0)
     cycle = time * F0
-    enabled = (cycle >= ENABLE_CYCLE) & (cycle < DISABLE_CYCLE)
+    enabled = (cycle >= ENABLE_CYCLE) & (cycle < disable_cycle)
 
     # pd with 100 ps edges
     edge = 100e-12
-    t_fall, t_rise = ENABLE_CYCLE / F0, DISABLE_CYCLE / F0
+    t_fall, t_rise = ENABLE_CYCLE / F0, disable_cycle / F0
     pd = VDD * np.clip(1 - (time - t_fall) / edge, 0, 1) + VDD * np.clip((time - t_rise) / edge, 0, 1)
 
     # output with its harmonics
     envelope = amplitude * (1 + envelope_decay * np.exp(-time / 20e-9))
-    out = envelope * (np.sin(omega * time)
-                      + 10 ** (h2_dbc / 20) * np.sin(2 * omega * time + 0.3)
-                      + 10 ** (h3_dbc / 20) * np.sin(3 * omega * time + 0.7))
+    late = time - out_delay
+    out = envelope * (np.sin(omega * late + np.radians(phase_deg))
+                      + 10 ** (h2_dbc / 20) * np.sin(2 * omega * late + 0.3)
+                      + 10 ** (h3_dbc / 20) * np.sin(3 * omega * late + 0.7))
     out = np.where(enabled, out, 0.0)
 
     # gate, rising a quarter into each cycle
@@ -74,11 +76,11 @@ def case(amplitude=1.0, h2_dbc=-30.0, h3_dbc=-40.0, envelope_decay=0.0,
         drain_von = np.where(np.floor(cycle - 0.25) == index, value, drain_von)
     rise = peak - von
     height = (rise ** 2 - slope ** 2) / rise
-    drain = VDD * (drain_von + slope * np.sin(theta) + height / 2 * (1 - np.cos(theta)))
+    drain = vddpa * (drain_von + slope * np.sin(theta) + height / 2 * (1 - np.cos(theta)))
     drain = np.where(enabled, drain, 0.0)
     if spike is not None:
         at_cycle, level = spike
-        drain = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, VDD * level, drain)
+        drain = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, vddpa * level, drain)
 
     # supplies and input
     vin = 0.6 * np.sin(omega * time)
