@@ -1,0 +1,256 @@
+# ============================================================================
+# characterise.py : corner values of the model from the simulator
+# ============================================================================
+
+import math
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from scpa import spice
+from scpa.measure import WINDOW_CYCLES, enabled_interval, pa_figures, steady_windows
+from scpa.model import F0, Gate, ModelError, Network, Switch, expand, flatten
+from scpa.raw import Waveforms
+
+PACKAGE = Path("benches/package.spice")
+LOAD_OHM = 50.0
+GATE_VOLTS = (-0.5, 2.3, 0.05)
+DRAIN_VOLTS = (-1.0, 7.5, 0.05)
+CAP_VOLTS = (-1.0, -0.5, -0.25, 0.0, 0.15, 0.3, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.5, 7.5)
+CHARGE_GATES = (-0.4, 2.2, 0.1)
+GATE_SAMPLES = 2048
+IMPEDANCE_TOLERANCE = 0.02
+
+# core with its MIM nodes grounded, the switch gate forced
+FORCED_CORE = """
+xcore  drv gate pd drain 0 0 0 vdd vddpa 0 scpa_core
+vdrv   drv    0  {vdd}
+vpd    pd     0  0
+vvdd   vdd    0  {vdd}
+vvddpa vddpa  0  {vdd}
+vg     gate   0  0
+"""
+
+
+def grid(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return start + step * np.arange(count)
+
+
+# ----------------------------------------------------------------------------
+# Switch
+# ----------------------------------------------------------------------------
+
+def switch_sweep(setting, folder):
+    """Drain current of the drawn core against drain and gate voltage."""
+    gates, drains = grid(*GATE_VOLTS), grid(*DRAIN_VOLTS)
+    body = FORCED_CORE + f"""
+vd     drain  0  0
+
+.control
+set num_threads=1
+dc vd {DRAIN_VOLTS[0]} {DRAIN_VOLTS[1]} {DRAIN_VOLTS[2]} vg {GATE_VOLTS[0]} {GATE_VOLTS[1]} {GATE_VOLTS[2]}
+set wr_singlescale
+set wr_vecnames
+let drain_current = -i(vd)
+wrdata switch.txt drain_current
+.endc
+"""
+    spice.run(spice.deck("switch against gate and drain voltage", setting, body), "switch", folder)
+    table = np.loadtxt(Path(folder) / "switch.txt", skiprows=1)
+    if table.shape != (len(gates) * len(drains), 2):
+        raise ModelError(f"switch sweep gave {table.shape[0]} points, not {len(gates) * len(drains)}")
+    if not np.allclose(table[: len(drains), 0], drains, atol=1e-6):
+        raise ModelError("switch sweep's drain voltages are not the grid asked for")
+    return gates, drains, table[:, 1].reshape(len(gates), len(drains))
+
+
+def drain_charge(setting, folder, frequency=F0):
+    """dQ_d/dv_d over gate and drain voltage, and dQ_d/dv_g at zero drain
+    voltage, from AC points of the drawn core."""
+    gates = grid(*CHARGE_GATES)
+    drains = sorted(set(CAP_VOLTS) | {round(setting.vdd, 4)})
+    gate_list = " ".join(f"{volts:.4g}" for volts in gates)
+    drain_list = " ".join(f"{volts:g}" for volts in drains)
+    omega = f"(2 * pi * {frequency:g})"
+    body = FORCED_CORE.replace("vg     gate   0  0", "vg     gate   0  dc 0 ac 0") + f"""
+vd     drain  0  dc 0 ac 1
+
+.control
+set num_threads=1
+foreach gatev {gate_list}
+  alter vg dc = $gatev
+  foreach drainv {drain_list}
+    alter vd dc = $drainv
+    ac lin 1 {frequency:g} {frequency:g}
+    let drain_c = -imag(i(vd)) / {omega}
+    echo drain_cap $gatev $drainv $&drain_c
+  end
+end
+.endc
+"""
+    log = spice.run(spice.deck("drain capacitance against gate and drain voltage", setting, body), "drain_cap", folder)
+    rows = np.array(spice.echoed(log, "drain_cap"))
+    if rows.shape != (len(gates) * len(drains), 3):
+        raise ModelError(f"drain capacitance sweep gave {len(rows)} of {len(gates) * len(drains)} points")
+    capacitance = rows[:, 2].reshape(len(gates), len(drains))
+
+    body = FORCED_CORE.replace("vg     gate   0  0", "vg     gate   0  dc 0 ac 1") + f"""
+vd     drain  0  dc 0
+
+.control
+set num_threads=1
+foreach gatev {gate_list}
+  alter vg dc = $gatev
+  ac lin 1 {frequency:g} {frequency:g}
+  let gate_c = -imag(i(vd)) / {omega}
+  echo gate_cap $gatev $&gate_c
+end
+.endc
+"""
+    log = spice.run(spice.deck("drain charge against gate voltage", setting, body), "gate_cap", folder)
+    trans = np.array(spice.echoed(log, "gate_cap"))
+    if trans.shape != (len(gates), 2):
+        raise ModelError(f"gate transcapacitance sweep gave {len(trans)} of {len(gates)} points")
+    if np.any(capacitance <= 0):
+        raise ModelError("drain capacitance sweep gave a negative capacitance: a current sign is reversed")
+    return gates, np.array(drains), capacitance, trans[:, 1]
+
+
+# ----------------------------------------------------------------------------
+# Passives and the network's drain impedance
+# ----------------------------------------------------------------------------
+
+def passive_values(setting, elements, folder, frequency=F0):
+    """Corner values of the kit's resistors from an operating point and of its
+    MIM capacitors from an AC point."""
+    kit = [item for item in elements if item.kind in ("res", "mim")]
+    if not kit:
+        return {}
+    lines, echoes = [], []
+    for k, item in enumerate(kit):
+        params = " ".join(f"{key}={value}" for key, value in item.params.items())
+        if item.kind == "res":
+            lines += [f"r{k} a{k} 0 {item.model} {params}", f"i{k} 0 a{k} dc 1m"]
+            echoes.append(f"echo passive {k} $&v(a{k})")
+        else:
+            lines += [f"x{k} b{k} 0 {item.model} {params}", f"v{k} b{k} 0 dc 0 ac 1"]
+            echoes.append(f"let c{k} = -imag(i(v{k})) / (2 * pi * {frequency:g})")
+            echoes.append(f"echo passive {k} $&c{k}")
+    resistors = [line for line in echoes if "v(a" in line]
+    capacitors = [line for line in echoes if "v(a" not in line]
+    body = "\n".join(lines) + "\n\n.control\nset num_threads=1\nop\n" + "\n".join(resistors)
+    body += f"\nac lin 1 {frequency:g} {frequency:g}\n" + "\n".join(capacitors) + "\n.endc\n"
+    log = spice.run(spice.deck("kit passives at the corner", setting, body), "passives", folder)
+    rows = spice.echoed(log, "passive")
+    values = {}
+    for index, value in rows:
+        item = kit[int(index)]
+        values[item.name] = value / 1e-3 if item.kind == "res" else value
+    missing = [item.name for item in kit if item.name not in values]
+    if missing:
+        raise ModelError(f"no corner value printed for {', '.join(missing)}")
+    return values
+
+
+def drain_impedance(setting, folder, vddpa=None, frequency=F0):
+    """The drawn core and the load network seen from the drain, with the
+    switch gate held at zero and the supplies behind the bench's package."""
+    supply = "{vdd}" if vddpa is None else f"{vddpa:.6g}"
+    body = f"""
+vdd    vdd_src   0  {{vdd}}
+vddpa  vddpa_src 0  {supply}
+xpkg   vdd_src vddpa_src vdd vddpa package
+vpd    pd     0  0
+vdrv   drv    0  {{vdd}}
+vg     gate   0  0
+idrain 0      drain dc 0 ac 1
+xcore  drv gate pd drain ser mid trap vdd vddpa 0 scpa_core
+xload  vddpa drain ser mid trap rfout scpa_load
+rload  rfout  0  {LOAD_OHM:g}
+
+.control
+set num_threads=1
+ac lin 3 {frequency:g} {3 * frequency:g}
+let z1_re = real(v(drain)[0])
+let z1_im = imag(v(drain)[0])
+let z2_re = real(v(drain)[1])
+let z2_im = imag(v(drain)[1])
+let z3_re = real(v(drain)[2])
+let z3_im = imag(v(drain)[2])
+echo impedance 1 $&z1_re $&z1_im
+echo impedance 2 $&z2_re $&z2_im
+echo impedance 3 $&z3_re $&z3_im
+.endc
+"""
+    text = spice.deck("drain impedance, switch held off", setting, body, [PACKAGE])
+    log = spice.run(text, "impedance", folder)
+    rows = spice.echoed(log, "impedance")
+    if len(rows) != 3:
+        raise ModelError(f"drain impedance gave {len(rows)} of 3 harmonics")
+    return {int(order): complex(real, imag) for order, real, imag in rows}
+
+
+# ----------------------------------------------------------------------------
+# Whole PA transient
+# ----------------------------------------------------------------------------
+
+def pa_run(setting, folder, vddpa=None, pin_dbm=None, f0=None):
+    """The pa bench through the corner's netlist; its waveforms, its figures
+    and the CPU time of its ngspice run."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = spice.deck("whole PA", setting, spice.pa_body(vddpa=vddpa, pin_dbm=pin_dbm, f0=f0))
+    spice.run(text, "pa", folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    waves = Waveforms(Path(folder) / "pa.raw")
+    figures = pa_figures(waves, setting.vdd, vddpa, f0=f0 or F0)
+    figures["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return waves, figures
+
+
+def gate_waveform(waves, vdd, f0=F0, count=GATE_SAMPLES):
+    """The switch gate over the last steady window, folded on absolute time
+    into one period."""
+    time = waves.time
+    enable, disable = enabled_interval(time, waves["v(pd)"], vdd)
+    start = steady_windows(time, waves["v(rfout)"], enable, disable, f0)[-1]
+    first = math.ceil(start * f0) / f0
+    cycles = WINDOW_CYCLES - 1
+    grid_times = first + np.arange(cycles * count) / (count * f0)
+    samples = np.interp(grid_times, time, waves["v(xpa.gate)"]).reshape(cycles, count)
+    return Gate(samples.mean(axis=0), f0)
+
+
+# ----------------------------------------------------------------------------
+# Model at one corner
+# ----------------------------------------------------------------------------
+
+def network_at_corner(setting, folder, vddpa=None, f0=None):
+    """The load network read from the pa bench and the simulated netlists,
+    with the kit passives' corner values."""
+    bench = spice.pa_body(vddpa=vddpa, f0=f0)
+    elements = flatten(setting.netlist.read_text() + "\n" + expand(bench))
+    params = {"vdd": setting.vdd}
+    reached = Network.topology(elements, params)[1]
+    values = passive_values(setting, reached, folder)
+    return Network(elements, values, params)
+
+
+def switch_at_corner(setting, folder):
+    gates, drains, current = switch_sweep(setting, folder)
+    return Switch(gates, drains, current, *drain_charge(setting, folder))
+
+
+def check_impedance(network, switch, simulated, f0=F0):
+    """Relative error of the model's drain impedance at each harmonic, refused
+    above the tolerance."""
+    errors = {}
+    for order, target in simulated.items():
+        model = network.impedance(order * f0, switch, network.supply_volts)
+        errors[order] = abs(model - target) / abs(target)
+    worst = max(errors, key=errors.get)
+    if errors[worst] > IMPEDANCE_TOLERANCE:
+        raise ModelError(f"the model's network misses the simulated drain impedance at {worst} f0 by "
+                         f"{100 * errors[worst]:.2f}% (limit {100 * IMPEDANCE_TOLERANCE:g}%)")
+    return errors
