@@ -618,6 +618,7 @@ class ClassE:
             "h2_dbc": 20 * math.log10(amplitude[1] / amplitude[0]),
             "h3_dbc": 20 * math.log10(amplitude[2] / amplitude[0]),
             "von_ratio": abs(von) / vddpa,
+            "drain_on_v": von,
             "slope_ratio": abs(slope) / (2 * math.pi * self.f0 * vddpa),
             "vds_peak_ratio": drain.max() / vddpa,
             "out_amplitude_v": amplitude[0],
