@@ -14,4 +14,4 @@ The following were simulated on the `pa` bench at ff_cold.
 3. An inverter driven from drv with a 16 fF to 36 fF MIM capacitor onto the gate, to cancel the kick, changed nothing, because its output moves only after the kick.
 4. A wider last-stage nfet (120 um, 200 um and 276 um) reduced the undershoot from -0.132 V to -0.080 V and -0.057 V. It added 0.75 mW and 1.8 mW of driver power at tt, and it shortened the on-time by 3% and 5% of the cycle.
 
-No row holds the gate swing yet. What remains is a last stage whose devices tolerate the swing (a cascode, or thick-oxide devices) at the cost of width and driver power, after which the load network must be retuned for the new gate timing.
+The project row `last_stage_overstress` now holds the largest drain-source voltage of the last stage from release to the end of the `pa` run. With the core extracted and the stage scaled for the wider switch it is 1.960 V at tt and 2.110 V at ff_cold, which stays in `signoff/pending` as the best figure after the four attempts above. What remains is a last stage whose devices tolerate the swing (a cascode, or thick-oxide devices) at the cost of width and driver power, after which the load network must be retuned for the new gate timing.
