@@ -8,13 +8,15 @@ BIN     := $(VENV)/bin
 CONFIG  := signoff/scpa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/scpa.sim.pa/spec/pa/tt
+RECORDS := records/scpa_records.toml
+SWEPT   := tt ss_cold
 PLOT    := $(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
 GDS     := build/gds/scpa_core.gds
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: all setup pa plot layout layout-png test tune crossings pending clean
+.PHONY: all setup pa plot layout layout-png test tune crossings pin-sweep pending clean
 
 all: pa
 
@@ -63,6 +65,16 @@ tune: setup layout
 
 crossings: setup layout
 	$(BIN)/python -m scpa.crossings
+
+# The sweep is judged by its records, not by the exit code of signoff sim.
+# Each record is removed before its run, so a run that dies leaves none and
+# the table step fails.
+pin-sweep: setup layout
+	for corner in $(SWEPT); do \
+	    rm -f build/records/pin_sweep/$$corner.json; \
+	    signoff sim $(RECORDS) pin_sweep --corner $$corner --out build/records/pin_sweep/$$corner-run || true; \
+	done
+	$(BIN)/python -m scpa.pin_sweep table $(SWEPT)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
