@@ -14,7 +14,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: all setup pa plot layout layout-png test tune crossings pending clean
+.PHONY: all setup pa plot layout layout-png test tune crossings supply-sweep band pending clean
 
 all: pa
 
@@ -63,6 +63,28 @@ tune: setup layout
 
 crossings: setup layout
 	$(BIN)/python -m scpa.crossings
+
+# ----------------------------------------------------------------------------
+# Model records against the PA supply and over the Bluetooth LE band
+# ----------------------------------------------------------------------------
+
+MODEL_RECORDS     := records/scpa_records.toml
+MODEL_RECORDS_OUT ?= build/signoff
+SUPPLY_CORNERS    := tt,ss_hot,ss_cold
+BAND_CORNERS      := tt,ss_hot
+
+# Two corners run at once, each with one ngspice and one numpy thread at a
+# time. The documents are written even when a point fails, so that it shows
+# as failed, and the target still fails afterwards.
+supply-sweep: setup layout
+	status=0; OPENBLAS_NUM_THREADS=1 signoff sim $(MODEL_RECORDS) supply_sweep --corner $(SUPPLY_CORNERS) -j 2 \
+		--out $(MODEL_RECORDS_OUT)/scpa_records.supply_sweep || status=1; \
+	$(BIN)/python -m scpa.records_doc supply --corners $(SUPPLY_CORNERS) && exit $$status
+
+band: setup layout
+	status=0; OPENBLAS_NUM_THREADS=1 signoff sim $(MODEL_RECORDS) band --corner $(BAND_CORNERS) -j 2 \
+		--out $(MODEL_RECORDS_OUT)/scpa_records.band || status=1; \
+	$(BIN)/python -m scpa.records_doc band --corners $(BAND_CORNERS) && exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
