@@ -333,7 +333,7 @@ def supply_document(records, target, bench):
              f"from the pa bench at vddpa = {pa_supplies} V and at the corner's vdd.", "",
              "AM-PM is the phase of the output fundamental against the source carrier, less the phase at vddpa = "
              f"{REFERENCE_VOLTS:g} V from the same source, wrapped into (−180°, 180°]. The model is referred to "
-             "the model and the transistors to the transistors. A positive AM-PM is a phase lead.", "",
+             "the model and the transistors to the transistors. A positive AM-PM means that the output advances in phase.", "",
              "## 2. Results", ""]
     for index, (corner, record) in enumerate(records.items(), start=1):
         lines += supply_corner_section(index, corner, record)
