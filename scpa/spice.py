@@ -110,6 +110,8 @@ def pa_body(vddpa=None, pin_dbm=None, f0=None, deck_path=PA_DECK):
         frequency = f"{f0:.6g}" if f0 is not None else match.group(2)
         volts = f"{volts:.6g}" if isinstance(volts, float) else volts
         text = substitute(text, r"^vrf\s+src\s+0\s+sin\(.*$", f"vrf    src    0  sin(0 {volts} {frequency})")
+        if pin_dbm is not None:
+            text = re.sub(r"^\* carrier, .* dBm available", f"* carrier, {pin_dbm:g} dBm available", text, flags=re.MULTILINE)
     text = re.sub(r"^\.include (\S+)$", lambda match: f".include {Path(match.group(1)).resolve()}", text,
                   flags=re.MULTILINE)
     return text

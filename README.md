@@ -23,11 +23,32 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 |---|---|---|
 | `scpa_buffer` | MIM coupling capacitor, low-threshold resistive-feedback inverter with offset resistor, RC filters in its supply and ground, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park, pd inverter | `in out pd vdd vss` |
 | `scpa_driver` | inverter d1, a two-inverter delay, the NAND d2 that sets the switch duty, and a two-inverter taper to the last stage | `in out vdd vss` |
-| `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (780 µm, L 0.5 µm), gate clamp, shunt fill, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 5) | `drv gate pd drain ser mid trap vdd vddpa vss` |
+| `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (780 µm, L 0.5 µm), gate clamp, shunt fill, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 8) | `drv gate pd drain ser mid trap vdd vddpa vss` |
 | `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser mid trap rfout` |
 | `scpa_top` | wiring of the four blocks | `rfin rfout pd vdd vddpa vss` |
 
-## 2. Pins
+## 2. Results
+
+The table below gives the main figures of the IP. Transistor figures are from one `signoff run signoff/scpa.toml` with the drawn core extracted (capacitance only) and the buffer, driver and load network as schematics, and model figures from the `model` bench of the same run. signoff labels every figure 'schematic' in its own table, because the leaf cells are read as schematics, but the core's netlist in every run is its extraction.
+
+| Figure | Specification | Value | Source |
+|---|---|---|---|
+| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.31 dBm | extracted core |
+| Output power, worst corner | ≥ 6 dBm | 6.17 dBm (ss_hot) | extracted core |
+| Drain efficiency, worst corner | ≥ 30% | 28.1% (ss_hot), not met | extracted core |
+| Drain efficiency, tt | | 44.3% | extracted core |
+| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.05 VDD (ff_cold) | extracted core |
+| Second harmonic at the load, worst corner | ≤ −25 dBc | −26.7 dBc (ff_cold) | extracted core |
+| Drain at switch-on, tt | ≤ 0.10 VDD | 0.079 VDD | extracted core |
+| Total supply power, tt | ≤ 60 mW | 50.7 mW | extracted core |
+| Power-added efficiency, tt | stretch ≥ 36% | 21.0% | extracted core |
+| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.007 dB | model and extracted core |
+| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.077 VDD | model |
+| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.098 µA | extracted core |
+| Core area | | 68 396 µm² | drawn core |
+
+## 3. Pins
+
 
 The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is brought out separately so that drain efficiency can be measured.
 
@@ -40,9 +61,51 @@ The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is br
 | `vddpa` | supply | switch stage through L1, same rail as `vdd` |
 | `vss` | ground | |
 
-## 3. Results
+## 4. Operating conditions
 
-The figures below come from the whole IP with the drawn core extracted (capacitance only) and the buffer, driver and load network on the schematic, at the five corners of the specification. They come from one `signoff run signoff/scpa.toml` of the design as committed, whose per-corner values (`build/signoff/scpa/spec/values.csv`) give every row-held figure; the other `pa` figures (PAE, supply power, peak drain in volts, H3, slope, gate rise and the loss split) come from `signoff sim signoff/scpa.toml pa --corner CORNER` of the same design, which gave the same output power to the last digit. signoff labels these figures 'schematic' in its table because the leaf cells are read as schematics, but the core's netlist in every run is its extraction. The model does not exist yet, so no figure comes from it.
+The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a 2.4 GHz carrier from −10 dBm to +3 dBm available from a 50 Ω source and a 50 Ω load. At ss_cold the switch is fully driven only from −6 dBm upward (section 5.5). It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire (`benches/package.spice`).
+
+The core carries the decoupling below, and the chip must add nothing at the IP. The package leads must not exceed the inductance above, and `vss` must be a low-impedance ground such as an exposed pad.
+
+| Rail | Decoupling in the core |
+|---|---|
+| `vdd` | 16 pF of short-channel nfet (L 2 µm) beside the last stage, for the gate-charge edges, and 100 pF of long-channel nfet (L 16 µm), whose channel resistance damps the bond wire's ring |
+| `vddpa` | 60 pF of MIM at the top of L1 |
+
+## 5. Electrical characteristics
+
+### 5.1 Minimum, typical and maximum
+
+The figures below are the least and greatest over the five corners of the specification, with the typical value at tt. They come from the run of section 2, with the core extracted; PAE, supply power, the peak drain in volts, H3, the slope, the gate rise and the loss split come from `signoff sim signoff/scpa.toml pa --corner CORNER` of the same design, which gave the same output power to the last digit.
+
+| Figure (bench) | Specification | Min | Typical (tt) | Max | Min at | Max at |
+|---|---|---|---|---|---|---|
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 6.17 | 10.31 | 12.85 | ss_hot | ff_cold |
+| Drain efficiency, % (`pa`) | ≥ 30 | 28.1 | 44.3 | 59.6 | ss_hot | ff_cold |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 11.6 | 21.0 | 29.4 | ss_hot | ff_cold |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 35.2 | 50.7 | 65.2 | ss_hot | ff_cold |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.33 | 2.74 | 3.05 | ss_hot | ff_cold |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 3.78 | 4.92 | 6.04 | ss_hot | ff_cold |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −36.9 | −32.9 | −26.7 | ss_cold | ff_cold |
+| Third harmonic, dBc (`pa`) |  | −37.5 | −32.5 | −23.0 | ff_cold | ss_cold |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.060 | 0.079 | 0.311 | ff_cold | ss_hot |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.10 | 0.10 | 0.54 | tt | ff_cold |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 54 | 66 | 85 | ff_cold | sf_cold |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.773 | 1.960 | 2.110 | ss_hot | ff_cold |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 14.6 | 18.1 | 19.6 | ss_cold | ff_cold |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.650 | 1.837 | 2.020 | ss_cold | ff_cold |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.85 | 3.36 | 7.26 | ss_cold | ff_cold |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.36 | 2.94 | 3.43 | ss_hot | ff_cold |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.5 | 10.5 | ff_cold | ss_cold |
+| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 88.5 | 90.5 | 93.4 | ss_hot | ss_cold |
+| Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 88 | 96 | 128 | sf_cold | ss_cold |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 97.1 | 102.4 | 103.6 | ss_cold | ff_cold |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.662 | 1.804 | 1.947 | sf_cold | ff_cold |
+| Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6203 | 1.8002 | 1.9801 | ss_cold | ff_cold |
+
+### 5.2 By corner
+
+The same figures are given below at each corner (extracted core). The corners are tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C), ss_cold (1.62 V, −20 °C), ff_cold (1.98 V, −20 °C) and sf_cold (1.62 V, −20 °C), with the passives' corner following the process.
 
 | Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
@@ -69,11 +132,13 @@ The figures below come from the whole IP with the drawn core extracted (capacita
 | Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.804 | 1.670 | 1.686 | 1.947 | 1.662 |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8002 | 1.6464 | 1.6203 | 1.9801 | 1.6203 |
 
-At tt the power-down supply current is 0.098 µA with a 0 dBm carrier and 0.102 µA at +3 dBm (`pa_off` in the same `signoff run`), against the project's 1 µA. With the core extracted the load network presents 56.0 + j76.8 Ω to the drain at 2.4 GHz, 58 Ω at 4.8 GHz and 4.6 Ω at 7.2 GHz (`signoff sim signoff/scpa.toml load_z --corner tt`).
+With the core extracted the load network presents 56.0 + j76.8 Ω to the drain at 2.4 GHz, 58 Ω at 4.8 GHz and 4.6 Ω at 7.2 GHz (`signoff sim signoff/scpa.toml load_z --corner tt`).
 
-At the load the second harmonic is −26.7 dBc to −36.9 dBc and the third −23.0 dBc to −37.5 dBc over the five corners (`pa`, extracted core). In absolute terms the worst are −13.8 dBm at 4.8 GHz (ff_cold) and −15.3 dBm at 7.2 GHz (ss_cold). Only the trap and the L-section filter them, so a Bluetooth LE transmitter must add at least 16 dB of rejection at 4.8 GHz and 15 dB at 7.2 GHz between `rfout` and the antenna to keep its spurious emissions below −30 dBm, and more where the regulations of its market ask for less.
+### 5.3 Harmonics and filtering
 
-### 3.1 Loss split
+At the load the second harmonic is −26.7 dBc to −36.9 dBc and the third −23.0 dBc to −37.5 dBc over the five corners at 2.4 GHz (`pa`, extracted core). Over the Bluetooth LE band the second harmonic moves from −33.0 dBc at 2.402 GHz to −40.0 dBc at 2.480 GHz at tt, and from −34.8 dBc to −30.4 dBc at ss_hot (doc/band.md, transistors). In absolute terms the worst are −13.8 dBm at 4.8 GHz (ff_cold) and −15.3 dBm at 7.2 GHz (ss_cold). Only the trap and the L-section filter them, so a Bluetooth LE transmitter must add at least 16 dB of rejection at the second harmonic and 15 dB at the third between `rfout` and the antenna to keep its spurious emissions below −30 dBm, and more where the regulations of its market ask for less.
+
+### 5.4 Loss split
 
 The `pa` bench splits the `vddpa` power over the measured window, as shown below (extracted core). The winding losses come from each winding resistor's voltage and current, and the switch is booked with what the load and the windings leave.
 
@@ -86,42 +151,67 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 | Trap inductor | 2.7 | 3.5 | 3.1 | 1.8 | 3.6 |
 | Match inductor | 7.5 | 6.7 | 6.0 | 6.6 | 6.9 |
 
-### 3.2 Figures not met
+### 5.5 Figures not met
 
-The items below are not met with the core extracted and stand in `signoff/pending` with these figures.
+The items below are not met and stand in `signoff/pending` with these figures.
 
-- At ss_hot the drain efficiency is 28.1% against 30%. The switch takes 39.5% and L1's winding 22% of the `vddpa` power there. Every change of the network or of the driver's delay that raises it moves the drain at switch-on at tt above 0.1 of VDD, at about one point of efficiency for 0.05 of VDD (failure note on the extracted output power, with three recorded searches).
+- At ss_hot the drain efficiency is 28.1% against 30%. The switch takes 39.5% and L1's winding 22% of the `vddpa` power there. Every change of the network or of the driver's delay that raises it moves the drain at switch-on at tt above 0.1 of VDD, at about one point of efficiency for 0.05 of VDD (failure note on the extracted output power, with three recorded searches). For the same reason the output power at ss_hot falls to 5.65 dBm at the top of the Bluetooth LE band, 2.480 GHz (doc/band.md).
 - At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.020 V, the last stage sees 2.110 V, and in power-down the +3 dBm carrier residue lifts the largest buffer gate voltage to 1.9801 V.
+- At ss_cold a carrier below −6 dBm does not drive the switch into class E. At −10 dBm the switch gate reaches 1.15 V and the output is −6.3 dBm, because the idle offset that holds the switch off shortens d1's high time at a small carrier (failure note on the small carrier at cold corners, with three recorded attempts). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
 - PAE is 21.0% at tt against the 36% stretch goal, and the second harmonic misses the −35 dBc stretch goal at tt and ff_cold.
+- `make crossings` finds 19 misses outside the five corners (section 14).
 
-The drain waveform at tt in steady state is shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt, with the core extracted.
+## 6. Curves
+
+### 6.1 Drain and gate waveform
+
+The drain and gate at tt in steady state are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt, with the core extracted.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
-## 4. Design values
+### 6.2 Output power and PAE against input power
 
-The switch stage was tuned on transients of the whole IP with the core extracted, because the series branch has a loaded Q below 0.5 and the class-E design equations only give a starting point. `make tune` runs the coordinate search (`scpa/tune.py`) and writes its result to `doc/tune.md`, which is not kept; `python3 -m scpa.tune --grid KNOB=V1,V2,... --corners tt,ss_hot` runs the grids that set the present values of Lm, Cs and the driver's delay. The searches and grids are recorded, with their figures, in the failure note on the extracted output power, and the values below are in the cells.
+The figure below is from transistors with the core extracted (`make pin-sweep`, table in doc/pin_sweep.md). At tt the output power is 10.31 dBm and the PAE 21.0% from −10 dBm to +2 dBm of input, and the PAE falls to 20.9% at +3 dBm. At ss_cold the output power is 7.80 dBm at +3 dBm, 7.74 dBm at 0 dBm and 6.08 dBm at −6 dBm, and the points at −8 dBm and −10 dBm fail their measurement (section 5.5).
 
-| Element | Value | Note |
-|---|---|---|
-| Switch | 780 µm, 78 fingers, L 0.5 µm | about 5.4 Ω on |
-| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 66 ps at tt |
-| Driver | d1 (14 µm, 48 µm), two-inverter delay, NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
-| L1 | 3.61 nH, Q 13 | class-E feed inductance |
-| L2 | 0.176 nH, Q 10, k = 0.8 | n = 1.18 |
-| Winding resistance | `sky130_fd_pr__res_generic_m5`, 10 µm wide | Q 13 and 10 at 27 °C, 1.4 times typical at ss_hot |
-| Inter-winding capacitance | 2 × 20 fF | estimated |
-| Cs | 0.31 pF MIM | |
-| Lt, Ct | 3.58 nH (Q 13), 0.27 pF MIM | series trap near 5.1 GHz |
-| Lm, Cm | 7.25 nH (Q 13), 3 fF MIM | L-section to 50 Ω with the trap's capacitance at f0 |
-| vdd decoupling | 16 pF nfet L 2 µm, 100 pF nfet L 16 µm | in the core |
-| vddpa decoupling | 60 pF MIM | in the core |
+![Pout and PAE against input power](doc/pin_sweep.png)
 
-### 4.1 Operating conditions
+### 6.3 AM-AM and AM-PM against the PA supply
 
-The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a carrier from −10 dBm to +3 dBm available from a 50 Ω source. It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire (`benches/package.spice`). The core carries the decoupling listed above, and the chip must add nothing at the IP, but the package leads must not exceed that inductance, and `vss` must be a low-impedance ground such as an exposed pad.
+The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep`, table in doc/supply_sweep.md and doc/supply_sweep.csv). At tt the output power moves from 5.05 dBm at 1.0 V to 11.11 dBm at 1.98 V, and the phase from −15.6° to +2.2° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.13 dB in output power and 2.3° in phase. With each transistor run's own gate the phase agrees to 0.2°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
 
-## 5. Drawn core
+![AM-AM and AM-PM](doc/supply_sweep.png)
+
+### 6.4 Bluetooth LE band
+
+The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band`, table in doc/band.md). At tt the output power falls from 10.30 dBm to 9.80 dBm across the band and the drain efficiency stays between 44.3% and 44.9%. At ss_hot the output power falls from 6.16 dBm to 5.65 dBm. Model and transistors agree to 0.005 dB at the three transistor points.
+
+![Bluetooth LE band](doc/band.png)
+
+## 7. Class-E model
+
+`scpa/model.py` is a piecewise class-E model of the switch stage. The switch is a channel current i(v_g, v_d), which is v_d / R_on(v_g) at small drain voltage, beside a drain charge Q_d(v_g, v_d), and it is driven by the switch gate waveform of the whole-IP transient at the same corner. The load network is written as its state equations from the netlists being simulated. The `pa` bench, `scpa_top`, the extracted core and the load network are read and flattened, and every passive reached from the drain enters, including the coupled pair with its dots, the winding resistances, the inter-winding capacitance, the MIM capacitors, the extraction's wiring capacitance, the `vddpa` decoupling bank and the bond wire. A netlist without a coupled pair on the network, or with an element that the model does not know, is refused. The network is integrated by TR-BDF2 over 1024 steps a period and brought to periodic steady state by shooting.
+
+The `model` bench (`scpa/model_bench.py`, a command bench of `signoff/scpa.toml`) simulates at each corner through signoff's header and netlist: the drain current of the drawn core against gate and drain voltage (DC), dQ_d/dv_d at 27 gate and 16 drain voltages and dQ_d/dv_g at zero drain voltage (AC at 2.4 GHz), each kit resistor and MIM capacitor of the network (operating and AC points), the drain impedance at 2.4, 4.8 and 7.2 GHz, which the model's network must match within 2% before it integrates, and the `pa` transient. The gate-dependent drain charge and the decoupled supply are both needed for the model to switch as the transistors do (failure note on the model's drain at switch-on).
+
+The model and the transistors are compared below at each corner, from the `model` bench of the run of section 2. The switch dissipation of the model is the power into the drain terminal, and that of the transistors is what the load and the four windings leave of the `vddpa` power.
+
+| Figure | Source | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|---|
+| Output power, dBm | model | 10.306 | 6.174 | 7.736 | 12.840 | 8.762 |
+| | transistors | 10.311 | 6.172 | 7.736 | 12.847 | 8.768 |
+| Drain efficiency, % | model | 44.4 | 28.2 | 35.8 | 59.6 | 41.2 |
+| | transistors | 44.3 | 28.1 | 35.7 | 59.6 | 41.1 |
+| Drain at switch-on, x VDD | model | 0.077 | 0.310 | 0.187 | 0.057 | 0.205 |
+| | transistors | 0.079 | 0.311 | 0.189 | 0.060 | 0.207 |
+| Second harmonic, dBc | model | −32.9 | −35.0 | −36.9 | −26.7 | −36.8 |
+| | transistors | −32.9 | −34.9 | −36.9 | −26.7 | −36.8 |
+| Switch dissipation, mW | model | 6.21 | 5.75 | 6.14 | 5.51 | 5.09 |
+| | transistors | 6.34 | 5.83 | 6.23 | 5.81 | 5.18 |
+| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.005 | 0.003 | 0.000 | 0.007 | 0.006 |
+
+The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, and refuse a netlist without the pair, an unknown element, a kit passive without its corner value and a garbled number.
+
+## 8. Drawn core
 
 The core is drawn by one Magic script, `layout/scpa_core.tcl`, which places the kit's generated devices and draws its own straps. `make layout` runs it headless and writes `build/gds/scpa_core.gds`, which is not kept in the repository. Every device size is set in the table at the top of the script, so a change of sizes in `cells/scpa_core.spice` is a change of numbers there.
 
@@ -153,13 +243,62 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 | Gate to `vss`, `vdd` and `drv` | 109 fF, 68 fF, 14 fF |
 | `ser` to `mid`, `mid` to `vss`, `trap` to `vss` | 14 fF, 5 fF, 13 fF |
 
-Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. Every figure of section 3 is simulated on this extraction.
+Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. Every transistor figure of sections 2, 5 and 6 is simulated on this extraction.
 
-## 6. Set-up and use
+## 9. Power-down behaviour
+
+With `pd` high the buffer's header and footer are cut, its input is held on a capacitor at VDD/4, and a clamp holds the switch gate at `vss`, so the switch stays off with any carrier. The figures below are from the run of section 2 with the core extracted.
+
+| Figure (bench) | Specification | Value |
+|---|---|---|
+| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.098 µA |
+| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.102 µA |
+| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −146 dBm and −143 dBm |
+| Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 47.6 nA |
+| Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.5 ns (ss_cold) |
+| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.26 mW (ff_cold) |
+| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.43 VDD (ff_cold) |
+| Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9801 V (ff_cold), not met |
+
+Enabled with no carrier, the buffer output idles above d1's trip point (88 mV at sf_cold and more elsewhere), so the switch stays off until the carrier arrives.
+
+## 10. Planted faults
+
+The sign-off plants the faults below, each a patch under `tests/faults/` applied to a copy of the project, and each must fail its row.
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| `buffer_feedback_to_pad` | the buffer's feedback resistor tied to the pad side of the coupling capacitor | `buffer_startup` |
+| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.369 VDD at tt) |
+| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.360 VDD at tt) |
+| `switch_drain_on_sources` (`signoff/scpa_core.toml`) | the switch's drain strap drawn on the source stripes in the layout script | LVS |
+
+Under the reversed dots the model gives 8.38 dBm against 8.40 dBm on the transistors at tt.
+
+## 11. Design values
+
+The switch stage was tuned on transients of the whole IP with the core extracted, because the series branch has a loaded Q below 0.5 and the class-E design equations only give a starting point. `make tune` runs the coordinate search (`scpa/tune.py`) and writes its result to `doc/tune.md`, which is not kept; `python3 -m scpa.tune --grid KNOB=V1,V2,... --corners tt,ss_hot` runs the grids that set the present values of Lm, Cs and the driver's delay. The searches and grids are recorded, with their figures, in the failure note on the extracted output power, and the values below are in the cells.
+
+| Element | Value | Note |
+|---|---|---|
+| Switch | 780 µm, 78 fingers, L 0.5 µm | about 5.4 Ω on |
+| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 66 ps at tt |
+| Driver | d1 (14 µm, 48 µm), two-inverter delay, NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
+| L1 | 3.61 nH, Q 13 | class-E feed inductance |
+| L2 | 0.176 nH, Q 10, k = 0.8 | n = 1.18 |
+| Winding resistance | `sky130_fd_pr__res_generic_m5`, 10 µm wide | Q 13 and 10 at 27 °C, 1.4 times typical at ss_hot |
+| Inter-winding capacitance | 2 × 20 fF | estimated |
+| Cs | 0.31 pF MIM | |
+| Lt, Ct | 3.58 nH (Q 13), 0.27 pF MIM | series trap near 5.1 GHz |
+| Lm, Cm | 7.25 nH (Q 13), 3 fF MIM | L-section to 50 Ω with the trap's capacitance at f0 |
+| vdd decoupling | 16 pF nfet L 2 µm, 100 pF nfet L 16 µm | in the core |
+| vddpa decoupling | 60 pF MIM | in the core |
+
+## 12. Set-up and use
 
 The project needs ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, GNU make, Python 3 with `venv`, and the sign-off command `signoff`, which is installed on the design machines. The layout picture needs the `klayout` module of `$PYTHON_EXE`. The Python packages (NumPy, spicelib, Matplotlib and pytest) come from the package index into `.venv`.
 
-The first command runs the PA at typical, prints its figures, and writes the drain and gate plot to `doc/drain_gate_tt.png`. The second draws the core, runs the measurement tests and then the sign-off of the drawn core and of the whole IP.
+The first command runs the PA at typical, prints its figures, and writes the drain and gate plot to `doc/drain_gate_tt.png`. The second draws the core, runs the tests of the measurement code and of the class-E model, and then the sign-off of the drawn core and of the whole IP.
 
 ```
 make pa
@@ -168,7 +307,15 @@ make test
 
 `signoff run signoff/scpa.toml` judges every row of the specification at every corner, and `signoff run signoff/scpa_core.toml` the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-## 7. Verification
+The records of section 6 are make targets outside CI, because each takes from 5 to 15 minutes on two threads. Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
+
+```
+make pin-sweep
+make supply-sweep
+make band
+```
+
+## 13. Verification
 
 The benches are plain ngspice decks under `benches/`. They feed the carrier through 50 Ω and load each block with its next stage.
 
@@ -182,19 +329,20 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 | `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
 | `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin over d1 and power-down current, operating points only | `margin_mv`, `pd_na` |
 | `buffer_drive` | three copies of the chain: −10 dBm squaring, gate voltages at +3 dBm enabled and powered down | `swing_pct`, `gate_v`, `gate_pd_v` |
+| `model` | command bench (`scpa/model_bench.py`): sweeps of the drawn switch, passives, drain impedance, the whole-IP `pa` transient and the class-E model driven by its gate | `pout_error_db`, `model_*`, `pa_*`, `ron_ohm`, `drain_cap_ff`, `z*_error_pct` |
 
 The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses three windows of ten cycles before pd rises and refuses a run whose output moves by more than 0.01 dB between the last two. The switching figures are taken where the gate rises through 10% of VDD, and the drain peak is taken from release to the end of the run. Its tests under `tests/` run on synthetic raw files written by `tests/cases/synthetic.py`.
 
 No row holds the `load_z` figures, so the sign-off does not run that bench. It is run by hand with `signoff sim` while the network is tuned.
 
-Three faults are planted by the sign-off in a copy of the project. The buffer's feedback resistor tied to the pad side must fail `buffer_startup`, and the series winding connected backwards must fail `zvs_voltage`. In the layout script the switch's drain strap put on the source stripes must fail LVS.
+The tests under `tests/` cover the measurement code, the model (section 7) and the writers of the records, each on inputs that the tests write themselves under `tests/cases/`.
 
-## 8. Notes
+## 14. Notes
 
-One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 5 s of CPU time in ngspice on one thread with the schematic core, and about 55 s with the core extracted, because the extraction holds one transistor for each of its fingers. The decoupling banks were drawn with 25 µm fingers to keep that number down.
+One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 55 s of CPU time in ngspice on one thread with the core extracted, because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 7 s to 8 s of CPU time in Python (the `model` bench's `model_cpu_s` at the five corners), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run (9 minutes on 8 threads) met every row at every crossing but 19: the drain efficiency at fs_hot (28.6%), and at the six 1.98 V crossings the rail peak, the last-stage stress and the power-down gate voltage, as at ff_cold.
 
-`.ci/run` in a fresh clone, with an empty HOME, took 5 min 43 s of wall time and 26 min of CPU time on 8 cores. Its last sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`) and SIGNOFF OPEN for the whole IP, every open row being in `signoff/pending`.
+CI_NOTE
 
 The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The review of the plan and of the first circuit is in `doc/design_review.rst`.
