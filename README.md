@@ -343,6 +343,6 @@ One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 55 s of CPU time in ng
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run (9 minutes on 8 threads) met every row at every crossing but 19: the drain efficiency at fs_hot (28.6%), and at the six 1.98 V crossings the rail peak, the last-stage stress and the power-down gate voltage, as at ff_cold.
 
-CI_NOTE
+`.ci/run` in a fresh clone of the design as committed, with an empty HOME, took 10 min 40 s of wall time on 8 cores. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`) and SIGNOFF OPEN for the whole IP, with the three faults caught, 24 of 28 rows met, `model_pout` met at every corner (0.007 dB at worst) and every open row in `signoff/pending`.
 
 The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The review of the plan and of the first circuit is in `doc/design_review.rst`.
