@@ -6,7 +6,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -17,6 +16,7 @@ from scpa.characterise import (check_impedance, drain_impedance, gate_waveform, 
                                switch_at_corner)
 from scpa.measure import MeasureError
 from scpa.model import F0, ClassE, Gate, ModelError
+from scpa.pin_sweep import RecordError, netlist_views
 from scpa.raw import RawError
 from scpa.spice import Setting, SpiceError
 
@@ -35,10 +35,6 @@ BAND_HZ         = tuple(sorted({1e6 * mhz for mhz in range(*BAND_MHZ, BAND_STEP_
 
 MODEL_FIGURES   = ("out_amplitude_v", "pout_dbm", "de_pct", "h2_dbc", "h3_dbc", "phase_deg", "von_ratio")
 PA_FIGURES      = MODEL_FIGURES + ("pae_pct", "ptotal_mw", "cpu_s")
-
-
-class RecordError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -249,19 +245,6 @@ def failures(record):
             elif "am_pm_failed" in point:
                 found.append(f"{key} AM-PM at {where}: {point['am_pm_failed']}")
     return found
-
-
-def netlist_views(netlist):
-    """Each cell of the corner's netlist, extracted or schematic, from the
-    comment line that signoff writes above it."""
-    views = {}
-    for line in Path(netlist).read_text().splitlines():
-        match = re.fullmatch(r"\* (scpa_\w+)(, extracted by \w+)?", line.strip())
-        if match:
-            views[match.group(1)] = "extracted" if match.group(2) else "schematic"
-    if not views:
-        raise RecordError(f"{netlist}: no cell comment lines, so the extracted cells are unknown")
-    return views
 
 
 def corner_path(bench, corner, records=RECORDS):
