@@ -22,14 +22,13 @@ CHARGE_GATES = (-0.4, 2.2, 0.1)
 GATE_SAMPLES = 2048
 IMPEDANCE_TOLERANCE = 0.02
 
-# core with its MIM nodes grounded, the switch gate forced
+# core with its MIM nodes grounded, gate forced by each deck
 FORCED_CORE = """
 xcore  drv gate pd drain 0 0 0 vdd vddpa 0 scpa_core
 vdrv   drv    0  {vdd}
 vpd    pd     0  0
 vvdd   vdd    0  {vdd}
 vvddpa vddpa  0  {vdd}
-vg     gate   0  0
 """
 
 
@@ -46,6 +45,7 @@ def switch_sweep(setting, folder):
     """Drain current of the drawn core against drain and gate voltage."""
     gates, drains = grid(*GATE_VOLTS), grid(*DRAIN_VOLTS)
     body = FORCED_CORE + f"""
+vg     gate   0  0
 vd     drain  0  0
 
 .control
@@ -74,7 +74,8 @@ def drain_charge(setting, folder, frequency=F0):
     gate_list = " ".join(f"{volts:.4g}" for volts in gates)
     drain_list = " ".join(f"{volts:g}" for volts in drains)
     omega = f"(2 * pi * {frequency:g})"
-    body = FORCED_CORE.replace("vg     gate   0  0", "vg     gate   0  dc 0 ac 0") + f"""
+    body = FORCED_CORE + f"""
+vg     gate   0  dc 0 ac 0
 vd     drain  0  dc 0 ac 1
 
 .control
@@ -96,7 +97,8 @@ end
         raise ModelError(f"drain capacitance sweep gave {len(rows)} of {len(gates) * len(drains)} points")
     capacitance = rows[:, 2].reshape(len(gates), len(drains))
 
-    body = FORCED_CORE.replace("vg     gate   0  0", "vg     gate   0  dc 0 ac 1") + f"""
+    body = FORCED_CORE + f"""
+vg     gate   0  dc 0 ac 1
 vd     drain  0  dc 0
 
 .control
