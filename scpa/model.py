@@ -212,7 +212,6 @@ class Switch:
             raise ModelError("drain capacitance must be positive")
         if gate_transcapacitance.shape != self.charge_gates.shape:
             raise ModelError("gate transcapacitance needs one value for each gate voltage")
-        self.charge_drains, self.drain_capacitance = charge_drains, drain_capacitance
 
         # Q_d along the gate at the reference drain voltage
         gate_step = self.charge_gates[1] - self.charge_gates[0]
@@ -340,7 +339,7 @@ class Network:
     def __init__(self, elements, values, params, drain="xpa.drain", gate="xpa.gate", output="rfout",
                  supply="vddpa", switch_cell="scpa_core"):
         self.drain, self.gate, self.output = drain, gate, output
-        self.switch_elements, self.elements, nets, inductors, self.couplings, sources = self.topology(
+        _, self.elements, nets, inductors, self.couplings, sources = self.topology(
             elements, params, drain, output, switch_cell)
         if supply not in {source.name for source in sources.values()}:
             raise ModelError(f"no source {supply} in the bench")
