@@ -9,8 +9,8 @@
 .subckt pa_rest in pd supply vdd
 xpkg   supply supply vdd   vddpa package
 xdrv   in     drv   vdd    0     scpa_driver
-xcore  drv    gate  pd     drain ser   mid trap vdd vddpa 0 scpa_core
-xload  vddpa  drain ser    mid   trap  rfout scpa_load
+xcore  drv    gate  pd     drain ser   tank mid trap vdd vddpa 0 scpa_core
+xload  vddpa  drain ser    tank  mid   trap  rfout scpa_load
 rload  rfout  0     50
 .ends pa_rest
 

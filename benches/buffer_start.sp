@@ -18,8 +18,8 @@ rsrc   src    rfin 50
 * buffer, driver, core and load
 xbuf   rfin   out   pd    vbuf  0     scpa_buffer
 xdrv   out    drv   vdd   0     scpa_driver
-xcore  drv    gate  pd    drain ser   mid  trap vdd vddpa 0 scpa_core
-xload  vddpa  drain ser   mid   trap  rfout scpa_load
+xcore  drv    gate  pd    drain ser   tank mid  trap vdd vddpa 0 scpa_core
+xload  vddpa  drain ser   tank  mid   trap  rfout scpa_load
 rload  rfout  0     50
 
 .include cells/scpa_buffer.spice

@@ -12,8 +12,8 @@ vdrv   drv    0  {vdd}
 idrain 0      drain dc 0 ac 1
 
 * core capacitors, switch and load network
-xcore  drv gate pd drain ser mid trap vdd vddpa 0 scpa_core
-xload  vddpa drain ser mid trap rfout scpa_load
+xcore  drv gate pd drain ser tank mid trap vdd vddpa 0 scpa_core
+xload  vddpa drain ser tank mid trap rfout scpa_load
 rload  rfout  0  50
 
 .control

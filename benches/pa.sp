@@ -26,8 +26,9 @@ rload  rfout  0  50
 .include benches/package.spice
 
 .save v(rfout) v(xpa.drain) v(xpa.gate) v(pd) v(rfin) v(vdd) v(vddpa) i(vsense) i(vdd) i(vddpa)
-.save @r.xpa.xload.r1[i] @r.xpa.xload.r2[i] @r.xpa.xload.rt[i] @r.xpa.xload.rm[i]
-.save v(xpa.xload.x1) v(xpa.xload.x2) v(xpa.xload.x3) v(xpa.xload.x4) v(xpa.ser) v(xpa.trap)
+.save @r.xpa.xload.r1[i] @r.xpa.xload.r2[i] @r.xpa.xload.rtk[i] @r.xpa.xload.rt[i] @r.xpa.xload.rm[i]
+.save v(xpa.xload.x1) v(xpa.xload.x2) v(xpa.xload.x5) v(xpa.xload.x3) v(xpa.xload.x4)
+.save v(xpa.ser) v(xpa.tank) v(xpa.trap)
 
 .control
 set num_threads=1

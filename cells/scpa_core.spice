@@ -2,7 +2,7 @@
 * scpa_core.spice : last driver stage, class-E switch and MIM capacitors
 * ============================================================================
 
-.subckt scpa_core drv gate pd drain ser mid trap vdd vddpa vss
+.subckt scpa_core drv gate pd drain ser tank mid trap vdd vddpa vss
 
 * last driver stage
 * Balanced for a fast rise into the 1.6 pF switch gate, 1.3 times the stage
@@ -16,18 +16,22 @@ xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=360 l=0.15 nf=72 ad=52.2
 xclamp gate  pd   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * class-E switch
-* 78 fingers of 10 um. About 5.4 ohm on and 340 fF of output capacitance,
-* which is nearly all of the class-E shunt capacitance. The width is 1.3 times
-* the first switch, with the network's impedance 1.3 times lower, for the
-* output power at ss_hot.
-xsw    drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=780 l=0.5 nf=78 ad=195 as=200 pd=819 ps=840
+* 60 fingers of 10 um, about 7 ohm on. With the extraction's stripes they
+* give about 340 fF, and the fill and the windings make up the rest of the
+* shunt capacitance.
+xsw    drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=150 as=155 pd=630 ps=651
 
-* shunt fill, about 3 fF
-* Kept at the smallest MIM, as a place for trimming the shunt capacitance.
-xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=1.00 l=1.00
+* shunt fill, about 100 fF
+xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=6.90 l=6.90
 
-* series capacitor, about 0.31 pF
-xcs    ser   mid  sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+* 2f0 tank capacitor, about 0.40 pF
+* With the load's tank inductor it opens the series branch at 2f0, so that
+* the trap behind it no longer loads the drain there.
+xctk   ser   tank sky130_fd_pr__cap_mim_m3_1 w=13.90 l=13.90
+
+* series capacitor, about 3.2 pF in two plates
+* A DC block, so the tank and the match set the branch reactance.
+xcs    tank  mid  sky130_fd_pr__cap_mim_m3_1 w=28.00 l=28.00 m=2
 
 * trap capacitor, about 0.27 pF, with Lt resonant at 5.1 GHz
 xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43

@@ -1,24 +1,29 @@
 * ============================================================================
-* scpa_load.spice : coupled pair, harmonic trap and match inductors
+* scpa_load.spice : coupled pair, 2f0 tank, trap and match inductors
 * ============================================================================
 
-.subckt scpa_load vddpa drain ser mid trap rfout
+.subckt scpa_load vddpa drain ser tank mid trap rfout
 
 * coupled pair, fluxes adding
 * Both dots are at the first node, so current from vddpa into the drain and on
 * into ser is series-aiding. L1 alone is the class-E feed inductance, and
 * L2 = 0.049 L1 sets the turns ratio n = 1 + k sqrt(L2/L1) to 1.18.
-l1     vddpa x1    3.61n
-r1     x1    drain sky130_fd_pr__res_generic_m5 w=10 l=1509
-l2     drain x2    0.176n
-r2     x2    ser   sky130_fd_pr__res_generic_m5 w=10 l=96
+l1     vddpa x1    6.07n
+r1     x1    drain sky130_fd_pr__res_generic_m5 w=10 l=2537
+l2     drain x2    0.297n
+r2     x2    ser   sky130_fd_pr__res_generic_m5 w=10 l=161
 k12    l1    l2    0.8
 
 * inter-winding capacitance, estimated
 * The windings run side by side, so half sits between their starts and half
-* between their ends.
-cw1    vddpa drain 20f
-cw2    drain ser   20f
+* between their ends. It grows with the winding length, about sqrt(L1).
+cw1    vddpa drain 26f
+cw2    drain ser   26f
+
+* 2f0 tank inductor, with the core's 0.40 pF near 4.8 GHz
+* Inductive at f0, where it gives the branch most of its reactance.
+ltk    ser   x5    2.77n
+rtk    x5    tank  sky130_fd_pr__res_generic_m5 w=10 l=1158
 
 * second-harmonic trap, 3.58 nH with the core's 0.27 pF
 * Resonant near 5.1 GHz, above 2f0, so that ff_cold with its low MIM values
@@ -27,7 +32,7 @@ lt     mid   x3    3.58n
 rt     x3    trap  sky130_fd_pr__res_generic_m5 w=10 l=1496
 
 * match inductor, series toward the 50 ohm load
-lm     mid   x4    7.25n
-rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=3031
+lm     mid   x4    5.91n
+rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=2470
 
 .ends scpa_load

@@ -6,7 +6,7 @@
 
 xbuf   rfin  bufout pd  vdd  vss scpa_buffer
 xdrv   bufout drv   vdd vss  scpa_driver
-xcore  drv   gate   pd  drain ser mid trap vdd vddpa vss scpa_core
-xload  vddpa drain  ser mid  trap rfout scpa_load
+xcore  drv   gate   pd  drain ser tank mid trap vdd vddpa vss scpa_core
+xload  vddpa drain  ser  tank mid trap rfout scpa_load
 
 .ends scpa_top

@@ -24,7 +24,7 @@ IMPEDANCE_TOLERANCE = 0.02
 
 # core with its MIM nodes grounded, gate forced by each deck
 FORCED_CORE = """
-xcore  drv gate pd drain 0 0 0 vdd vddpa 0 scpa_core
+xcore  drv gate pd drain 0 0 0 0 vdd vddpa 0 scpa_core
 vdrv   drv    0  {vdd}
 vpd    pd     0  0
 vvdd   vdd    0  {vdd}
@@ -168,8 +168,8 @@ vpd    pd     0  0
 vdrv   drv    0  {{vdd}}
 vg     gate   0  0
 idrain 0      drain dc 0 ac 1
-xcore  drv gate pd drain ser mid trap vdd vddpa 0 scpa_core
-xload  vddpa drain ser mid trap rfout scpa_load
+xcore  drv gate pd drain ser tank mid trap vdd vddpa 0 scpa_core
+xload  vddpa drain ser tank mid trap rfout scpa_load
 rload  rfout  0  {LOAD_OHM:g}
 
 .control

@@ -28,6 +28,7 @@ NODES = {
 BRANCHES = {
     "l1": ("i(@r.xpa.xload.r1[i])", "v(xpa.xload.x1)", "v(xpa.drain)"),
     "l2": ("i(@r.xpa.xload.r2[i])", "v(xpa.xload.x2)", "v(xpa.ser)"),
+    "tank": ("i(@r.xpa.xload.rtk[i])", "v(xpa.xload.x5)", "v(xpa.tank)"),
     "trap": ("i(@r.xpa.xload.rt[i])", "v(xpa.xload.x3)", "v(xpa.trap)"),
     "match": ("i(@r.xpa.xload.rm[i])", "v(xpa.xload.x4)", "v(rfout)"),
 }
