@@ -7,7 +7,7 @@
 # ----------------------------------------------------------------------------
 
 #                  device           width  length  fingers  multiplier
-set mos(xsw)      {nfet_g5v0d10v5   780    0.5     78       1}
+set mos(xsw)      {nfet_g5v0d10v5   600    0.5     60       1}
 set mos(xlsn)     {nfet_01v8_lvt    156    0.15    26       1}
 set mos(xlsp)     {pfet_01v8        360    0.15    72       1}
 set mos(xclamp)   {nfet_01v8        2      0.15    1        1}
@@ -15,10 +15,11 @@ set mos(xdvf)     {nfet_01v8        500    2       20       2}
 set mos(xdvs)     {nfet_01v8        375    16      15       2}
 
 #                  width  length  count
-set mim(xcsh)     {1.00  1.00       1}
-set mim(xcs)      {12.25  12.25   1}
+set mim(xcsh)     {6.90   6.90    1}
+set mim(xctk)     {13.90  13.90   1}
+set mim(xcs)      {28.00  28.00   2}
 set mim(xct)      {11.43  11.43   1}
-set mim(xcm)      {1.00  1.00    1}
+set mim(xcm)      {1.00   1.00    1}
 set mim(xdpa)     {30     30      33}
 
 # ----------------------------------------------------------------------------
@@ -133,20 +134,48 @@ proc stack {name first y1 y2 metal} {
 }
 
 # Place a MIM capacitor with the lower left corner of its bottom plate at x, y.
-# Returns the plate corners and the right edge of the bottom-plate contact.
+# Units in parallel are placed in a row, their bottom plates joined across
+# each gap and their top plates over a bridge that clears the contacts.
+# Returns the corners of the first plate and the right edge of the last
+# bottom-plate contact.
 proc capacitor {name x y} {
     global mim
-    lassign $mim($name) width length
+    lassign $mim($name) width length count
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
     set plate {}
     foreach value [cellname list property $cell FIXED_BBOX] {
         lappend plate [magic::i2u $value]
     }
     lassign $plate x1 y1 x2 y2
-    put $name $cell [expr {$x - $x1}] [expr {$y - $y1}]
-    select cell $name
-    lassign [box values] bx1 by1 bx2 by2
-    return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}] [magic::i2u $bx2]]
+    set span [expr {$x2 - $x1}]
+    set ceiling [expr {$y + $y2 - $y1}]
+    for {set index 0} {$index < $count} {incr index} {
+        set unit [expr {$count > 1 ? "${name}_$index" : $name}]
+        set left [expr {$index == 0 ? $x : $right + 1.0}]
+        put $unit $cell [expr {$left - $x1}] [expr {$y - $y1}]
+        select cell $unit
+        lassign [box values] bx1 by1 bx2 by2
+        set right [magic::i2u $bx2]
+        if {$count > 1} {
+            area m4 [expr {$left + 1.0}] [expr {$ceiling - 1.0}] [expr {$left + $span - 1.0}] [expr {$ceiling + 1.5}]
+        }
+        if {$index > 0} {
+            area m3 [expr {$left - 1.2}] $y [expr {$left + 0.2}] $ceiling
+        }
+    }
+    if {$count > 1} {
+        area m4 [expr {$x + 1.0}] [expr {$ceiling + 0.5}] [expr {$left + $span - 1.0}] [expr {$ceiling + 1.5}]
+    }
+    return [list $x $y [expr {$x + $span}] $ceiling $right]
+}
+
+# Join the bottom-plate contact of one capacitor to the top plate of the
+# next one east, by a metal4 bar at the middle of the height they share.
+proc cascade {lower upper} {
+    lassign $lower lx1 ly1 lx2 ly2 lright
+    lassign $upper ux1 uy1 ux2 uy2
+    set y [expr {(max($ly1, $uy1) + min($ly2, $uy2)) / 2}]
+    area m4 [expr {$lright - 1.0}] [expr {$y - 0.5}] [expr {($ux1 + $ux2) / 2}] [expr {$y + 0.5}]
 }
 
 proc label_port {name layer index x1 y1 x2 y2} {
@@ -414,19 +443,21 @@ area m3 [lindex $clamp_vss 0] $top [lindex $clamp_vss 1] [lindex $clamp_vss 2]
 # Series, trap and match capacitors
 # ----------------------------------------------------------------------------
 
+# The tank capacitor stands on the trap one. In one row with the others it
+# would push the match capacitor past the end of the vss sheet below.
 set floor [expr {$top + 1.6}]
 set trap [capacitor xct [expr {$fx2 + 5.0}] $floor]
-set series [capacitor xcs [expr {[lindex $trap 4] + 2.5}] $floor]
+set tank [capacitor xctk [expr {$fx2 + 5.0}] [expr {[lindex $trap 3] + 2.5}]]
+set series [capacitor xcs [expr {max([lindex $trap 4], [lindex $tank 4]) + 2.5}] $floor]
 set match [capacitor xcm [expr {[lindex $series 4] + 2.5}] $floor]
 foreach cap [list $trap $match] {
     lassign $cap x1 y1 x2 y2
     area m3 $x1 $top [expr {$x1 + 1.4}] $y1
 }
 
-# bottom plate of the series capacitor to the top plate of the match one
-lassign $series ex1 ey1 ex2 ey2 eright
-lassign $match mx1 my1 mx2 my2
-area m4 [expr {$eright - 1.0}] [expr {($my1 + $my2) / 2 - 0.5}] [expr {($mx1 + $mx2) / 2}] [expr {($my1 + $my2) / 2 + 0.5}]
+# tank to series to match, each bottom plate to the next top plate
+cascade $tank $series
+cascade $series $match
 
 # ----------------------------------------------------------------------------
 # vddpa decoupling bank
@@ -481,12 +512,13 @@ label_port drv   m2 1  -0.5 $drv_bottom 0.5 $drv_top
 label_port gate  m2 2  -0.5 $gate_low 0.5 $gate_top
 label_port pd    m2 3  {*}$pd_bar
 label_port drain m4 4  $pad1 $drain1 $pad2 $drain2
-label_port ser   m4 5  {*}[middle $series]
-label_port mid   m4 6  {*}[middle $match]
-label_port trap  m4 7  {*}[middle $trap]
-label_port vdd   m4 8  $island1 $vdd1 $island2 $vdd2
-label_port vddpa m4 9  $rail1 [expr {$bank_bottom - 3.0}] [expr {$rail1 + 2.0}] [expr {$bank_bottom - 1.0}]
-label_port vss   m3 10 $rail1 $source1 $rail2 $source2
+label_port ser   m4 5  {*}[middle $tank]
+label_port tank  m4 6  {*}[middle $series]
+label_port mid   m4 7  {*}[middle $match]
+label_port trap  m4 8  {*}[middle $trap]
+label_port vdd   m4 9  $island1 $vdd1 $island2 $vdd2
+label_port vddpa m4 10 $rail1 [expr {$bank_bottom - 3.0}] [expr {$rail1 + 2.0}] [expr {$bank_bottom - 1.0}]
+label_port vss   m3 11 $rail1 $source1 $rail2 $source2
 
 gds write build/gds/scpa_core.gds
 quit -noprompt
