@@ -8,22 +8,58 @@ vddpa  vddpa  0  {vdd}
 vpd    pd     0  0
 vdrv   drv    0  {vdd}
 
-* test current into the drain
+* whole network, test current into the drain
 idrain 0      drain dc 0 ac 1
-
-* core capacitors, switch and load network
 xcore  drv gate pd drain ser tank mid trap vdd vddpa 0 scpa_core
 xload  vddpa drain ser tank mid trap rfout scpa_load
 rload  rfout  0  50
 
+* shunt capacitance alone
+* A second core with its network nodes grounded. The 1 Mohm holds its drain
+* at the supply, as L1 does in the network, so that the switch's drain
+* capacitance is taken at the same bias.
+ishunt 0      dshunt dc 0 ac 1
+xshunt drv gshunt pd dshunt 0 0 0 0 vdd vddpa 0 scpa_core
+rbias  dshunt vddpa 1meg
+
+* feed winding alone
+* A second load with the series branch left open behind the tank, so that
+* the drain sees L1 with its winding capacitance.
+ifeed  0      dfeed dc 0 ac 1
+xfeed  vddpa dfeed sfeed tfeed mfeed pfeed ofeed scpa_load
+rfeed  ofeed  0  50
+
 .control
 set num_threads=1
 ac lin 3 2.4g 7.2g
+let omega = 2*pi*2.4g
+
+* drain reading
 let z_f0_re    = real(v(drain)[0])
 let z_f0_im    = imag(v(drain)[0])
 let z_2f0_ohm  = abs(v(drain)[1])
 let z_3f0_ohm  = abs(v(drain)[2])
-print z_f0_re z_f0_im z_2f0_ohm z_3f0_ohm
+
+* shunt capacitance and feed inductance at f0
+let csh_ff = 1e15*imag(1/v(dshunt)[0])/omega
+let l1_nh  = -1e9/(omega*imag(1/v(dfeed)[0]))
+
+* series branch, shunt capacitance and L1 taken out
+let branch = 1/(1/v(drain) - 1/v(dshunt) - 1/v(dfeed))
+let branch_f0_re   = real(branch[0])
+let branch_f0_im   = imag(branch[0])
+let branch_2f0_re  = real(branch[1])
+let branch_2f0_im  = imag(branch[1])
+let branch_3f0_re  = real(branch[2])
+let branch_3f0_im  = imag(branch[2])
+
+* drain at 2f0 against the shunt capacitance and L1 alone
+let alone = 1/(1/v(dshunt) + 1/v(dfeed))
+let open_2f0_pct = 100*(abs(v(drain)[1])/abs(alone[1]) - 1)
+
+print z_f0_re z_f0_im z_2f0_ohm z_3f0_ohm csh_ff l1_nh
+print branch_f0_re branch_f0_im branch_2f0_re branch_2f0_im branch_3f0_re branch_3f0_im
+print open_2f0_pct
 .endc
 
 .end

@@ -5,12 +5,12 @@
 .subckt scpa_core drv gate pd drain ser tank mid trap vdd vddpa vss
 
 * last driver stage
-* Balanced for a fast rise into the 1.6 pF switch gate, 1.3 times the stage
-* that served 60 fingers. The duty is set ahead of it, in the driver. The
-* nfet is low-threshold so that a narrow one turns the switch off fast while
+* Balanced for a fast rise into the 1.2 pF switch gate, sized by the gate
+* charge of 60 fingers. The duty is set ahead of it, in the driver. The nfet
+* is low-threshold so that a narrow one turns the switch off fast while
 * loading drv little.
-xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.6 as=24.4 pd=164 ps=176
-xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=360 l=0.15 nf=72 ad=52.2 as=53.7 pd=381 ps=392
+xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
+xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=280 l=0.15 nf=56 ad=40.6 as=42.0 pd=296 ps=307
 
 * gate clamp, on in power-down
 xclamp gate  pd   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -143,6 +143,12 @@ def rise_time(time, gate, start, stop, vdd):
     return float(np.mean(rises))
 
 
+def duty(time, gate, start, cycles, vdd, f0=F0):
+    """Share of the cycle with the switch gate above VDD/2."""
+    _, samples = uniform(time, gate, start, cycles, f0)
+    return float(np.mean(samples > vdd / 2))
+
+
 def switching_instants(time, gate, drain, start, stop, vdd):
     """Worst drain voltage and slope where the gate rises through 10% of VDD."""
     instants = crossings(time, gate, 0.1 * vdd, rising=True)
@@ -220,6 +226,7 @@ def pa_figures(waves, vdd, vddpa=None, f0=F0, load=LOAD_OHM, nodes=NODES):
         "von_ratio": von / vddpa,
         "slope_ratio": slope / (2 * np.pi * f0 * vddpa),
         "gate_rise_ps": 1e12 * rise_time(time, trace["gate"], start, stop, vdd),
+        "duty_pct": 100 * duty(time, trace["gate"], start, cycles, vdd, f0),
         "gate_stress_v": gate_stress,
         "vdd_ripple_mv": 1e3 * (ripple.max() - ripple.min()),
         "vdd_peak_v": np.max(rail[span]),

@@ -12,6 +12,8 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from scpa.design import start_values
+
 F0 = 2.4e9
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold")
 COPIED = ("cells", "benches", "signoff", "scpa", "layout", "Makefile")
@@ -23,35 +25,42 @@ OHM_PER_UM = 2.775e-3
 # Knobs
 # ----------------------------------------------------------------------------
 
-# name: (start, step, low, high)
+# name: (step, low, high); every search starts from the design's own values
 KNOBS = {
-    "l1_nh":       (4.39,  0.30, 2.0, 9.0),
-    "l2_nh":       (0.429, 0.10, 0.1, 2.0),
-    "lm_nh":       (7.83,  0.50, 3.0, 14.0),
-    "lt_nh":       (5.16,  0.30, 3.0, 8.0),
-    "cs_um":       (13.56, 1.00, 6.0, 30.0),
-    "ct_um":       (10.17, 0.50, 6.0, 20.0),
-    "cm_um":       (4.96,  0.50, 2.0, 12.0),
-    "csh_um":      (2.00,  1.00, 2.0, 12.0),
-    "sw_fingers":  (60,    6,    30,  90),
-    "c2p_um":      (16,    4,    4,   40),
+    "c2p_um":      (4,    4,   40),
+    "lm_nh":       (0.30, 3.0, 14.0),
+    "ltk_nh":      (0.20, 1.0, 5.0),
+    "csh_um":      (0.50, 2.0, 15.0),
+    "l1_nh":       (0.30, 2.0, 9.0),
+    "sw_fingers":  (4,    30,  90),
+    "l2_nh":       (0.05, 0.1, 2.0),
+    "lt_nh":       (0.30, 2.0, 8.0),
+    "ct_um":       (0.50, 6.0, 20.0),
+    "cm_um":       (0.50, 1.0, 12.0),
+    "ctk_um":      (0.50, 6.0, 25.0),
+    "cs_um":       (2.00, 10.0, 30.0),
 }
 
-WINDINGS = {"l1": ("l1_nh", "r1", 13), "l2": ("l2_nh", "r2", 10), "lt": ("lt_nh", "rt", 13), "lm": ("lm_nh", "rm", 13)}
-MIMS = {"xcs": "cs_um", "xct": "ct_um", "xcm": "cm_um", "xcsh": "csh_um"}
+# the knobs that a search moves unless told otherwise, in the order tried
+SEARCHED = ("c2p_um", "lm_nh", "ltk_nh", "csh_um", "l1_nh", "sw_fingers", "l2_nh", "lt_nh")
+
+WINDINGS = {"l1": ("l1_nh", "r1", 13), "l2": ("l2_nh", "r2", 10), "ltk": ("ltk_nh", "rtk", 13),
+            "lt": ("lt_nh", "rt", 13), "lm": ("lm_nh", "rm", 13)}
+MIMS = {"xcsh": "csh_um", "xctk": "ctk_um", "xcs": "cs_um", "xct": "ct_um", "xcm": "cm_um"}
 
 # aims with margin over the specification's limits, and the scale of one unit of margin
 AIMS = [
     # figure, corners, aim, sense, scale
-    ("pout_dbm",       ("tt",),  9.5,  +1, 1.0),
-    ("pout_dbm",       CORNERS,  6.7,  +1, 1.0),
-    ("de_pct",         CORNERS,  33.0, +1, 3.0),
+    ("pout_dbm",       ("tt",),  10.5, +1, 1.0),
+    ("pout_dbm",       CORNERS,  7.0,  +1, 1.0),
+    ("de_pct",         ("tt",),  48.0, +1, 3.0),
+    ("de_pct",         CORNERS,  36.0, +1, 3.0),
     ("von_ratio",      ("tt",),  0.08, -1, 0.1),
     ("slope_ratio",    ("tt",),  0.40, -1, 0.2),
     ("von_ratio",      CORNERS,  0.40, -1, 0.1),
-    ("h2_dbc",         CORNERS,  -27,  -1, 3.0),
-    ("vds_peak_ratio", CORNERS,  3.8,  -1, 0.3),
-    ("ptotal_mw",      ("tt",),  55.0, -1, 5.0),
+    ("h2_dbc",         CORNERS,  -35,  -1, 3.0),
+    ("vds_peak_ratio", CORNERS,  3.4,  -1, 0.3),
+    ("ptotal_mw",      ("tt",),  45.0, -1, 5.0),
 ]
 
 
@@ -202,10 +211,9 @@ def worst_aims(results, count=3):
 # Coordinate search
 # ----------------------------------------------------------------------------
 
-def search(source, budget, jobs, corners, knobs, proxy=None):
-    values = {name: KNOBS[name][0] for name in KNOBS}
-    values.update(read_values(source))
-    steps = {name: KNOBS[name][1] for name in knobs}
+def search(source, start, budget, jobs, corners, knobs, proxy=None):
+    values = dict(start)
+    steps = {name: KNOBS[name][0] for name in knobs}
     work = Path(source, "build/tune")
     work.mkdir(parents=True, exist_ok=True)
     log = []
@@ -215,12 +223,12 @@ def search(source, budget, jobs, corners, knobs, proxy=None):
         log.append((dict(values), best_score, best))
         print(f"start: score {best_score:.3f}, worst {worst_aims(best)}", flush=True)
         count = 1
-        while count < budget and any(step >= KNOBS[name][1] / 8 for name, step in steps.items()):
+        while count < budget and any(step >= KNOBS[name][0] / 8 for name, step in steps.items()):
             improved = False
             for name in knobs:
                 if count >= budget:
                     break
-                low, high = KNOBS[name][2:]
+                low, high = KNOBS[name][1:]
                 trials = []
                 for direction in (+1, -1):
                     trial = dict(values)
@@ -246,8 +254,7 @@ def search(source, budget, jobs, corners, knobs, proxy=None):
 
 def grid(source, jobs, corners, axes):
     """Every combination of the listed knob values, from the design's own values; the best is kept."""
-    base = {name: KNOBS[name][0] for name in KNOBS}
-    base.update(read_values(source))
+    base = read_values(source)
     work = Path(source, "build/tune")
     work.mkdir(parents=True, exist_ok=True)
     names = list(axes)
@@ -304,15 +311,18 @@ def report(values, best, best_score, corners, path):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m scpa.tune")
-    parser.add_argument("--budget", type=int, default=60, help="candidates to simulate at the most")
-    parser.add_argument("--jobs", type=int, default=5, help="simulations at once")
-    parser.add_argument("--knobs", default=",".join(KNOBS), help="comma-separated knobs to move")
+    parser.add_argument("--budget", type=int, default=40, help="candidates to simulate at the most")
+    parser.add_argument("--jobs", type=int, default=8, help="simulations at once")
+    parser.add_argument("--knobs", default=",".join(SEARCHED), help="comma-separated knobs to move")
     parser.add_argument("--apply", action="store_true", help="write the best values into the cells")
     parser.add_argument("--report", default="doc/tune.md")
     parser.add_argument("--proxy", metavar="EXTRACTED", help="simulate the schematic with this extraction's wiring capacitors")
     parser.add_argument("--grid", action="append", metavar="KNOB=V1,V2,...",
                         help="simulate every combination of these knob values instead of the coordinate search")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners to simulate")
+    parser.add_argument("--ohms", type=float, default=125.0, help="series branch resistance that the search starts from")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--from-cells", action="store_true", help="start from the values in the cells instead")
     options = parser.parse_args(argv)
     corners = tuple(options.corners.split(","))
     if set(corners) - set(CORNERS):
@@ -338,7 +348,10 @@ def main(argv):
         raise SystemExit(f"tune: unknown knobs {sorted(unknown)}")
     source = Path.cwd()
     proxy = wiring(options.proxy) if options.proxy else None
-    values, best, best_score, _ = search(source, options.budget, options.jobs, corners, knobs, proxy)
+    start = read_values(source)
+    if not options.from_cells:
+        start.update(start_values(options.ohms, options.vdd))
+    values, best, best_score, _ = search(source, start, options.budget, options.jobs, corners, knobs, proxy)
     if best_score == -math.inf:
         raise SystemExit("tune: no candidate ran at every corner")
     report(values, best, best_score, corners, options.report)

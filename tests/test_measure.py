@@ -82,15 +82,21 @@ def test_loss_split(tmp_path):
     p_vddpa = VDD * 10.0
     assert result["loss_l1_pct"] == pytest.approx(100 * 1.5 / p_vddpa, rel=0.01)
     assert result["loss_l2_pct"] == pytest.approx(100 * 0.1 / p_vddpa, rel=0.01)
+    assert result["loss_tank_pct"] == pytest.approx(100 * 0.3 / p_vddpa, rel=0.01)
     assert result["loss_trap_pct"] == pytest.approx(100 * 0.4 / p_vddpa, rel=0.01)
     assert result["loss_match_pct"] == pytest.approx(100 * 0.8 / p_vddpa, rel=0.01)
-    booked = sum(result[f"loss_{name}_pct"] for name in ("l1", "l2", "trap", "match", "switch"))
+    booked = sum(result[f"loss_{name}_pct"] for name in ("l1", "l2", "tank", "trap", "match", "switch"))
     assert booked + result["de_pct"] == pytest.approx(100, abs=1e-9)
+
+
+@pytest.mark.parametrize("share", [0.38, 0.5, 0.61])
+def test_switch_duty(tmp_path, share):
+    assert figures(tmp_path, f"duty{share}.raw", duty=share)["duty_pct"] == pytest.approx(100 * share, abs=0.5)
 
 
 def test_loss_split_sees_a_doubled_winding_loss(tmp_path):
     base = figures(tmp_path, "base.raw")
-    doubled = figures(tmp_path, "doubled.raw", losses_mw={"r1": 3.0, "r2": 0.1, "rt": 0.4, "rm": 0.8})
+    doubled = figures(tmp_path, "doubled.raw", losses_mw={"r1": 3.0, "r2": 0.1, "rtk": 0.3, "rt": 0.4, "rm": 0.8})
     assert doubled["loss_l1_pct"] == pytest.approx(2 * base["loss_l1_pct"], rel=0.01)
     assert doubled["loss_switch_pct"] == pytest.approx(base["loss_switch_pct"] - base["loss_l1_pct"], rel=0.01)
 

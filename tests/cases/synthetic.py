@@ -13,9 +13,10 @@ CYCLES = 34
 ENABLE_CYCLE = 0.5
 DISABLE_CYCLE = 33.0
 GATE_RISE = 100e-12
-BRANCH_LOSSES_MW = {"r1": 1.5, "r2": 0.1, "rt": 0.4, "rm": 0.8}
+BRANCH_LOSSES_MW = {"r1": 1.5, "r2": 0.1, "rtk": 0.3, "rt": 0.4, "rm": 0.8}
 BRANCH_NODES = {"r1": ("v(xpa.xload.x1)", "v(xpa.drain)"), "r2": ("v(xpa.xload.x2)", "v(xpa.ser)"),
-                "rt": ("v(xpa.xload.x3)", "v(xpa.trap)"), "rm": ("v(xpa.xload.x4)", "v(rfout)")}
+                "rtk": ("v(xpa.xload.x5)", "v(xpa.tank)"), "rt": ("v(xpa.xload.x3)", "v(xpa.trap)"),
+                "rm": ("v(xpa.xload.x4)", "v(rfout)")}
 
 def write_raw(path, traces, title="synthetic PA waveforms, written by tests/cases/synthetic.py"):
     names = list(traces)
@@ -35,13 +36,14 @@ def write_raw(path, traces, title="synthetic PA waveforms, written by tests/case
 def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0,
          envelope_decay=0.0, vddpa=VDD, von=0.05, slope=0.2, peak=3.6, vddpa_ma=10.0, vdd_ma=2.0,
          input_mw=1.8, spike=None, worst_cycle=None, ripple_mv=20.0, rail_spike=None,
-         gate_spike=None, losses_mw=BRANCH_LOSSES_MW, disable_cycle=DISABLE_CYCLE, drop=()):
+         gate_spike=None, losses_mw=BRANCH_LOSSES_MW, disable_cycle=DISABLE_CYCLE, duty=0.5, drop=()):
     """Traces of one run, with the figures that they must give.
 
     The output fundamental is amplitude sin(2 pi F0 (t - out_delay) + phase_deg).
     The drain follows von + s sin(theta) + (P/2)(1 - cos theta) in vddpa units, with theta
     zero where the gate rises through 10% of VDD, so its value and slope there are
-    exactly von and slope, and its peak is von + P/2 + sqrt(s^2 + P^2/4).
+    exactly von and slope, and its peak is von + P/2 + sqrt(s^2 + P^2/4). The
+    gate ramps take GATE_RISE each way, so it is above VDD/2 for duty of the cycle.
     """
     omega = 2 * np.pi * F0
     time = np.arange(CYCLES * SAMPLES_PER_CYCLE + 1) / (SAMPLES_PER_CYCLE * F0)
@@ -63,7 +65,8 @@ def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0
 
     # gate, rising a quarter into each cycle
     phase = (cycle - 0.25) % 1.0 / F0
-    gate = np.where(phase < 0.5 / F0, np.minimum(VDD * phase / GATE_RISE, VDD), np.maximum(VDD - VDD * (phase - 0.5 / F0) / GATE_RISE, 0))
+    gate = np.where(phase < duty / F0, np.minimum(VDD * phase / GATE_RISE, VDD),
+                    np.maximum(VDD - VDD * (phase - duty / F0) / GATE_RISE, 0))
     gate = np.where(enabled, gate, 0.0)
     if gate_spike is not None:
         at_cycle, level = gate_spike
