@@ -5,36 +5,39 @@
 .subckt scpa_core drv gate pd drain ser tank mid trap vdd vddpa vss
 
 * last driver stage
-* Balanced for a fast rise into the 1.2 pF switch gate, sized by the gate
-* charge of 60 fingers. The duty is set ahead of it, in the driver. The nfet
-* is low-threshold so that a narrow one turns the switch off fast while
-* loading drv little.
-xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=20 ad=17.4 as=19.1 pd=126 ps=138
-xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=280 l=0.15 nf=56 ad=40.6 as=42.0 pd=296 ps=307
+* Balanced for a fast rise into the 1.2 pF switch gate. It is the stage of
+* the 78-finger switch, kept because one scaled to the 60-finger gate charge
+* cost 0.3 dB and the zero-voltage switching margin at ss_hot. The duty is
+* set ahead of it, in the driver. The nfet is low-threshold so that a narrow
+* one turns the switch off fast while loading drv little.
+xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.6 as=24.4 pd=164 ps=176
+xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=360 l=0.15 nf=72 ad=52.2 as=53.7 pd=381 ps=392
 
 * gate clamp, on in power-down
 xclamp gate  pd   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * class-E switch
-* 60 fingers of 10 um, about 7 ohm on. With the extraction's stripes they
+* 60 fingers of 10 um, about 6.6 ohm on. With the extraction's stripes they
 * give about 340 fF, and the fill and the windings make up the rest of the
 * shunt capacitance.
 xsw    drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=150 as=155 pd=630 ps=651
 
-* shunt fill, about 100 fF
-xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=6.90 l=6.90
+* shunt fill, about 60 fF
+xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
 
-* 2f0 tank capacitor, about 0.40 pF
-* With the load's tank inductor it opens the series branch at 2f0, so that
-* the trap behind it no longer loads the drain there.
-xctk   ser   tank sky130_fd_pr__cap_mim_m3_1 w=13.90 l=13.90
+* 2f0 tank capacitor, about 0.29 pF
+* With the load's tank inductor it resonates at 4.6 GHz, just below 2f0. It
+* opens the series branch at 2f0, so that the trap behind it no longer loads
+* the drain there, but leaves enough 2f0 current for zero-voltage switching
+* at tt, which a tank tuned to 4.8 GHz lost.
+xctk   ser   tank sky130_fd_pr__cap_mim_m3_1 w=11.79 l=11.79
 
 * series capacitor, about 3.2 pF in two plates
 * A DC block, so the tank and the match set the branch reactance.
-xcs    tank  mid  sky130_fd_pr__cap_mim_m3_1 w=28.00 l=28.00 m=2
+xcs    tank  mid  sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09 m=2
 
-* trap capacitor, about 0.27 pF, with Lt resonant at 5.1 GHz
-xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
+* trap capacitor, about 0.31 pF, with Lt resonant at 5.1 GHz
+xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=12.21 l=12.21
 
 * match capacitor, about 3 fF
 * The trap's own shunt capacitance at f0 now does the match's work, so this

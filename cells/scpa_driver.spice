@@ -16,10 +16,10 @@ xd1p  mid    in     vdd    vdd sky130_fd_pr__pfet_01v8     w=48  l=0.15 nf=12 ad
 * Only the rising edge of late sets the switch timing, so the first inverter
 * pulls down hard and the second pulls up hard. Their slow edges only have to
 * finish within the half cycle in which mid is low.
-xc1n  late_n mid    vss    vss sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2
+xc1n  late_n mid    vss    vss sky130_fd_pr__nfet_01v8_lvt w=16  l=0.15 nf=4  ad=2.32 as=3.48 pd=17.2 ps=25.7
 xc1p  late_n mid    vdd    vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6
 xc2n  late   late_n vss    vss sky130_fd_pr__nfet_01v8     w=6   l=0.15 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6
-xc2p  late   late_n vdd    vdd sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=4  ad=2.32 as=3.48 pd=17.2 ps=25.7
+xc2p  late   late_n vdd    vdd sky130_fd_pr__pfet_01v8     w=20  l=0.15 nf=5  ad=2.32 as=3.48 pd=17.2 ps=25.7
 
 * d2, NAND of mid and late
 * The switch is on while mid and late are both high, for the high time of mid
@@ -34,12 +34,12 @@ xd2p  nand   mid    vdd    vdd sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=8  ad
 xd2q  nand   late   vdd    vdd sky130_fd_pr__pfet_01v8     w=4   l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * e1 and e2, taper from the NAND to the last stage
-* A fan-out of about 3.5 per stage into the last stage's 400 um of gate, so
+* A fan-out of about 3.5 per stage into the last stage's 516 um of gate, so
 * that a short pulse of the NAND reaches drv whole at the slow corners.
 xe1n  nandb  nand   vss    vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=4  ad=1.74 as=2.61 pd=13.2 ps=19.7
 xe1p  nandb  nand   vdd    vdd sky130_fd_pr__pfet_01v8     w=30  l=0.15 nf=6  ad=4.35 as=5.8  pd=31.7 ps=42.3
-xe2n  out    nandb  vss    vss sky130_fd_pr__nfet_01v8_lvt w=32  l=0.15 nf=8  ad=4.64 as=5.8  pd=34.3 ps=42.9
-xe2p  out    nandb  vdd    vdd sky130_fd_pr__pfet_01v8     w=80  l=0.15 nf=16 ad=11.6 as=13.0 pd=84.6 ps=95.2
+xe2n  out    nandb  vss    vss sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 nf=10 ad=5.8  as=6.96 pd=42.9 ps=51.5
+xe2p  out    nandb  vdd    vdd sky130_fd_pr__pfet_01v8     w=100 l=0.15 nf=20 ad=14.5 as=16.0 pd=106  ps=116
 
 * estimated wiring, d1 to d2
 cw1   mid    vss    4f

@@ -8,17 +8,17 @@
 
 #                  device           width  length  fingers  multiplier
 set mos(xsw)      {nfet_g5v0d10v5   600    0.5     60       1}
-set mos(xlsn)     {nfet_01v8_lvt    120    0.15    20       1}
-set mos(xlsp)     {pfet_01v8        280    0.15    56       1}
+set mos(xlsn)     {nfet_01v8_lvt    156    0.15    26       1}
+set mos(xlsp)     {pfet_01v8        360    0.15    72       1}
 set mos(xclamp)   {nfet_01v8        2      0.15    1        1}
 set mos(xdvf)     {nfet_01v8        500    2       20       2}
 set mos(xdvs)     {nfet_01v8        375    16      15       2}
 
 #                  width  length  count
-set mim(xcsh)     {6.90   6.90    1}
-set mim(xctk)     {13.90  13.90   1}
-set mim(xcs)      {28.00  28.00   2}
-set mim(xct)      {11.43  11.43   1}
+set mim(xcsh)     {5.35   5.35    1}
+set mim(xctk)     {11.79  11.79   1}
+set mim(xcs)      {28.09  28.09   2}
+set mim(xct)      {12.21  12.21   1}
 set mim(xcm)      {1.00   1.00    1}
 set mim(xdpa)     {30     30      33}
 

@@ -12,7 +12,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from scpa.design import start_values
+from scpa.design import mim_capacitance, mim_side, start_values, tank_capacitance
 
 F0 = 2.4e9
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold")
@@ -28,8 +28,10 @@ OHM_PER_UM = 2.775e-3
 # name: (step, low, high); every search starts from the design's own values
 KNOBS = {
     "c2p_um":      (4,    4,   40),
+    "c1n_um":      (4,    4,   40),
     "lm_nh":       (0.30, 3.0, 14.0),
     "ltk_nh":      (0.20, 1.0, 5.0),
+    "tank_ghz":    (0.10, 4.0, 5.2),
     "csh_um":      (0.50, 2.0, 15.0),
     "l1_nh":       (0.30, 2.0, 9.0),
     "sw_fingers":  (4,    30,  90),
@@ -37,7 +39,6 @@ KNOBS = {
     "lt_nh":       (0.30, 2.0, 8.0),
     "ct_um":       (0.50, 6.0, 20.0),
     "cm_um":       (0.50, 1.0, 12.0),
-    "ctk_um":      (0.50, 6.0, 25.0),
     "cs_um":       (2.00, 10.0, 30.0),
 }
 
@@ -94,7 +95,11 @@ def sized(width, count, diffusion, digits):
 
 
 def apply(values, root):
-    """Write the knob values into the cells and the layout script under root."""
+    """Write the knob values into the cells and the layout script under root.
+    The tank capacitor follows the tank inductor, so that the tank stays
+    resonant where tank_ghz puts it wherever a search moves the inductor."""
+    capacitance = tank_capacitance(values["ltk_nh"] * 1e-9, values["tank_ghz"] * 1e9 / 2)
+    values = dict(values, ctk_um=mim_side(capacitance)[0])
     load = root / "cells/scpa_load.spice"
     text = load.read_text()
     for inductor, (knob, resistor, quality) in WINDINGS.items():
@@ -113,11 +118,13 @@ def apply(values, root):
     fingers = int(values["sw_fingers"])
     core.write_text(replace_line(text, "xsw", sized(fingers * 10, fingers, 0.5, 0)))
 
-    # the delay's pull-up, in fingers of about 4 um, sets when late rises
+    # the delay's edges, in fingers of about 4 um, set when late rises
     driver = root / "cells/scpa_driver.spice"
-    width = values["c2p_um"]
-    count = max(1, round(width / 4))
-    driver.write_text(replace_line(driver.read_text(), "xc2p", sized(width, count, 0.29, 3)))
+    text = driver.read_text()
+    for instance, knob in (("xc1n", "c1n_um"), ("xc2p", "c2p_um")):
+        width = values[knob]
+        text = replace_line(text, instance, sized(width, max(1, round(width / 4)), 0.29, 3))
+    driver.write_text(text)
 
     script = root / "layout/scpa_core.tcl"
     if script.exists():
@@ -289,7 +296,13 @@ def read_values(source):
         values[knob] = float(re.search(rf"^{instance}\s.*\bw=(\S+)", core, re.MULTILINE).group(1))
     values["sw_fingers"] = int(re.search(r"^xsw\s.*\bnf=(\d+)", core, re.MULTILINE).group(1))
     driver = (source / "cells/scpa_driver.spice").read_text()
-    values["c2p_um"] = float(re.search(r"^xc2p\s.*\bw=(\S+)", driver, re.MULTILINE).group(1))
+    for instance, knob in (("xc1n", "c1n_um"), ("xc2p", "c2p_um")):
+        values[knob] = float(re.search(rf"^{instance}\s.*\bw=(\S+)", driver, re.MULTILINE).group(1))
+
+    # tank resonance from the tank inductor and the MIM's side
+    side = values.pop("ctk_um")
+    tank = values["ltk_nh"] * 1e-9 * mim_capacitance(side)
+    values["tank_ghz"] = round(1 / (2 * math.pi * math.sqrt(tank)) / 1e9, 3)
     return values
 
 
@@ -351,6 +364,8 @@ def main(argv):
     start = read_values(source)
     if not options.from_cells:
         start.update(start_values(options.ohms, options.vdd))
+        start.pop("ctk_um")
+        start["tank_ghz"] = 2 * F0 / 1e9
     values, best, best_score, _ = search(source, start, options.budget, options.jobs, corners, knobs, proxy)
     if best_score == -math.inf:
         raise SystemExit("tune: no candidate ran at every corner")

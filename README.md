@@ -13,7 +13,7 @@ The signal path and the supply pins are shown below.
            |                      |               |
  rfin --||-+-[buffer]--[driver]---+--[core]-------+--[load]--- rfout (50 Ω)
              ^  pd      d1, d2     last stage,     L1/L2 pair k = 0.8,
-             |                     switch, clamp,  trap Lt, match Lm
+             |                     switch, clamp,  2f0 tank, trap Lt, match Lm
  pd ---------+---------------------MIM caps
 ```
 
@@ -23,8 +23,8 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 |---|---|---|
 | `scpa_buffer` | MIM coupling capacitor, low-threshold resistive-feedback inverter with offset resistor, RC filters in its supply and ground, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park, pd inverter | `in out pd vdd vss` |
 | `scpa_driver` | inverter d1, a two-inverter delay, the NAND d2 that sets the switch duty, and a two-inverter taper to the last stage | `in out vdd vss` |
-| `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (780 µm, L 0.5 µm), gate clamp, shunt fill, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 8) | `drv gate pd drain ser mid trap vdd vddpa vss` |
-| `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser mid trap rfout` |
+| `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp, shunt fill, 2f0 tank capacitor Ctk, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 8) | `drv gate pd drain ser tank mid trap vdd vddpa vss` |
+| `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, 2f0 tank inductor Ltk, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser tank mid trap rfout` |
 | `scpa_top` | wiring of the four blocks | `rfin rfout pd vdd vddpa vss` |
 
 ## 2. Results
@@ -227,7 +227,8 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 | `gate` | 2 | upper gate bar of the switch |
 | `pd` | 2 | bar under the clamp |
 | `drain` | 4 | drain pad east of the switch |
-| `ser`, `mid`, `trap` | 4 | top plates of Cs, Cm and Ct |
+| `ser` | 4 | top plate of the tank capacitor Ctk |
+| `tank`, `mid`, `trap` | 4 | top plates of Cs (first unit), Cm and Ct |
 | `vdd` | 4 | trunk east of the last stage |
 | `vddpa` | 4 | bar under the vddpa bank |
 | `vss` | 3 | rail west of the switch |
@@ -321,10 +322,10 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 
 | Bench | Run | Figures |
 |---|---|---|
-| `pa` | whole IP on the package, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `gate_rise_ps`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `loss_*_pct` |
+| `pa` | whole IP on the package, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `loss_*_pct` |
 | `pa_gated` | whole IP enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
 | `pa_off` | whole IP in power-down with 0 dBm and +3 dBm carriers | `current_ua`, `current_3dbm_ua` |
-| `load_z` | AC of the load network with the core's capacitors, from the drain | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm` |
+| `load_z` | AC of the load network with the core's capacitors, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
 | `buffer_loop` | whole IP on the package, loop broken at the feedback resistor | `pm_deg` |
 | `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
 | `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin over d1 and power-down current, operating points only | `margin_mv`, `pd_na` |
@@ -333,7 +334,7 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 
 The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses three windows of ten cycles before pd rises and refuses a run whose output moves by more than 0.01 dB between the last two. The switching figures are taken where the gate rises through 10% of VDD, and the drain peak is taken from release to the end of the run. Its tests under `tests/` run on synthetic raw files written by `tests/cases/synthetic.py`.
 
-No row holds the `load_z` figures, so the sign-off does not run that bench. It is run by hand with `signoff sim` while the network is tuned.
+`load_z` takes the series branch out of the drain reading as Z_branch = 1/(1/Z_drain − Y_sh − Y_feed), where Y_sh is the drain admittance of a second core with its network nodes grounded and Y_feed that of a second load whose series branch is left open. The project row `drain_open_2f0` holds the drain at 2f0 within 20% of the shunt capacitance in parallel with L1 alone, at tt.
 
 The tests under `tests/` cover the measurement code, the model (section 7) and the writers of the records, each on inputs that the tests write themselves under `tests/cases/`.
 

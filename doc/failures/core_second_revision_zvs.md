@@ -1,0 +1,17 @@
+# Zero-voltage switching over corners in the second revision
+
+The second revision started from the last extracted trial of the first revision's review: 60 switch fingers, L1 6.07 nH, L2 0.297 nH, a 2f0 tank of 2.77 nH with a 0.40 pF MIM, Cs 3.2 pF, the trap at 3.58 nH with 0.27 pF, Lm 5.91 nH, a fill of about 100 fF and the first revision's last stage. With the core extracted (`signoff sim signoff/scpa.toml pa`) it met every binding row at every corner but one. The drain at switch-on at ss_hot was 0.517 of VDD against the `soft_switching` limit of 0.5. At tt it was 0.083.
+
+The drain waveforms show the cause. At ss_hot the drain reaches its valley exactly as the gate rises, and the valley is 0.84 V, so the network never brings the drain to zero there. At ff_cold the drain swings to -0.71 V before switch-on. The windings are 1.4 times their typical resistance at 85 C, and the MIMs are at their high corner, so the ring-down after turn-off is weaker and slower at ss_hot. The driver's duty also shortens to 39.8% there, against 44.1% at tt and ff_cold.
+
+## Last stage sized by the gate charge
+
+The last stage and the taper's second inverter were scaled by 0.77 with the switch (nfet 120 um, pfet 280 um, e2 32 um and 80 um), to bring the `vdd` power toward 20 mW at tt. On the same network the drain at switch-on rose from 0.083 to 0.123 of VDD at tt. Across the twelve network points of one grid, run once with each stage at tt and ss_hot, the scaled stage gave 0.25 to 0.35 dB less output power at ss_hot and 0.03 to 0.07 of VDD more at switch-on there. The design keeps the first revision's last stage and taper, so `vdd` stays near 24 mW at tt against the 20 mW aim.
+
+## Search and grids
+
+Every figure below is from `pa` with the core extracted.
+
+1. `make tune` from the values of `scpa/design.py` at 125 ohm (`python3 -m scpa.tune`, a coordinate search at the five corners), with the scaled stage. It began at 0.209 of VDD at tt and 0.615 at ss_hot. It was stopped after 13 candidates, which moved the delay pull-up from 16 um to 12 um, Lm to 5.553 nH, the tank inductor to 2.97 nH and the fill to 5.60 um. The drain at switch-on was then 0.148 at tt and 0.555 at ss_hot.
+2. A grid over the tank inductor, Lm and the fill at tt and ss_hot, with the tank MIM held at 0.40 pF, first with the scaled and then with the first revision's last stage. A larger tank inductor lowered the drain at switch-on at both corners. At 3.77 nH, Lm 5.553 nH and a 5.60 um fill it gave 0.052 of VDD at tt and 0.449 at ss_hot, with 10.35 dBm and 6.37 dBm.
+3. That tank resonates at 4.1 GHz, below 2f0, and `load_z` read the drain at 2f0 38.8% below the shunt capacitance and L1 alone, against the 20% of the `drain_open_2f0` row. With the tank MIM following the inductor so that the tank stays resonant at 4.8 GHz, inductors of 3.77 to 4.6 nH lost zero-voltage switching at tt (0.107 to 0.200 of VDD, with the slope at 1.2 to 1.3 against 0.5). Some current at 2f0 in the series branch helps the drain down to zero at tt, so the tank's resonance became a knob of its own (`tank_ghz` in `scpa/tune.py`).
