@@ -181,3 +181,86 @@ Each finding below has the run or row that now covers it.
      - ``pa`` figure ``h3_dbc``, datasheet section 3, and the model's
        harmonics when it comes
 
+
+3. Findings on the drawn core, the model and the datasheet
+==========================================================
+
+The first revision was reviewed as it landed, from a fresh clone's CI run
+and its steady-state drain and gate read sample by sample, followed by two
+rounds of trial runs of the operating point and a reading of the revised plan
+by hand calculation. The second revision carries the fixes below. Its
+figures are from ``pa`` and ``load_z`` with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The drain efficiency at ss_hot was 28.1% with the core extracted. The
+       switch took 39.5% of the ``vddpa`` power there, turning off at about
+       70 mA, and the duty shortened to 40.3% at ss_hot against 43.9% at tt.
+     - high
+     - Second revision: 60 fingers with the branch and the fill fitted
+       together, a 2f0 tank in the series branch, and a shorter narrowing
+       delay in the driver, so that the duty holds between 45.3% and 48.4%
+       over the corners. The drain efficiency at ss_hot is 36.1%.
+     - ``drain_efficiency`` row; ``pa`` figures ``loss_switch_pct`` and
+       ``duty_pct``
+   * - 20
+     - A series branch with no reactance loaded the drain at the harmonics,
+       and the drain never switched at zero voltage (0.50 to 1.04 of VDD at
+       tt in 13 trials).
+     - high
+     - A 2f0 tank between L2 and Cs, with its MIM drawn in the core, and an
+       inductive branch. A tank resonant at 4.8 GHz lost zero-voltage
+       switching at tt, so it resonates at 4.6 GHz, where the drain at 2f0 is
+       still within 20% of C_sh and L1 alone.
+     - ``zvs_voltage``, ``zvs_slope`` and ``soft_switching`` rows, project
+       row ``drain_open_2f0``
+   * - 21
+     - The description's 300 ohm gives 6.03 dBm at tt with windings of Q 13
+       and 10.
+     - medium
+     - The branch is about 139 ohm with the core extracted, and the output
+       power is 10.48 dBm at tt and 7.07 dBm at ss_hot.
+     - ``pout_typical`` and ``pout`` rows
+   * - 22
+     - The extracted stripes add about 1.2 fF a finger, so a finger count
+       from the schematic overfills the shunt capacitance and loses
+       zero-voltage switching.
+     - high
+     - ``scpa/design.py`` sizes the fill from 5.6 fF a finger and the winding
+       capacitance. The core is then fitted on the extraction, where
+       ``load_z`` reads 405 fF of shunt capacitance.
+     - ``zvs_voltage`` row with the core extracted, ``tests/test_design.py``
+   * - 23
+     - A ``vdd`` budget of 12 mW cannot close with the gate charge of the
+       switch and the idle chain.
+     - medium
+     - The aim was 20 mW with a last stage sized by the gate charge. That
+       stage cost 0.3 dB and the zero-voltage switching margin at ss_hot, so
+       the first revision's stage is kept. ``vdd`` draws about 24 mW at tt,
+       over the aim, and PAE is 23.0% against the aim of 26%. Both are
+       stated in the datasheet.
+     - ``pa`` figures ``pae_pct`` and ``ptotal_mw``, ``supply_power`` row
+   * - 24
+     - Opening the drain at 3f0 would lift the drain peak toward the 4.0·VDD
+       row at ff_cold once the gated carrier is added.
+     - medium
+     - The inductive branch sits near series resonance at 3f0, so 3f0 stays
+       low (25 ohm at the drain). The duty is checked at ff_cold, where it is
+       46.5%.
+     - ``vds_peak`` and ``gated_vds_peak`` rows at ff_cold
+   * - 25
+     - ``load_z`` read C_sh in parallel with L1 and the branch, so the branch
+       itself was not seen.
+     - medium
+     - ``load_z`` takes the branch out of the drain reading with a second
+       core and a second load beside the network, and prints it at f0, 2f0
+       and 3f0.
+     - ``load_z`` figures ``branch_*``, ``csh_ff`` and ``l1_nh``

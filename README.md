@@ -215,7 +215,7 @@ The model's own tests (`tests/test_model.py`) run it with an ideal switch. With 
 
 The core is drawn by one Magic script, `layout/scpa_core.tcl`, which places the kit's generated devices and draws its own straps. `make layout` runs it headless and writes `build/gds/scpa_core.gds`, which is not kept in the repository. Every device size is set in the table at the top of the script, so a change of sizes in `cells/scpa_core.spice` is a change of numbers there.
 
-The switch is one generated device of 78 fingers in one guard ring. Its gate is strapped at both ends of the fingers, and the two gate bars are joined by metal3 links at both sides of the ring. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. The clamp sits under the switch on the lower bar. The drain strap crosses the middle of the fingers and leaves to the east, where the drain pad and the shunt fill are, and the source strap runs along the top of the fingers to the vss rail on the west. Both straps are 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below on one metal3 sheet, which is the bottom plate of every capacitor on vss.
+The switch is one generated device of 60 fingers in one guard ring. Its gate is strapped at both ends of the fingers, and the two gate bars are joined by metal3 links at both sides of the ring. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. The clamp sits under the switch on the lower bar. The drain strap crosses the middle of the fingers and leaves to the east, where the drain pad and the shunt fill are, and the source strap runs along the top of the fingers to the vss rail on the west. Both straps are 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below on one metal3 sheet, which is the bottom plate of every capacitor on vss. The series chain of MIMs stands in one row east of the short-channel bank. The tank capacitor sits on top of the trap capacitor, and its bottom plate is joined to the top plate of the first series unit. The two series units stand side by side with their bottom plates joined in metal3 and their top plates over a metal4 bridge, and their bottom plate reaches the match capacitor's top plate.
 
 ![Drawn core](doc/scpa_core_layout.png)
 
@@ -278,20 +278,24 @@ Under the reversed dots the model gives 8.38 dBm against 8.40 dBm on the transis
 
 ## 11. Design values
 
-The switch stage was tuned on transients of the whole IP with the core extracted, because the series branch has a loaded Q below 0.5 and the class-E design equations only give a starting point. `make tune` runs the coordinate search (`scpa/tune.py`) and writes its result to `doc/tune.md`, which is not kept; `python3 -m scpa.tune --grid KNOB=V1,V2,... --corners tt,ss_hot` runs the grids that set the present values of Lm, Cs and the driver's delay. The searches and grids are recorded, with their figures, in the failure note on the extracted output power, and the values below are in the cells.
+The switch stage starts from the sizing equations of `scpa/design.py`, which `python3 -m scpa.design --ohms 125 --vdd 1.8` prints. They take the finite-DC-feed design set of Acar, Annema and Nauta at q = 1.412 (C_sh = 0.685/(ωR), L1 = 0.732·R/ω, P_DC = 1.365·VDD²/R), move it to the inductive branch (X = +0.55·R) and the larger shunt capacitance (ω·C_sh·R = 0.88) that zero-voltage switching needed on the extracted core, and size the fill from 5.6 fF a finger and the winding capacitance, L2 from the turns ratio, the tank at 2f0, the L-section to 50 Ω from the impedance at `mid`, and the trap from the L-section's shunt capacitance. Its tests (`tests/test_design.py`) hold it to the published constants of Raab and of Acar, Annema and Nauta and to round trips through the network.
+
+The network was then fitted on transients of the whole IP with the core extracted, because the extraction moves the branch and the series branch has a loaded Q below 0.5. `python3 -m scpa.tune` runs the coordinate search from the equations' values (`make tune`), and `--grid KNOB=V1,V2,... --corners tt,ss_hot` the grids. The tank's resonance is a knob of its own (`tank_ghz`), and the tank MIM follows the tank inductor. The searches and grids are recorded with their figures in the failure note on zero-voltage switching in the second revision. The values below are in the cells.
 
 | Element | Value | Note |
 |---|---|---|
-| Switch | 780 µm, 78 fingers, L 0.5 µm | about 5.4 Ω on |
-| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 66 ps at tt |
-| Driver | d1 (14 µm, 48 µm), two-inverter delay, NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
-| L1 | 3.61 nH, Q 13 | class-E feed inductance |
-| L2 | 0.176 nH, Q 10, k = 0.8 | n = 1.18 |
+| Switch | 600 µm, 60 fingers, L 0.5 µm | about 6.6 Ω on, 405 fF of shunt capacitance with the fill and windings (`load_z`) |
+| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 59 ps at tt |
+| Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 16 µm, pull-up 20 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
+| L1 | 6.07 nH, Q 13 | class-E feed inductance, 0.732·R/ω at 125 Ω |
+| L2 | 0.307 nH, Q 10, k = 0.8 | n = 1.18 |
 | Winding resistance | `sky130_fd_pr__res_generic_m5`, 10 µm wide | Q 13 and 10 at 27 °C, 1.4 times typical at ss_hot |
-| Inter-winding capacitance | 2 × 20 fF | estimated |
-| Cs | 0.31 pF MIM | |
-| Lt, Ct | 3.58 nH (Q 13), 0.27 pF MIM | series trap near 5.1 GHz |
-| Lm, Cm | 7.25 nH (Q 13), 3 fF MIM | L-section to 50 Ω with the trap's capacitance at f0 |
+| Inter-winding capacitance | 2 × 26 fF | estimated, grown with sqrt(L1) from the first revision's 20 fF |
+| Shunt fill | 60 fF MIM (5.35 µm) | |
+| Ltk, Ctk | 4.17 nH (Q 13), 0.29 pF MIM | 2f0 tank resonant at 4.6 GHz |
+| Cs | 3.2 pF MIM in two plates | DC block |
+| Lt, Ct | 3.17 nH (Q 13), 0.31 pF MIM | series trap at 5.1 GHz |
+| Lm, Cm | 5.85 nH (Q 13), 3 fF MIM | L-section to 50 Ω with the trap's capacitance at f0 |
 | vdd decoupling | 16 pF nfet L 2 µm, 100 pF nfet L 16 µm | in the core |
 | vddpa decoupling | 60 pF MIM | in the core |
 

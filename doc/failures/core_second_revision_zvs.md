@@ -15,3 +15,8 @@ Every figure below is from `pa` with the core extracted.
 1. `make tune` from the values of `scpa/design.py` at 125 ohm (`python3 -m scpa.tune`, a coordinate search at the five corners), with the scaled stage. It began at 0.209 of VDD at tt and 0.615 at ss_hot. It was stopped after 13 candidates, which moved the delay pull-up from 16 um to 12 um, Lm to 5.553 nH, the tank inductor to 2.97 nH and the fill to 5.60 um. The drain at switch-on was then 0.148 at tt and 0.555 at ss_hot.
 2. A grid over the tank inductor, Lm and the fill at tt and ss_hot, with the tank MIM held at 0.40 pF, first with the scaled and then with the first revision's last stage. A larger tank inductor lowered the drain at switch-on at both corners. At 3.77 nH, Lm 5.553 nH and a 5.60 um fill it gave 0.052 of VDD at tt and 0.449 at ss_hot, with 10.35 dBm and 6.37 dBm.
 3. That tank resonates at 4.1 GHz, below 2f0, and `load_z` read the drain at 2f0 38.8% below the shunt capacitance and L1 alone, against the 20% of the `drain_open_2f0` row. With the tank MIM following the inductor so that the tank stays resonant at 4.8 GHz, inductors of 3.77 to 4.6 nH lost zero-voltage switching at tt (0.107 to 0.200 of VDD, with the slope at 1.2 to 1.3 against 0.5). Some current at 2f0 in the series branch helps the drain down to zero at tt, so the tank's resonance became a knob of its own (`tank_ghz` in `scpa/tune.py`).
+4. A grid over the tank resonance (4.4 to 4.8 GHz) at a tank inductor of 3.57 nH. `load_z` put the drain at 2f0 32.6%, 28.3%, 23.7% and 18.6% below the shunt capacitance and L1 alone at 4.3, 4.4, 4.5 and 4.6 GHz, so the row needs 4.6 GHz or more. There the drain at switch-on at tt was low (0.068) but its slope was 0.91 against 0.5. The drain reached its valley about 10 ps before the gate rose through 10% of VDD and was rising again at switch-on.
+5. Grids over the delay's pull-up (8 to 28 um), the fill, Lm (5.25 to 6.15 nH) and the tank inductor. A weaker pull-up turned the switch on later and made the slope worse, and above 20 um the pull-up no longer moved the edge. A larger fill or Lm lowered the slope but raised the drain at switch-on at tt above 0.1.
+6. A grid over the delay's pull-down (8, 12, 16 and 24 um), which shortens the narrowing of the on-time. At 16 um the switch turns on earlier at every corner, the duty holds between 45.3% and 48.4% over the corners (43.7% to 47.7% at 12 um, 39.8% to 44.9% before), and the slope at tt fell to 0.44. The tank inductor was raised to 4.17 nH, with the tank MIM following it at 4.6 GHz, and the fill lowered to 5.35 um to keep the drain at switch-on down.
+
+The design takes the last point: tank 4.17 nH at 4.6 GHz, Lm 5.85 nH, fill 5.35 um, delay pull-down 16 um and pull-up 20 um, with the first revision's last stage. With the core extracted it gives 0.051 of VDD at switch-on at tt with a slope of 0.44, 0.461 at ss_hot, 10.48 dBm and 45.9% at tt, and 7.07 dBm and 36.1% at ss_hot. The drain at switch-on at ss_hot stays above the plan's aim of 0.4 of VDD, and the drain efficiency at tt below its aim of 48%.
