@@ -26,12 +26,14 @@ OHM_PER_UM = 2.775e-3
 # ----------------------------------------------------------------------------
 
 # name: (step, low, high); every search starts from the design's own values
+# The tank stays at 4.6 GHz or above, where load_z still finds the drain open
+# at 2f0, because the search scores the pa bench alone.
 KNOBS = {
     "c2p_um":      (4,    4,   40),
     "c1n_um":      (4,    4,   40),
     "lm_nh":       (0.30, 3.0, 14.0),
     "ltk_nh":      (0.20, 1.0, 5.0),
-    "tank_ghz":    (0.10, 4.0, 5.2),
+    "tank_ghz":    (0.10, 4.6, 5.2),
     "csh_um":      (0.50, 2.0, 15.0),
     "l1_nh":       (0.30, 2.0, 9.0),
     "sw_fingers":  (4,    30,  90),
@@ -43,7 +45,7 @@ KNOBS = {
 }
 
 # the knobs that a search moves unless told otherwise, in the order tried
-SEARCHED = ("c2p_um", "lm_nh", "ltk_nh", "csh_um", "l1_nh", "sw_fingers", "l2_nh", "lt_nh")
+SEARCHED = ("c1n_um", "ltk_nh", "tank_ghz", "csh_um", "lm_nh", "c2p_um", "l1_nh", "sw_fingers")
 
 WINDINGS = {"l1": ("l1_nh", "r1", 13), "l2": ("l2_nh", "r2", 10), "ltk": ("ltk_nh", "rtk", 13),
             "lt": ("lt_nh", "rt", 13), "lm": ("lm_nh", "rm", 13)}

@@ -2,7 +2,7 @@
 
 SelfCoupled PA is a 2.4 GHz class-E power amplifier, delivered as hard IP in SKY130, for the Bluetooth LE radio of a wearable health monitor. It delivers 10 dBm into 50 Ω from one 1.8 V rail. A self-biased inverter squares the carrier, a driver whose delay sets the switch duty drives a thick-oxide switch with a full 1.8 V gate swing, and the switch drives a class-E load network.
 
-The DC-feed inductor L1 is finite and is inter-wound with the output series inductor L2 as one coupled pair (k = 0.8), with the dots placed so that the fluxes add for current from `vddpa` through the drain to the output. The drain sees L1 alone as its feed inductance, and the pair acts as an autotransformer with turns ratio n = 1 + M/L1 followed by a small leakage inductance. The feed inductance shrinks from an RF choke to 3.6 nH, and the load resistance at the drain is raised by n² toward the output network.
+The DC-feed inductor L1 is finite and is inter-wound with the output series inductor L2 as one coupled pair (k = 0.8), with the dots placed so that the fluxes add for current from `vddpa` through the drain to the output. The drain sees L1 alone as its feed inductance, and the pair acts as an autotransformer with turns ratio n = 1 + M/L1 followed by a small leakage inductance. The feed inductance shrinks from an RF choke to 6.1 nH, and the load resistance at the drain is raised by n² toward the output network.
 
 ## 1. Block diagram
 
@@ -29,23 +29,38 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 
 ## 2. Results
 
-The table below gives the main figures of the IP. Transistor figures are from one `signoff run signoff/scpa.toml` with the drawn core extracted (capacitance only) and the buffer, driver and load network as schematics, and model figures from the `model` bench of the same run. signoff labels every figure 'schematic' in its own table, because the leaf cells are read as schematics, but the core's netlist in every run is its extraction.
+The table below gives the main figures of the IP. Transistor figures are from one `signoff run signoff/scpa.toml` of the design as committed, with the drawn core extracted (capacitance only) and the buffer, driver and load network as schematics, and model figures from the `model` bench of the same run. signoff labels every figure 'schematic' in its own table, because the leaf cells are read as schematics, but the core's netlist in every run is its extraction.
 
 | Figure | Specification | Value | Source |
 |---|---|---|---|
-| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.31 dBm | extracted core |
-| Output power, worst corner | ≥ 6 dBm | 6.17 dBm (ss_hot) | extracted core |
-| Drain efficiency, worst corner | ≥ 30% | 28.1% (ss_hot), not met | extracted core |
-| Drain efficiency, tt | | 44.3% | extracted core |
-| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.05 VDD (ff_cold) | extracted core |
-| Second harmonic at the load, worst corner | ≤ −25 dBc | −26.7 dBc (ff_cold) | extracted core |
-| Drain at switch-on, tt | ≤ 0.10 VDD | 0.079 VDD | extracted core |
-| Total supply power, tt | ≤ 60 mW | 50.7 mW | extracted core |
-| Power-added efficiency, tt | stretch ≥ 36% | 21.0% | extracted core |
-| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.007 dB | model and extracted core |
-| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.077 VDD | model |
-| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.098 µA | extracted core |
+| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.48 dBm | extracted core |
+| Output power, worst corner | ≥ 6 dBm | 7.07 dBm (ss_hot) | extracted core |
+| Drain efficiency, worst corner | ≥ 30% | 36.1% (ss_hot) | extracted core |
+| Drain efficiency, tt | | 46.0% | extracted core |
+| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.15 VDD (ff_cold) | extracted core |
+| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −48.8 dBc (ss_hot) | extracted core |
+| Drain at switch-on, tt | ≤ 0.10 VDD | 0.051 VDD | extracted core |
+| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.44 ω·VDD | extracted core |
+| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.461 VDD (ss_hot) | extracted core |
+| Total supply power, tt | ≤ 60 mW | 48.2 mW | extracted core |
+| Power-added efficiency, tt | stretch ≥ 36% | 23.0% | extracted core |
+| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.025 dB (ff_cold) | model and extracted core |
+| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.051 VDD | model |
+| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.099 µA | extracted core |
 | Core area | | 68 396 µm² | drawn core |
+
+The first revision (78 fingers, no tank, branch about 130 − j65 Ω) gave the figures below in the same kind of run, with the core extracted. They are kept for comparison only.
+
+| Figure | First revision | Second revision |
+|---|---|---|
+| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.48, 7.07 |
+| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 46.0, 36.1 |
+| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.461 |
+| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 |
+| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.4 |
+| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.2 mW, 23.0% |
+| Second harmonic, worst corner, dBc | −26.7 | −48.8 |
+| Peak drain voltage, worst corner, x VDD | 3.05 | 3.15 |
 
 ## 3. Pins
 
@@ -76,32 +91,33 @@ The core carries the decoupling below, and the chip must add nothing at the IP. 
 
 ### 5.1 Minimum, typical and maximum
 
-The figures below are the least and greatest over the five corners of the specification, with the typical value at tt. They come from the run of section 2, with the core extracted; PAE, supply power, the peak drain in volts, H3, the slope, the gate rise and the loss split come from `signoff sim signoff/scpa.toml pa --corner CORNER` of the same design, which gave the same output power to the last digit.
+The figures below are the least and greatest over the five corners of the specification, with the typical value at tt. Every figure comes from the benches of the run of section 2, with the core extracted.
 
 | Figure (bench) | Specification | Min | Typical (tt) | Max | Min at | Max at |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 6.17 | 10.31 | 12.85 | ss_hot | ff_cold |
-| Drain efficiency, % (`pa`) | ≥ 30 | 28.1 | 44.3 | 59.6 | ss_hot | ff_cold |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 11.6 | 21.0 | 29.4 | ss_hot | ff_cold |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 35.2 | 50.7 | 65.2 | ss_hot | ff_cold |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.33 | 2.74 | 3.05 | ss_hot | ff_cold |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 3.78 | 4.92 | 6.04 | ss_hot | ff_cold |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −36.9 | −32.9 | −26.7 | ss_cold | ff_cold |
-| Third harmonic, dBc (`pa`) |  | −37.5 | −32.5 | −23.0 | ff_cold | ss_cold |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.060 | 0.079 | 0.311 | ff_cold | ss_hot |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.10 | 0.10 | 0.54 | tt | ff_cold |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 54 | 66 | 85 | ff_cold | sf_cold |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.773 | 1.960 | 2.110 | ss_hot | ff_cold |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 14.6 | 18.1 | 19.6 | ss_cold | ff_cold |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.650 | 1.837 | 2.020 | ss_cold | ff_cold |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.85 | 3.36 | 7.26 | ss_cold | ff_cold |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.36 | 2.94 | 3.43 | ss_hot | ff_cold |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.07 | 10.48 | 12.69 | ss_hot | ff_cold |
+| Drain efficiency, % (`pa`) | ≥ 30 | 36.1 | 46.0 | 52.0 | ss_hot | ff_cold |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.1 | 23.0 | 28.6 | ss_hot | ff_cold |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.2 | 48.2 | 64.7 | ss_hot | ff_cold |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.14 | 2.69 | 3.15 | ss_hot | ff_cold |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 3.47 | 4.83 | 6.25 | ss_hot | ff_cold |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −54.9 | −50.2 | −48.8 | ff_cold | ss_hot |
+| Third harmonic, dBc (`pa`) |  | −38.6 | −35.7 | −30.6 | ss_cold | sf_cold |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.051 | 0.051 | 0.461 | tt | ss_hot |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.14 | 0.44 | 1.12 | ss_hot | ff_cold |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 45.3 | 46.9 | 48.4 | ss_hot | sf_cold |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 47 | 59 | 76 | ff_cold | sf_cold |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.765 | 1.933 | 2.104 | ss_hot | ff_cold |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 11.7 | 13.9 | 14.6 | ss_cold | ff_cold |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.649 | 1.833 | 2.015 | ss_hot | ff_cold |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.36 | 7.26 | ss_cold | ff_cold |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.16 | 2.64 | 3.17 | ss_hot | ff_cold |
 | Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.5 | 10.5 | ff_cold | ss_cold |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 88.5 | 90.5 | 93.4 | ss_hot | ss_cold |
 | Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 88 | 96 | 128 | sf_cold | ss_cold |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 97.1 | 102.4 | 103.6 | ss_cold | ff_cold |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.662 | 1.804 | 1.947 | sf_cold | ff_cold |
-| Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6203 | 1.8002 | 1.9801 | ss_cold | ff_cold |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 99.6 | 103.5 | 103.9 | ss_hot | ff_cold |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.659 | 1.805 | 1.948 | sf_cold | ff_cold |
+| Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6203 | 1.8002 | 1.9801 | sf_cold | ff_cold |
 
 ### 5.2 By corner
 
@@ -109,34 +125,48 @@ The same figures are given below at each corner (extracted core). The corners ar
 
 | Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.31 | 6.17 | 7.74 | 12.85 | 8.77 |
-| Drain efficiency, % (`pa`) | ≥ 30 | 44.3 | 28.1 | 35.7 | 59.6 | 41.1 |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 21.0 | 11.6 | 16.2 | 29.4 | 18.8 |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 50.7 | 35.2 | 36.3 | 65.2 | 39.7 |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.74 | 2.33 | 2.58 | 3.05 | 2.80 |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 4.92 | 3.78 | 4.18 | 6.04 | 4.53 |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −32.9 | −34.9 | −36.9 | −26.7 | −36.8 |
-| Third harmonic, dBc (`pa`) |  | −32.5 | −24.6 | −23.0 | −37.5 | −25.8 |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.079 | 0.311 | 0.189 | 0.060 | 0.207 |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.10 | 0.14 | 0.20 | 0.54 | 0.31 |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 66 | 80 | 79 | 54 | 85 |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.960 | 1.773 | 1.829 | 2.110 | 1.865 |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 18.1 | 15.1 | 14.6 | 19.6 | 15.5 |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.837 | 1.653 | 1.650 | 2.020 | 1.654 |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.36 | 1.56 | 0.85 | 7.26 | 1.11 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.94 | 2.36 | 2.61 | 3.43 | 3.06 |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.5 | 10.4 | 10.5 | 5.2 | 9.5 |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.48 | 7.07 | 8.47 | 12.69 | 9.70 |
+| Drain efficiency, % (`pa`) | ≥ 30 | 46.0 | 36.1 | 45.4 | 52.0 | 49.7 |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 23.0 | 15.1 | 20.5 | 28.6 | 24.2 |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 48.2 | 33.2 | 34.0 | 64.7 | 38.4 |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.69 | 2.14 | 2.37 | 3.15 | 2.57 |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 4.83 | 3.47 | 3.84 | 6.25 | 4.16 |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −50.2 | −48.8 | −50.4 | −54.9 | −51.7 |
+| Third harmonic, dBc (`pa`) |  | −35.7 | −34.3 | −38.6 | −38.4 | −30.6 |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.051 | 0.461 | 0.303 | 0.237 | 0.373 |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.44 | 0.14 | 0.17 | 1.12 | 0.49 |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 46.9 | 45.3 | 45.7 | 46.5 | 48.4 |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 59 | 75 | 74 | 47 | 76 |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.933 | 1.765 | 1.842 | 2.104 | 1.830 |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 13.9 | 11.9 | 11.7 | 14.6 | 12.4 |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.833 | 1.649 | 1.649 | 2.015 | 1.653 |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.36 | 1.55 | 0.84 | 7.26 | 1.14 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.64 | 2.16 | 2.32 | 3.17 | 2.84 |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.5 | 10.4 | 10.5 | 5.2 | 9.4 |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.5 | 88.5 | 93.4 | 91.4 | 89.6 |
 | Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 99 | 128 | 110 | 88 |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 102.4 | 98.9 | 97.1 | 103.6 | 101.4 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.804 | 1.670 | 1.686 | 1.947 | 1.662 |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.5 | 99.6 | 100.1 | 103.9 | 102.5 |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.805 | 1.670 | 1.686 | 1.948 | 1.659 |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8002 | 1.6464 | 1.6203 | 1.9801 | 1.6203 |
 
-With the core extracted the load network presents 56.0 + j76.8 Ω to the drain at 2.4 GHz, 58 Ω at 4.8 GHz and 4.6 Ω at 7.2 GHz (`signoff sim signoff/scpa.toml load_z --corner tt`).
+The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 28% to 29% below the shunt capacitance and L1 alone.
+
+| Figure (`load_z`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| Drain at f0, Ω | 68.0 + j76.0 | 80.4 + j63.5 | 78.1 + j70.4 | 54.7 + j81.0 | 75.4 + j70.6 |
+| Drain at 2f0, magnitude, Ω | 110 | 89.8 | 90.4 | 139 | 94.6 |
+| Drain at 3f0, magnitude, Ω | 25.3 | 16.9 | 16.5 | 33.5 | 16.7 |
+| Branch at f0, Ω | 138.8 + j72.7 | 142.2 + j44.0 | 143.0 + j51.1 | 123.5 + j93.8 | 143.0 + j51.1 |
+| Branch at 2f0, Ω | 168 − j625 | 59 − j312 | 42 − j319 | 3579 − j279 | 42 − j319 |
+| Branch at 3f0, Ω | 6.1 − j41.7 | 7.8 − j21.7 | 6.2 − j21.7 | 4.6 − j68.6 | 6.2 − j21.7 |
+| Shunt capacitance, fF | 405 | 420 | 418 | 392 | 402 |
+| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −16.7 | −28.1 | −28.1 | −0.5 | −29.4 |
+
+The branch at f0 is about 139 Ω at tt, a little above the 115 to 130 Ω that the sizing equations start from, because Lm was raised to bring the drain slope at switch-on at tt within its row. ω·C_sh·R is 0.85 at tt.
 
 ### 5.3 Harmonics and filtering
 
-At the load the second harmonic is −26.7 dBc to −36.9 dBc and the third −23.0 dBc to −37.5 dBc over the five corners at 2.4 GHz (`pa`, extracted core). Over the Bluetooth LE band the second harmonic moves from −33.0 dBc at 2.402 GHz to −40.0 dBc at 2.480 GHz at tt, and from −34.8 dBc to −30.4 dBc at ss_hot (doc/band.md, transistors). In absolute terms the worst are −13.8 dBm at 4.8 GHz (ff_cold) and −15.3 dBm at 7.2 GHz (ss_cold). Only the trap and the L-section filter them, so a Bluetooth LE transmitter must add at least 16 dB of rejection at the second harmonic and 15 dB at the third between `rfout` and the antenna to keep its spurious emissions below −30 dBm, and more where the regulations of its market ask for less.
+At the load the second harmonic is −48.8 dBc to −54.9 dBc and the third −30.6 dBc to −38.6 dBc over the five corners at 2.4 GHz (`pa`, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. BAND_SENTENCE In absolute terms the worst are −39.7 dBm at 4.8 GHz (tt) and −20.9 dBm at 7.2 GHz (sf_cold). Only the tank, the trap and the L-section filter them, so a Bluetooth LE transmitter must add at least 10 dB of rejection at the third harmonic between `rfout` and the antenna to keep its spurious emissions below −30 dBm, and more where the regulations of its market ask for less.
 
 ### 5.4 Loss split
 
@@ -144,12 +174,13 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 | Share of the vddpa power, % | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Load (drain efficiency) | 44.3 | 28.1 | 35.7 | 59.6 | 41.1 |
-| Switch | 26.2 | 39.5 | 37.5 | 18.0 | 28.3 |
-| Feed winding L1 | 19.2 | 22.0 | 17.5 | 13.9 | 20.0 |
-| Series winding L2 | 0.1 | 0.2 | 0.1 | 0.1 | 0.2 |
-| Trap inductor | 2.7 | 3.5 | 3.1 | 1.8 | 3.6 |
-| Match inductor | 7.5 | 6.7 | 6.0 | 6.6 | 6.9 |
+| Load (drain efficiency) | 46.0 | 36.1 | 45.4 | 52.0 | 49.7 |
+| Switch | 26.9 | 33.8 | 29.6 | 26.2 | 23.0 |
+| Feed winding L1 | 15.2 | 15.7 | 12.7 | 12.2 | 14.3 |
+| Series winding L2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| Tank inductor | 3.7 | 4.5 | 3.7 | 3.1 | 3.8 |
+| Trap inductor | 1.8 | 2.6 | 2.2 | 1.5 | 2.3 |
+| Match inductor | 6.3 | 7.0 | 6.1 | 4.8 | 6.7 |
 
 ### 5.5 Figures not met
 
@@ -189,25 +220,28 @@ The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 G
 
 ## 7. Class-E model
 
-`scpa/model.py` is a piecewise class-E model of the switch stage. The switch is a channel current i(v_g, v_d), which is v_d / R_on(v_g) at small drain voltage, beside a drain charge Q_d(v_g, v_d), and it is driven by the switch gate waveform of the whole-IP transient at the same corner. The load network is written as its state equations from the netlists being simulated. The `pa` bench, `scpa_top`, the extracted core and the load network are read and flattened, and every passive reached from the drain enters, including the coupled pair with its dots, the winding resistances, the inter-winding capacitance, the MIM capacitors, the extraction's wiring capacitance, the `vddpa` decoupling bank and the bond wire. A netlist without a coupled pair on the network, or with an element that the model does not know, is refused. The network is integrated by TR-BDF2 over 1024 steps a period and brought to periodic steady state by shooting.
+`scpa/model.py` is a piecewise class-E model of the switch stage. The switch is a channel current i(v_g, v_d), which is v_d / R_on(v_g) at small drain voltage, beside a drain charge Q_d(v_g, v_d), and it is driven by the switch gate waveform of the whole-IP transient at the same corner. The load network is written as its state equations from the netlists being simulated. The `pa` bench, `scpa_top`, the extracted core and the load network are read and flattened, and every passive reached from the drain enters, including the coupled pair with its dots, the winding resistances, the inter-winding capacitance, the MIM capacitors with the 2f0 tank, the extraction's wiring capacitance, the `vddpa` decoupling bank and the bond wire. A netlist without a coupled pair on the network, or with an element that the model does not know, is refused. The network is integrated by TR-BDF2 over 1024 steps a period and brought to periodic steady state by shooting.
 
 The `model` bench (`scpa/model_bench.py`, a command bench of `signoff/scpa.toml`) simulates at each corner through signoff's header and netlist: the drain current of the drawn core against gate and drain voltage (DC), dQ_d/dv_d at 27 gate and 16 drain voltages and dQ_d/dv_g at zero drain voltage (AC at 2.4 GHz), each kit resistor and MIM capacitor of the network (operating and AC points), the drain impedance at 2.4, 4.8 and 7.2 GHz, which the model's network must match within 2% before it integrates, and the `pa` transient. The gate-dependent drain charge and the decoupled supply are both needed for the model to switch as the transistors do (failure note on the model's drain at switch-on).
 
-The model and the transistors are compared below at each corner, from the `model` bench of the run of section 2. The switch dissipation of the model is the power into the drain terminal, and that of the transistors is what the load and the four windings leave of the `vddpa` power.
+The model and the transistors are compared below at each corner, from the `model` bench of the run of section 2. The switch dissipation of the model is the power into the drain terminal, and that of the transistors is what the load and the five windings leave of the `vddpa` power.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm | model | 10.306 | 6.174 | 7.736 | 12.840 | 8.762 |
-| | transistors | 10.311 | 6.172 | 7.736 | 12.847 | 8.768 |
-| Drain efficiency, % | model | 44.4 | 28.2 | 35.8 | 59.6 | 41.2 |
-| | transistors | 44.3 | 28.1 | 35.7 | 59.6 | 41.1 |
-| Drain at switch-on, x VDD | model | 0.077 | 0.310 | 0.187 | 0.057 | 0.205 |
-| | transistors | 0.079 | 0.311 | 0.189 | 0.060 | 0.207 |
-| Second harmonic, dBc | model | −32.9 | −35.0 | −36.9 | −26.7 | −36.8 |
-| | transistors | −32.9 | −34.9 | −36.9 | −26.7 | −36.8 |
-| Switch dissipation, mW | model | 6.21 | 5.75 | 6.14 | 5.51 | 5.09 |
-| | transistors | 6.34 | 5.83 | 6.23 | 5.81 | 5.18 |
-| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.005 | 0.003 | 0.000 | 0.007 | 0.006 |
+| Output power, dBm | model | 10.467 | 7.065 | 8.473 | 12.664 | 9.699 |
+| | transistors | 10.476 | 7.068 | 8.475 | 12.689 | 9.705 |
+| Drain efficiency, % | model | 46.0 | 36.1 | 45.5 | 51.8 | 49.7 |
+| | transistors | 46.0 | 36.1 | 45.4 | 52.0 | 49.7 |
+| Drain at switch-on, x VDD | model | 0.051 | 0.460 | 0.302 | 0.223 | 0.372 |
+| | transistors | 0.051 | 0.461 | 0.303 | 0.237 | 0.373 |
+| Second harmonic, dBc | model | −50.2 | −48.9 | −50.5 | −54.9 | −51.8 |
+| | transistors | −50.2 | −48.8 | −50.4 | −54.9 | −51.7 |
+| Switch dissipation, mW | model | 6.30 | 4.68 | 4.48 | 8.54 | 4.22 |
+| | transistors | 6.52 | 4.77 | 4.59 | 9.38 | 4.32 |
+| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.008 | 0.002 | 0.002 | 0.025 | 0.006 |
+| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.08, 0.04 | 0.02, 0.07, 0.03 | 0.02, 0.07, 0.03 | 0.02, 0.09, 0.05 | 0.02, 0.06, 0.02 |
+
+The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.84 mW below the transistors'. Its cause was not traced.
 
 The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, and refuse a netlist without the pair, an unknown element, a kit passive without its corner value and a garbled number.
 
@@ -233,18 +267,18 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 | `vddpa` | 4 | bar under the vddpa bank |
 | `vss` | 3 | rail west of the switch |
 
-`signoff/scpa_core.toml` lists the core alone. It holds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the output power at every corner with the core extracted (capacitance only) inside the whole IP. `signoff/scpa.toml` simulates the same extraction in every bench. The extraction gives the figures below, against 8 fF on the drain and 15 fF on the gate in the schematic before the core was drawn. The figures are from the extraction of the present drawing in `signoff run signoff/scpa_core.toml`.
+`signoff/scpa_core.toml` lists the core alone. It holds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the output power at every corner with the core extracted (capacitance only) inside the whole IP. `signoff/scpa.toml` simulates the same extraction in every bench. The extraction gives the figures below. They are from the extraction of the present drawing in `signoff run signoff/scpa_core.toml`, which ended SIGNOFF PASS with DRC, LVS, extraction, the `pout` row at the five corners and the layout fault.
 
 | Figure | Value |
 |---|---|
 | Area (`scpa_core.area_um2`) | 68 396 µm², set by the vddpa bank |
-| Wiring capacitance, all nets | 5885 fF |
-| of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2559 fF and 2912 fF |
-| Drain to `vss`, drain to gate | 96 fF, 42 fF |
-| Gate to `vss`, `vdd` and `drv` | 109 fF, 68 fF, 14 fF |
-| `ser` to `mid`, `mid` to `vss`, `trap` to `vss` | 14 fF, 5 fF, 13 fF |
+| Wiring capacitance, all nets | 6018 fF |
+| of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2559 fF and 2911 fF |
+| Drain to `vss`, drain to gate | 78 fF, 33 fF |
+| Gate to `vss`, `vdd` and `drv` | 93 fF, 68 fF, 14 fF |
+| `tank` to `mid`, `ser` to `tank`, `mid` to `vss`, `trap` to `vss` | 144 fF, 13 fF, 30 fF, 14 fF |
 
-Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. Every transistor figure of sections 2, 5 and 6 is simulated on this extraction.
+Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The 144 fF from `tank` to `mid` is the metal4 bridge over the two series plates, in parallel with their 3.2 pF. Every transistor figure of sections 2, 5 and 6 is simulated on this extraction.
 
 ## 9. Power-down behaviour
 
@@ -252,13 +286,13 @@ With `pd` high the buffer's header and footer are cut, its input is held on a ca
 
 | Figure (bench) | Specification | Value |
 |---|---|---|
-| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.098 µA |
+| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.099 µA |
 | Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.102 µA |
 | Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −146 dBm and −143 dBm |
 | Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 47.6 nA |
 | Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.5 ns (ss_cold) |
 | Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.26 mW (ff_cold) |
-| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.43 VDD (ff_cold) |
+| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.17 VDD (ff_cold) |
 | Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9801 V (ff_cold), not met |
 
 Enabled with no carrier, the buffer output idles above d1's trip point (88 mV at sf_cold and more elsewhere), so the switch stays off until the carrier arrives.
@@ -270,11 +304,11 @@ The sign-off plants the faults below, each a patch under `tests/faults/` applied
 | Fault | Slip | Must fail |
 |---|---|---|
 | `buffer_feedback_to_pad` | the buffer's feedback resistor tied to the pad side of the coupling capacitor | `buffer_startup` |
-| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.369 VDD at tt) |
-| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.360 VDD at tt) |
+| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.115 VDD at tt) |
+| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.108 VDD at tt) |
 | `switch_drain_on_sources` (`signoff/scpa_core.toml`) | the switch's drain strap drawn on the source stripes in the layout script | LVS |
 
-Under the reversed dots the model gives 8.38 dBm against 8.40 dBm on the transistors at tt.
+Under the reversed dots the model gives 8.56 dBm against 8.57 dBm on the transistors at tt. Both rows catch the fault with a small margin, because the second revision's L2 is small against L1 (n = 1.18 becomes 0.82) and the tank carries most of the branch reactance.
 
 ## 11. Design values
 
