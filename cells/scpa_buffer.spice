@@ -34,9 +34,24 @@ xhp   head pd   rail  rail sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=27.8  a
 * straight from vdd, its output moved 3.9 times the vdd ripple at 550 MHz,
 * which closed a loop through the bond wire, d1 and the last stage and kept
 * the switch gate toggling after a burst. Through the filter it moves 0.44
-* times the ripple, less than d1's trip point does.
-xrs   vdd   rail  vss      sky130_fd_pr__res_high_po w=5.73 l=1 m=3
+* times the ripple, less than d1's trip point does. The resistor and the
+* closed pd switch make up the 43 ohm at tt.
+xrs   vdd   feed  vss      sky130_fd_pr__res_high_po w=5.73 l=1 m=4
+xrp   rail  cut   feed feed sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=339 ps=349
 xcr   vss   rail  vss vss  sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.4 pd=309 ps=329 m=3
+
+* rail keeper, about 500 kohm
+* In power-down the switch is open and the divider's current flows through
+* the keeper, so the rail sits a few millivolts below vdd. Tied to vdd, the
+* rail took the carrier residue above the 1.98 V supply at ff_cold.
+xrk   feed  rail  vss      sky130_fd_pr__res_high_po w=0.35 l=500
+
+* slow opening of the pd switch
+* The switch gate follows pd through 100 kohm and is pulled down by pdb on
+* release. An abrupt opening cut the rail's recharge current on the pd edge
+* and made the bond wire ring higher on vdd.
+xrd   pd    cut   vss      sky130_fd_pr__res_high_po w=0.35 l=100
+xrn   cut   pdb   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ground filter, about 43 ohm and 10 pF
 * Lifts the low level of the output by the inverter current times 43 ohm, so
@@ -88,12 +103,13 @@ xch   hold vss  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * VDD/4 divider
 * Four equal diode-connected pfets, each with its body on its source, split
-* the supply evenly. They draw about 50 nA at typical, enough to hold the
-* node against the leakage of the open feedback switch at 85 C.
-xb1   bias1 bias1 vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
+* the rail evenly. They draw about 50 nA at typical, enough to hold the
+* node against the leakage of the open feedback switch at 85 C. The same
+* current sets the drops across the rail keeper and the pdb lift.
+xb1   bias1 bias1 rail  rail  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
 xb2   bias2 bias2 bias1 bias1 sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
 xb3   hold  hold  bias2 bias2 sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
-xb4   vss   vss   hold  hold  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xb4   lift  lift  hold  hold  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * output park, a switch and a diode
 * The diode parks the output below the rail. Parked at the rail, the carrier
@@ -106,8 +122,15 @@ xkd   out  out  park rail sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58  as
 * ----------------------------------------------------------------------------
 
 * The 8 um pfet holds pdb at the rail against the footer's gate coupling, and
-* the 8 um nfet holds it at ground against the carrier residue in power-down.
-xin   pdb  pd   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.2
+* the 8 um nfet holds it at the lift against the carrier residue in power-down.
+xin   pdb  pd   lift vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.2
 xip   pdb  pd   rail rail sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.2
+
+* pdb lift, about 500 kohm and 2 pF
+* The divider's current lifts the low level of pdb a few millivolts above
+* vss. At ground, the carrier residue coupled onto pdb took it below vss,
+* and pd at 1.98 V then stood more than 1.98 V above it.
+xrl   lift  vss   vss      sky130_fd_pr__res_high_po w=0.35 l=500
+xcl   lift  vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .ends scpa_buffer

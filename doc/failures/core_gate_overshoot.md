@@ -15,3 +15,18 @@ The following were simulated on the `pa` bench at ff_cold.
 4. A wider last-stage nfet (120 um, 200 um and 276 um) reduced the undershoot from -0.132 V to -0.080 V and -0.057 V. It added 0.75 mW and 1.8 mW of driver power at tt, and it shortened the on-time by 3% and 5% of the cycle.
 
 The project row `last_stage_overstress` now holds the largest drain-source voltage of the last stage from release to the end of the `pa` run. With the core extracted and the stage scaled for the wider switch it is 1.960 V at tt and 2.110 V at ff_cold, which stays in `signoff/pending` as the best figure after the four attempts above. What remains is a last stage whose devices tolerate the swing (a cascode, or thick-oxide devices) at the cost of width and driver power, after which the load network must be retuned for the new gate timing.
+
+## Second revision (open)
+
+With the 60-finger switch, a 120 um low-threshold nfet and a 280 um pfet, the figure is 2.097 V at ff_cold and 1.941 V at tt. The pfet takes the larger stress. The gate falls to −0.111 V as the drain falls, while `vdd` is at the top of its ripple, and it rises to 2.038 V at the start of a turn-off. The undershoot deepens once `drv` starts to fall, because the nfet weakens while the drain is still falling. Each figure in this section is from the `pa` run with the core extracted.
+
+Three last stages were simulated at ff_cold, as listed below.
+
+| Change | Stress, V | Lowest gate, V | Highest gate, V | Gate rise, ps |
+|---|---|---|---|---|
+| None (second revision) | 2.097 | −0.111 | 2.038 | 49 |
+| nfet 240 um in 40 fingers | 2.046 | −0.060 | 2.031 | 60 |
+| nfet 240 um, and e2's pfet cut to 60 um to slow the rise of `drv` | 2.059 | −0.070 | 2.031 | 54 |
+| nfet 240 um, and the pfet cut to 220 um in 44 fingers | 2.041 | −0.057 | 2.024 | 69 |
+
+The wider nfet halves the undershoot, but the gate still rises about 45 mV above `vdd` on every turn-off. A slower `drv` barely changed the overshoot and deepened the undershoot. A narrower pfet trims the overshoot only by slowing the gate rise that ss_hot needs. Sizes alone cannot hold both edges within 1.98 V while `vdd` itself sits at 1.98 V, so the last stage stays at 120 um and 280 um, and the row stays open at 2.097 V.

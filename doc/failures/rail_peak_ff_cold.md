@@ -11,3 +11,19 @@ Three decoupling banks were tried in the `pa` run at ff_cold, with the schematic
 | 32 pF (L 1 um) and 120 pF (L 16 um), more damping | 2.001 |
 
 The buffer's own rail filter, added later to break a loop through the bond wire, brought the figure to 1.999 V with the last bank. A step of the 12 mA supply current into a bank of C farads rings by about I·sqrt(L/C) above the final level, so holding the excursion below the 3 mV drop would take some 10 nF on the chip. The row stays open with its best figure, and the design keeps a short-channel bank of 16 pF and a long-channel bank of 100 pF, because a larger bank bought only a few millivolts for twice the area and simulation time.
+
+## Second revision (open)
+
+With the 60-finger switch and the smaller last stage the figure is 2.011 V at ff_cold. The largest excursion is still the ring after pd rises. The soft start reaches 2.009 V, and the top of the steady ripple 1.984 V. Each figure in this section is from the `pa` run at ff_cold with the core extracted.
+
+Three changes were simulated, as listed below.
+
+| Change | vdd peak, V |
+|---|---|
+| Short-channel bank doubled to 32 pF (xdvf, 4 rows) | 2.009 |
+| Long-channel bank doubled to 200 pF (xdvs, 4 rows) | 2.003 |
+| Long-channel bank of 200 pF and a soft stop in the buffer, a 40 um nfet from vdd opened by pd into a 100 pF MOS capacitor | 2.001 |
+
+The long-channel bank did most, because its channel resistance damps the ring of the bond wire, and it also halved the steady ripple to 6.9 mV, with its top at 1.981 V. The soft stop carries part of the supply current for about a nanosecond after pd rises, which cut the ring on the pd edge to 1.994 V. The peak then moved to the soft start, where the supply current swings between 5 mA and 23 mA while the gate pulses grow, and the bond wire rings with it.
+
+The limit equals the bench supply, so `vdd` must never overshoot its final level after pd rises, and the top of its steady ripple must stay within the 3 mV drop of the bond wire. A bank of a few hundred picofarads reaches neither. The design keeps its 16 pF and 100 pF banks without a soft stop, and the row stays open at 2.011 V.
