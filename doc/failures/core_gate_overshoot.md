@@ -29,4 +29,4 @@ Three last stages were simulated at ff_cold, as listed below.
 | nfet 240 um, and e2's pfet cut to 60 um to slow the rise of `drv` | 2.059 | −0.070 | 2.031 | 54 |
 | nfet 240 um, and the pfet cut to 220 um in 44 fingers | 2.041 | −0.057 | 2.024 | 69 |
 
-The wider nfet halves the undershoot, but the gate still rises about 45 mV above `vdd` on every turn-off. A slower `drv` barely changed the overshoot and deepened the undershoot. A narrower pfet trims the overshoot only by slowing the gate rise that ss_hot needs. Sizes alone cannot hold both edges within 1.98 V while `vdd` itself sits at 1.98 V, so the last stage stays at 120 um and 280 um, and the row stays open at 2.097 V.
+The wider nfet halves the undershoot, but the gate still rises about 45 mV above `vdd` on every turn-off. A slower `drv` barely changed the overshoot and deepened the undershoot. A narrower pfet trims the overshoot only by slowing the gate rise that ss_hot needs. Sizes alone cannot hold both edges within 1.98 V while `vdd` itself sits at 1.98 V. The attempts were made with the last stage scaled to the 60-finger gate charge. The design then returned to the first revision's stage of 156 um and 360 um for its output power at ss_hot (failure note on zero-voltage switching in the second revision), with which the figure is 2.104 V at ff_cold and 1.933 V at tt in `signoff run signoff/scpa.toml`. The row stays open with that figure.
