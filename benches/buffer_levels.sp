@@ -25,8 +25,12 @@ vdd    vdd   0  {vdd}
 ven    en    0  0
 vdis   dis   0  {vdd}
 * idle, no carrier
-* The shift source sits between buffer and driver, so a DC sweep of it finds
-* d1's trip point while the buffer stays at its own idle level.
+* The shift source sits between buffer and driver, so a search over it finds
+* the driver's trip point while the buffer stays at its own idle level. The
+* trip point is where the switch gate rises through VDD/2, the state that
+* matters at idle. It lies above d1's own trip point, where d1's output
+* equals its input, because the NAND after d1 turns before d1's output has
+* fallen far: at ff, 85 C and 1.98 V the two were 49 mV apart.
 rsrci  0     ini   50
 vidle  vddi  vbufi 0
 xbufi  ini   outi  en    vbufi 0 scpa_buffer
@@ -49,7 +53,7 @@ let bias_v  = v(xbufi.gate)
 let idle_ua = 1e6*i(vidle)
 let pd_na   = 1e9*i(voff)
 
-* d1 trip point
+* driver trip point
 * Bisected on a 1 mV grid from -600 mV to 300 mV, one operating point a step.
 * A DC sweep needs gmin stepping at every point at ff_cold, where the core's
 * last stage idles with its output at ground, and then takes minutes. The
@@ -58,13 +62,13 @@ set low  = -600
 set high = 300
 alter vshift dc = 0.3
 op
-let below = v(xresti.xdrv.mid) gt v(dini)
+let below = v(xresti.gate) gt 0.5*v(vdd)
 if below
   set low = 300
 else
   alter vshift dc = -0.6
   op
-  let below = v(xresti.xdrv.mid) gt v(dini)
+  let below = v(xresti.gate) gt 0.5*v(vdd)
   if below eq 0
     set low  = -601
     set high = -600
@@ -77,7 +81,7 @@ while span > 1
   set step = "$&step"
   alter vshift dc = $&volts
   op
-  let below = v(xresti.xdrv.mid) gt v(dini)
+  let below = v(xresti.gate) gt 0.5*v(vdd)
   if below
     set low = $step
   else

@@ -74,13 +74,16 @@ xcfd  foot  vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Sets the bias settling time with the gate capacitance.
 xrf   out  tap  vss      sky130_fd_pr__res_high_po w=0.69 l=7.5
 
-* offset resistor, about 100 kohm to the footer
-* Its current through the feedback resistor lifts the idle output above d1's
-* trip point, so that with no carrier d1 reads a high and the switch gate
-* idles low. Both resistors are the same poly, so the offset tracks the trip
-* point over corners. A larger offset shortens d1's high time at -10 dBm at
-* ss_cold, which the taper after the NAND now tolerates.
-xro   tap  foot vss      sky130_fd_pr__res_high_po w=0.35 l=100
+* offset resistor, about 70 kohm to the footer
+* Its current through the feedback resistor lifts the idle output above the
+* driver's trip point, so that with no carrier the switch gate idles low.
+* Both resistors are the same poly, so the offset tracks the trip point over
+* corners. That trip point is where the NAND, not d1, turns: at 85 C and
+* 1.98 V d1's gain is about 5, and 100 kohm left the chain 2 mV of margin at
+* ff, with the switch half on and 12.5 mW drawn at idle. 70 kohm gives 15 mV
+* there; a larger offset shortens d1's high time at -10 dBm at ss_cold, where
+* 45 kohm took the driver swing below 90% of VDD.
+xro   tap  foot vss      sky130_fd_pr__res_high_po w=0.35 l=70
 
 * feedback switch, open in power-down
 * The nfet is small because its gate is pdb, which must not be kicked above
