@@ -6,20 +6,23 @@
 
 * d1
 * The pfet is 3.4 times the nfet. The trip point sits high enough to hold the
-* switch on-time at the hot corners, and low enough to leave 30 mV of idle
-* margin under the buffer at ff and sf, hot, at 1.98 V, where the two trip
-* points crowd together.
+* switch on-time at the hot corners, and low enough that the buffer's idle
+* output stays above the driver's trip point, where the NAND turns: 90 mV or
+* more at the five corners, and 15 mV at ff, hot, at 1.98 V, where d1's gain
+* falls to about 5.
 xd1n  mid    in     vss    vss sky130_fd_pr__nfet_01v8     w=14  l=0.15 nf=2  ad=2.03 as=4.06 pd=14.6 ps=29.2
 xd1p  mid    in     vdd    vdd sky130_fd_pr__pfet_01v8     w=48  l=0.15 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 
 * delay, mid to late
 * Only the rising edge of late sets the switch timing, so the first inverter
 * pulls down hard and the second pulls up hard. Their slow edges only have to
-* finish within the half cycle in which mid is low.
-xc1n  late_n mid    vss    vss sky130_fd_pr__nfet_01v8_lvt w=16  l=0.15 nf=4  ad=2.32 as=3.48 pd=17.2 ps=25.7
+* finish within the half cycle in which mid is low. The 20 um nfet turns the
+* switch on at the drain's valley at tt (slope 0.41 times VDD w); 16 um gave
+* 0.51 once the buffer's idle offset had grown.
+xc1n  late_n mid    vss    vss sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=5  ad=3.48 as=3.48 pd=25.7 ps=25.7
 xc1p  late_n mid    vdd    vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6
 xc2n  late   late_n vss    vss sky130_fd_pr__nfet_01v8     w=6   l=0.15 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6
-xc2p  late   late_n vdd    vdd sky130_fd_pr__pfet_01v8     w=20  l=0.15 nf=5  ad=2.32 as=3.48 pd=17.2 ps=25.7
+xc2p  late   late_n vdd    vdd sky130_fd_pr__pfet_01v8     w=20  l=0.15 nf=5  ad=3.48 as=3.48 pd=25.7 ps=25.7
 
 * d2, NAND of mid and late
 * The switch is on while mid and late are both high, for the high time of mid
