@@ -80,7 +80,7 @@ xrf   out  tap  vss      sky130_fd_pr__res_high_po w=0.69 l=7.5
 * Both resistors are the same poly, so the offset tracks the trip point over
 * corners. That trip point is where the NAND, not d1, turns: at 85 C and
 * 1.98 V d1's gain is about 5, and 100 kohm left the chain 2 mV of margin at
-* ff, with the switch half on and 12.5 mW drawn at idle. 70 kohm gives 15 mV
+* ff, with the switch half on and 12.5 mW drawn at idle. 70 kohm gives 28 mV
 * there; a larger offset shortens d1's high time at -10 dBm at ss_cold, where
 * 45 kohm took the driver swing below 90% of VDD.
 xro   tap  foot vss      sky130_fd_pr__res_high_po w=0.35 l=70

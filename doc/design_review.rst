@@ -98,8 +98,9 @@ now covers it. The last row is a case from a second reading of the plan.
        after power-down.
      - high
      - An offset resistor in the buffer's feedback path lifts its idle output
-       above d1's trip point by 65 mV or more at every corner, about 26
-       mismatch sigmas, so the idle switch gate is low. ``pa_gated`` enables
+       above the driver's trip point, where the switch gate rises through
+       VDD/2, by 90 mV or more at every corner, about 31 mismatch sigmas, so
+       the idle switch gate is low. ``pa_gated`` enables
        the PA with no carrier before and after a burst.
      - ``pa_gated`` bench with the ``idle_power`` and ``gated_vds_peak``
        rows, ``buffer_idle_margin`` and ``buffer_idle_margin_spread`` rows
@@ -207,7 +208,7 @@ figures are from ``pa`` and ``load_z`` with the core extracted.
      - high
      - Second revision: 60 fingers with the branch and the fill fitted
        together, a 2f0 tank in the series branch, and a shorter narrowing
-       delay in the driver, so that the duty holds between 45.3% and 48.4%
+       delay in the driver, so that the duty holds between 45.3% and 48.0%
        over the corners. The drain efficiency at ss_hot is 36.1%.
      - ``drain_efficiency`` row; ``pa`` figures ``loss_switch_pct`` and
        ``duty_pct``
@@ -227,7 +228,7 @@ figures are from ``pa`` and ``load_z`` with the core extracted.
        and 10.
      - medium
      - The branch is about 139 ohm with the core extracted, and the output
-       power is 10.48 dBm at tt and 7.07 dBm at ss_hot.
+       power is 10.47 dBm at tt and 7.08 dBm at ss_hot.
      - ``pout_typical`` and ``pout`` rows
    * - 22
      - The extracted stripes add about 1.2 fF a finger, so a finger count
@@ -245,7 +246,7 @@ figures are from ``pa`` and ``load_z`` with the core extracted.
      - The aim was 20 mW with a last stage sized by the gate charge. That
        stage cost 0.3 dB and the zero-voltage switching margin at ss_hot, so
        the first revision's stage is kept. ``vdd`` draws about 24 mW at tt,
-       over the aim, and PAE is 23.0% against the aim of 26%. Both are
+       over the aim, and PAE is 22.9% against the aim of 26%. Both are
        stated in the datasheet.
      - ``pa`` figures ``pae_pct`` and ``ptotal_mw``, ``supply_power`` row
    * - 24

@@ -33,34 +33,34 @@ The table below gives the main figures of the IP. Transistor figures are from on
 
 | Figure | Specification | Value | Source |
 |---|---|---|---|
-| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.48 dBm | extracted core |
-| Output power, worst corner | ≥ 6 dBm | 7.07 dBm (ss_hot) | extracted core |
+| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.47 dBm | extracted core |
+| Output power, worst corner | ≥ 6 dBm | 7.08 dBm (ss_hot) | extracted core |
 | Drain efficiency, worst corner | ≥ 30% | 36.1% (ss_hot) | extracted core |
-| Drain efficiency, tt | | 46.0% | extracted core |
-| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.15 VDD (ff_cold) | extracted core |
-| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −48.8 dBc (ss_hot) | extracted core |
+| Drain efficiency, tt | | 45.9% | extracted core |
+| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.16 VDD (ff_cold) | extracted core |
+| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −48.9 dBc (ss_hot) | extracted core |
 | Drain at switch-on, tt | ≤ 0.10 VDD | 0.051 VDD | extracted core |
 | Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.44 ω·VDD | extracted core |
-| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.461 VDD (ss_hot) | extracted core |
-| Total supply power, tt | ≤ 60 mW | 48.2 mW | extracted core |
-| Power-added efficiency, tt | stretch ≥ 36% | 23.0% | extracted core |
-| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.025 dB (ff_cold) | model and extracted core |
+| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.463 VDD (ss_hot) | extracted core |
+| Total supply power, tt | ≤ 60 mW | 48.3 mW | extracted core |
+| Power-added efficiency, tt | stretch ≥ 36% | 22.9% | extracted core |
+| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.026 dB (ff_cold) | model and extracted core |
 | Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.051 VDD | model |
-| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.099 µA | extracted core |
+| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.111 µA | extracted core |
 | Core area | | 68 396 µm² | drawn core |
 
 The first revision (78 fingers, no tank, branch about 130 − j65 Ω) gave the figures below in the same kind of run, with the core extracted. They are kept for comparison only.
 
 | Figure | First revision | Second revision |
 |---|---|---|
-| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.48, 7.07 |
-| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 46.0, 36.1 |
-| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.461 |
+| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 |
+| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 |
+| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 |
 | Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 |
-| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.4 |
-| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.2 mW, 23.0% |
-| Second harmonic, worst corner, dBc | −26.7 | −48.8 |
-| Peak drain voltage, worst corner, x VDD | 3.05 | 3.15 |
+| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 |
+| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% |
+| Second harmonic, worst corner, dBc | −26.7 | −48.9 |
+| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 |
 
 ## 3. Pins
 
@@ -95,29 +95,29 @@ The figures below are the least and greatest over the five corners of the specif
 
 | Figure (bench) | Specification | Min | Typical (tt) | Max | Min at | Max at |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.07 | 10.48 | 12.69 | ss_hot | ff_cold |
-| Drain efficiency, % (`pa`) | ≥ 30 | 36.1 | 46.0 | 52.0 | ss_hot | ff_cold |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.1 | 23.0 | 28.6 | ss_hot | ff_cold |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.2 | 48.2 | 64.7 | ss_hot | ff_cold |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.14 | 2.69 | 3.15 | ss_hot | ff_cold |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 3.47 | 4.83 | 6.25 | ss_hot | ff_cold |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −54.9 | −50.2 | −48.8 | ff_cold | ss_hot |
-| Third harmonic, dBc (`pa`) |  | −38.6 | −35.7 | −30.6 | ss_cold | sf_cold |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.051 | 0.051 | 0.461 | tt | ss_hot |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.14 | 0.44 | 1.12 | ss_hot | ff_cold |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 45.3 | 46.9 | 48.4 | ss_hot | sf_cold |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.08 | 10.47 | 12.69 | ss_hot | ff_cold |
+| Drain efficiency, % (`pa`) | ≥ 30 | 36.1 | 45.9 | 52.0 | ss_hot | ff_cold |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.1 | 22.9 | 28.5 | ss_hot | ff_cold |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.4 | 48.3 | 64.8 | ss_hot | ff_cold |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.14 | 2.69 | 3.16 | ss_hot | ff_cold |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 3.47 | 4.84 | 6.25 | ss_hot | ff_cold |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −54.9 | −50.2 | −48.9 | ff_cold | ss_hot |
+| Third harmonic, dBc (`pa`) |  | −38.6 | −35.7 | −30.5 | ss_cold | sf_cold |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.051 | 0.051 | 0.463 | tt | ss_hot |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.14 | 0.44 | 1.13 | ss_hot | ff_cold |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 45.3 | 46.9 | 48.0 | ss_hot | sf_cold |
 | Switch gate rise, 10 to 90%, ps (`pa`) |  | 47 | 59 | 76 | ff_cold | sf_cold |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.765 | 1.933 | 2.104 | ss_hot | ff_cold |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 11.7 | 13.9 | 14.6 | ss_cold | ff_cold |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.765 | 1.935 | 2.105 | ss_hot | ff_cold |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 11.6 | 13.9 | 14.6 | ss_cold | ff_cold |
 | vdd peak, V (`pa`) | project ≤ 1.98 | 1.649 | 1.833 | 2.015 | ss_hot | ff_cold |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.36 | 7.26 | ss_cold | ff_cold |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.16 | 2.64 | 3.17 | ss_hot | ff_cold |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.5 | 10.5 | ff_cold | ss_cold |
-| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 88.5 | 90.5 | 93.4 | ss_hot | ss_cold |
-| Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 88 | 96 | 128 | sf_cold | ss_cold |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 99.6 | 103.5 | 103.9 | ss_hot | ff_cold |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.659 | 1.805 | 1.948 | sf_cold | ff_cold |
-| Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6203 | 1.8002 | 1.9801 | sf_cold | ff_cold |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.30 | 7.18 | ss_cold | ff_cold |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.17 | 2.64 | 3.17 | ss_hot | ff_cold |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.4 | 10.4 | ff_cold | ss_cold |
+| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 89.0 | 90.9 | 93.4 | ss_hot | ss_cold |
+| Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 90 | 96 | 136 | sf_cold | ss_cold |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 98.1 | 103.5 | 104.0 | ss_cold | ff_cold |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.658 | 1.806 | 1.948 | sf_cold | ff_cold |
+| Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6200 | 1.8000 | 1.9800 | ss_hot | ff_cold |
 
 ### 5.2 By corner
 
@@ -125,29 +125,29 @@ The same figures are given below at each corner (extracted core). The corners ar
 
 | Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.48 | 7.07 | 8.47 | 12.69 | 9.70 |
-| Drain efficiency, % (`pa`) | ≥ 30 | 46.0 | 36.1 | 45.4 | 52.0 | 49.7 |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 23.0 | 15.1 | 20.5 | 28.6 | 24.2 |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 48.2 | 33.2 | 34.0 | 64.7 | 38.4 |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.69 | 2.14 | 2.37 | 3.15 | 2.57 |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 4.83 | 3.47 | 3.84 | 6.25 | 4.16 |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −50.2 | −48.8 | −50.4 | −54.9 | −51.7 |
-| Third harmonic, dBc (`pa`) |  | −35.7 | −34.3 | −38.6 | −38.4 | −30.6 |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.051 | 0.461 | 0.303 | 0.237 | 0.373 |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.44 | 0.14 | 0.17 | 1.12 | 0.49 |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 46.9 | 45.3 | 45.7 | 46.5 | 48.4 |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 59 | 75 | 74 | 47 | 76 |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.933 | 1.765 | 1.842 | 2.104 | 1.830 |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 13.9 | 11.9 | 11.7 | 14.6 | 12.4 |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.47 | 7.08 | 8.47 | 12.69 | 9.71 |
+| Drain efficiency, % (`pa`) | ≥ 30 | 45.9 | 36.1 | 45.4 | 52.0 | 49.7 |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 22.9 | 15.1 | 20.5 | 28.5 | 24.1 |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 48.3 | 33.4 | 34.1 | 64.8 | 38.5 |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.69 | 2.14 | 2.37 | 3.16 | 2.57 |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 4.84 | 3.47 | 3.85 | 6.25 | 4.16 |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −50.2 | −48.9 | −50.4 | −54.9 | −51.7 |
+| Third harmonic, dBc (`pa`) |  | −35.7 | −34.2 | −38.6 | −38.4 | −30.5 |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.051 | 0.463 | 0.302 | 0.235 | 0.377 |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.44 | 0.14 | 0.17 | 1.13 | 0.50 |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 46.9 | 45.3 | 45.3 | 46.5 | 48.0 |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 59 | 75 | 73 | 47 | 76 |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.935 | 1.765 | 1.841 | 2.105 | 1.830 |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 13.9 | 11.9 | 11.6 | 14.6 | 12.4 |
 | vdd peak, V (`pa`) | project ≤ 1.98 | 1.833 | 1.649 | 1.649 | 2.015 | 1.653 |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.36 | 1.55 | 0.84 | 7.26 | 1.14 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.64 | 2.16 | 2.32 | 3.17 | 2.84 |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.5 | 10.4 | 10.5 | 5.2 | 9.4 |
-| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.5 | 88.5 | 93.4 | 91.4 | 89.6 |
-| Idle margin over d1's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 99 | 128 | 110 | 88 |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.5 | 99.6 | 100.1 | 103.9 | 102.5 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.805 | 1.670 | 1.686 | 1.948 | 1.659 |
-| Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8002 | 1.6464 | 1.6203 | 1.9801 | 1.6203 |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.30 | 1.51 | 0.84 | 7.18 | 1.12 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.64 | 2.17 | 2.32 | 3.17 | 3.08 |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.4 | 5.2 | 9.5 |
+| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.9 | 89.0 | 93.4 | 91.8 | 89.9 |
+| Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 104 | 136 | 99 | 90 |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.5 | 99.5 | 98.1 | 104.0 | 102.2 |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.806 | 1.670 | 1.686 | 1.948 | 1.658 |
+| Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8000 | 1.6200 | 1.6200 | 1.9800 | 1.6201 |
 
 The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 28% to 29% below the shunt capacitance and L1 alone.
 
@@ -174,8 +174,8 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 | Share of the vddpa power, % | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Load (drain efficiency) | 46.0 | 36.1 | 45.4 | 52.0 | 49.7 |
-| Switch | 26.9 | 33.8 | 29.6 | 26.2 | 23.0 |
+| Load (drain efficiency) | 45.9 | 36.1 | 45.4 | 52.0 | 49.7 |
+| Switch | 26.9 | 33.8 | 29.6 | 26.3 | 23.0 |
 | Feed winding L1 | 15.2 | 15.7 | 12.7 | 12.2 | 14.3 |
 | Series winding L2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
 | Tank inductor | 3.7 | 4.5 | 3.7 | 3.1 | 3.8 |
@@ -184,13 +184,28 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 ### 5.5 Figures not met
 
-The items below are not met and stand in `signoff/pending` with these figures.
+The rows below are not met and stand in `signoff/pending` with these figures.
 
-- At ss_hot the drain efficiency is 28.1% against 30%. The switch takes 39.5% and L1's winding 22% of the `vddpa` power there. Every change of the network or of the driver's delay that raises it moves the drain at switch-on at tt above 0.1 of VDD, at about one point of efficiency for 0.05 of VDD (failure note on the extracted output power, with three recorded searches). For the same reason the output power at ss_hot falls to 5.65 dBm at the top of the Bluetooth LE band, 2.480 GHz (doc/band.md).
-- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.020 V, the last stage sees 2.110 V, and in power-down the +3 dBm carrier residue lifts the largest buffer gate voltage to 1.9801 V.
-- At ss_cold a carrier below −6 dBm does not drive the switch into class E. At −10 dBm the switch gate reaches 1.15 V and the output is −6.3 dBm, because the idle offset that holds the switch off shortens d1's high time at a small carrier (failure note on the small carrier at cold corners, with three recorded attempts). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
-- PAE is 21.0% at tt against the 36% stretch goal, and the second harmonic misses the −35 dBc stretch goal at tt and ff_cold.
-- `make crossings` finds 19 misses outside the five corners (section 14).
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.015 V (`rail_peak`) and the last stage sees 2.105 V (`last_stage_overstress`), in the run of section 2 with the core extracted. Three attempts for each revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot.
+- PINSWEEP_ITEM
+- BAND_ITEM
+- PAE is 22.9% at tt against the 36% stretch goal (run of section 2, extracted core).
+- `make crossings` finds 14 misses outside the five corners (section 14).
+
+The aims of the plan's budgets for the second revision are not rows of the specification. Those below are missed in the run of section 2 with the core extracted; the others (output power of 7 dBm and drain efficiency of 36% at every corner, the drain at switch-on at tt, the second harmonic, the peak drain voltage, the drain at 2f0 and the power-down current) are met.
+
+| Aim | Figure | Where |
+|---|---|---|
+| Output power ≥ 10.5 dBm at tt | 10.47 dBm | tt |
+| Drain efficiency ≥ 48% at tt | 45.9% | tt |
+| Switch loss ≤ 26% at tt and ≤ 33% at every corner | 26.9% and 33.8% | tt and ss_hot |
+| Buffer and driver (`vdd`) ≤ 20 mW at tt | 24.0 mW (48.3 mW in all less 24.3 mW from `vddpa`) | tt |
+| Total supply power ≤ 45 mW at tt | 48.3 mW | tt |
+| PAE ≥ 26% at tt | 22.9% | tt |
+| Drain at switch-on ≤ 0.4·VDD at every corner | 0.463·VDD | ss_hot |
+| Series branch at f0 of 115 to 130 Ω | 138.8 + j72.7 Ω (`load_z`) | tt |
+
+The searches behind these figures are recorded in the failure note on zero-voltage switching in the second revision. Efficiency and output power at tt trade against the drain slope at switch-on at tt, whose row (0.5) stands at 0.44, and the last stage kept from the first revision draws more than the 20 mW aim because a stage scaled to 60 fingers lost the edge that the efficiency at ss_hot needs.
 
 ## 6. Curves
 
@@ -228,17 +243,17 @@ The model and the transistors are compared below at each corner, from the `model
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm | model | 10.467 | 7.065 | 8.473 | 12.664 | 9.699 |
-| | transistors | 10.476 | 7.068 | 8.475 | 12.689 | 9.705 |
+| Output power, dBm | model | 10.466 | 7.077 | 8.469 | 12.661 | 9.702 |
+| | transistors | 10.475 | 7.079 | 8.470 | 12.687 | 9.708 |
 | Drain efficiency, % | model | 46.0 | 36.1 | 45.5 | 51.8 | 49.7 |
-| | transistors | 46.0 | 36.1 | 45.4 | 52.0 | 49.7 |
-| Drain at switch-on, x VDD | model | 0.051 | 0.460 | 0.302 | 0.223 | 0.372 |
-| | transistors | 0.051 | 0.461 | 0.303 | 0.237 | 0.373 |
-| Second harmonic, dBc | model | −50.2 | −48.9 | −50.5 | −54.9 | −51.8 |
-| | transistors | −50.2 | −48.8 | −50.4 | −54.9 | −51.7 |
-| Switch dissipation, mW | model | 6.30 | 4.68 | 4.48 | 8.54 | 4.22 |
-| | transistors | 6.52 | 4.77 | 4.59 | 9.38 | 4.32 |
-| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.008 | 0.002 | 0.002 | 0.025 | 0.006 |
+| | transistors | 45.9 | 36.1 | 45.4 | 52.0 | 49.7 |
+| Drain at switch-on, x VDD | model | 0.051 | 0.463 | 0.301 | 0.220 | 0.376 |
+| | transistors | 0.051 | 0.463 | 0.302 | 0.235 | 0.377 |
+| Second harmonic, dBc | model | −50.2 | −49.0 | −50.5 | −54.9 | −51.8 |
+| | transistors | −50.2 | −48.9 | −50.4 | −54.9 | −51.7 |
+| Switch dissipation, mW | model | 6.30 | 4.69 | 4.48 | 8.54 | 4.22 |
+| | transistors | 6.52 | 4.78 | 4.59 | 9.38 | 4.32 |
+| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.008 | 0.002 | 0.001 | 0.026 | 0.006 |
 | Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.08, 0.04 | 0.02, 0.07, 0.03 | 0.02, 0.07, 0.03 | 0.02, 0.09, 0.05 | 0.02, 0.06, 0.02 |
 
 The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.84 mW below the transistors'. Its cause was not traced.
@@ -286,16 +301,16 @@ With `pd` high the buffer's header and footer are cut, its input is held on a ca
 
 | Figure (bench) | Specification | Value |
 |---|---|---|
-| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.099 µA |
-| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.102 µA |
+| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.111 µA |
+| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.110 µA |
 | Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −146 dBm and −143 dBm |
-| Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 47.6 nA |
-| Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.5 ns (ss_cold) |
-| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.26 mW (ff_cold) |
+| Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 40.4 nA |
+| Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.4 ns (ss_cold) |
+| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.18 mW (ff_cold) |
 | Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.17 VDD (ff_cold) |
-| Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9801 V (ff_cold), not met |
+| Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9800 V (ff_cold), the supply itself |
 
-Enabled with no carrier, the buffer output idles above d1's trip point (88 mV at sf_cold and more elsewhere), so the switch stays off until the carrier arrives.
+Enabled with no carrier, the buffer output idles above the driver's trip point, the input at which the switch gate rises through VDD/2 (90 mV at sf_cold and more elsewhere, `buffer_levels`), so the switch stays off until the carrier arrives. At the hot crossings at 1.98 V the margin is smaller (section 14). In power-down the buffer's rail is cut from `vdd` by a slow pfet switch and held a few millivolts below it by a keeper, and the low level of `pdb` is lifted a few millivolts above `vss`, so that the carrier residue takes no buffer gate beyond the 1.98 V supply.
 
 ## 10. Planted faults
 
@@ -304,8 +319,8 @@ The sign-off plants the faults below, each a patch under `tests/faults/` applied
 | Fault | Slip | Must fail |
 |---|---|---|
 | `buffer_feedback_to_pad` | the buffer's feedback resistor tied to the pad side of the coupling capacitor | `buffer_startup` |
-| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.115 VDD at tt) |
-| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.108 VDD at tt) |
+| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.116 VDD at tt) |
+| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.109 VDD at tt) |
 | `switch_drain_on_sources` (`signoff/scpa_core.toml`) | the switch's drain strap drawn on the source stripes in the layout script | LVS |
 
 Under the reversed dots the model gives 8.56 dBm against 8.57 dBm on the transistors at tt. Both rows catch the fault with a small margin, because the second revision's L2 is small against L1 (n = 1.18 becomes 0.82) and the tank carries most of the branch reactance.
@@ -320,7 +335,7 @@ The network was then fitted on transients of the whole IP with the core extracte
 |---|---|---|
 | Switch | 600 µm, 60 fingers, L 0.5 µm | about 6.6 Ω on, 405 fF of shunt capacitance with the fill and windings (`load_z`) |
 | Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 59 ps at tt |
-| Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 16 µm, pull-up 20 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
+| Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 20 µm, pull-up 20 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
 | L1 | 6.07 nH, Q 13 | class-E feed inductance, 0.732·R/ω at 125 Ω |
 | L2 | 0.307 nH, Q 10, k = 0.8 | n = 1.18 |
 | Winding resistance | `sky130_fd_pr__res_generic_m5`, 10 µm wide | Q 13 and 10 at 27 °C, 1.4 times typical at ss_hot |
@@ -380,7 +395,7 @@ The tests under `tests/` cover the measurement code, the model (section 7) and t
 
 One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 55 s of CPU time in ngspice on one thread with the core extracted, because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 7 s to 8 s of CPU time in Python (the `model` bench's `model_cpu_s` at the five corners), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
 
-The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run (9 minutes on 8 threads) met every row at every crossing but 19: the drain efficiency at fs_hot (28.6%), and at the six 1.98 V crossings the rail peak, the last-stage stress and the power-down gate voltage, as at ff_cold.
+The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run, on the design as committed (about 16 minutes with six simulations at once, beside `make pin-sweep`), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.025 V) and the last-stage stress (up to 2.151 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.544·VDD against 0.5. The power-down gate voltage at 1.98 V and the drain efficiency at fs_hot, missed by the first revision, are met.
 
 `.ci/run` in a fresh clone of the design as committed, with an empty HOME, took 10 min 40 s of wall time on 8 cores. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`) and SIGNOFF OPEN for the whole IP, with the three faults caught, 24 of 28 rows met, `model_pout` met at every corner (0.007 dB at worst) and every open row in `signoff/pending`.
 

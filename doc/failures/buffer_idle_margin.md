@@ -27,4 +27,4 @@ Attempts, each with the margin at ff_hot and sf_hot_1v98 measured to the switch 
 | offset resistor 60 kohm | 22 mV | 30 mV | swing 95.8% at ss_cold, 89.6% at ss_cold_low; Pout 6.97 dBm and DE 35.99% at ss_hot |
 | offset resistor 45 kohm | 38 mV | 47 mV | swing 83.5% at ss_cold, below the 90% row |
 
-Fix: the offset resistor is 70 kohm, and `buffer_levels` now bisects the input shift at which the switch gate rises through VDD/2. The larger offset turned the switch on later at tt, where `zvs_slope` read 0.515 against its 0.5 row in `signoff run signoff/scpa.toml`; c1's nfet in the driver's delay went from 16 um to 20 um, which gave 0.409 at tt, and 7.11 dBm and 36.1% at ss_hot (`signoff sim signoff/scpa.toml pa`, core extracted; 18 um gave 0.458 and c2p at 24 um 0.454). With 70 kohm `pa_gated` at ff_hot draws 8.96 mW enabled with no carrier and the loop's phase margin there is 91.6 degrees; the five corners hold 90 mV (sf_cold) to 136 mV (ss_cold). The margin at the hot crossings at 1.98 V stays below the 30 mV row (15 mV at ff_hot) and is listed with the crossings in the pending list. A larger offset trades directly against the small carrier at ss_cold, and raising the NAND's trip point trades against the duty at ss_hot, so a cure needs a driver whose first stage has more gain at the hot corners.
+Fix: the offset resistor is 70 kohm, and `buffer_levels` now bisects the input shift at which the switch gate rises through VDD/2. The larger offset turned the switch on later at tt, where `zvs_slope` read 0.515 against its 0.5 row in `signoff run signoff/scpa.toml`; c1's nfet in the driver's delay went from 16 um to 20 um, which gave 0.409 at tt, and 7.11 dBm and 36.1% at ss_hot (`signoff sim signoff/scpa.toml pa`, core extracted; 18 um gave 0.458 and c2p at 24 um 0.454). With 70 kohm `pa_gated` at ff_hot draws 8.96 mW enabled with no carrier and the loop's phase margin there is 91.6 degrees; the five corners hold 90 mV (sf_cold) to 136 mV (ss_cold). With the 20 um delay nfet that the slope then needed, `make crossings` gives 28 mV at ff_hot and 32 mV at sf_hot_1v98; ff_hot stays below the 30 mV row and is listed with the crossings in the pending list. A larger offset trades directly against the small carrier at ss_cold, and raising the NAND's trip point trades against the duty at ss_hot, so a cure needs a driver whose first stage has more gain at the hot corners.

@@ -20,3 +20,9 @@ Every figure below is from `pa` with the core extracted.
 6. A grid over the delay's pull-down (8, 12, 16 and 24 um), which shortens the narrowing of the on-time. At 16 um the switch turns on earlier at every corner, the duty holds between 45.3% and 48.4% over the corners (43.7% to 47.7% at 12 um, 39.8% to 44.9% before), and the slope at tt fell to 0.44. The tank inductor was raised to 4.17 nH, with the tank MIM following it at 4.6 GHz, and the fill lowered to 5.35 um to keep the drain at switch-on down.
 
 The design takes the last point: tank 4.17 nH at 4.6 GHz, Lm 5.85 nH, fill 5.35 um, delay pull-down 16 um and pull-up 20 um, with the first revision's last stage. With the core extracted it gives 0.051 of VDD at switch-on at tt with a slope of 0.44, 0.461 at ss_hot, 10.48 dBm and 45.9% at tt, and 7.07 dBm and 36.1% at ss_hot. The drain at switch-on at ss_hot stays above the plan's aim of 0.4 of VDD, and the drain efficiency at tt below its aim of 48%.
+
+Once the buffer's idle offset was raised for the driver's idle margin at the hot crossings (failure note on the buffer idle level), the switch turned on later at tt and the slope read 0.515. The delay pull-down went from 16 um to 20 um, and `signoff run signoff/scpa.toml` then gave 0.051 of VDD at switch-on at tt with a slope of 0.44, 0.463 at ss_hot, 10.47 dBm and 45.9% at tt, 7.08 dBm and 36.1% at ss_hot, and a duty of 45.3% to 48.0% over the corners.
+
+## The sf_hot crossing
+
+What failed: `make crossings` on the second revision gives 0.544 of VDD at switch-on at sf_hot (sf, 1.62 V, 85 C, high passives) against the 0.5 of `soft_switching`; the first revision gave 0.329 there. Cause, as far as read from the figures: at the slow nfet and hot the switch turns on late as at ss_hot (0.463 at ss_hot among the five corners), and the high-capacitance passives lower the tank and trap resonances further. Fix: none yet. No attempt was made on this crossing; it stands with the crossings in the pending list, and the margin at ss_hot is the same trade that the searches above record.
