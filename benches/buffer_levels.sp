@@ -29,8 +29,8 @@ vdis   dis   0  {vdd}
 * the driver's trip point while the buffer stays at its own idle level. The
 * trip point is where the switch gate rises through VDD/2, the state that
 * matters at idle. It lies above d1's own trip point, where d1's output
-* equals its input, because the NAND after d1 turns before d1's output has
-* fallen far: at ff, 85 C and 1.98 V the two were 49 mV apart.
+* equals its input, because the gates after d1 turn before d1's output has
+* fallen far: at ff, 85 C and 1.98 V the two were 36 mV apart.
 rsrci  0     ini   50
 vidle  vddi  vbufi 0
 xbufi  ini   outi  en    vbufi 0 scpa_buffer

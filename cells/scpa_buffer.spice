@@ -78,11 +78,11 @@ xrf   out  tap  vss      sky130_fd_pr__res_high_po w=0.69 l=7.5
 * Its current through the feedback resistor lifts the idle output above the
 * driver's trip point, so that with no carrier the switch gate idles low.
 * Both resistors are the same poly, so the offset tracks the trip point over
-* corners. That trip point is where the NAND, not d1, turns: at 85 C and
-* 1.98 V d1's gain is about 5, and 100 kohm left the chain 2 mV of margin at
-* ff, with the switch half on and 12.5 mW drawn at idle. 70 kohm gives 28 mV
-* there; a larger offset shortens d1's high time at -10 dBm at ss_cold, where
-* 45 kohm took the driver swing below 90% of VDD.
+* corners. That trip point is where the gates after d1 turn: at 85 C and
+* 1.98 V d1's gain is about 6, and 100 kohm left 15 mV of margin at ff, with
+* d1, the delay and the NAND drawing 12.5 mW in their linear region at idle.
+* 70 kohm gives 28 mV there; a larger offset shortens d1's high time at
+* -10 dBm at ss_cold, where 45 kohm took the driver swing below 90% of VDD.
 xro   tap  foot vss      sky130_fd_pr__res_high_po w=0.35 l=70
 
 * feedback switch, open in power-down

@@ -9,7 +9,7 @@
 * switch on-time at the hot corners, and low enough that the buffer's idle
 * output stays above the driver's trip point, where the NAND turns: 90 mV or
 * more at the five corners, and 28 mV at ff, hot, at 1.98 V, where d1's gain
-* falls to about 5.
+* falls to about 6.
 xd1n  mid    in     vss    vss sky130_fd_pr__nfet_01v8     w=14  l=0.15 nf=2  ad=2.03 as=4.06 pd=14.6 ps=29.2
 xd1p  mid    in     vdd    vdd sky130_fd_pr__pfet_01v8     w=48  l=0.15 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1
 

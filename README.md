@@ -78,7 +78,7 @@ The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is br
 
 ## 4. Operating conditions
 
-The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a 2.4 GHz carrier from −10 dBm to +3 dBm available from a 50 Ω source and a 50 Ω load. At ss_cold the switch is fully driven only from −6 dBm upward (section 5.5). It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire (`benches/package.spice`).
+The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a 2.4 GHz carrier from −10 dBm to +3 dBm available from a 50 Ω source and a 50 Ω load. At ss_cold the switch is fully driven only from −8 dBm upward (section 5.5). It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire (`benches/package.spice`).
 
 The core carries the decoupling below, and the chip must add nothing at the IP. The package leads must not exceed the inductance above, and `vss` must be a low-impedance ground such as an exposed pad.
 
@@ -166,7 +166,7 @@ The branch at f0 is about 139 Ω at tt, a little above the 115 to 130 Ω that th
 
 ### 5.3 Harmonics and filtering
 
-At the load the second harmonic is −48.8 dBc to −54.9 dBc and the third −30.6 dBc to −38.6 dBc over the five corners at 2.4 GHz (`pa`, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. BAND_SENTENCE In absolute terms the worst are −39.7 dBm at 4.8 GHz (tt) and −20.9 dBm at 7.2 GHz (sf_cold). Only the tank, the trap and the L-section filter them, so a Bluetooth LE transmitter must add at least 10 dB of rejection at the third harmonic between `rfout` and the antenna to keep its spurious emissions below −30 dBm, and more where the regulations of its market ask for less.
+At the load the second harmonic is −48.9 dBc to −54.9 dBc and the third −30.5 dBc to −38.6 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. Across the Bluetooth LE band the second harmonic stays at −50.3 dBc or below at tt and rises to −43.9 dBc at 2.480 GHz at ss_hot (`make band`, transistors with the core extracted, doc/band.md). In absolute terms the worst are −39.7 dBm at 4.8 GHz (tt) and −20.8 dBm at 7.2 GHz (sf_cold). Only the tank, the trap and the L-section filter them, so a Bluetooth LE transmitter must add at least 10 dB of rejection at the third harmonic between `rfout` and the antenna to keep its spurious emissions below −30 dBm, and more where the regulations of its market ask for less.
 
 ### 5.4 Loss split
 
@@ -184,13 +184,12 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 ### 5.5 Figures not met
 
-The rows below are not met and stand in `signoff/pending` with these figures.
+The items below are not met. The first three stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
 
 - At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.015 V (`rail_peak`) and the last stage sees 2.105 V (`last_stage_overstress`), in the run of section 2 with the core extracted. Three attempts for each revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot.
-- PINSWEEP_ITEM
-- BAND_ITEM
-- PAE is 22.9% at tt against the 36% stretch goal (run of section 2, extracted core).
+- At ss_cold a −10 dBm carrier does not drive the switch into class E. The switch gate reaches 1.367 V and the output is 1.68 dBm, so that point of `make pin-sweep` fails its gate check; from −8 dBm up every point is measured (6.74 dBm at −8 dBm). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
 - `make crossings` finds 14 misses outside the five corners (section 14).
+- PAE is 22.9% at tt against the 36% stretch goal (run of section 2, extracted core).
 
 The aims of the plan's budgets for the second revision are not rows of the specification. Those below are missed in the run of section 2 with the core extracted; the others (output power of 7 dBm and drain efficiency of 36% at every corner, the drain at switch-on at tt, the second harmonic, the peak drain voltage, the drain at 2f0 and the power-down current) are met.
 
@@ -217,7 +216,7 @@ The drain and gate at tt in steady state are shown below, as plotted by `scpa/pl
 
 ### 6.2 Output power and PAE against input power
 
-The figure below is from transistors with the core extracted (`make pin-sweep`, table in doc/pin_sweep.md). At tt the output power is 10.31 dBm and the PAE 21.0% from −10 dBm to +2 dBm of input, and the PAE falls to 20.9% at +3 dBm. At ss_cold the output power is 7.80 dBm at +3 dBm, 7.74 dBm at 0 dBm and 6.08 dBm at −6 dBm, and the points at −8 dBm and −10 dBm fail their measurement (section 5.5).
+The figure below is from transistors with the core extracted (`make pin-sweep` on the design as committed, table in doc/pin_sweep.md). At tt the output power rises from 10.35 dBm at −10 dBm of input to 10.51 dBm at +3 dBm, and the PAE stays between 22.5% and 23.0%. At ss_cold the output power is 8.56 dBm at +3 dBm, 8.47 dBm at 0 dBm, 7.62 dBm at −6 dBm and 6.74 dBm at −8 dBm, and the point at −10 dBm fails its measurement (section 5.5).
 
 ![Pout and PAE against input power](doc/pin_sweep.png)
 
@@ -229,7 +228,7 @@ The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so
 
 ### 6.4 Bluetooth LE band
 
-The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band`, table in doc/band.md). At tt the output power falls from 10.30 dBm to 9.80 dBm across the band and the drain efficiency stays between 44.3% and 44.9%. At ss_hot the output power falls from 6.16 dBm to 5.65 dBm. Model and transistors agree to 0.005 dB at the three transistor points.
+The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the design as committed, table in doc/band.md). At tt the output power falls from 10.47 dBm to 10.31 dBm across the band and the drain efficiency rises from 46.1% to 49.9%. At ss_hot the output power stays between 7.05 dBm and 7.08 dBm and the drain efficiency rises from 36.2% to 38.8%. Model and transistors agree to 0.01 dB at the six transistor points.
 
 ![Bluetooth LE band](doc/band.png)
 
@@ -393,7 +392,7 @@ The tests under `tests/` cover the measurement code, the model (section 7) and t
 
 ## 14. Notes
 
-One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 55 s of CPU time in ngspice on one thread with the core extracted, because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 7 s to 8 s of CPU time in Python (the `model` bench's `model_cpu_s` at the five corners), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
+One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 47 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 46.6 s to 48.3 s at the five corners in the run of section 2), because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 6.7 s to 7.3 s of CPU time in Python (`model_cpu_s` in the same run), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run, on the design as committed (about 16 minutes with six simulations at once, beside `make pin-sweep`), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.025 V) and the last-stage stress (up to 2.151 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.544·VDD against 0.5. The power-down gate voltage at 1.98 V and the drain efficiency at fs_hot, missed by the first revision, are met.
 

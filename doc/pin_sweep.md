@@ -8,20 +8,19 @@ The carrier is 2.4 GHz from a 50 ohm source, and the output drives a 50 ohm load
 
 | Pin (dBm) | Pout tt (dBm) | PAE tt (%) | DE tt (%) | Pout ss_cold (dBm) | PAE ss_cold (%) | DE ss_cold (%) |
 |---|---|---|---|---|---|---|
-| -10 | 10.31 | 21.0 | 44.2 | failed | failed | failed |
-| -8 | 10.31 | 21.0 | 44.2 | failed | failed | failed |
-| -6 | 10.31 | 21.0 | 44.2 | 6.08 | 12.6 | 29.6 |
-| -4 | 10.31 | 21.0 | 44.3 | 7.04 | 14.7 | 32.9 |
-| -2 | 10.31 | 21.0 | 44.3 | 7.51 | 15.7 | 34.7 |
-| 0 | 10.31 | 21.0 | 44.3 | 7.74 | 16.2 | 35.8 |
-| 1 | 10.31 | 21.0 | 44.3 | 7.79 | 16.2 | 36.0 |
-| 2 | 10.31 | 21.0 | 44.3 | 7.80 | 16.2 | 36.1 |
-| 3 | 10.31 | 20.9 | 44.3 | 7.80 | 16.1 | 36.1 |
+| -10 | 10.35 | 22.5 | 45.5 | failed | failed | failed |
+| -8 | 10.38 | 22.6 | 45.6 | 6.74 | 16.5 | 40.4 |
+| -6 | 10.41 | 22.7 | 45.7 | 7.62 | 18.7 | 43.5 |
+| -4 | 10.44 | 22.8 | 45.8 | 8.03 | 19.7 | 44.6 |
+| -2 | 10.46 | 22.9 | 45.9 | 8.29 | 20.2 | 45.1 |
+| 0 | 10.47 | 22.9 | 45.9 | 8.47 | 20.5 | 45.4 |
+| 1 | 10.48 | 23.0 | 46.0 | 8.53 | 20.5 | 45.5 |
+| 2 | 10.49 | 23.0 | 46.0 | 8.55 | 20.5 | 45.6 |
+| 3 | 10.51 | 22.9 | 46.1 | 8.56 | 20.4 | 45.6 |
 
 The points below could not be measured, so the table marks them as failed.
 
 - ss_cold at -10 dBm (the switch gate never rises through 90% of VDD in the measured window)
-- ss_cold at -8 dBm (the switch gate never rises through 90% of VDD in the measured window)
 
 Pout and PAE are plotted below.
 

@@ -12,19 +12,21 @@ Once the taper after the NAND had restored the small carrier, the margin was bou
 
 ## The driver's trip point, not d1's
 
-What failed: the records rerun on the second revision (`make crossings`) gave a phase margin of 24 degrees for the buffer's loop at ff_hot against 60 required. The operating point of that bench, read node by node, had the buffer output at 1.058 V, d1's output at 0.76 V, late high, the NAND at 0.82 V and the switch gate at 1.978 V: the switch was half on with no carrier, and `pa_gated` at ff_hot drew 12.5 mW enabled with no carrier against the 10 mW row (`signoff sim crossings/scpa_crossings.toml pa_gated --corner ff_hot`, core extracted).
+What failed: the records rerun on the second revision (`make crossings`) gave a phase margin of 24 degrees for the buffer's loop at ff_hot against 60 required, and `pa_gated` at ff_hot drew 12.5 mW enabled with no carrier against the 10 mW row (`signoff sim crossings/scpa_crossings.toml pa_gated --corner ff_hot`, core extracted). The switch stayed off, with the drain at 1.98 V and no `vddpa` current, but `vdd` drew 6.3 mA. The operating point of the loop bench, read node by node, had the buffer output at 1.066 V, d1's output at 0.69 V, late at 1.84 V and the NAND at 1.64 V: d1, the delay and the NAND sat in their linear region, drew current through both devices, and with their gain closed a loop through the supply that showed as a 35 dB peak near 94 MHz in the loop gain.
 
-Cause: the row measured the idle output against d1's own trip point, where d1's output equals its input, 51 mV below the idle level at ff_hot. At 85 C and 1.98 V d1's gain there is only about 5, so 51 mV above its trip point d1's output is still 0.76 V, above the NAND's trip point. With the criterion moved to the switch gate rising through VDD/2, the margin was 2 mV at ff_hot and 10 mV at sf_hot_1v98 with the 100 kohm offset resistor, and the first revision's driver gave the same 2 mV (its records had met the idle power at 9.1 mW and the loop at 90 degrees only by the operating point that each bench happened to find). The second revision's faster delay edge did not move it: c1's nfet in standard threshold gave 4 mV.
+Cause: the row measured the idle output against d1's own trip point, where d1's output equals its input, 51 mV below the idle level at ff_hot. At 85 C and 1.98 V d1's gain there is only about 6, so 51 mV above its trip point d1's output is still 0.69 V, where the gates after it have not switched. Measured instead to the input at which the switch gate rises through VDD/2, the margin was 15 mV at ff_hot and 18 mV at sf_hot_1v98 with the 100 kohm offset resistor.
 
-Attempts, each with the margin at ff_hot and sf_hot_1v98 measured to the switch gate (`buffer_levels`, schematic):
+Attempts, each from the 100 kohm resistor and the 16 um delay nfet, with the margin at ff_hot and sf_hot_1v98 measured to the switch gate (`buffer_levels` on `crossings/scpa_crossings.toml` through signoff, core extracted) and the cost from `pa` (core extracted) and `buffer_drive`:
 
 | Change | ff_hot | sf_hot_1v98 | Cost |
 |---|---|---|---|
-| NAND pfet 40 to 80 um | 17 mV | 18 mV | duty 46.9% to 43.8% at tt, 45.3% to 37.9% at ss_hot; Pout at ss_hot 6.17 dBm (core extracted) |
-| NAND pfet 80 um and its bottom nfet in standard threshold | 31 mV | 26 mV | as above |
-| offset resistor 80 kohm | 10 mV | 18 mV | driver swing at -10 dBm, ss_cold 99.1% |
-| offset resistor 70 kohm | 15 mV | 23 mV | swing 98.0% at ss_cold, 94.4% at ss_cold_low; Pout 7.01 dBm and DE 36.0% at ss_hot |
-| offset resistor 60 kohm | 22 mV | 30 mV | swing 95.8% at ss_cold, 89.6% at ss_cold_low; Pout 6.97 dBm and DE 35.99% at ss_hot |
-| offset resistor 45 kohm | 38 mV | 47 mV | swing 83.5% at ss_cold, below the 90% row |
+| none | 15 mV | 18 mV | |
+| c1's nfet in standard threshold | 18 mV | 20 mV | |
+| NAND pfet 40 to 80 um | 30 mV | 27 mV | duty 46.9% to 43.8% at tt and 45.3% to 37.9% at ss_hot; 6.17 dBm at ss_hot |
+| NAND pfet 80 um and its bottom nfet in standard threshold | 41 mV | 33 mV | as above |
+| offset resistor 80 kohm | 23 mV | 26 mV | driver swing at -10 dBm, ss_cold 99.1% |
+| offset resistor 70 kohm | 28 mV | 31 mV | swing 98.0% at ss_cold and 94.4% at ss_cold_low; 7.01 dBm and 36.0% at ss_hot |
+| offset resistor 60 kohm | 36 mV | 39 mV | swing 95.8% at ss_cold and 89.6% at ss_cold_low; 6.97 dBm and 35.99% at ss_hot |
+| offset resistor 45 kohm | 52 mV | 55 mV | swing 83.5% at ss_cold, below the 90% row |
 
-Fix: the offset resistor is 70 kohm, and `buffer_levels` now bisects the input shift at which the switch gate rises through VDD/2. The larger offset turned the switch on later at tt, where `zvs_slope` read 0.515 against its 0.5 row in `signoff run signoff/scpa.toml`; c1's nfet in the driver's delay went from 16 um to 20 um, which gave 0.409 at tt, and 7.11 dBm and 36.1% at ss_hot (`signoff sim signoff/scpa.toml pa`, core extracted; 18 um gave 0.458 and c2p at 24 um 0.454). With 70 kohm `pa_gated` at ff_hot draws 8.96 mW enabled with no carrier and the loop's phase margin there is 91.6 degrees; the five corners hold 90 mV (sf_cold) to 136 mV (ss_cold). With the 20 um delay nfet that the slope then needed, `make crossings` gives 28 mV at ff_hot and 32 mV at sf_hot_1v98; ff_hot stays below the 30 mV row and is listed with the crossings in the pending list. A larger offset trades directly against the small carrier at ss_cold, and raising the NAND's trip point trades against the duty at ss_hot, so a cure needs a driver whose first stage has more gain at the hot corners.
+Fix: the offset resistor is 70 kohm, and `buffer_levels` now bisects the input shift at which the switch gate rises through VDD/2. With 70 kohm `pa_gated` at ff_hot draws 8.96 mW enabled with no carrier and the loop's phase margin there is 91.6 degrees. The larger offset turned the switch on later at tt, where `zvs_slope` read 0.515 against its 0.5 row in `signoff run signoff/scpa.toml`; c1's nfet in the driver's delay went from 16 um to 20 um, which gave 0.409 at tt, and 7.11 dBm and 36.1% at ss_hot (`signoff sim signoff/scpa.toml pa`, core extracted; 18 um gave 0.458 and c2p at 24 um 0.454), and leaves the margins as they were (28 mV at ff_hot with 20 um or 28 um). The five corners hold 90 mV (sf_cold) to 136 mV (ss_cold), and `make crossings` gives 28 mV at ff_hot and 32 mV at sf_hot_1v98; ff_hot stays below the 30 mV row and is listed with the crossings in the pending list. A larger offset trades directly against the small carrier at ss_cold, and raising the NAND's trip point against the duty at ss_hot, so a cure needs a first driver stage with more gain at the hot corners.
