@@ -222,7 +222,7 @@ The figure below is from transistors with the core extracted (`make pin-sweep` o
 
 ### 6.3 AM-AM and AM-PM against the PA supply
 
-The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep`, table in doc/supply_sweep.md and doc/supply_sweep.csv). At tt the output power moves from 5.05 dBm at 1.0 V to 11.11 dBm at 1.98 V, and the phase from −15.6° to +2.2° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.13 dB in output power and 2.3° in phase. With each transistor run's own gate the phase agrees to 0.2°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
+The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep` on the design as committed, core extracted, table in doc/supply_sweep.md and doc/supply_sweep.csv). At tt the model's output power moves from 5.48 dBm at 1.0 V to 11.22 dBm at 1.98 V (transistors 5.55 dBm and 11.23 dBm), and the phase from −15.4° to +2.0° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.09 dB in output power and 2.05° in phase. With each transistor run's own gate the phase agrees to 0.13°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
 
 ![AM-AM and AM-PM](doc/supply_sweep.png)
 
@@ -380,7 +380,7 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 | `load_z` | AC of the load network with the core's capacitors, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
 | `buffer_loop` | whole IP on the package, loop broken at the feedback resistor | `pm_deg` |
 | `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
-| `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin over d1 and power-down current, operating points only | `margin_mv`, `pd_na` |
+| `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin to the input at which the switch gate rises through VDD/2, and power-down current, operating points only | `margin_mv`, `pd_na` |
 | `buffer_drive` | three copies of the chain: −10 dBm squaring, gate voltages at +3 dBm enabled and powered down | `swing_pct`, `gate_v`, `gate_pd_v` |
 | `model` | command bench (`scpa/model_bench.py`): sweeps of the drawn switch, passives, drain impedance, the whole-IP `pa` transient and the class-E model driven by its gate | `pout_error_db`, `model_*`, `pa_*`, `ron_ohm`, `drain_cap_ff`, `z*_error_pct` |
 

@@ -6,7 +6,7 @@ The output amplitude of a class-E stage follows its drain supply, so the PA can 
 
 ## 1. Method
 
-At each corner the drawn switch is characterised once, and the pa bench is run at the corner's own supply (vddpa = vdd) to give the switch gate waveform. The model is then run at every `vddpa` with that nominal gate waveform and with its load network rebuilt from the bench with the PA supply source at `vddpa`. Every rebuilt network must match the simulator's drain impedance at the first three harmonics to within 2% (the largest error was 0.12%). Transistor points come from the pa bench at vddpa = 1, 1.4, 1.8 and 1.98 V and at the corner's vdd.
+At each corner the drawn switch is characterised once, and the pa bench is run at the corner's own supply (vddpa = vdd) to give the switch gate waveform. The model is then run at every `vddpa` with that nominal gate waveform and with its load network rebuilt from the bench with the PA supply source at `vddpa`. Every rebuilt network must match the simulator's drain impedance at the first three harmonics to within 2% (the largest error was 0.17%). Transistor points come from the pa bench at vddpa = 1, 1.4, 1.8 and 1.98 V and at the corner's vdd.
 
 AM-PM is the phase of the output fundamental against the source carrier, less the phase at vddpa = 1.8 V from the same source, wrapped into (−180°, 180°]. The model is referred to the model and the transistors to the transistors. A positive AM-PM means that the output advances in phase.
 
@@ -18,17 +18,17 @@ Table 1 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.565 | 5.05 | 49.4 | −15.63 | 0.574 | 5.18 | 50.9 | −14.50 |
-| 1.10 | 0.624 | 5.91 | 48.3 | −12.77 |  |  |  |  |
-| 1.20 | 0.684 | 6.70 | 47.4 | −10.30 |  |  |  |  |
-| 1.30 | 0.743 | 7.42 | 46.7 | −8.12 |  |  |  |  |
-| 1.40 | 0.802 | 8.09 | 46.2 | −6.17 | 0.807 | 8.14 | 46.6 | −5.59 |
-| 1.50 | 0.861 | 8.70 | 45.7 | −4.42 |  |  |  |  |
-| 1.60 | 0.920 | 9.28 | 45.2 | −2.83 |  |  |  |  |
-| 1.70 | 0.978 | 9.81 | 44.8 | −1.36 |  |  |  |  |
-| 1.80 | 1.036 | 10.31 | 44.4 | 0.00 | 1.036 | 10.31 | 44.3 | 0.00 |
-| 1.90 | 1.092 | 10.77 | 43.9 | 1.28 |  |  |  |  |
-| 1.98 | 1.137 | 11.11 | 43.6 | 2.24 | 1.136 | 11.11 | 43.4 | 1.95 |
+| 1.00 | 0.595 | 5.48 | 51.1 | −15.44 | 0.599 | 5.55 | 51.7 | −13.40 |
+| 1.10 | 0.653 | 6.30 | 50.0 | −12.54 |  |  |  |  |
+| 1.20 | 0.712 | 7.05 | 49.1 | −10.03 |  |  |  |  |
+| 1.30 | 0.771 | 7.74 | 48.4 | −7.85 |  |  |  |  |
+| 1.40 | 0.829 | 8.37 | 47.8 | −5.93 | 0.831 | 8.40 | 48.1 | −5.00 |
+| 1.50 | 0.887 | 8.95 | 47.3 | −4.21 |  |  |  |  |
+| 1.60 | 0.944 | 9.50 | 46.8 | −2.67 |  |  |  |  |
+| 1.70 | 1.000 | 10.00 | 46.4 | −1.27 |  |  |  |  |
+| 1.80 | 1.055 | 10.47 | 46.0 | 0.00 | 1.056 | 10.47 | 45.9 | 0.00 |
+| 1.90 | 1.109 | 10.90 | 45.5 | 1.17 |  |  |  |  |
+| 1.98 | 1.151 | 11.22 | 45.2 | 2.03 | 1.152 | 11.23 | 45.1 | 1.65 |
 
 ### 2.2 ss_hot
 
@@ -36,18 +36,18 @@ Table 2 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.424 | 2.54 | 34.5 | −18.38 | 0.424 | 2.56 | 34.6 | −16.38 |
-| 1.10 | 0.463 | 3.31 | 33.1 | −14.87 |  |  |  |  |
-| 1.20 | 0.501 | 4.00 | 31.9 | −11.82 |  |  |  |  |
-| 1.30 | 0.539 | 4.63 | 30.9 | −9.13 |  |  |  |  |
-| 1.40 | 0.574 | 5.18 | 30.0 | −6.77 | 0.573 | 5.16 | 29.9 | −6.00 |
-| 1.50 | 0.608 | 5.67 | 29.2 | −4.69 |  |  |  |  |
-| 1.60 | 0.638 | 6.10 | 28.3 | −2.88 |  |  |  |  |
-| 1.62 | 0.644 | 6.17 | 28.2 | −2.55 | 0.644 | 6.17 | 28.1 | −2.29 |
-| 1.70 | 0.665 | 6.46 | 27.5 | −1.32 |  |  |  |  |
-| 1.80 | 0.689 | 6.77 | 26.6 | 0.00 | 0.692 | 6.80 | 26.6 | 0.00 |
-| 1.90 | 0.710 | 7.02 | 25.7 | 1.09 |  |  |  |  |
-| 1.98 | 0.724 | 7.19 | 25.1 | 1.80 | 0.730 | 7.27 | 25.1 | 1.69 |
+| 1.00 | 0.471 | 3.46 | 40.6 | −13.60 | 0.475 | 3.54 | 41.4 | −12.91 |
+| 1.10 | 0.513 | 4.20 | 39.6 | −10.84 |  |  |  |  |
+| 1.20 | 0.554 | 4.87 | 38.8 | −8.51 |  |  |  |  |
+| 1.30 | 0.594 | 5.48 | 38.1 | −6.51 |  |  |  |  |
+| 1.40 | 0.633 | 6.03 | 37.4 | −4.80 | 0.635 | 6.06 | 37.6 | −4.63 |
+| 1.50 | 0.671 | 6.54 | 36.8 | −3.31 |  |  |  |  |
+| 1.60 | 0.707 | 6.99 | 36.3 | −2.03 |  |  |  |  |
+| 1.62 | 0.714 | 7.08 | 36.1 | −1.79 | 0.714 | 7.08 | 36.1 | −1.77 |
+| 1.70 | 0.741 | 7.40 | 35.7 | −0.93 |  |  |  |  |
+| 1.80 | 0.773 | 7.76 | 35.0 | 0.00 | 0.772 | 7.75 | 34.9 | 0.00 |
+| 1.90 | 0.802 | 8.08 | 34.4 | 0.79 |  |  |  |  |
+| 1.98 | 0.823 | 8.30 | 33.8 | 1.32 | 0.822 | 8.29 | 33.6 | 1.33 |
 
 ### 2.3 ss_cold
 
@@ -55,18 +55,18 @@ Table 3 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.493 | 3.85 | 42.5 | −17.74 | 0.494 | 3.87 | 42.7 | −15.48 |
-| 1.10 | 0.542 | 4.68 | 41.1 | −14.32 |  |  |  |  |
-| 1.20 | 0.591 | 5.43 | 39.9 | −11.37 |  |  |  |  |
-| 1.30 | 0.638 | 6.10 | 38.9 | −8.78 |  |  |  |  |
-| 1.40 | 0.683 | 6.69 | 38.0 | −6.50 | 0.681 | 6.66 | 37.8 | −5.61 |
-| 1.50 | 0.725 | 7.21 | 37.0 | −4.49 |  |  |  |  |
-| 1.60 | 0.763 | 7.66 | 36.0 | −2.74 |  |  |  |  |
-| 1.62 | 0.771 | 7.74 | 35.8 | −2.42 | 0.771 | 7.74 | 35.7 | −2.13 |
-| 1.70 | 0.797 | 8.03 | 35.0 | −1.25 |  |  |  |  |
-| 1.80 | 0.825 | 8.33 | 33.9 | 0.00 | 0.831 | 8.39 | 34.0 | 0.00 |
-| 1.90 | 0.848 | 8.57 | 32.7 | 1.01 |  |  |  |  |
-| 1.98 | 0.864 | 8.73 | 31.8 | 1.65 | 0.877 | 8.86 | 32.1 | 1.55 |
+| 1.00 | 0.537 | 4.59 | 49.5 | −12.83 | 0.542 | 4.69 | 50.6 | −12.27 |
+| 1.10 | 0.588 | 5.39 | 48.6 | −10.22 |  |  |  |  |
+| 1.20 | 0.639 | 6.11 | 47.9 | −8.00 |  |  |  |  |
+| 1.30 | 0.689 | 6.76 | 47.3 | −6.11 |  |  |  |  |
+| 1.40 | 0.738 | 7.36 | 46.7 | −4.48 | 0.739 | 7.38 | 47.0 | −4.40 |
+| 1.50 | 0.785 | 7.89 | 46.2 | −3.08 |  |  |  |  |
+| 1.60 | 0.830 | 8.38 | 45.6 | −1.89 |  |  |  |  |
+| 1.62 | 0.838 | 8.47 | 45.5 | −1.67 | 0.839 | 8.47 | 45.4 | −1.68 |
+| 1.70 | 0.872 | 8.81 | 45.0 | −0.86 |  |  |  |  |
+| 1.80 | 0.912 | 9.20 | 44.3 | 0.00 | 0.911 | 9.19 | 44.1 | 0.00 |
+| 1.90 | 0.948 | 9.53 | 43.5 | 0.72 |  |  |  |  |
+| 1.98 | 0.974 | 9.77 | 42.9 | 1.20 | 0.972 | 9.75 | 42.6 | 1.29 |
 
 ## 3. Model against transistors
 
@@ -74,22 +74,22 @@ Table 4 gives the model minus the transistors at each transistor point. The own-
 
 | Corner | vddpa (V) | ΔPout, nominal gate (dB) | ΔPout, own gate (dB) | ΔDE, nominal gate (%) | ΔAM-PM, nominal gate (°) | ΔAM-PM, own gate (°) |
 |---|---|---|---|---|---|---|
-| tt | 1.00 | −0.13 | −0.01 | −1.5 | −1.13 | −0.08 |
-| tt | 1.40 | −0.05 | −0.01 | −0.5 | −0.59 | −0.04 |
-| tt | 1.80 | 0.00 | 0.00 | 0.1 | 0.00 | 0.00 |
-| tt | 1.98 | 0.01 | 0.00 | 0.2 | 0.29 | 0.01 |
-| ss_hot | 1.00 | −0.02 | 0.00 | −0.2 | −2.00 | −0.19 |
-| ss_hot | 1.40 | 0.02 | 0.00 | 0.1 | −0.77 | −0.09 |
-| ss_hot | 1.62 | 0.00 | 0.00 | 0.1 | −0.26 | −0.06 |
-| ss_hot | 1.80 | −0.03 | 0.01 | 0.0 | 0.00 | 0.00 |
-| ss_hot | 1.98 | −0.08 | 0.01 | −0.1 | 0.11 | 0.06 |
-| ss_cold | 1.00 | −0.02 | −0.01 | −0.2 | −2.27 | −0.18 |
-| ss_cold | 1.40 | 0.03 | 0.00 | 0.2 | −0.90 | −0.08 |
-| ss_cold | 1.62 | 0.00 | 0.00 | 0.1 | −0.29 | −0.04 |
-| ss_cold | 1.80 | −0.06 | 0.00 | −0.1 | 0.00 | 0.00 |
-| ss_cold | 1.98 | −0.13 | 0.01 | −0.4 | 0.10 | 0.07 |
+| tt | 1.00 | −0.06 | −0.01 | −0.6 | −2.05 | −0.10 |
+| tt | 1.40 | −0.03 | −0.01 | −0.3 | −0.93 | −0.04 |
+| tt | 1.80 | −0.01 | −0.01 | 0.0 | 0.00 | 0.00 |
+| tt | 1.98 | −0.01 | −0.01 | 0.1 | 0.39 | 0.01 |
+| ss_hot | 1.00 | −0.08 | 0.00 | −0.8 | −0.69 | −0.13 |
+| ss_hot | 1.40 | −0.02 | 0.00 | −0.2 | −0.16 | −0.05 |
+| ss_hot | 1.62 | 0.00 | 0.00 | 0.0 | −0.03 | −0.01 |
+| ss_hot | 1.80 | 0.01 | 0.00 | 0.2 | 0.00 | 0.00 |
+| ss_hot | 1.98 | 0.01 | 0.00 | 0.2 | −0.01 | 0.01 |
+| ss_cold | 1.00 | −0.09 | 0.00 | −1.2 | −0.56 | −0.09 |
+| ss_cold | 1.40 | −0.02 | 0.00 | −0.3 | −0.09 | −0.04 |
+| ss_cold | 1.62 | 0.00 | 0.00 | 0.0 | 0.01 | −0.02 |
+| ss_cold | 1.80 | 0.01 | 0.00 | 0.2 | 0.00 | 0.00 |
+| ss_cold | 1.98 | 0.01 | 0.00 | 0.3 | −0.09 | 0.01 |
 
-The model's output power is within 0.5 dB of the transistors' at all 14 points compared. With the nominal gate the largest differences are 0.13 dB in output power and 2.27° in AM-PM, and with each run's own gate 0.01 dB and 0.19°.
+The model's output power is within 0.5 dB of the transistors' at all 14 points compared. With the nominal gate the largest differences are 0.09 dB in output power and 2.05° in AM-PM, and with each run's own gate 0.01 dB and 0.13°.
 
 ## 4. Failed points
 
@@ -120,4 +120,4 @@ doc/supply_sweep.csv has one row for each point, with a comment line first. Its 
 
 ## 7. Run cost
 
-Each of the 49 model runs took 6.8 s to 9.1 s of CPU (mean 7.5 s), after the switch is characterised once for each corner. Each pa transient took 49 s to 56 s of CPU (mean 51 s).
+Each of the 49 model runs took 6.9 s to 12.3 s of CPU (mean 8.5 s), after the switch is characterised once for each corner. Each pa transient took 50 s to 70 s of CPU (mean 55 s).
