@@ -360,7 +360,7 @@ make test
 
 `signoff run signoff/scpa.toml` judges every row of the specification at every corner, and `signoff run signoff/scpa_core.toml` the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The records of section 6 are make targets outside CI, because each takes from 5 to 15 minutes on two threads. Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
+The records of section 6 are make targets outside CI, because each takes from 5 to 18 minutes on two threads (band 4.5 minutes, supply sweep 17 minutes and input sweep 18 minutes in their last runs, beside other runs). Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
 
 ```
 make pin-sweep

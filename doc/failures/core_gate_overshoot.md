@@ -30,3 +30,14 @@ Three last stages were simulated at ff_cold, as listed below.
 | nfet 240 um, and the pfet cut to 220 um in 44 fingers | 2.041 | −0.057 | 2.024 | 69 |
 
 The wider nfet halves the undershoot, but the gate still rises about 45 mV above `vdd` on every turn-off. A slower `drv` barely changed the overshoot and deepened the undershoot. A narrower pfet trims the overshoot only by slowing the gate rise that ss_hot needs. Sizes alone cannot hold both edges within 1.98 V while `vdd` itself sits at 1.98 V. The attempts were made with the last stage scaled to the 60-finger gate charge. The design then returned to the first revision's stage of 156 um and 360 um for its output power at ss_hot (failure note on zero-voltage switching in the second revision), with which the figure is 2.104 V at ff_cold and 1.933 V at tt in `signoff run signoff/scpa.toml`. The row stays open with that figure.
+
+Three last stages were then simulated on the design as kept, from its 156 um nfet and 360 um pfet, each drawn in the layout script and extracted (`signoff sim signoff/scpa.toml pa`).
+
+| Change | Stress at ff_cold, V | Gate rise at ff_cold, ps | Pout at ss_hot, dBm | DE at ss_hot, % |
+|---|---|---|---|---|
+| None | 2.105 | 47 | 7.08 | 36.1 |
+| nfet 240 um in 40 fingers | 2.067 | 52 | 6.75 | 36.4 |
+| nfet 240 um, pfet 300 um in 60 fingers | 2.064 | 57 | 6.37 | 35.8 |
+| nfet 300 um in 50 fingers | 2.053 | 55 | 6.44 | 36.0 |
+
+As with the smaller stage, a wider nfet trims the undershoot but not the overshoot above `vdd`, and every change costs output power at ss_hot, below the plan's 7 dBm aim. The design keeps its stage, and the row stays open with 2.105 V.

@@ -27,3 +27,14 @@ Three changes were simulated, as listed below.
 The long-channel bank did most, because its channel resistance damps the ring of the bond wire, and it also halved the steady ripple to 6.9 mV, with its top at 1.981 V. The soft stop carries part of the supply current for about a nanosecond after pd rises, which cut the ring on the pd edge to 1.994 V. The peak then moved to the soft start, where the supply current swings between 5 mA and 23 mA while the gate pulses grow, and the bond wire rings with it.
 
 The limit equals the bench supply, so `vdd` must never overshoot its final level after pd rises, and the top of its steady ripple must stay within the 3 mV drop of the bond wire. A bank of a few hundred picofarads reaches neither. The design keeps its 16 pF and 100 pF banks without a soft stop. These attempts were made with the last stage scaled to the 60-finger gate charge. With the first revision's last stage, which the design kept, the figure is 2.015 V in `signoff run signoff/scpa.toml`, and the row stays open with it.
+
+Three changes were then simulated on the design as kept, with the first revision's last stage, each drawn in the layout script and extracted (`signoff sim signoff/scpa.toml pa`, core extracted). The output power at ss_hot is given as their cost.
+
+| Change | vdd peak at ff_cold, V | Pout at ss_hot, dBm |
+|---|---|---|
+| None | 2.015 | 7.08 |
+| Long-channel bank doubled to 200 pF (xdvs, 4 rows) | 2.006 | 7.07 |
+| Short-channel bank doubled to 32 pF (xdvf, 4 rows) | 2.013 | 7.08 |
+| Both banks doubled | 2.006 (2.0055) | 7.07 |
+
+None holds `vdd` within the 1.98 V supply, for the reason above, and the design keeps its banks.
