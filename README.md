@@ -186,7 +186,7 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 The items below are not met. The first three stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
 
-- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.015 V (`rail_peak`) and the last stage sees 2.105 V (`last_stage_overstress`), in the run of section 2 with the core extracted. Three attempts for each revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot.
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.015 V (`rail_peak`) and the last stage sees 2.105 V (`last_stage_overstress`), in the run of section 2 with the core extracted. Three attempts for each revision, and three more on the last stage that the design kept (best 2.006 V and 2.053 V), are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot.
 - At ss_cold a −10 dBm carrier does not drive the switch into class E. The switch gate reaches 1.367 V and the output is 1.68 dBm, so that point of `make pin-sweep` fails its gate check; from −8 dBm up every point is measured (6.74 dBm at −8 dBm). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
 - `make crossings` finds 14 misses outside the five corners (section 14).
 - PAE is 22.9% at tt against the 36% stretch goal (run of section 2, extracted core).
@@ -328,7 +328,7 @@ Under the reversed dots the model gives 8.56 dBm against 8.57 dBm on the transis
 
 The switch stage starts from the sizing equations of `scpa/design.py`, which `python3 -m scpa.design --ohms 125 --vdd 1.8` prints. They take the finite-DC-feed design set of Acar, Annema and Nauta at q = 1.412 (C_sh = 0.685/(ωR), L1 = 0.732·R/ω, P_DC = 1.365·VDD²/R), move it to the inductive branch (X = +0.55·R) and the larger shunt capacitance (ω·C_sh·R = 0.88) that zero-voltage switching needed on the extracted core, and size the fill from 5.6 fF a finger and the winding capacitance, L2 from the turns ratio, the tank at 2f0, the L-section to 50 Ω from the impedance at `mid`, and the trap from the L-section's shunt capacitance. Its tests (`tests/test_design.py`) hold it to the published constants of Raab and of Acar, Annema and Nauta and to round trips through the network.
 
-The network was then fitted on transients of the whole IP with the core extracted, because the extraction moves the branch and the series branch has a loaded Q below 0.5. `python3 -m scpa.tune` runs the coordinate search from the equations' values (`make tune`), and `--grid KNOB=V1,V2,... --corners tt,ss_hot` the grids. The tank's resonance is a knob of its own (`tank_ghz`), and the tank MIM follows the tank inductor. The searches and grids are recorded with their figures in the failure note on zero-voltage switching in the second revision. The values below are in the cells.
+The network was then fitted on transients of the whole IP with the core extracted, because the extraction moves the branch and the series branch has a loaded Q below 0.5. `python3 -m scpa.tune` runs the coordinate search from the equations' values (`make tune`), and `--grid KNOB=V1,V2,... --corners tt,ss_hot` the grids. The tank's resonance is a knob of its own (`tank_ghz`), and the tank MIM follows the tank inductor. The searches and grids are recorded with their figures in the failure note on zero-voltage switching in the second revision. The search alone does not reproduce the values in the cells. Its last run from the equations' values, on the design as committed (`python3 -m scpa.tune --jobs 6 --report build/tune_check.md`, without `--apply`; 41 candidates at the five corners, 47 minutes on six threads, core extracted), ended at a worst margin over the aims of −1.31 units against −0.68 for the cells, with ltk 2.97 nH, the tank at 4.9 GHz, Lm 5.55 nH, the fill at 5.60 µm and the delay pull-down at 16 µm. That point misses three rows: the drain at switch-on is 0.122·VDD with a slope of 0.66 at tt, and 0.531·VDD at ss_hot. The values below, in the cells, came from a stopped search and the grids that followed it.
 
 | Element | Value | Note |
 |---|---|---|

@@ -23,6 +23,8 @@ The design takes the last point: tank 4.17 nH at 4.6 GHz, Lm 5.85 nH, fill 5.35 
 
 Once the buffer's idle offset was raised for the driver's idle margin at the hot crossings (failure note on the buffer idle level), the switch turned on later at tt and the slope read 0.515. The delay pull-down went from 16 um to 20 um, and `signoff run signoff/scpa.toml` then gave 0.051 of VDD at switch-on at tt with a slope of 0.44, 0.463 at ss_hot, 10.47 dBm and 45.9% at tt, 7.08 dBm and 36.1% at ss_hot, and a duty of 45.3% to 48.0% over the corners.
 
+`make tune` does not reproduce these values. Run again from the equations' values on the design as committed (`python3 -m scpa.tune --jobs 6 --report build/tune_check.md`, without `--apply`), the search took 41 candidates in 47 minutes and ended at a worst margin of -1.31 units over its aims (the cells: -0.68), at ltk 2.97 nH, a 4.9 GHz tank, Lm 5.553 nH, a 5.60 um fill and a 16 um delay pull-down. There the drain at switch-on was 0.122 of VDD with a slope of 0.66 at tt and 0.531 at ss_hot, outside the `zvs_voltage`, `zvs_slope` and `soft_switching` rows. Its score is the worst margin over the plan's aims, so one coordinate step at a time it trades the tt switching against the ss_hot switching and the total power, and it never reached the larger tank inductor at 4.6 GHz that the grids found.
+
 ## The sf_hot crossing
 
 What failed: `make crossings` on the second revision gives 0.544 of VDD at switch-on at sf_hot (sf, 1.62 V, 85 C, high passives) against the 0.5 of `soft_switching`; the first revision gave 0.329 there. Cause, as far as read from the figures: at the slow nfet and hot the switch turns on late as at ss_hot (0.463 at ss_hot among the five corners), and the high-capacitance passives lower the tank and trap resonances further. Fix: none yet. No attempt was made on this crossing; it stands with the crossings in the pending list, and the margin at ss_hot is the same trade that the searches above record.
