@@ -396,6 +396,6 @@ One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 47 s of CPU time in ng
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run, on the design as committed (about 16 minutes with six simulations at once, beside `make pin-sweep`), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.025 V) and the last-stage stress (up to 2.151 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.544·VDD against 0.5. The power-down gate voltage at 1.98 V and the drain efficiency at fs_hot, missed by the first revision, are met.
 
-`.ci/run` in a fresh clone of the design as committed, with an empty HOME, took 10 min 40 s of wall time on 8 cores. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`) and SIGNOFF OPEN for the whole IP, with the three faults caught, 24 of 28 rows met, `model_pout` met at every corner (0.007 dB at worst) and every open row in `signoff/pending`.
+`.ci/run` in a fresh clone of the design as committed, with an empty HOME, took 7 min 43 s of wall time on 8 cores and exited 0. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 27 of 29 spec items met, the three faults caught, and the two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) in `signoff/pending`. The 139 tests passed.
 
 The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The review of the plan and of the first circuit is in `doc/design_review.rst`.
