@@ -50,6 +50,7 @@ SEARCHED = ("c1n_um", "ltk_nh", "tank_ghz", "csh_um", "lm_nh", "c2p_um", "l1_nh"
 WINDINGS = {"l1": ("l1_nh", "r1", 13), "l2": ("l2_nh", "r2", 10), "ltk": ("ltk_nh", "rtk", 13),
             "lt": ("lt_nh", "rt", 13), "lm": ("lm_nh", "rm", 13)}
 MIMS = {"xcsh": "csh_um", "xctk": "ctk_um", "xcs": "cs_um", "xct": "ct_um", "xcm": "cm_um"}
+DRIVER = {"xc1n": "c1n_um", "xc2p": "c2p_um"}
 
 # aims with margin over the specification's limits, and the scale of one unit of margin
 AIMS = [
@@ -123,7 +124,7 @@ def apply(values, root):
     # the delay's edges, in fingers of about 4 um, set when late rises
     driver = root / "cells/scpa_driver.spice"
     text = driver.read_text()
-    for instance, knob in (("xc1n", "c1n_um"), ("xc2p", "c2p_um")):
+    for instance, knob in DRIVER.items():
         width = values[knob]
         text = replace_line(text, instance, sized(width, max(1, round(width / 4)), 0.29, 3))
     driver.write_text(text)
@@ -298,7 +299,7 @@ def read_values(source):
         values[knob] = float(re.search(rf"^{instance}\s.*\bw=(\S+)", core, re.MULTILINE).group(1))
     values["sw_fingers"] = int(re.search(r"^xsw\s.*\bnf=(\d+)", core, re.MULTILINE).group(1))
     driver = (source / "cells/scpa_driver.spice").read_text()
-    for instance, knob in (("xc1n", "c1n_um"), ("xc2p", "c2p_um")):
+    for instance, knob in DRIVER.items():
         values[knob] = float(re.search(rf"^{instance}\s.*\bw=(\S+)", driver, re.MULTILINE).group(1))
 
     # tank resonance from the tank inductor and the MIM's side
