@@ -84,7 +84,8 @@ def sized(width, count, diffusion, digits):
     junction areas and perimeters of shared diffusion; digits 0 rounds to whole
     numbers, otherwise to that many significant digits."""
     finger = width / count
-    drains, sources = max(1, count // 2), count // 2 + 1
+    # count + 1 diffusions: an odd count has as many drains as sources
+    drains, sources = count - count // 2, count // 2 + 1
     form = (lambda value: f"{value:.0f}") if digits == 0 else (lambda value: f"{value:.{digits}g}")
     fields = {"w": form(width), "nf": count,
               "ad": form(drains * finger * diffusion), "as": form(sources * finger * diffusion),
