@@ -35,9 +35,12 @@ $(BIN)/activate: requirements.txt
 # PA at typical, figures and waveform plot
 # ----------------------------------------------------------------------------
 
-pa: setup
+# The figures are kept in build/pa_tt.txt, and signoff's own exit status
+# decides the target, so a failed run never reaches the plot.
+pa: setup layout
 	mkdir -p build
-	signoff sim $(CONFIG) pa --corner tt | tee build/pa_tt.txt
+	{ signoff sim $(CONFIG) pa --corner tt; echo $$? > build/pa_tt.status; } | tee build/pa_tt.txt
+	exit $$(cat build/pa_tt.status)
 	$(PLOT)
 
 plot: setup
@@ -53,8 +56,15 @@ $(GDS): layout/scpa_core.tcl
 	mkdir -p build/gds
 	$(MAGIC) layout/scpa_core.tcl
 
+# PYTHON_EXE first, then the Pythons on PATH, whichever has the klayout module
 layout-png: $(GDS)
-	$(PYTHON_EXE) layout/scpa_core_png.py $(GDS) doc/scpa_core_layout.png
+	@for python in $(PYTHON_EXE) python3 $(PYTHON); do \
+	    if "$$python" -c 'import klayout.lay' 2>/dev/null; then \
+	        echo "$$python layout/scpa_core_png.py $(GDS) doc/scpa_core_layout.png"; \
+	        exec "$$python" layout/scpa_core_png.py $(GDS) doc/scpa_core_layout.png; \
+	    fi; \
+	done; \
+	echo "layout-png: no Python with the klayout module; set PYTHON_EXE to one" >&2; exit 1
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, whose results are committed under doc/
