@@ -11,10 +11,11 @@
 * DC test current leaves through the offset resistor, so the injected
 * current alone would give a wrong value.
 
-* supplies through the package
+* supplies and ground through the package
 vdd    vdd_src   0  {vdd}
 vddpa  vddpa_src 0  {vdd}
 xpkg   vdd_src vddpa_src vdd vddpa package
+xgnd   vss ground
 
 * enabled, pad behind 50 ohm
 vpd    pd     0  0
@@ -22,7 +23,7 @@ vrf    src    0  0
 rsrc   src    rfin 50
 
 * IP and load
-xpa    rfin rfout pd vdd vddpa 0 scpa_top
+xpa    rfin rfout pd vdd vddpa vss scpa_top
 rload  rfout  0  50
 
 .include cells/scpa_top.spice
@@ -30,7 +31,7 @@ rload  rfout  0  50
 
 * probes
 iseries  xpa.xbuf.xrf.rb  xpa.xbuf.tap     dc 1u ac 0
-ishunt   0                xpa.xbuf.xrf.rb  dc 0  ac 0
+ishunt   vss              xpa.xbuf.xrf.rb  dc 0  ac 0
 
 .control
 set num_threads=1

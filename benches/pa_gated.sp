@@ -2,10 +2,11 @@
 * pa_gated.sp : PA enabled with no carrier before and after a burst
 * ============================================================================
 
-* supplies through the package
+* supplies and ground through the package
 vdd    vdd_src   0  {vdd}
 vddpa  vddpa_src 0  {vdd}
 xpkg   vdd_src vddpa_src vdd vddpa package
+xgnd   vss ground
 
 * power-down, released at 1 ns and asserted again at 100 ns
 vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 100n 0 100.1n {vdd})
@@ -18,18 +19,18 @@ vrfoff mid    0    sin(0 0.632 2.4g 45n 0 180)
 rsrc   src    rfin 50
 
 * IP and load
-xpa    rfin rfout pd vdd vddpa 0 scpa_top
+xpa    rfin rfout pd vdd vddpa vss scpa_top
 rload  rfout  0  50
 
 .include cells/scpa_top.spice
 .include benches/package.spice
 
-.save v(vdd) v(xpa.drain) i(vdd) i(vddpa)
+.save v(vdd) v(vss) v(xpa.drain) i(vdd) i(vddpa)
 
 .control
 set num_threads=1
 tran 1p 102n 0 2p
-linearize v(vdd) v(xpa.drain) i(vdd) i(vddpa)
+linearize v(vdd) v(vss) v(xpa.drain) i(vdd) i(vddpa)
 let supply = v(vdd)[0]
 
 * supply power with no carrier, 10-15 ns and 80-100 ns
@@ -49,7 +50,7 @@ end
 
 * drain peak from release to the end
 let enabled = time ge 1.05n
-let vds_peak_ratio = vecmax(v(xpa.drain)*enabled)/supply
+let vds_peak_ratio = vecmax((v(xpa.drain) - v(vss))*enabled)/supply
 print idle_mw before_mw after_mw vds_peak_ratio
 .endc
 

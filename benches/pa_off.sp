@@ -2,13 +2,15 @@
 * pa_off.sp : whole PA held in power-down with the carrier running
 * ============================================================================
 
-* supplies through the package, one pair for each copy
+* supplies and ground through the package, one set for each copy
 vdd    vdd_src    0  {vdd}
 vddpa  vddpa_src  0  {vdd}
 vddh   vddh_src   0  {vdd}
 vddpah vddpah_src 0  {vdd}
 xpkg   vdd_src  vddpa_src  vdd  vddpa  package
 xpkgh  vddh_src vddpah_src vddh vddpah package
+xgnd   vss  ground
+xgndh  vssh ground
 vpd    pd     0  {vdd}
 
 * carriers, 0 dBm and the largest input of +3 dBm, behind 50 ohm
@@ -18,9 +20,9 @@ vrfh   srch   0  sin(0 0.89 2.4g)
 rsrch  srch   rfinh 50
 
 * IP and load
-xpa    rfin  rfout  pd vdd  vddpa  0 scpa_top
+xpa    rfin  rfout  pd vdd  vddpa  vss  scpa_top
 rload  rfout  0  50
-xpah   rfinh rfouth pd vddh vddpah 0 scpa_top
+xpah   rfinh rfouth pd vddh vddpah vssh scpa_top
 rloadh rfouth 0  50
 
 .include cells/scpa_top.spice

@@ -22,7 +22,14 @@ NODES = {
     "vdd_current": "i(vdd)",
     "vddpa_current": "i(vddpa)",
     "vdd_rail": "v(vdd)",
+    "vss": "v(vss)",
+    "core_drain_current": "i(v.xpa.vdrain)",
+    "core_vdd_current": "i(v.xpa.vcvdd)",
+    "core_vss_current": "i(v.xpa.vcvss)",
 }
+
+# core ports, each with the sign that makes its mean current positive
+PORTS = {"drain": ("core_drain_current", 1), "vdd": ("core_vdd_current", 1), "vss": ("core_vss_current", -1)}
 
 # winding resistors of the load network: current, then its two ends
 BRANCHES = {
@@ -128,6 +135,15 @@ def branch_loss(waves, branch, start, cycles, f0=F0):
     return loss
 
 
+def port_current(time, current, start, cycles, name, f0=F0):
+    """Mean and RMS of a core port's current over whole cycles."""
+    _, samples = uniform(time, current, start, cycles, f0)
+    mean = samples.mean()
+    if mean <= 0:
+        raise MeasureError(f"core {name} port carries {mean * 1e3:.3g} mA the wrong way: its ammeter is reversed")
+    return mean, np.sqrt(np.mean(samples ** 2))
+
+
 def rise_time(time, gate, start, stop, vdd):
     """Mean 10 to 90% rise of the gate over the rising edges inside the window."""
     lows = crossings(time, gate, 0.1 * vdd, rising=True)
@@ -200,18 +216,31 @@ def pa_figures(waves, vdd, vddpa=None, f0=F0, load=LOAD_OHM, nodes=NODES):
         raise MeasureError(f"drain efficiency {100 * drain_efficiency:.1f}% exceeds 100%")
 
     # drain, gate and rail stress from enable to the end of the run
+    # Device voltages are read against the IP's own vss, behind its ground
+    # lead; output and input power return to the board.
     span = time >= enable
-    peak = np.max(trace["drain"][span])
-    rail = trace["vdd_rail"]
-    gate_stress = np.max(np.maximum(trace["gate"], rail - trace["gate"])[span])
+    ground = trace["vss"]
+    drain = trace["drain"] - ground
+    gate = trace["gate"] - ground
+    rail = trace["vdd_rail"] - ground
+    peak = np.max(drain[span])
+    gate_stress = np.max(np.maximum(gate, rail - gate)[span])
     _, ripple = uniform(time, rail, start, cycles, f0)
+    _, bounce = uniform(time, ground, start, cycles, f0)
+
+    # core port currents
+    currents = {}
+    for port, (key, sign) in PORTS.items():
+        mean, rms = port_current(time, sign * trace[key], start, cycles, port, f0)
+        currents[f"{port}_avg_ma"] = 1e3 * mean
+        currents[f"{port}_rms_ma"] = 1e3 * rms
 
     # loss split over the vddpa power
-    # The switch is booked with what the load and the four branches leave.
+    # The switch is booked with what the load and the five windings leave.
     shares = {name: branch_loss(waves, branch, start, cycles, f0) / p_vddpa for name, branch in BRANCHES.items()}
     shares["switch"] = 1 - drain_efficiency - sum(shares.values())
 
-    von, slope = switching_instants(time, trace["gate"], trace["drain"], start, stop, vdd)
+    von, slope = switching_instants(time, gate, drain, start, stop, vdd)
     return {
         "pout_dbm": db(pout / 1e-3),
         "de_pct": 100 * drain_efficiency,
@@ -225,10 +254,13 @@ def pa_figures(waves, vdd, vddpa=None, f0=F0, load=LOAD_OHM, nodes=NODES):
         "h3_dbc": 20 * np.log10(amplitude[3] / amplitude[1]),
         "von_ratio": von / vddpa,
         "slope_ratio": slope / (2 * np.pi * f0 * vddpa),
-        "gate_rise_ps": 1e12 * rise_time(time, trace["gate"], start, stop, vdd),
-        "duty_pct": 100 * duty(time, trace["gate"], start, cycles, vdd, f0),
+        "vds_min_v": np.min(drain[span]),
+        "gate_rise_ps": 1e12 * rise_time(time, gate, start, stop, vdd),
+        "duty_pct": 100 * duty(time, gate, start, cycles, vdd, f0),
         "gate_stress_v": gate_stress,
         "vdd_ripple_mv": 1e3 * (ripple.max() - ripple.min()),
         "vdd_peak_v": np.max(rail[span]),
+        "vss_bounce_mv": 1e3 * (bounce.max() - bounce.min()),
+        **currents,
         **{f"loss_{name}_pct": 100 * share for name, share in shares.items()},
     }

@@ -89,6 +89,51 @@ def test_loss_split(tmp_path):
     assert booked + result["de_pct"] == pytest.approx(100, abs=1e-9)
 
 
+def test_core_port_currents(tmp_path):
+    result = figures(tmp_path, ports_ma={"drain": (15.0, 30.0), "vdd": (6.0, 8.0), "vss": (20.0, 24.0)})
+    assert result["drain_avg_ma"] == pytest.approx(15.0, rel=1e-3)
+    assert result["drain_rms_ma"] == pytest.approx(np.sqrt(15.0 ** 2 + 30.0 ** 2 / 2), rel=1e-3)
+    assert result["vdd_avg_ma"] == pytest.approx(6.0, rel=1e-3)
+    assert result["vdd_rms_ma"] == pytest.approx(np.sqrt(6.0 ** 2 + 8.0 ** 2 / 2), rel=1e-3)
+    assert result["vss_avg_ma"] == pytest.approx(20.0, rel=1e-3)
+    assert result["vss_rms_ma"] == pytest.approx(np.sqrt(20.0 ** 2 + 24.0 ** 2 / 2), rel=1e-3)
+
+
+@pytest.mark.parametrize("port", ["drain", "vdd", "vss"])
+def test_reversed_port_ammeter_is_refused(tmp_path, port):
+    ports = {"drain": (15.0, 30.0), "vdd": (6.0, 8.0), "vss": (20.0, 24.0)}
+    mean, peak = ports[port]
+    ports[port] = (-mean, peak)
+    with pytest.raises(MeasureError, match=f"core {port} port .* reversed"):
+        figures(tmp_path, ports_ma=ports)
+
+
+def test_drain_minimum(tmp_path):
+    # With no slope the drain's lowest point is von, once a cycle.
+    assert figures(tmp_path, von=-0.2, slope=0.0)["vds_min_v"] == pytest.approx(-0.2 * VDD, abs=5e-3)
+
+
+def test_offset_on_vss_is_taken_out(tmp_path):
+    base = figures(tmp_path, "base.raw", ripple_mv=30.0)
+    lifted = figures(tmp_path, "lifted.raw", ripple_mv=30.0, vss_offset=0.25, vss_mv=80.0)
+    for name in ("von_ratio", "slope_ratio", "vds_peak_ratio", "vds_min_v", "gate_stress_v", "vdd_peak_v",
+                 "vdd_ripple_mv", "gate_rise_ps", "duty_pct", "pout_dbm", "de_pct"):
+        assert lifted[name] == pytest.approx(base[name], rel=1e-3, abs=2e-3), name
+    assert base["vss_bounce_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert lifted["vss_bounce_mv"] == pytest.approx(80.0, abs=0.5)
+
+
+def test_offset_on_vss_alone_is_seen(tmp_path):
+    path = tmp_path / "lifted.raw"
+    traces = case(vss_offset=0.1)
+    traces["v(vss)"] = np.zeros_like(traces["v(vss)"])
+    write_raw(path, traces)
+    wrong = pa_figures(Waveforms(path), VDD)
+    right = figures(tmp_path, "right.raw", vss_offset=0.1)
+    assert wrong["vds_peak_v"] - right["vds_peak_v"] == pytest.approx(0.1, abs=1e-3)
+    assert wrong["vds_min_v"] - right["vds_min_v"] == pytest.approx(0.1, abs=1e-3)
+
+
 @pytest.mark.parametrize("share", [0.38, 0.5, 0.61])
 def test_switch_duty(tmp_path, share):
     assert figures(tmp_path, f"duty{share}.raw", duty=share)["duty_pct"] == pytest.approx(100 * share, abs=0.5)

@@ -14,6 +14,8 @@ ENABLE_CYCLE = 0.5
 DISABLE_CYCLE = 33.0
 GATE_RISE = 100e-12
 BRANCH_LOSSES_MW = {"r1": 1.5, "r2": 0.1, "rtk": 0.3, "rt": 0.4, "rm": 0.8}
+PORTS_MA = {"drain": (15.0, 30.0), "vdd": (6.0, 8.0), "vss": (20.0, 24.0)}
+PORT_TRACES = {"drain": ("i(v.xpa.vdrain)", 1), "vdd": ("i(v.xpa.vcvdd)", 1), "vss": ("i(v.xpa.vcvss)", -1)}
 BRANCH_NODES = {"r1": ("v(xpa.xload.x1)", "v(xpa.drain)"), "r2": ("v(xpa.xload.x2)", "v(xpa.ser)"),
                 "rtk": ("v(xpa.xload.x5)", "v(xpa.tank)"), "rt": ("v(xpa.xload.x3)", "v(xpa.trap)"),
                 "rm": ("v(xpa.xload.x4)", "v(rfout)")}
@@ -36,7 +38,8 @@ def write_raw(path, traces, title="synthetic PA waveforms, written by tests/case
 def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0,
          envelope_decay=0.0, vddpa=VDD, von=0.05, slope=0.2, peak=3.6, vddpa_ma=10.0, vdd_ma=2.0,
          input_mw=1.8, spike=None, worst_cycle=None, ripple_mv=20.0, rail_spike=None,
-         gate_spike=None, losses_mw=BRANCH_LOSSES_MW, disable_cycle=DISABLE_CYCLE, duty=0.5, drop=()):
+         gate_spike=None, losses_mw=BRANCH_LOSSES_MW, disable_cycle=DISABLE_CYCLE, duty=0.5, drop=(),
+         vss_offset=0.0, vss_mv=0.0, ports_ma=PORTS_MA):
     """Traces of one run, with the figures that they must give.
 
     The output fundamental is amplitude sin(2 pi F0 (t - out_delay) + phase_deg).
@@ -44,6 +47,10 @@ def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0
     zero where the gate rises through 10% of VDD, so its value and slope there are
     exactly von and slope, and its peak is von + P/2 + sqrt(s^2 + P^2/4). The
     gate ramps take GATE_RISE each way, so it is above VDD/2 for duty of the cycle.
+    The IP's vss sits vss_offset above the board with a ripple of vss_mv peak to
+    peak, and the drain, gate and rail ride on it. Each core port current is
+    mean + peak sin(2 pi F0 t) with (mean, peak) from ports_ma, so its RMS is
+    sqrt(mean^2 + peak^2/2).
     """
     omega = 2 * np.pi * F0
     time = np.arange(CYCLES * SAMPLES_PER_CYCLE + 1) / (SAMPLES_PER_CYCLE * F0)
@@ -85,6 +92,11 @@ def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0
         at_cycle, level = spike
         drain = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, vddpa * level, drain)
 
+    # IP ground behind its lead, under the drain, gate and rail
+    ground = vss_offset + vss_mv * 1e-3 / 2 * np.sin(omega * time + 1.1)
+    drain = drain + ground
+    gate = gate + ground
+
     # supplies and input
     vin = 0.6 * np.sin(omega * time)
     iin = 2 * input_mw * 1e-3 / 0.6 * np.sin(omega * time)
@@ -99,7 +111,13 @@ def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0
     if rail_spike is not None:
         at_cycle, level = rail_spike
         rail = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, level, rail)
-    traces["v(vdd)"] = rail
+    traces["v(vdd)"] = rail + ground
+    traces["v(vss)"] = ground
+
+    # core ports, the vss ammeter reading into the core
+    for port, (mean, peak) in ports_ma.items():
+        name, sign = PORT_TRACES[port]
+        traces[name] = sign * 1e-3 * (mean + peak * np.sin(omega * time + 0.6))
 
     # winding resistors, 1 ohm each, with the far node the one that the figures use
     # The resistor drop is I sin, so the mean loss is I^2/2.
