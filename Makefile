@@ -10,13 +10,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/scpa.sim.pa/spec/pa/tt
 RECORDS := records/scpa_records.toml
 SWEPT   := tt ss_cold
+LEADS   := tt ss_hot
 PLOT    := $(BIN)/python -m scpa.plot $(RUN)/pa.raw doc/drain_gate_tt.png
 GDS     := build/gds/scpa_core.gds
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 
-.PHONY: all setup pa plot layout layout-png test tune crossings pin-sweep supply-sweep band pending clean
+.PHONY: all setup pa plot layout layout-png test tune crossings pin-sweep ground-lead supply-sweep band pending clean
 
 all: pa
 
@@ -85,6 +86,17 @@ pin-sweep: setup layout
 	    signoff sim $(RECORDS) pin_sweep --corner $$corner --out build/records/pin_sweep/$$corner-run || true; \
 	done
 	$(BIN)/python -m scpa.pin_sweep table $(SWEPT)
+
+GROUND_LEAD_OUT ?= build/records/ground_lead
+
+# Judged by its records in the same way as pin-sweep.
+ground-lead: setup layout
+	for corner in $(LEADS); do \
+	    rm -f build/records/ground_lead/$$corner.json; \
+	    OPENBLAS_NUM_THREADS=1 signoff sim $(RECORDS) ground_lead --corner $$corner \
+	        --out $(GROUND_LEAD_OUT)/$$corner-run || true; \
+	done
+	$(BIN)/python -m scpa.ground_lead table $(LEADS)
 
 # ----------------------------------------------------------------------------
 # Model records against the PA supply and over the Bluetooth LE band

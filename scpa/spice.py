@@ -93,11 +93,14 @@ def substitute(text, pattern, replacement):
     return result
 
 
-def pa_body(vddpa=None, pin_dbm=None, f0=None, deck_path=PA_DECK):
+def pa_body(vddpa=None, pin_dbm=None, f0=None, deck_path=PA_DECK, package=None):
     """The pa bench with its cell includes dropped and, where given, the PA
-    supply, the available input power or the carrier frequency changed."""
+    supply, the available input power, the carrier frequency or the package
+    file changed."""
     text = Path(deck_path).read_text()
     text = re.sub(r"^\.include cells/scpa_(buffer|driver|core|load)\.spice\n", "", text, flags=re.MULTILINE)
+    if package is not None:
+        text = substitute(text, r"^\.include benches/package\.spice$", lambda _: f".include {Path(package).resolve()}")
     text = re.sub(r"\A(\*.*\n)+", "", text)
     text = re.sub(r"^\.end\s*$", "", text, flags=re.MULTILINE)
     if vddpa is not None:
