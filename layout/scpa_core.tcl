@@ -23,6 +23,36 @@ set mim(xcm)      {1.00   1.00    1}
 set mim(xdpa)     {30     30      33}
 
 # ----------------------------------------------------------------------------
+# Exits
+# ----------------------------------------------------------------------------
+
+# Metal widths across the current, in um
+#                        width
+set exit(gate)           3.2
+set exit(link)           2.3
+set exit(drop)           0.5
+set exit(supply)         2.6
+set exit(rail)           2.9
+set exit(source)         6.0
+set exit(source_east)    2.5
+set exit(drain)          3.8
+
+# Via arrays at the layer changes
+#                         via    columns  rows
+set cuts(rail)           {via2   6        12}
+set cuts(source_east)    {via2   7        5}
+set cuts(drain_m3)       {via2   6        9}
+set cuts(drain_m4)       {via3   6        9}
+set cuts(vss_supply)     {via2   10       3}
+set cuts(vdd_supply)     {via2   9        3}
+set cuts(vdd_trunk)      {via3   6        6}
+set cuts(link)           {via4   1        2}
+
+# n-well guard ring around the switch, in um
+set guard(gap)           1.1
+set guard(well)          1.0
+
+# ----------------------------------------------------------------------------
 # Generator geometry
 # ----------------------------------------------------------------------------
 
@@ -45,6 +75,21 @@ proc area {layer x1 y1 x2 y2} {
 proc via {type x1 y1 x2 y2} {
     box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     sky130::${type}_draw
+}
+
+# Via array of the given columns and rows of cuts, centred on x, y. Half a
+# pitch is left to spare, because the cuts snap to a grid and an exact fit
+# can lose a row.
+proc cuts {name x y} {
+    global cuts
+    lassign $cuts($name) type columns rows
+    lassign [dict get {via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04}
+        via3 {0.2 0.2 0.06} via4 {0.8 0.8 0.19}} $type] size space border
+    set pitch [expr {$size + $space}]
+    set width [expr {$columns * $pitch - $space + 2 * $border + $pitch / 2}]
+    set height [expr {$rows * $pitch - $space + 2 * $border + $pitch / 2}]
+    via $type [expr {$x - $width / 2}] [expr {$y - $height / 2}] \
+        [expr {$x + $width / 2}] [expr {$y + $height / 2}]
 }
 
 # Generate one row of a transistor in its ring and keep its geometry.
@@ -199,11 +244,20 @@ set pad    [value xsw pad]
 set inner1 [expr {$sx1 + 0.4}]
 set inner2 [expr {$sx2 - 0.4}]
 
-# Gate bars at both finger ends, joined by metal3 links at both sides. The
-# metal1 stays on the row of poly contacts and metal2 crosses the ring, to
-# keep the gate off the ring's local interconnect.
+# Gate bars at both finger ends, joined by a metal4 link at the west side and
+# a metal5 link at the east side. The links stay off metal3, which carries the
+# source out at both ends, and the east one also clears the drain exit. The
+# metal1 stays on the row of poly contacts and metal2 crosses the ring, to keep
+# the gate off the ring's local interconnect. The upper bar takes the last
+# stage's current and is the wider one.
+set gate_low    [expr {$pad - 0.16}]
+set gate_top    [expr {$gate_low + $exit(gate)}]
+set gate_bottom [expr {$sy1 - 1.2}]
+set west        [expr {$sx1 - 2.2}]
+set east        [expr {$sx2 + 2.2}]
+set link_half   [expr {$exit(link) / 2}]
 foreach side {1 -1} {
-    set far [expr {$side * ($sy2 + 1.2)}]
+    set far [expr {$side > 0 ? $gate_top : $gate_bottom}]
     set b1 [expr {$side * ($pad - 0.135)}]
     set b2 [expr {$side * ($pad + 0.18)}]
     area m1 $inner1 [expr {min($b1, $b2)}] $inner2 [expr {max($b1, $b2)}]
@@ -211,26 +265,32 @@ foreach side {1 -1} {
     set v2 [expr {$side * ($pad + 0.15)}]
     area via1 [expr {$inner1 + 0.1}] [expr {min($v1, $v2)}] [expr {$inner2 - 0.1}] [expr {max($v1, $v2)}]
     set metal [expr {$side * ($pad - 0.16)}]
-    area m2 [expr {$sx1 - 3.2}] [expr {min($metal, $far)}] [expr {$sx2 + 3.2}] [expr {max($metal, $far)}]
-    foreach x [list [expr {$sx1 - 2.2}] [expr {$sx2 + 2.2}]] {
-        via via2 [expr {$x - 0.9}] [expr {min($metal, $far) + 0.15}] [expr {$x + 0.9}] [expr {max($metal, $far) - 0.15}]
+    set low [expr {min($metal, $far)}]
+    set high [expr {max($metal, $far)}]
+    area m2 [expr {$sx1 - 3.2}] $low [expr {$sx2 + 3.2}] $high
+    foreach x [list $west $east] {
+        via via2 [expr {$x - 0.9}] [expr {$low + 0.15}] [expr {$x + 0.9}] [expr {$high - 0.15}]
+        via via3 [expr {$x - 0.9}] [expr {$low + 0.15}] [expr {$x + 0.9}] [expr {$high - 0.15}]
     }
-}
-foreach x [list [expr {$sx1 - 2.2}] [expr {$sx2 + 2.2}]] {
-    area m3 [expr {$x - 1.0}] [expr {$sy1 - 1.2}] [expr {$x + 1.0}] [expr {$sy2 + 1.2}]
-}
-set gate_top [expr {$sy2 + 1.2}]
-set gate_low [expr {$pad - 0.16}]
-set gate_bottom [expr {$sy1 - 1.2}]
 
-# Source and drain take thin straps, because a strap over the fingers couples
-# the drain to every source stripe under it. The drain strap runs across the
-# middle of the fingers, away from both gate bars.
+    # via4 landing beyond the bar, clear of the drain exit
+    set inside [expr {$side * ($pad - 0.02)}]
+    set outside [expr {$side * ($pad + 3.6)}]
+    area m4 [expr {$east - $link_half}] [expr {min($inside, $outside)}] [expr {$east + $link_half}] [expr {max($inside, $outside)}]
+    cuts link $east [expr {($inside + $outside) / 2}]
+}
+area m4 [expr {$west - $link_half}] $gate_bottom [expr {$west + $link_half}] $gate_top
+area m5 [expr {$east - $link_half}] [expr {-$pad - 3.75}] [expr {$east + $link_half}] [expr {$pad + 3.75}]
+
+# Source and drain take thin straps over the fingers, because a strap there
+# couples the drain to every source stripe under it. The drain strap runs
+# across the middle of the fingers, away from both gate bars. Beyond the
+# fingers every exit widens.
 set band 1.5
 set rail1 [expr {$sx1 - 6.5}]
-set rail2 [expr {$sx1 - 4.5}]
+set rail2 [expr {$rail1 + $exit(rail)}]
 
-# source strap on the even stripes, tied to the ring and the vss rail
+# source strap on the even stripes, tied to the ring
 set source2 [expr {$finger / 2 - 0.4}]
 set source1 [expr {$source2 - $band}]
 strap xsw 0 $source1 $source2
@@ -240,7 +300,28 @@ foreach x [list $sx1 $sx2] {
     area via1 [expr {$x - 0.13}] $source1 [expr {$x + 0.13}] $source2
 }
 area m2 $rail1 [expr {$source1 - 0.05}] [expr {$sx2 + 0.2}] [expr {$source2 + 0.05}]
-via via2 [expr {$rail1 + 0.1}] $source1 [expr {$rail2 - 0.1}] $source2
+
+# The source leaves at both ends of the fingers, west to the vss rail and east
+# to the vss plane. Metal2 and metal3 run side by side into each exit, so that
+# a via2 column over the fingers carries only what its own stripes hand up.
+set first [expr {[stripe xsw 1] - 0.45}]
+set last [expr {[stripe xsw [expr {[value xsw fingers] - 1}]] + 0.45}]
+
+# west exit into the vss rail
+set west2 [expr {$source2 + 0.05}]
+set west1 [expr {$west2 - $exit(source)}]
+foreach metal {m2 m3} {
+    area $metal $rail1 $west1 $first $west2
+}
+cuts rail [expr {($rail1 + $rail2) / 2}] [expr {($west1 + $west2) / 2}]
+
+# east exit, metal2 up to metal3 beside the ring, metal3 on to the vss plane
+set east2 [expr {$gate_low - 0.3}]
+set east1 [expr {$east2 - $exit(source_east)}]
+foreach metal {m2 m3} {
+    area $metal $last $east1 [expr {$sx2 + 3.2}] $east2
+}
+cuts source_east [expr {$sx2 + 1.6}] [expr {($east1 + $east2) / 2}]
 
 # drain strap on the odd stripes, out to the drain pad under the gate link
 set pad1 [expr {$sx2 + 4.2}]
@@ -251,10 +332,17 @@ strap xsw 1 [expr {$drain1 + 0.05}] [expr {$drain2 - 0.05}]
 stack xsw 2 [expr {$drain1 + 0.05}] [expr {$drain2 - 0.05}] m3
 stack xsw 2 [expr {$drain1 + 0.05}] [expr {$drain2 - 0.05}] m4
 area m2 [stripe xsw 1] $drain1 $pad2 $drain2
+area m3 [stripe xsw 2] $drain1 $sx2 $drain2
 area m4 [expr {$sx1 + 0.5}] $drain1 $pad2 $drain2
-via via2 [expr {$pad1 + 0.1}] [expr {$drain1 + 0.05}] [expr {$pad2 - 0.1}] [expr {$drain2 - 0.05}]
-area m3 $pad1 $drain1 $pad2 $drain2
-via via3 [expr {$pad1 + 0.15}] [expr {$drain1 + 0.05}] [expr {$pad2 - 0.15}] [expr {$drain2 - 0.05}]
+
+# drain exit and pad in metal2 to metal4, each metal carried to the pad
+set exit1 [expr {-$exit(drain) / 2}]
+set exit2 [expr {$exit(drain) / 2}]
+foreach metal {m2 m3 m4} {
+    area $metal $sx2 $exit1 $pad2 $exit2
+}
+cuts drain_m3 [expr {($pad1 + $pad2) / 2}] 0
+cuts drain_m4 [expr {($pad1 + $pad2) / 2}] 0
 
 # ----------------------------------------------------------------------------
 # Last driver stage and gate clamp
@@ -265,7 +353,7 @@ via via3 [expr {$pad1 + 0.15}] [expr {$drain1 + 0.05}] [expr {$pad2 - 0.15}] [ex
 # rows of poly contacts to an input bar beyond the far end. Side is 1 for a
 # gate bar below the device and -1 for one above.
 proc driver {name side reach input1 input2} {
-    global band geo
+    global band exit geo
     lassign [value $name box] x1 y1 x2 y2
     set centre [value $name y]
     set finger [value $name finger]
@@ -274,6 +362,7 @@ proc driver {name side reach input1 input2} {
     set width [expr {min($band, ($finger - 0.8) / 2)}]
 
     # output on the odd stripes
+    set drop [expr {$exit(drop) / 2}]
     set near [expr {$centre - $side * ($finger / 2 - 0.1)}]
     set inner [expr {$near + $side * $width}]
     set low [expr {min($near, $inner)}]
@@ -282,7 +371,7 @@ proc driver {name side reach input1 input2} {
         set x [stripe $name $index]
         area m1 [expr {$x - 0.13}] [expr {$low - 0.05}] [expr {$x + 0.13}] [expr {$high + 0.05}]
         area via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-        area m2 [expr {$x - 0.13}] [expr {min($reach, $low - 0.05)}] [expr {$x + 0.13}] [expr {max($reach, $high + 0.05)}]
+        area m2 [expr {$x - $drop}] [expr {min($reach, $low - 0.05)}] [expr {$x + $drop}] [expr {max($reach, $high + 0.05)}]
     }
 
     # supply on the even stripes and the ring
@@ -334,14 +423,22 @@ lassign [value xlsp box] px1 py1 px2 py2
 area m2 [expr {$nx1 - 1.1}] $drv_bottom [expr {$px2 + 1.1}] $drv_top
 area m2 [expr {min($sx1 - 3.2, $nx1)}] $gate_low [expr {max($sx2 + 3.2, $px2)}] $gate_top
 
-# nfet source west to the vss rail, pfet source east to the vdd trunk
+# Nfet source west to the vss rail, pfet source east to the vdd trunk. The
+# metal3 widens over the far end of the rings, and the metal2 strap runs on
+# beside it to a via array of its own at each end.
 lassign [value xlsn supply] supply1 supply2
-area m3 $rail1 $supply1 [expr {$nx2 - 0.5}] $supply2
+set supply_top [expr {$supply1 + $exit(supply)}]
+area m2 $rail1 $supply1 $nx1 $supply2
+area m3 $rail1 $supply1 [expr {$nx2 - 0.5}] $supply_top
+cuts vss_supply [expr {$rail1 + 2.15}] [expr {($supply1 + $supply2) / 2}]
 lassign [value xlsp supply] vdd1 vdd2
+set vdd_top [expr {$vdd1 + $exit(supply)}]
 set island1 [expr {max($pad1, $px2 + 1.5)}]
 set island2 [expr {$island1 + 2.8}]
-area m3 [expr {$px1 + 0.5}] $vdd1 $island2 $vdd2
-via via3 [expr {$island1 + 0.15}] [expr {$vdd1 + 0.05}] [expr {$island2 - 0.15}] [expr {$vdd2 - 0.05}]
+area m2 $px2 $vdd1 $island2 $vdd2
+area m3 [expr {$px1 + 0.5}] $vdd1 $island2 $vdd_top
+cuts vdd_supply [expr {$island2 - 1.95}] [expr {($vdd1 + $vdd2) / 2}]
+cuts vdd_trunk [expr {($island1 + $island2) / 2}] [expr {($vdd1 + $vdd_top) / 2}]
 
 # clamp under the switch, with pd on a bar below it
 place xclamp [expr {$sx1 + 4.0 + [half xclamp x]}] [expr {$gate_bottom - 1.6 - [half xclamp y]}]
@@ -351,6 +448,51 @@ driver xclamp -1 [expr {$gate_bottom + 1.0}] [lindex $pd_bar 1] [lindex $pd_bar 
 lassign [value xclamp supply] clamp1 clamp2
 set clamp_vss [list [expr {$cx1 - 3.5}] [expr {$cx1 - 2.0}] $clamp2]
 area m3 [lindex $clamp_vss 0] $clamp1 [expr {$cx2 - 0.5}] $clamp2
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+
+# The drain swings below ground at the fast corner, so its junction injects
+# into the substrate beside the last stage. An n-well ring on vdd around the
+# switch's own ring collects that charge.
+proc guard {x1 y1 x2 y2} {
+    global guard
+    set half [expr {$guard(well) / 2}]
+    set sides [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
+    foreach {a1 b1 a2 b2} $sides {
+        area nwell [expr {$a1 - $half}] [expr {$b1 - $half}] [expr {$a2 + $half}] [expr {$b2 + $half}]
+    }
+
+    # tap on the centre line of the well, contacted to metal1 all round
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    tech unlock *
+    sky130::guard_ring_draw nsc nsd
+    tech revert
+    foreach {a1 b1 a2 b2} $sides {
+        if {$b1 == $b2} {
+            area mcon [expr {$a1 + 0.3}] [expr {$b1 - 0.085}] [expr {$a2 - 0.3}] [expr {$b2 + 0.085}]
+        } else {
+            area mcon [expr {$a1 - 0.085}] [expr {$b1 + 0.3}] [expr {$a2 + 0.085}] [expr {$b2 - 0.3}]
+        }
+        area m1 [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
+    }
+}
+
+set ring [expr {$guard(gap) + $guard(well) / 2}]
+set gx1 [expr {[lindex [value xsw box] 0] - $ring}]
+set gy1 [expr {[lindex [value xsw box] 1] - $ring}]
+set gx2 [expr {[lindex [value xsw box] 2] + $ring}]
+set gy2 [expr {[lindex [value xsw box] 3] + $ring}]
+guard $gx1 $gy1 $gx2 $gy2
+
+# tie to vdd along the top of the ring, up to the trunk island
+set tie1 [expr {$island1 + 0.3}]
+set tie2 [expr {$island2 - 0.3}]
+area m1 $gx2 [expr {$gy2 - 0.145}] $tie2 [expr {$gy2 + 0.145}]
+via via1 $tie1 [expr {$gy2 - 0.2}] $tie2 [expr {$gy2 + 0.2}]
+via via2 $tie1 [expr {$gy2 - 0.2}] $tie2 [expr {$gy2 + 0.2}]
+area m3 [expr {$tie1 - 0.05}] [expr {$gy2 - 0.25}] [expr {$tie2 + 0.05}] $vdd1
 
 # ----------------------------------------------------------------------------
 # Shunt fill
@@ -427,16 +569,19 @@ set fast_left [expr {max([lindex $shunt 4], $island2) + 3.5}]
 bank xdvf $fast_left [expr {$top + 2.0}]
 lassign [value xdvf box] fx1 fy1 fx2 fy2
 set slow_bottom [expr {max($fy2, $drv_top) + 3.0}]
-bank xdvs [expr {$rail2 + 3.5}] $slow_bottom
+bank xdvs [expr {$rail1 + 5.5}] $slow_bottom
 lassign [value xdvs box] vx1 vy1 vx2 vy2
 
 # vss plane down to the vddpa bank, vdd plane up to the long-channel bank
 area m3 [expr {$fx1 - 0.2}] $top [expr {$fx2 + 0.2}] $slow_bottom
 area m4 [expr {$fx1 - 1.6}] $fy2 [expr {$fx2 + 1.6}] $slow_bottom
-area m4 $island1 $vdd1 [expr {$fx1 - 1.6}] $vdd2
+area m4 $island1 $vdd1 [expr {$fx1 - 1.6}] $vdd_top
+
+# switch source east to the vss plane, over the shunt fill's bottom plate
+area m3 $last $east1 [expr {$fx1 - 0.2}] $east2
 
 # vss rail from the vddpa bank to the last-stage nfet
-area m3 $rail1 $top $rail2 [lindex [value xlsn supply] 1]
+area m3 $rail1 $top $rail2 $supply_top
 area m3 [lindex $clamp_vss 0] $top [lindex $clamp_vss 1] [lindex $clamp_vss 2]
 
 # ----------------------------------------------------------------------------
@@ -511,7 +656,7 @@ proc middle {box} {
 label_port drv   m2 1  -0.5 $drv_bottom 0.5 $drv_top
 label_port gate  m2 2  -0.5 $gate_low 0.5 $gate_top
 label_port pd    m2 3  {*}$pd_bar
-label_port drain m4 4  $pad1 $drain1 $pad2 $drain2
+label_port drain m4 4  $pad1 $exit1 $pad2 $exit2
 label_port ser   m4 5  {*}[middle $tank]
 label_port tank  m4 6  {*}[middle $series]
 label_port mid   m4 7  {*}[middle $match]
