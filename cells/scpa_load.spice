@@ -26,8 +26,9 @@ ltk    ser   x5    4.17n
 rtk    x5    tank  sky130_fd_pr__res_generic_m5 w=10 l=1743
 
 * second-harmonic trap, 3.17 nH with the core's 0.31 pF
-* Resonant near 5.1 GHz, above 2f0, so that ff_cold with its low MIM values
-* keeps its rejection.
+* Resonant near 5.1 GHz, above 2f0, because its net capacitance at f0 is the
+* L-section's shunt arm. The 2f0 tank does most of the second-harmonic
+* rejection, so the trap's detuning at the MIM corners costs little.
 lt     mid   x3    3.17n
 rt     x3    trap  sky130_fd_pr__res_generic_m5 w=10 l=1325
 
