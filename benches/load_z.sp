@@ -8,26 +8,30 @@ vddpa  vddpa  0  {vdd}
 vpd    pd     0  0
 vdrv   drv    0  {vdd}
 
-* whole network, test current into the drain
+* whole network, vss on its ground lead
+xgnd   vss    ground
 idrain 0      drain dc 0 ac 1
-xcore  drv gate pd drain ser tank mid trap vdd vddpa 0 scpa_core
+xcore  drv gate pd drain ser tank mid trap vdd vddpa vss scpa_core
 xload  vddpa drain ser tank mid trap rfout scpa_load
 rload  rfout  0  50
 
-* shunt capacitance alone
+* shunt capacitance alone, vss on the board
 * A second core with its network nodes grounded. The 1 Mohm holds its drain
 * at the supply, as L1 does in the network, so that the switch's drain
-* capacitance is taken at the same bias.
+* capacitance is taken at the same bias. Its vss stays on node 0 without the
+* lead, because this reading is of the capacitance itself.
 ishunt 0      dshunt dc 0 ac 1
 xshunt drv gshunt pd dshunt 0 0 0 0 vdd vddpa 0 scpa_core
 rbias  dshunt vddpa 1meg
 
-* feed winding alone
+* feed winding alone, on the board
 * A second load with the series branch left open behind the tank, so that
-* the drain sees L1 with its winding capacitance.
+* the drain sees L1 with its winding capacitance and no ground lead.
 ifeed  0      dfeed dc 0 ac 1
 xfeed  vddpa dfeed sfeed tfeed mfeed pfeed ofeed scpa_load
 rfeed  ofeed  0  50
+
+.include benches/package.spice
 
 .control
 set num_threads=1

@@ -125,23 +125,25 @@ end
 # ----------------------------------------------------------------------------
 
 def passive_values(setting, elements, folder, frequency=F0):
-    """Corner values of the kit's resistors from an operating point and of its
-    MIM capacitors from an AC point."""
-    kit = [item for item in elements if item.kind in ("res", "mim")]
+    """Corner values of the kit's resistors from an operating point, and of
+    its MIM capacitors and of the core's MOS capacitors, the latter biased at
+    vdd, from an AC point."""
+    kit = [item for item in elements if item.kind in ("res", "mim", "moscap")]
     if not kit:
         return {}
-    lines, echoes = [], []
+    lines, resistors, capacitors = [], [], []
     for k, item in enumerate(kit):
         params = " ".join(f"{key}={value}" for key, value in item.params.items())
         if item.kind == "res":
             lines += [f"r{k} a{k} 0 {item.model} {params}", f"i{k} 0 a{k} dc 1m"]
-            echoes.append(f"echo passive {k} $&v(a{k})")
-        else:
+            resistors.append(f"echo passive {k} $&v(a{k})")
+            continue
+        if item.kind == "mim":
             lines += [f"x{k} b{k} 0 {item.model} {params}", f"v{k} b{k} 0 dc 0 ac 1"]
-            echoes.append(f"let c{k} = -imag(i(v{k})) / (2 * pi * {frequency:g})")
-            echoes.append(f"echo passive {k} $&c{k}")
-    resistors = [line for line in echoes if "v(a" in line]
-    capacitors = [line for line in echoes if "v(a" not in line]
+        else:
+            lines += [f"x{k} 0 b{k} 0 0 {item.model} {params}", f"v{k} b{k} 0 dc {{vdd}} ac 1"]
+        capacitors.append(f"let c{k} = -imag(i(v{k})) / (2 * pi * {frequency:g})")
+        capacitors.append(f"echo passive {k} $&c{k}")
     body = "\n".join(lines) + "\n\n.control\nset num_threads=1\nop\n" + "\n".join(resistors)
     body += f"\nac lin 1 {frequency:g} {frequency:g}\n" + "\n".join(capacitors) + "\n.endc\n"
     log = spice.run(spice.deck("kit passives at the corner", setting, body), "passives", folder)
@@ -158,17 +160,20 @@ def passive_values(setting, elements, folder, frequency=F0):
 
 def drain_impedance(setting, folder, vddpa=None, frequency=F0):
     """The drawn core and the load network seen from the drain, with the
-    switch gate held at zero and the supplies behind the bench's package."""
+    supplies and ground behind the bench's package and the switch gate held
+    at vss. drv is held at vdd, because drv held to the board would tie both
+    rails to it through the last stage."""
     supply = "{vdd}" if vddpa is None else f"{vddpa:.6g}"
     body = f"""
 vdd    vdd_src   0  {{vdd}}
 vddpa  vddpa_src 0  {supply}
 xpkg   vdd_src vddpa_src vdd vddpa package
+xgnd   vss       ground
 vpd    pd     0  0
-vdrv   drv    0  {{vdd}}
-vg     gate   0  0
+vdrv   drv    vdd  0
+vg     gate   vss  0
 idrain 0      drain dc 0 ac 1
-xcore  drv gate pd drain ser tank mid trap vdd vddpa 0 scpa_core
+xcore  drv gate pd drain ser tank mid trap vdd vddpa vss scpa_core
 xload  vddpa drain ser tank mid trap rfout scpa_load
 rload  rfout  0  {LOAD_OHM:g}
 
@@ -212,15 +217,16 @@ def pa_run(setting, folder, vddpa=None, pin_dbm=None, f0=None):
 
 
 def gate_waveform(waves, vdd, f0=F0, count=GATE_SAMPLES):
-    """The switch gate over the last steady window, folded on absolute time
-    into one period."""
+    """The switch gate against the IP's vss over the last steady window,
+    folded on absolute time into one period."""
     time = waves.time
     enable, disable = enabled_interval(time, waves["v(pd)"], vdd)
     start = steady_windows(time, waves["v(rfout)"], enable, disable, f0)[-1]
     first = math.ceil(start * f0) / f0
     cycles = WINDOW_CYCLES - 1
     grid_times = first + np.arange(cycles * count) / (count * f0)
-    samples = np.interp(grid_times, time, waves["v(xpa.gate)"]).reshape(cycles, count)
+    gate = waves["v(xpa.gate)"] - waves["v(vss)"]
+    samples = np.interp(grid_times, time, gate).reshape(cycles, count)
     return Gate(samples.mean(axis=0), f0)
 
 
@@ -234,7 +240,7 @@ def network_at_corner(setting, folder, vddpa=None, f0=None):
     bench = spice.pa_body(vddpa=vddpa, f0=f0)
     elements = flatten(setting.netlist.read_text() + "\n" + expand(bench))
     params = {"vdd": setting.vdd}
-    reached = Network.topology(elements, params)[1]
+    reached = Network.topology(elements, params).elements
     values = passive_values(setting, reached, folder)
     return Network(elements, values, params)
 

@@ -23,9 +23,12 @@ CHARGE_STEP = 2e-3
 GROUNDS = {"0", "gnd"}
 TOP = "(deck)"
 MAX_DEPTH = 8
+KIT_PREFIX = "sky130_fd_pr__"
 SWITCH_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_")
 MIM_MODELS = {"sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2"}
-PASSIVE_KINDS = {"r", "c", "l", "k", "res", "mim"}
+PASSIVE_KINDS = {"r", "c", "l", "k", "res", "mim", "moscap"}
+CAPACITOR_KINDS = {"c", "mim", "moscap"}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -124,7 +127,8 @@ def element(line, cell, rename):
 
 def flatten(text):
     """Every element of a deck with its subcircuits opened, named by the path
-    of instances that holds it (xpa.xload.l1, on nets such as xpa.drain)."""
+    of instances that holds it (xpa.xload.l1, on nets such as xpa.drain), and
+    its 0 V sources between two nets taken as shorts."""
     cells = subcircuits(text)
     elements = []
 
@@ -152,7 +156,43 @@ def flatten(text):
                 elements.append(element(line, cell, rename))
 
     open_cell(TOP, "", {}, 0)
-    return elements
+    return shorted(elements)
+
+
+def is_short(item):
+    """A 0 V source between two nets, neither of them ground."""
+    if item.kind != "v" or "0" in item.nodes:
+        return False
+    words = (item.model or "").split()
+    if words[:1] == ["dc"]:
+        words = words[1:]
+    return not words or (len(words) == 1 and is_number(words[0]) and number(words[0]) == 0.0)
+
+
+def shorted(elements):
+    """Elements without their ammeters, each 0 V source's second net merged
+    into its first (xpa.core_drain into xpa.drain)."""
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for item in elements:
+        if is_short(item):
+            first, second = root(item.nodes[0]), root(item.nodes[1])
+            if first != second:
+                parent[second] = first
+
+    kept = []
+    for item in elements:
+        if is_short(item):
+            continue
+        if item.kind != "k":
+            item.nodes = tuple(root(node) for node in item.nodes)
+        kept.append(item)
+    return kept
 
 
 def expand(text, folder="."):
@@ -330,17 +370,39 @@ class Gate:
 # Load network and its state equations
 # ----------------------------------------------------------------------------
 
+@dataclass
+class Topology:
+    switch: list
+    elements: list
+    nets: set
+    inductors: dict
+    couplings: list
+    sources: dict
+    ground: str
+
+
+def mos_capacitor(item, switch_cell):
+    """A MOS of the switch's cell with drain, source and body on one net, as
+    the vdd decoupling banks are drawn."""
+    if item.kind != "device" or item.cell != switch_cell or not MOS_MODEL.match(item.model or ""):
+        return False
+    return len(item.nodes) == 4 and item.nodes[0] == item.nodes[2] == item.nodes[3] != item.nodes[1]
+
+
 class Network:
     """The switch node and every passive that it reaches in the bench, as
     A x + d/dt (B x + Q_d) + i_channel = sources, where x holds the free node
-    voltages and the inductor currents. Nets held by the bench's sources or
-    driven by the rest of the IP bound it."""
+    voltages and the inductor currents. The switch sits between the drain
+    and its return net (the IP's vss), which is free where a ground lead
+    takes it to the board. Nets held by the bench's sources or driven by the
+    rest of the IP bound it."""
 
     def __init__(self, elements, values, params, drain="xpa.drain", gate="xpa.gate", output="rfout",
                  supply="vddpa", switch_cell="scpa_core"):
         self.drain, self.gate, self.output = drain, gate, output
-        _, self.elements, nets, inductors, self.couplings, sources = self.topology(
-            elements, params, drain, output, switch_cell)
+        topology = self.topology(elements, params, drain, output, switch_cell)
+        self.elements, self.couplings, self.ground = topology.elements, topology.couplings, topology.ground
+        nets, inductors, sources = topology.nets, topology.inductors, topology.sources
         if supply not in {source.name for source in sources.values()}:
             raise ModelError(f"no source {supply} in the bench")
         self.supply_net = next(net for net, source in sources.items() if source.name == supply)
@@ -374,7 +436,7 @@ class Network:
             self.values[item.name] = value
             if item.kind in ("r", "res"):
                 stamp(self.A, a, b, 1 / value)
-            elif item.kind in ("c", "mim"):
+            elif item.kind in CAPACITOR_KINDS:
                 stamp(self.B, a, b, value)
             elif item.kind == "l":
                 row = branch[item.name]
@@ -393,6 +455,18 @@ class Network:
             self.values[coupling.name] = coupling.value
         self.index = index
 
+        # The gate is held against the switch's return net, because the last
+        # stage drives it from the IP's own rails.
+        if self.ground in index and gate in index:
+            for matrix in (self.A, self.B):
+                matrix[:, index[self.ground]] += matrix[:, index[gate]]
+
+        # switch terminals, drain against return
+        self.across = np.zeros(self.size)
+        self.across[0] = 1.0
+        if self.ground in index:
+            self.across[index[self.ground]] = -1.0
+
         loads = [e for e in self.elements if e.kind in ("r", "res") and set(e.nodes) == {output, "0"}]
         if len(loads) != 1:
             raise ModelError(f"the output net {output} needs one load resistor to ground, not {len(loads)}")
@@ -400,40 +474,73 @@ class Network:
 
     @staticmethod
     def topology(elements, params, drain="xpa.drain", output="rfout", switch_cell="scpa_core"):
-        """Switch elements, network elements and nets, inductors, couplings and
-        the bench's grounded sources, found from the drain outwards."""
+        """Switch elements and its return net, network elements and nets,
+        inductors, couplings and the bench's grounded sources, found from the
+        drain and the switch's return outwards."""
         on_drain = [e for e in elements if e.cell == switch_cell and drain in e.nodes]
-        if not any(e.kind == "switch" for e in on_drain):
+        switches = [e for e in on_drain if e.kind == "switch"]
+        if not switches:
             raise ModelError(f"no {SWITCH_MODEL} device on the {drain} net of {switch_cell}")
+        returns = {node for e in switches for node in e.nodes[:1] + e.nodes[2:4]} - {drain}
+        if len(returns) != 1:
+            raise ModelError(f"the switch returns to {', '.join(sorted(returns)) or 'no net'}, not to one net")
+        ground = returns.pop()
         rest = [e for e in elements if e not in on_drain]
         sources = {e.nodes[0]: e for e in rest if e.kind == "v" and e.nodes[1] == "0"}
+
+        # rails and decoupling banks
+        # vdd is left behind its package lead, because it follows vss in the pa bench (3 mV of vdd - vss at f0).
+        rails = {ground} - {"0"}
+        capacitors, grown = {}, True
+        while grown:
+            grown = False
+            for item in rest:
+                if item.name in capacitors or not mos_capacitor(item, switch_cell) or item.nodes[0] not in rails:
+                    continue
+                capacitors[item.name] = Element(item.name, "moscap", (item.nodes[1], item.nodes[0]), None,
+                                                item.model, item.params, item.cell, item.line)
+                if item.nodes[1] not in rails | set(sources) | {"0"}:
+                    rails.add(item.nodes[1])
+                    grown = True
 
         # nets held by sources or driven by the rest of the IP
         driven = {"0"}
         for item in rest:
             if item.kind in ("device", "switch", "v"):
                 driven |= set(item.nodes)
-        driven.discard(drain)
+        driven -= rails | {drain}
+        by_ip = driven - set(sources) - {"0"}
 
-        # network nets, reached from the drain through passives
-        nets, frontier = {drain}, [drain]
+        # network nets, reached through passives
+        # On a rail, the other kit devices and the passives to nets that only
+        # they drive are left out with their currents (last stage, clamp,
+        # buffer and driver). The model holds its agreement without them.
+        nets, frontier, chosen = {drain} | rails, [drain, *sorted(rails)], set()
         while frontier:
             net = frontier.pop()
             for item in rest:
-                if net in item.nodes and item.kind != "k":
-                    if item.kind not in PASSIVE_KINDS:
-                        raise ModelError(f"unknown element {item.name} on net {net}: {item.line}")
-                    for other in item.nodes:
-                        if other not in nets and other not in driven:
-                            nets.add(other)
-                            frontier.append(other)
+                if net not in item.nodes or item.kind == "k":
+                    continue
+                kit = item.kind in ("device", "switch") and item.model.startswith(KIT_PREFIX)
+                if net in rails and kit and item.name not in capacitors:
+                    continue
+                item = capacitors.get(item.name, item)
+                if item.kind not in PASSIVE_KINDS:
+                    raise ModelError(f"unknown element {item.name} on net {net}: {item.line}")
+                if net in rails and set(item.nodes) & by_ip:
+                    continue
+                chosen.add(item.name)
+                for other in item.nodes:
+                    if other not in nets and other not in driven:
+                        nets.add(other)
+                        frontier.append(other)
         if output not in nets:
             raise ModelError(f"the output net {output} is not reached from the {drain} net")
-        network = [e for e in rest if e.kind != "k" and set(e.nodes) & nets]
+        network = [capacitors.get(e.name, e) for e in rest if e.name in chosen]
         for item in network:
             for other in set(item.nodes) - nets - {"0"}:
                 steady = other in sources and source_volts(sources[other], params) is not None
-                if item.kind not in ("c", "mim") and not steady:
+                if item.kind not in CAPACITOR_KINDS and not steady:
                     raise ModelError(f"element {item.name} ties the network to the driven net {other}")
 
         # the coupled pair
@@ -441,7 +548,7 @@ class Network:
         couplings = [e for e in rest if e.kind == "k" and all(name in inductors for name in e.nodes)]
         if not couplings:
             raise ModelError("the load network holds no coupled pair: no K element couples two of its inductors")
-        return on_drain, network, nets, inductors, couplings, sources
+        return Topology(on_drain, network, nets, inductors, couplings, sources, ground)
 
     def held_volts(self, gate_volts=0.0):
         """Held nets, the gate at its waveform's value and the rest at their
@@ -461,7 +568,7 @@ class Network:
         matrix = self.A[:n, :n] + 1j * omega * self.B[:n, :n]
         _, conductance = switch.channel(0.0, np.array([bias]))
         _, capacitance = switch.charge(0.0, np.array([bias]))
-        matrix[0, 0] += conductance[0] + 1j * omega * capacitance[0]
+        matrix += (conductance[0] + 1j * omega * capacitance[0]) * np.outer(self.across, self.across)
         excitation = np.zeros(n, complex)
         excitation[0] = 1.0
         return np.linalg.solve(matrix, excitation)[0]
@@ -484,6 +591,7 @@ class ClassE:
         self.n = n
         self.A, self.Af = network.A[:n, :n], network.A[:n, n:]
         self.B, self.Bf = network.B[:n, :n], network.B[:n, n:]
+        self.across = network.across
         self.alpha1 = GAMMA * self.h / 2
         self.alpha2 = (1 - GAMMA) / (2 - GAMMA) * self.h
         self.c1 = 1 / (GAMMA * (2 - GAMMA))
@@ -497,33 +605,33 @@ class ClassE:
         """Q(x) and f(x) of d/dt Q + f = 0 at one time, for columns of states."""
         gate = self.gate.at(time)
         held = self.network.held_volts(gate)
-        current, _ = self.switch.channel(gate, x[0])
-        charge, _ = self.switch.charge(gate, x[0])
-        q = self.B @ x + (self.Bf @ held)[:, None]
-        f = self.A @ x + (self.Af @ held)[:, None]
-        q[0] += charge
-        f[0] += current
+        volts = self.across @ x
+        current, _ = self.switch.channel(gate, volts)
+        charge, _ = self.switch.charge(gate, volts)
+        q = self.B @ x + (self.Bf @ held)[:, None] + np.outer(self.across, charge)
+        f = self.A @ x + (self.Af @ held)[:, None] + np.outer(self.across, current)
         return q, f
 
     def solve(self, guess, alpha, inverse, constant, time):
-        """Newton on Q(x) + alpha f(x) + constant = 0, the switch a rank-one term."""
+        """Newton on Q(x) + alpha f(x) + constant = 0, the switch a rank-one
+        term across its drain and return."""
         gate = self.gate.at(time)
         held = self.network.held_volts(gate)
         fixed = (self.Bf @ held + alpha * (self.Af @ held))[:, None] + constant
         combined = self.B + alpha * self.A
         row = self.switch.row(gate)
         rows = self.switch.charge_rows(gate)
-        column = inverse[:, :1]
-        corner = inverse[0, 0]
+        column = (inverse @ self.across)[:, None]
+        corner = self.across @ column[:, 0]
         x = guess.copy()
         for rounds in range(NEWTON_ROUNDS):
-            current, conductance = self.switch.channel(gate, x[0], row)
-            charge, capacitance = self.switch.charge(gate, x[0], rows)
-            residual = combined @ x + fixed
-            residual[0] += charge + alpha * current
+            volts = self.across @ x
+            current, conductance = self.switch.channel(gate, volts, row)
+            charge, capacitance = self.switch.charge(gate, volts, rows)
+            residual = combined @ x + fixed + np.outer(self.across, charge + alpha * current)
             extra = capacitance + alpha * conductance
             step = inverse @ residual
-            step -= column * (extra * step[0] / (1 + extra * corner))
+            step -= column * (extra * (self.across @ step) / (1 + extra * corner))
             # Steps are halved after a few rounds, because the channel table's
             # slope jumps at its grid lines and plain Newton can cycle across one.
             if rounds >= DAMPED_AFTER:
@@ -553,9 +661,8 @@ class ClassE:
         """DC state with the switch off: inductors shorted, capacitors open."""
         n = self.n
         held = self.network.held_volts(0.0)
-        matrix = self.A.copy()
         _, conductance = self.switch.channel(0.0, np.array([self.network.supply_volts]))
-        matrix[0, 0] += conductance[0]
+        matrix = self.A + conductance[0] * np.outer(self.across, self.across)
         x, *_ = np.linalg.lstsq(matrix, -self.Af @ held, rcond=None)
         return x.reshape(n, 1)
 
@@ -581,8 +688,11 @@ class ClassE:
         states = trace[:-1, :, 0].T
         time = np.arange(self.steps) * self.h
         net = self.network
+
+        # gate and drain against vss
         gate = np.array([self.gate.at(t) for t in time])
-        drain = states[0]
+        drain = self.across @ states
+        ground = states[0] - drain
         out = states[net.index[net.output]]
 
         # output spectrum over one period
@@ -620,7 +730,8 @@ class ClassE:
             "drain_on_v": von,
             "slope_ratio": abs(slope) / (2 * math.pi * self.f0 * vddpa),
             "vds_peak_ratio": drain.max() / vddpa,
+            "vss_bounce_mv": 1e3 * np.ptp(ground),
             "out_amplitude_v": amplitude[0],
             "phase_deg": math.degrees(np.angle(spectrum[1] * 1j)),
-            "waveforms": {"time": time, "gate": gate, "drain": drain, "out": out},
+            "waveforms": {"time": time, "gate": gate, "drain": drain, "vss": ground, "out": out},
         }

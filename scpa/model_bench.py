@@ -14,7 +14,7 @@ from scpa.model import ClassE, ModelError
 from scpa.raw import RawError
 from scpa.spice import Setting, SpiceError
 
-COMPARED = ("pout_dbm", "de_pct", "von_ratio", "slope_ratio", "h2_dbc", "h3_dbc", "vds_peak_ratio")
+COMPARED = ("pout_dbm", "de_pct", "von_ratio", "slope_ratio", "h2_dbc", "h3_dbc", "vds_peak_ratio", "vss_bounce_mv")
 
 
 def main():

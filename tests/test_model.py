@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
-from classe_decks import LOAD_OHM, OMEGA, VDD, deck, resonator
+from classe_decks import LOAD_OHM, OMEGA, VDD, deck, grounded_deck, resonator
 from scpa.model import ClassE, Gate, ModelError, Network, Switch, expand, flatten, number
 
 STEPS = 512
@@ -112,6 +112,70 @@ def test_pair_dots_set_the_mutual_sign(reversed_dots, sign):
 
 
 # ----------------------------------------------------------------------------
+# Ammeters and the ground lead
+# ----------------------------------------------------------------------------
+
+LEAD = {"feed_h": 3e-9, "series_h": 0.5e-9, "series_f": 1e-12, "coupling": 0.8, "lead_h": 5e-9, "lead_ohm": 3.0,
+        "supply_h": 7e-9}
+DECAP = {"xpa.xcore.xdec": 10e-12}
+SHUNT_F = 5e-12
+
+
+def test_zero_volt_sources_between_nets_are_merged():
+    elements = flatten(grounded_deck(**LEAD))
+    assert not {item.name for item in elements} & {"xpa.vdrain", "xpa.vcvss"}
+    nets = {node for item in elements if item.kind != "k" for node in item.nodes}
+    assert not nets & {"xpa.core_drain", "xpa.core_vss"}
+    switch = next(item for item in elements if item.name == "xpa.xcore.xsw")
+    assert switch.nodes == ("xpa.drain", "xpa.gate", "vss", "vss")
+
+
+def test_zero_volt_source_to_ground_is_kept():
+    elements = flatten(grounded_deck(**LEAD))
+    source = next(item for item in elements if item.name == "vpd")
+    assert source.kind == "v"
+    assert source.nodes == ("pd", "0")
+
+
+def test_drain_impedance_through_the_ground_lead():
+    """The switch returns through the ground lead, in parallel with the
+    decoupling bank in series with the vdd lead."""
+    network = Network(flatten(grounded_deck(**LEAD)), DECAP, {"vdd": VDD})
+    assert network.ground == "vss"
+    off_ohm = 1e9
+    frequency = 1e9
+    z = network.impedance(frequency, Switch.ideal(ON_OHM, off_ohm, SHUNT_F, VDD / 2), VDD)
+
+    s = 2j * math.pi * frequency
+    mutual = LEAD["coupling"] * math.sqrt(LEAD["feed_h"] * LEAD["series_h"])
+    z_feed, z_mutual = s * LEAD["feed_h"], s * mutual
+    z_series = s * LEAD["series_h"] + 1 / (s * LEAD["series_f"]) + LOAD_OHM
+    z_load = (z_feed * z_series - z_mutual ** 2) / (z_feed + z_series + 2 * z_mutual)
+    z_lead = s * LEAD["lead_h"] + LEAD["lead_ohm"]
+    z_bank = 1 / (s * DECAP["xpa.xcore.xdec"]) + s * LEAD["supply_h"]
+    z_switch = 1 / (1 / off_ohm + s * SHUNT_F)
+    grounded = 1 / (1 / z_load + 1 / z_switch)
+    expected = 1 / (1 / z_load + 1 / (z_switch + 1 / (1 / z_lead + 1 / z_bank)))
+    assert z == pytest.approx(expected, rel=1e-6)
+    assert abs(expected - grounded) > 0.05 * abs(grounded)
+
+
+def test_vanishing_lead_gives_the_grounded_class_e():
+    inductance, capacitance = resonator(100)
+    values = {"feed_h": ACAR_FEED * LOAD_OHM / OMEGA, "series_h": inductance, "series_f": capacitance,
+              "coupling": 0.0}
+    shunt = ACAR_SHUNT / (OMEGA * LOAD_OHM)
+    grounded = solve(deck(**values), shunt)
+    text = grounded_deck(**values, lead_h=1e-15, lead_ohm=1e-6, supply_h=1e-9)
+    network = Network(flatten(text), DECAP, {"vdd": VDD})
+    switch = Switch.ideal(ON_OHM, 1e9, shunt, VDD / 2)
+    lead = ClassE(network, switch, Gate.square(VDD, edge=0.002), VDD, STEPS).run()
+    assert lead["pout_dbm"] == pytest.approx(grounded["pout_dbm"], abs=0.01)
+    assert lead["drain_on_v"] == pytest.approx(grounded["drain_on_v"], abs=1e-3)
+    assert lead["vss_bounce_mv"] < 1
+
+
+# ----------------------------------------------------------------------------
 # Switch tables
 # ----------------------------------------------------------------------------
 
@@ -153,6 +217,17 @@ def test_unknown_element_fails():
     text = deck(3e-9, inductance, capacitance, 0.8, extra="d1     x2    0     clamp")
     with pytest.raises(ModelError, match="unknown element xpa.xload.d1"):
         Network(flatten(text), {}, {"vdd": VDD})
+
+
+@pytest.mark.parametrize("extra", ["d1     vss   gate  clamp", "xodd   vss   gate  vss  vss  own_fet"])
+def test_unknown_element_on_vss_fails(extra):
+    with pytest.raises(ModelError, match=r"unknown element xpa\.xcore\.\w+ on net vss"):
+        Network(flatten(grounded_deck(**LEAD, extra=extra)), DECAP, {"vdd": VDD})
+
+
+def test_decoupling_bank_without_a_corner_value_fails():
+    with pytest.raises(ModelError, match="no corner value for xpa.xcore.xdec"):
+        Network(flatten(grounded_deck(**LEAD)), {}, {"vdd": VDD})
 
 
 def test_kit_passive_without_a_corner_value_fails():

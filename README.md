@@ -234,9 +234,11 @@ The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 G
 
 ## 7. Class-E model
 
-`scpa/model.py` is a piecewise class-E model of the switch stage. The switch is a channel current i(v_g, v_d), which is v_d / R_on(v_g) at small drain voltage, beside a drain charge Q_d(v_g, v_d), and it is driven by the switch gate waveform of the whole-IP transient at the same corner. The load network is written as its state equations from the netlists being simulated. The `pa` bench, `scpa_top`, the extracted core and the load network are read and flattened, and every passive reached from the drain enters, including the coupled pair with its dots, the winding resistances, the inter-winding capacitance, the MIM capacitors with the 2f0 tank, the extraction's wiring capacitance, the `vddpa` decoupling bank and the bond wire. A netlist without a coupled pair on the network, or with an element that the model does not know, is refused. The network is integrated by TR-BDF2 over 1024 steps a period and brought to periodic steady state by shooting.
+`scpa/model.py` is a piecewise class-E model of the switch stage. The switch is a channel current i(v_gs, v_ds), which is v_ds / R_on(v_gs) at small drain voltage, beside a drain charge Q_d(v_gs, v_ds), both taken against the IP's `vss`. It is driven by the switch gate against `vss` from the whole-IP transient at the same corner. The load network is written as its state equations from the netlists being simulated. The `pa` bench, the extracted core and the load network are read and flattened, and a 0 V source between two nets (the bench's meters at the core's ports) is read as a short. Every passive reached from the drain and from `vss` enters, including the coupled pair with its dots, the winding resistances, the inter-winding capacitance, the MIM capacitors with the 2f0 tank, the extraction's wiring capacitance, the `vddpa` decoupling bank, the supply bond wires and the ground lead. A netlist without a coupled pair on the network, or with an element that the model does not know, is refused. The network is integrated by TR-BDF2 over 1024 steps a period and brought to periodic steady state by shooting.
 
-The `model` bench (`scpa/model_bench.py`, a command bench of `signoff/scpa.toml`) simulates at each corner through signoff's header and netlist: the drain current of the drawn core against gate and drain voltage (DC), dQ_d/dv_d at 27 gate and 16 drain voltages and dQ_d/dv_g at zero drain voltage (AC at 2.4 GHz), each kit resistor and MIM capacitor of the network (operating and AC points), the drain impedance at 2.4, 4.8 and 7.2 GHz, which the model's network must match within 2% before it integrates, and the `pa` transient. The gate-dependent drain charge and the decoupled supply are both needed for the model to switch as the transistors do (failure note on the model's drain at switch-on).
+The core's `vss` is a node of the network, returned to the board through the ground lead of `benches/package.spice`. The `vdd` decoupling banks enter as capacitors from `vdd` to `vss` at their corner value, and `vdd` is left behind its own bond wire, because it follows `vss` in the `pa` bench, where at tt the f0 component of vdd − vss is 3 mV against 27 mV of `vss`. The other currents into `vss` and `vdd`, from the last stage, the clamp, the buffer and the driver, are left out.
+
+The `model` bench (`scpa/model_bench.py`, a command bench of `signoff/scpa.toml`) simulates at each corner through signoff's header and netlist: the drain current of the drawn core against gate and drain voltage (DC), dQ_d/dv_d at 27 gate and 16 drain voltages and dQ_d/dv_g at zero drain voltage (AC at 2.4 GHz), each kit resistor, MIM capacitor and decoupling MOS of the network (operating and AC points, the MOS biased at VDD), the drain impedance at 2.4, 4.8 and 7.2 GHz with `vss` on its ground lead, which the model's network must match within 2% before it integrates, and the `pa` transient. The gate-dependent drain charge and the decoupled supply are both needed for the model to switch as the transistors do (failure note on the model's drain at switch-on).
 
 The model and the transistors are compared below at each corner, from the `model` bench of the run of section 2. The switch dissipation of the model is the power into the drain terminal, and that of the transistors is what the load and the five windings leave of the `vddpa` power.
 
@@ -257,7 +259,7 @@ The model and the transistors are compared below at each corner, from the `model
 
 The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.84 mW below the transistors'. Its cause was not traced.
 
-The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, and refuse a netlist without the pair, an unknown element, a kit passive without its corner value and a garbled number.
+The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, the merging of 0 V sources, the drain impedance of a switch that returns through a ground lead beside a decoupling bank, and the grounded result under a vanishing lead. They refuse a netlist without the pair, one with an unknown element on the network or on `vss`, a kit passive or decoupling bank without its corner value, and a garbled number.
 
 ## 8. Drawn core
 
@@ -377,7 +379,7 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 | `pa` | whole IP on the package, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `loss_*_pct` |
 | `pa_gated` | whole IP enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
 | `pa_off` | whole IP in power-down with 0 dBm and +3 dBm carriers | `current_ua`, `current_3dbm_ua` |
-| `load_z` | AC of the load network with the core's capacitors, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
+| `load_z` | AC of the load network with the core's capacitors and its `vss` on the ground lead, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
 | `buffer_loop` | whole IP on the package, loop broken at the feedback resistor | `pm_deg` |
 | `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
 | `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin to the input at which the switch gate rises through VDD/2, and power-down current, operating points only | `margin_mv`, `pd_na` |
