@@ -2,33 +2,37 @@
 * load_z.sp : load network impedance seen from the switch drain
 * ============================================================================
 
-* supplies, switch held off
-vdd    vdd    0  {vdd}
-vddpa  vddpa  0  {vdd}
-vpd    pd     0  0
-vdrv   drv    0  {vdd}
+* supplies and ground through the package, switch held off
+* The network is the one that the model's drain impedance check simulates.
+vdd    vdd_src   0  {vdd}
+vddpa  vddpa_src 0  {vdd}
+xpkg   vdd_src vddpa_src vdd vddpa package
+xgnd   vss ground
+vpd    pd     0    0
+vdrv   drv    vdd  0
+vg     gate   vss  0
 
-* whole network, vss on its ground lead
-xgnd   vss    ground
+* whole network, test current into the drain
 idrain 0      drain dc 0 ac 1
 xcore  drv gate pd drain ser tank mid trap vdd vddpa vss scpa_core
 xload  vddpa drain ser tank mid trap rfout scpa_load
 rload  rfout  0  50
 
-* shunt capacitance alone, vss on the board
+* shunt capacitance alone, on the bench supplies
 * A second core with its network nodes grounded. The 1 Mohm holds its drain
 * at the supply, as L1 does in the network, so that the switch's drain
-* capacitance is taken at the same bias. Its vss stays on node 0 without the
-* lead, because this reading is of the capacitance itself.
+* capacitance is taken at the same bias. Its vss is node 0 without the lead,
+* because this reading is of the capacitance itself.
+vdrvs  drvs   0  {vdd}
 ishunt 0      dshunt dc 0 ac 1
-xshunt drv gshunt pd dshunt 0 0 0 0 vdd vddpa 0 scpa_core
-rbias  dshunt vddpa 1meg
+xshunt drvs gshunt pd dshunt 0 0 0 0 vdd_src vddpa_src 0 scpa_core
+rbias  dshunt vddpa_src 1meg
 
-* feed winding alone, on the board
+* feed winding alone, on the bench supplies
 * A second load with the series branch left open behind the tank, so that
-* the drain sees L1 with its winding capacitance and no ground lead.
+* the drain sees L1 with its winding capacitance and no package.
 ifeed  0      dfeed dc 0 ac 1
-xfeed  vddpa dfeed sfeed tfeed mfeed pfeed ofeed scpa_load
+xfeed  vddpa_src dfeed sfeed tfeed mfeed pfeed ofeed scpa_load
 rfeed  ofeed  0  50
 
 .include benches/package.spice
