@@ -18,6 +18,11 @@ vrfon  src    mid  sin(0 0.632 2.4g 15n)
 vrfoff mid    0    sin(0 0.632 2.4g 45n 0 180)
 rsrc   src    rfin 50
 
+* a small part of the pad's capacitance to the board
+* Without it ngspice's first time steps collapse at rfin at tt, once vss sits
+* behind its lead.
+cpad   rfin   0    10f
+
 * IP and load
 xpa    rfin rfout pd vdd vddpa vss scpa_top
 rload  rfout  0  50

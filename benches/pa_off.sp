@@ -32,13 +32,17 @@ rloadh rfouth 0  50
 
 .control
 set num_threads=1
-tran 1p 20n 0 5p
+tran 1p 40n 0 5p
 linearize v(rfout) v(rfouth) i(vdd) i(vddpa) i(vddh) i(vddpah)
 
 * means over the last 10 ns, 24 whole cycles
-let late        = time ge 10n
+* The supply current swings by 1.6 mA at the carrier once vss sits behind its
+* lead, so the run's last sample, which repeats the window's first phase, is
+* left out; it alone moved the mean by about 0.1 uA. The window starts at
+* 30 ns, because over 10 to 20 ns the mean was still 0.03 uA low.
+let late        = time ge 30n
 let first       = length(late) - mean(late)*length(late)
-let last        = length(late) - 1
+let last        = length(late) - 2
 let supply      = -(i(vdd) + i(vddpa))
 let supplyh     = -(i(vddh) + i(vddpah))
 let current_ua  = 1e6*mean(supply[first, last])

@@ -265,3 +265,80 @@ figures are from ``pa`` and ``load_z`` with the core extracted.
        core and a second load beside the network, and prints it at f0, 2f0
        and 3f0.
      - ``load_z`` figures ``branch_*``, ``csh_ff`` and ``l1_nh``
+
+
+4. Findings on the second revision
+==================================
+
+The second revision was reviewed as it landed, from a fresh clone's CI run,
+copies of its decks with 0 V sources on each block's supply and inside the
+extracted core, the straps of the drawn core measured in its GDS against the
+kit's current limits, and trial runs with a ground lead. The third revision
+carries the fixes below for the findings on the main command, the current
+exits, the ground and the drain's excursion below ground. Its figures are
+from ``signoff run signoff/scpa.toml`` with the core extracted and the ground
+lead in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - ``make pa`` failed on a fresh clone, because no GDS of the core
+       existed, ``tee`` hid signoff's exit status and the plot step ended in
+       a traceback. CI ran only ``make test``, so it never saw this.
+     - high
+     - ``make pa`` builds the layout first and exits with signoff's status
+       before the plot. ``.ci/run`` runs it before the test command.
+       ``make layout-png`` finds a Python with the ``klayout`` module.
+     - ``.ci/run`` on a fresh clone, ``make layout-png``
+   * - 27
+     - The switch's source exit carried 18.0 mA average and 29.5 mA RMS at
+       ff_cold on 1.6 um of metal2, 4.0 and 3.0 times the kit's limits, and
+       the drain pad, its strap and the last stage's output drops were 1.2
+       to 1.7 times over.
+     - high
+     - The source leaves at both ends of the fingers, and every exit from
+       the fingers to a port is widened with via arrays to match. The port
+       currents are printed, and the split over the straps is a hand
+       calculation in the datasheet's exit table.
+     - ``pa`` figures ``*_avg_ma`` and ``*_rms_ma``, project rows
+       ``drain_exit_*``, ``vss_exit_*`` and ``vdd_exit_*`` at every corner
+   * - 30
+     - ``vss`` was ideal in every bench. A ground lead moves the drain at
+       switch-on (0.094·VDD at tt with 0.3 nH in a trial) and could restart
+       the switch after a burst through the buffer's input.
+     - high
+     - ``vss`` returns to the board through 0.1 nH and 0.05 ohm in every
+       whole-IP bench, and device voltages are read against it. ``pa_gated``
+       with the lead gave 7.15 mW at ff_cold and 9.16 mW at 1.98 V and 85 C
+       with no restart, so the buffer keeps its ground. The model takes
+       ``vss`` as a node with the lead.
+     - ``pa``, ``pa_gated``, ``pa_off``, ``buffer_loop`` and ``load_z`` on
+       the lead, ``model_pout``, ``make ground-lead``, the ``vss`` offset
+       tests of ``tests/test_measure.py``
+   * - 32
+     - The drain swings to -0.77 V at ff_cold beside the 1.8 V last stage,
+       so its junction injects into the substrate next to the stage's
+       n-well.
+     - medium
+     - An n-well guard ring tied to ``vdd`` surrounds the switch's own p-tap
+       ring. ``pa`` prints the drain's minimum, and the datasheet states it.
+     - DRC and LVS in ``signoff/scpa_core.toml``, ``pa`` figure
+       ``vds_min_v``
+   * - 34
+     - The datasheet showed the first revision's core, ``make layout-png``
+       failed with ``PYTHON_EXE`` unset, the driver's slope comment was
+       stale, and the third harmonic was set against a -30 dBm spurious
+       level although it falls in a restricted band for most channels.
+     - low
+     - The picture is regenerated from the committed script, the comments
+       are mended, and the harmonics are stated against the restricted-band
+       limit of about -41 dBm EIRP with the rejection that the chip must
+       add.
+     - datasheet sections 5.3 and 8, ``make layout-png``

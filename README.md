@@ -376,17 +376,17 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 
 | Bench | Run | Figures |
 |---|---|---|
-| `pa` | whole IP on the package, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `loss_*_pct` |
-| `pa_gated` | whole IP enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
-| `pa_off` | whole IP in power-down with 0 dBm and +3 dBm carriers | `current_ua`, `current_3dbm_ua` |
-| `load_z` | AC of the load network with the core's capacitors and its `vss` on the ground lead, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
-| `buffer_loop` | whole IP on the package, loop broken at the feedback resistor | `pm_deg` |
+| `pa` | whole IP on the package and ground lead, wired as `scpa_top` with a 0 V source at each of the core's `drain`, `vdd` and `vss` ports, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `vds_min_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `vss_bounce_mv`, `drain_avg_ma`, `drain_rms_ma`, `vdd_avg_ma`, `vdd_rms_ma`, `vss_avg_ma`, `vss_rms_ma`, `loss_*_pct` |
+| `pa_gated` | whole IP on the package and ground lead, enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
+| `pa_off` | whole IP on the package and ground lead in power-down with 0 dBm and +3 dBm carriers, current over 30 to 40 ns | `current_ua`, `current_3dbm_ua` |
+| `load_z` | AC of the load network with the core's capacitors, the supplies on the package and `vss` on the ground lead, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
+| `buffer_loop` | whole IP on the package and ground lead, loop broken at the feedback resistor | `pm_deg` |
 | `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
 | `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin to the input at which the switch gate rises through VDD/2, and power-down current, operating points only | `margin_mv`, `pd_na` |
 | `buffer_drive` | three copies of the chain: −10 dBm squaring, gate voltages at +3 dBm enabled and powered down | `swing_pct`, `gate_v`, `gate_pd_v` |
 | `model` | command bench (`scpa/model_bench.py`): sweeps of the drawn switch, passives, drain impedance, the whole-IP `pa` transient and the class-E model driven by its gate | `pout_error_db`, `model_*`, `pa_*`, `ron_ohm`, `drain_cap_ff`, `z*_error_pct` |
 
-The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses three windows of ten cycles before pd rises and refuses a run whose output moves by more than 0.01 dB between the last two. The switching figures are taken where the gate rises through 10% of VDD, and the drain peak is taken from release to the end of the run. Its tests under `tests/` run on synthetic raw files written by `tests/cases/synthetic.py`.
+The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses three windows of ten cycles before pd rises and refuses a run whose output moves by more than 0.01 dB between the last two. The switching figures are taken where the gate rises through 10% of VDD, and the drain's peak and minimum from release to the end of the run. Device voltages (the drain, the gate, `vdd` and the last stage's stress) are read against the IP's own `vss` behind its ground lead, while the output and input power are read across the load and the source, which return to the board. The port currents are the mean and RMS over the last window, each signed so that its mean is positive, and a reversed meter is refused. Its tests under `tests/` run on synthetic raw files written by `tests/cases/synthetic.py`, among them a known offset and ripple on `vss`.
 
 `load_z` takes the series branch out of the drain reading as Z_branch = 1/(1/Z_drain − Y_sh − Y_feed), where Y_sh is the drain admittance of a second core with its network nodes grounded and Y_feed that of a second load whose series branch is left open. The project row `drain_open_2f0` holds the drain at 2f0 within 20% of the shunt capacitance in parallel with L1 alone, at tt.
 
