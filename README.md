@@ -29,38 +29,39 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 
 ## 2. Results
 
-The table below gives the main figures of the IP. Transistor figures are from one `signoff run signoff/scpa.toml` of the design as committed, with the drawn core extracted (capacitance only) and the buffer, driver and load network as schematics, and model figures from the `model` bench of the same run. signoff labels every figure 'schematic' in its own table, because the leaf cells are read as schematics, but the core's netlist in every run is its extraction.
+The table below gives the main figures of the IP. Transistor figures are from one `signoff run signoff/scpa.toml` of the design as committed, with the drawn core extracted (capacitance only), the buffer, driver and load network as schematics, and `vss` returned to the board through its ground lead, and model figures are from the `model` bench of the same run. signoff labels every figure 'schematic' in its own table, because the leaf cells are read as schematics, but the core's netlist in every run is its extraction.
 
 | Figure | Specification | Value | Source |
 |---|---|---|---|
-| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.47 dBm | extracted core |
-| Output power, worst corner | ≥ 6 dBm | 7.08 dBm (ss_hot) | extracted core |
-| Drain efficiency, worst corner | ≥ 30% | 36.1% (ss_hot) | extracted core |
-| Drain efficiency, tt | | 45.9% | extracted core |
-| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.16 VDD (ff_cold) | extracted core |
-| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −48.9 dBc (ss_hot) | extracted core |
-| Drain at switch-on, tt | ≤ 0.10 VDD | 0.051 VDD | extracted core |
-| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.44 ω·VDD | extracted core |
-| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.463 VDD (ss_hot) | extracted core |
-| Total supply power, tt | ≤ 60 mW | 48.3 mW | extracted core |
-| Power-added efficiency, tt | stretch ≥ 36% | 22.9% | extracted core |
-| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.026 dB (ff_cold) | model and extracted core |
-| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.051 VDD | model |
-| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.111 µA | extracted core |
+| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.44 dBm | extracted core |
+| Output power, worst corner | ≥ 6 dBm | 7.06 dBm (ss_hot) | extracted core |
+| Drain efficiency, worst corner | ≥ 30% | 36.4% (ss_hot) | extracted core |
+| Drain efficiency, tt | | 46.3% | extracted core |
+| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.14 VDD (ff_cold) | extracted core |
+| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −48.8 dBc (ss_hot) | extracted core |
+| Drain at switch-on, tt | ≤ 0.10 VDD | 0.076 VDD | extracted core |
+| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.32 ω·VDD | extracted core |
+| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.483 VDD (ss_hot) | extracted core |
+| Total supply power, tt | ≤ 60 mW | 48.2 mW | extracted core |
+| Power-added efficiency, tt | stretch ≥ 36% | 22.8% | extracted core |
+| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.012 dB (ff_cold) | model and extracted core |
+| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.074 VDD | model |
+| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.100 µA | extracted core |
 | Core area | | 68 396 µm² | drawn core |
 
-The first revision (78 fingers, no tank, branch about 130 − j65 Ω) gave the figures below in the same kind of run, with the core extracted. They are kept for comparison only.
+The second revision (section 11), before the ground lead and the widened current exits, gave the figures below in the same kind of run with the core extracted, beside the first revision (78 fingers, no tank). They are kept for comparison only.
 
-| Figure | First revision | Second revision |
-|---|---|---|
-| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 |
-| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 |
-| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 |
-| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 |
-| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 |
-| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% |
-| Second harmonic, worst corner, dBc | −26.7 | −48.9 |
-| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 |
+| Figure | First revision | Second revision | Third revision |
+|---|---|---|---|
+| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 |
+| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 |
+| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 |
+| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 |
+| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 |
+| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% |
+| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 |
+| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 |
+| Ground | ideal | ideal | 0.1 nH and 0.05 Ω |
 
 ## 3. Pins
 
@@ -78,9 +79,9 @@ The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is br
 
 ## 4. Operating conditions
 
-The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a 2.4 GHz carrier from −10 dBm to +3 dBm available from a 50 Ω source and a 50 Ω load. At ss_cold the switch is fully driven only from −8 dBm upward (section 5.5). It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire (`benches/package.spice`).
+The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a 2.4 GHz carrier from −10 dBm to +3 dBm available from a 50 Ω source and a 50 Ω load. At ss_cold the switch is fully driven only from −8 dBm upward (section 5.5). It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire and `vss` returned to the board through 0.1 nH and 0.05 Ω, several downbonds to an exposed pad (`benches/package.spice`).
 
-The core carries the decoupling below, and the chip must add nothing at the IP. The package leads must not exceed the inductance above, and `vss` must be a low-impedance ground such as an exposed pad.
+The core carries the decoupling below, and the chip must add nothing at the IP. The supply leads must not exceed the inductance above. The ground lead was recorded from 0.05 nH to 0.3 nH (`make ground-lead`, doc/ground_lead.md), and every row that the `pa` bench reads holds at tt and ss_hot up to 0.3 nH.
 
 | Rail | Decoupling in the core |
 |---|---|
@@ -91,33 +92,43 @@ The core carries the decoupling below, and the chip must add nothing at the IP. 
 
 ### 5.1 Minimum, typical and maximum
 
-The figures below are the least and greatest over the five corners of the specification, with the typical value at tt. Every figure comes from the benches of the run of section 2, with the core extracted.
+The figures below are the least and greatest over the five corners of the specification, with the typical value at tt. Every figure comes from the benches of the run of section 2, with the core extracted. Voltages on the IP's devices are read against its own `vss`.
 
 | Figure (bench) | Specification | Min | Typical (tt) | Max | Min at | Max at |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.08 | 10.47 | 12.69 | ss_hot | ff_cold |
-| Drain efficiency, % (`pa`) | ≥ 30 | 36.1 | 45.9 | 52.0 | ss_hot | ff_cold |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.1 | 22.9 | 28.5 | ss_hot | ff_cold |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.4 | 48.3 | 64.8 | ss_hot | ff_cold |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.14 | 2.69 | 3.16 | ss_hot | ff_cold |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 3.47 | 4.84 | 6.25 | ss_hot | ff_cold |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −54.9 | −50.2 | −48.9 | ff_cold | ss_hot |
-| Third harmonic, dBc (`pa`) |  | −38.6 | −35.7 | −30.5 | ss_cold | sf_cold |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.051 | 0.051 | 0.463 | tt | ss_hot |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.14 | 0.44 | 1.13 | ss_hot | ff_cold |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 45.3 | 46.9 | 48.0 | ss_hot | sf_cold |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 47 | 59 | 76 | ff_cold | sf_cold |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.765 | 1.935 | 2.105 | ss_hot | ff_cold |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 11.6 | 13.9 | 14.6 | ss_cold | ff_cold |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.649 | 1.833 | 2.015 | ss_hot | ff_cold |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.30 | 7.18 | ss_cold | ff_cold |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.17 | 2.64 | 3.17 | ss_hot | ff_cold |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.06 | 10.44 | 12.65 | ss_hot | ff_cold |
+| Drain efficiency, % (`pa`) | ≥ 30 | 36.4 | 46.3 | 52.3 | ss_hot | ff_cold |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.0 | 22.8 | 28.4 | ss_hot | ff_cold |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.4 | 48.2 | 64.5 | ss_hot | ff_cold |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.14 | 2.66 | 3.14 | ss_hot | ff_cold |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 3.46 | 4.78 | 6.21 | ss_hot | ff_cold |
+| Lowest drain voltage, V (`pa`) | | −0.77 | −0.19 | 0.29 | ff_cold | ss_hot |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −54.8 | −49.8 | −48.8 | ff_cold | ss_hot |
+| Third harmonic, dBc (`pa`) |  | −38.9 | −35.6 | −30.3 | ff_cold | sf_cold |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.076 | 0.076 | 0.483 | tt | ss_hot |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.07 | 0.32 | 1.04 | ss_hot | ff_cold |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 45.3 | 47.3 | 48.4 | ss_hot | sf_cold |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 47 | 59 | 78 | ff_cold | sf_cold |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.763 | 1.934 | 2.101 | ss_hot | ff_cold |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 10.7 | 13.0 | 13.8 | ss_cold | ff_cold |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.653 | 1.837 | 2.024 | ss_hot | ff_cold |
+| vss against the board, peak to peak, mV (`pa`) |  | 49 | 73 | 119 | ss_hot | ff_cold |
+| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.6 | 13.3 | 17.8 | ss_hot | ff_cold |
+| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.8 | 27.6 | 38.8 | ss_hot | ff_cold |
+| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 14.7 | 19.7 | 24.1 | ss_hot | ff_cold |
+| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 18.2 | 24.7 | 30.6 | ss_hot | ff_cold |
+| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 6.06 | 6.40 | 6.66 | ss_cold | sf_cold |
+| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.45 | 8.54 | 9.63 | ss_cold | ff_cold |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.29 | 7.15 | ss_cold | ff_cold |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.16 | 2.65 | 3.12 | ss_hot | ff_cold |
 | Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.4 | 10.4 | ff_cold | ss_cold |
-| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 89.0 | 90.9 | 93.4 | ss_hot | ss_cold |
+| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 89.0 | 90.8 | 93.4 | ss_hot | ss_cold |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 90 | 96 | 136 | sf_cold | ss_cold |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 98.1 | 103.5 | 104.0 | ss_cold | ff_cold |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 97.9 | 103.4 | 103.9 | ss_cold | ff_cold |
 | Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.658 | 1.806 | 1.948 | sf_cold | ff_cold |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6200 | 1.8000 | 1.9800 | ss_hot | ff_cold |
+
+Two rows are judged at tt alone. The mismatch sigma of the idle margin over 20 fixed-seed samples (`buffer_levels`, project row `buffer_idle_margin_spread`, ≤ 5 mV) is 2.89 mV, so the 90 mV of the worst corner holds 31 sigma. The buffer's supply power with a 0 dBm carrier (`buffer_start`, project row `buffer_power`, ≤ 2 mW) is 1.66 mW.
 
 ### 5.2 By corner
 
@@ -125,48 +136,64 @@ The same figures are given below at each corner (extracted core). The corners ar
 
 | Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.47 | 7.08 | 8.47 | 12.69 | 9.71 |
-| Drain efficiency, % (`pa`) | ≥ 30 | 45.9 | 36.1 | 45.4 | 52.0 | 49.7 |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 22.9 | 15.1 | 20.5 | 28.5 | 24.1 |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 48.3 | 33.4 | 34.1 | 64.8 | 38.5 |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.69 | 2.14 | 2.37 | 3.16 | 2.57 |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 4.84 | 3.47 | 3.85 | 6.25 | 4.16 |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −50.2 | −48.9 | −50.4 | −54.9 | −51.7 |
-| Third harmonic, dBc (`pa`) |  | −35.7 | −34.2 | −38.6 | −38.4 | −30.5 |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.051 | 0.463 | 0.302 | 0.235 | 0.377 |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.44 | 0.14 | 0.17 | 1.13 | 0.50 |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 46.9 | 45.3 | 45.3 | 46.5 | 48.0 |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 59 | 75 | 73 | 47 | 76 |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.935 | 1.765 | 1.841 | 2.105 | 1.830 |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 13.9 | 11.9 | 11.6 | 14.6 | 12.4 |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.833 | 1.649 | 1.649 | 2.015 | 1.653 |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.30 | 1.51 | 0.84 | 7.18 | 1.12 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.64 | 2.17 | 2.32 | 3.17 | 3.08 |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.44 | 7.06 | 8.43 | 12.65 | 9.66 |
+| Drain efficiency, % (`pa`) | ≥ 30 | 46.3 | 36.4 | 45.8 | 52.3 | 50.1 |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 22.8 | 15.0 | 20.2 | 28.4 | 23.9 |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 48.2 | 33.4 | 34.0 | 64.5 | 38.4 |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.66 | 2.14 | 2.36 | 3.14 | 2.54 |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 4.78 | 3.46 | 3.83 | 6.21 | 4.12 |
+| Lowest drain voltage, V (`pa`) | | −0.19 | 0.29 | 0.23 | −0.77 | 0.09 |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −49.8 | −48.8 | −50.3 | −54.8 | −51.5 |
+| Third harmonic, dBc (`pa`) |  | −35.6 | −34.2 | −38.7 | −38.9 | −30.3 |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.076 | 0.483 | 0.327 | 0.250 | 0.433 |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.32 | 0.07 | 0.09 | 1.04 | 0.62 |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 47.3 | 45.3 | 45.3 | 47.3 | 48.4 |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 59 | 76 | 75 | 47 | 78 |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.934 | 1.763 | 1.840 | 2.101 | 1.826 |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 13.0 | 11.1 | 10.7 | 13.8 | 11.1 |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.837 | 1.653 | 1.653 | 2.024 | 1.657 |
+| vss against the board, peak to peak, mV (`pa`) |  | 73 | 49 | 57 | 119 | 55 |
+| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 13.3, 27.6 | 8.6, 17.8 | 9.4, 20.0 | 17.8, 38.8 | 11.4, 23.2 |
+| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 19.7, 24.7 | 14.7, 18.2 | 15.4, 19.6 | 24.1, 30.6 | 18.1, 22.3 |
+| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.4, 8.5 | 6.1, 7.5 | 6.1, 7.5 | 6.3, 9.6 | 6.7, 8.2 |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.29 | 1.51 | 0.84 | 7.15 | 1.12 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.65 | 2.16 | 2.33 | 3.12 | 2.82 |
 | Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.4 | 5.2 | 9.5 |
-| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.9 | 89.0 | 93.4 | 91.8 | 89.9 |
+| Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.8 | 89.0 | 93.4 | 91.6 | 89.9 |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 104 | 136 | 99 | 90 |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.5 | 99.5 | 98.1 | 104.0 | 102.2 |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.4 | 99.3 | 97.9 | 103.9 | 102.1 |
 | Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.806 | 1.670 | 1.686 | 1.948 | 1.658 |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8000 | 1.6200 | 1.6200 | 1.9800 | 1.6201 |
 
-The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 28% to 29% below the shunt capacitance and L1 alone.
+The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted, the supplies on the package and `vss` on its ground lead. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 30% to 31% below the shunt capacitance and L1 alone.
 
 | Figure (`load_z`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Drain at f0, Ω | 68.0 + j76.0 | 80.4 + j63.5 | 78.1 + j70.4 | 54.7 + j81.0 | 75.4 + j70.6 |
-| Drain at 2f0, magnitude, Ω | 110 | 89.8 | 90.4 | 139 | 94.6 |
-| Drain at 3f0, magnitude, Ω | 25.3 | 16.9 | 16.5 | 33.5 | 16.7 |
-| Branch at f0, Ω | 138.8 + j72.7 | 142.2 + j44.0 | 143.0 + j51.1 | 123.5 + j93.8 | 143.0 + j51.1 |
-| Branch at 2f0, Ω | 168 − j625 | 59 − j312 | 42 − j319 | 3579 − j279 | 42 − j319 |
-| Branch at 3f0, Ω | 6.1 − j41.7 | 7.8 − j21.7 | 6.2 − j21.7 | 4.6 − j68.6 | 6.2 − j21.7 |
-| Shunt capacitance, fF | 405 | 420 | 418 | 392 | 402 |
-| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −16.7 | −28.1 | −28.1 | −0.5 | −29.4 |
+| Drain at f0, Ω | 67.0 + j75.8 | 79.5 + j63.5 | 77.1 + j70.1 | 53.7 + j80.6 | 74.4 + j70.4 |
+| Drain at 2f0, magnitude, Ω | 106 | 86.4 | 87.1 | 134 | 91.3 |
+| Drain at 3f0, magnitude, Ω | 22.3 | 14.3 | 14.0 | 30.2 | 14.2 |
+| Branch at f0, Ω | 135.7 + j74.5 | 140.1 + j46.2 | 140.5 + j53.0 | 119.7 + j94.8 | 140.5 + j53.1 |
+| Branch at 2f0, Ω | 85 − j569 | 34 − j286 | 24 − j291 | 3216 − j3205 | 25 − j294 |
+| Branch at 3f0, Ω | 5.0 − j34.3 | 6.9 − j17.2 | 5.5 − j17.2 | 3.2 − j56.6 | 5.6 − j17.3 |
+| Shunt capacitance, fF | 409 | 423 | 422 | 396 | 405 |
+| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −18.4 | −30.0 | −29.8 | −2.2 | −31.0 |
 
-The branch at f0 is about 139 Ω at tt, a little above the 115 to 130 Ω that the sizing equations start from, because Lm was raised to bring the drain slope at switch-on at tt within its row. ω·C_sh·R is 0.85 at tt.
+The branch at f0 is about 136 Ω at tt, a little above the 115 to 130 Ω that the sizing equations start from, because Lm was raised to bring the drain slope at switch-on at tt within its row. ω·C_sh·R is 0.84 at tt.
 
 ### 5.3 Harmonics and filtering
 
-At the load the second harmonic is −48.9 dBc to −54.9 dBc and the third −30.5 dBc to −38.6 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. Across the Bluetooth LE band the second harmonic stays at −50.3 dBc or below at tt and rises to −43.9 dBc at 2.480 GHz at ss_hot (`make band`, transistors with the core extracted, doc/band.md). In absolute terms the worst are −39.7 dBm at 4.8 GHz (tt) and −20.8 dBm at 7.2 GHz (sf_cold). Only the tank, the trap and the L-section filter them, so a Bluetooth LE transmitter must add at least 10 dB of rejection at the third harmonic between `rfout` and the antenna to keep its spurious emissions below −30 dBm, and more where the regulations of its market ask for less.
+At the load the second harmonic is −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. In the second revision's band record the second harmonic rose to −43.9 dBc at 2.480 GHz at ss_hot (`make band`, doc/band.md).
+
+The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls in the restricted band of 4.5 GHz to 5.15 GHz, and the third of the channels from 2.418 GHz up (32 of the 40) in that of 7.25 GHz to 7.75 GHz (FCC Part 15, section 15.205). There the radiated limit of 500 µV/m at 3 m (section 15.209) is about −41 dBm EIRP. The table below gives each harmonic at `rfout` in dBm and the rejection that the chip must add between `rfout` and an antenna of 0 dBi to meet that limit. The third harmonic needs up to 21 dB, so the chip must carry a filter toward the antenna, for example a 3f0 trap or a low-pass section.
+
+| Harmonic at `rfout`, dBm (`pa`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| Second, 4.8 GHz | −39.3 | −41.8 | −41.8 | −42.1 | −41.8 |
+| Rejection needed for −41 dBm EIRP, dB | 2 | 0 | 0 | 0 | 0 |
+| Third, 7.2 GHz | −25.1 | −27.1 | −30.3 | −26.2 | −20.6 |
+| Rejection needed for −41 dBm EIRP, dB | 16 | 14 | 11 | 15 | 21 |
+
+With the second revision's second harmonic of −43.9 dBc at 2.480 GHz and ss_hot (−36.9 dBm), the second harmonic needs about 4 dB of rejection across the band.
 
 ### 5.4 Loss split
 
@@ -174,37 +201,33 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 | Share of the vddpa power, % | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Load (drain efficiency) | 45.9 | 36.1 | 45.4 | 52.0 | 49.7 |
-| Switch | 26.9 | 33.8 | 29.6 | 26.3 | 23.0 |
-| Feed winding L1 | 15.2 | 15.7 | 12.7 | 12.2 | 14.3 |
+| Load (drain efficiency) | 46.3 | 36.4 | 45.8 | 52.3 | 50.1 |
+| Switch | 26.5 | 33.4 | 29.2 | 25.9 | 22.6 |
+| Feed winding L1 | 15.2 | 15.8 | 12.8 | 12.2 | 14.3 |
 | Series winding L2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| Tank inductor | 3.7 | 4.5 | 3.7 | 3.1 | 3.8 |
-| Trap inductor | 1.8 | 2.6 | 2.2 | 1.5 | 2.3 |
-| Match inductor | 6.3 | 7.0 | 6.1 | 4.8 | 6.7 |
+| Tank inductor | 3.6 | 4.4 | 3.6 | 3.0 | 3.8 |
+| Trap inductor | 1.8 | 2.7 | 2.2 | 1.5 | 2.4 |
+| Match inductor | 6.4 | 7.1 | 6.2 | 4.8 | 6.7 |
 
 ### 5.5 Figures not met
 
-The items below are not met. The first three stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
+The items below are not met. The first five stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
 
-- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.015 V (`rail_peak`) and the last stage sees 2.105 V (`last_stage_overstress`), in the run of section 2 with the core extracted. Three attempts for each revision, and three more on the last stage that the design kept (best 2.006 V and 2.053 V), are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot.
-- At ss_cold a −10 dBm carrier does not drive the switch into class E. The switch gate reaches 1.367 V and the output is 1.68 dBm, so that point of `make pin-sweep` fails its gate check; from −8 dBm up every point is measured (6.74 dBm at −8 dBm). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
-- `make crossings` finds 14 misses outside the five corners (section 14).
-- PAE is 22.9% at tt against the 36% stretch goal (run of section 2, extracted core).
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.024 V against `vss` (`rail_peak`) and the last stage sees 2.101 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, and three more on the last stage that the second revision kept (best 2.006 V and 2.053 V), are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
+- At ss_cold a −10 dBm carrier does not drive the switch into class E. In the second revision's `make pin-sweep` the switch gate reaches 1.367 V and the output is 1.68 dBm, so that point fails its gate check; from −8 dBm up every point is measured (6.74 dBm at −8 dBm). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
+- `make crossings` finds the misses of section 14 outside the five corners.
+- The reversed-dots fault is no longer caught by the drain at switch-on at tt, on the transistors (0.065 VDD) or on the model (0.060 VDD), since the ground lead (section 10). The same patch is caught by the output power at tt on both.
+- PAE is 22.8% at tt against the 36% stretch goal (run of section 2, extracted core).
 
-The aims of the plan's budgets for the second revision are not rows of the specification. Those below are missed in the run of section 2 with the core extracted; the others (output power of 7 dBm and drain efficiency of 36% at every corner, the drain at switch-on at tt, the second harmonic, the peak drain voltage, the drain at 2f0 and the power-down current) are met.
+The plan's aims for the third revision are not rows of the specification. Those below are missed in the run of section 2; the output power of 7 dBm at every corner, the drain at switch-on of 0.08·VDD at tt, the current at every core exit, the second harmonic of −45 dBc, the peak drain voltage of 3.8·VDD and the power-down current are met. The turn-on retune that the plan sets against the missed ones (moving width from the last stage's nfet to its pfet, the delay and the network's slope at switch-on) has not been made in this design, so these are the second revision's operating point with the current exits, the guard ring and the ground lead.
 
 | Aim | Figure | Where |
 |---|---|---|
-| Output power ≥ 10.5 dBm at tt | 10.47 dBm | tt |
-| Drain efficiency ≥ 48% at tt | 45.9% | tt |
-| Switch loss ≤ 26% at tt and ≤ 33% at every corner | 26.9% and 33.8% | tt and ss_hot |
-| Buffer and driver (`vdd`) ≤ 20 mW at tt | 24.0 mW (48.3 mW in all less 24.3 mW from `vddpa`) | tt |
-| Total supply power ≤ 45 mW at tt | 48.3 mW | tt |
-| PAE ≥ 26% at tt | 22.9% | tt |
-| Drain at switch-on ≤ 0.4·VDD at every corner | 0.463·VDD | ss_hot |
-| Series branch at f0 of 115 to 130 Ω | 138.8 + j72.7 Ω (`load_z`) | tt |
-
-The searches behind these figures are recorded in the failure note on zero-voltage switching in the second revision. Efficiency and output power at tt trade against the drain slope at switch-on at tt, whose row (0.5) stands at 0.44, and the last stage kept from the first revision draws more than the 20 mW aim because a stage scaled to 60 fingers lost the edge that the efficiency at ss_hot needs.
+| Output power ≥ 10.5 dBm at tt | 10.44 dBm | tt |
+| Drain efficiency ≥ 48% at tt and ≥ 38% at every corner | 46.3% and 36.4% | tt and ss_hot |
+| Drain at switch-on ≤ 0.45·VDD at every corner | 0.483·VDD | ss_hot |
+| Buffer and driver (`vdd`) ≤ 24 mW at tt | 24.3 mW (48.2 mW in all less 23.9 mW from `vddpa`) | tt |
+| PAE ≥ 24% at tt | 22.8% | tt |
 
 ## 6. Curves
 
@@ -216,19 +239,19 @@ The drain and gate at tt in steady state are shown below, as plotted by `scpa/pl
 
 ### 6.2 Output power and PAE against input power
 
-The figure below is from transistors with the core extracted (`make pin-sweep` on the design as committed, table in doc/pin_sweep.md). At tt the output power rises from 10.35 dBm at −10 dBm of input to 10.51 dBm at +3 dBm, and the PAE stays between 22.5% and 23.0%. At ss_cold the output power is 8.56 dBm at +3 dBm, 8.47 dBm at 0 dBm, 7.62 dBm at −6 dBm and 6.74 dBm at −8 dBm, and the point at −10 dBm fails its measurement (section 5.5).
+The figure below is from transistors with the core extracted (`make pin-sweep` on the second revision, with an ideal `vss` and the earlier current exits, table in doc/pin_sweep.md). It has not been rerun on the third revision. At tt the output power rises from 10.35 dBm at −10 dBm of input to 10.51 dBm at +3 dBm, and the PAE stays between 22.5% and 23.0%. At ss_cold the output power is 8.56 dBm at +3 dBm, 8.47 dBm at 0 dBm, 7.62 dBm at −6 dBm and 6.74 dBm at −8 dBm, and the point at −10 dBm fails its measurement (section 5.5).
 
 ![Pout and PAE against input power](doc/pin_sweep.png)
 
 ### 6.3 AM-AM and AM-PM against the PA supply
 
-The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep` on the design as committed, core extracted, table in doc/supply_sweep.md and doc/supply_sweep.csv). At tt the model's output power moves from 5.48 dBm at 1.0 V to 11.22 dBm at 1.98 V (transistors 5.55 dBm and 11.23 dBm), and the phase from −15.4° to +2.0° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.09 dB in output power and 2.05° in phase. With each transistor run's own gate the phase agrees to 0.13°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
+The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep` on the second revision, core extracted with an ideal `vss`, table in doc/supply_sweep.md and doc/supply_sweep.csv; not rerun on the third revision). At tt the model's output power moves from 5.48 dBm at 1.0 V to 11.22 dBm at 1.98 V (transistors 5.55 dBm and 11.23 dBm), and the phase from −15.4° to +2.0° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.09 dB in output power and 2.05° in phase. With each transistor run's own gate the phase agrees to 0.13°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
 
 ![AM-AM and AM-PM](doc/supply_sweep.png)
 
 ### 6.4 Bluetooth LE band
 
-The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the design as committed, table in doc/band.md). At tt the output power falls from 10.47 dBm to 10.31 dBm across the band and the drain efficiency rises from 46.1% to 49.9%. At ss_hot the output power stays between 7.05 dBm and 7.08 dBm and the drain efficiency rises from 36.2% to 38.8%. Model and transistors agree to 0.01 dB at the six transistor points.
+The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the second revision, core extracted with an ideal `vss`, table in doc/band.md; not rerun on the third revision). At tt the output power falls from 10.47 dBm to 10.31 dBm across the band and the drain efficiency rises from 46.1% to 49.9%. At ss_hot the output power stays between 7.05 dBm and 7.08 dBm and the drain efficiency rises from 36.2% to 38.8%. Model and transistors agree to 0.01 dB at the six transistor points.
 
 ![Bluetooth LE band](doc/band.png)
 
@@ -244,20 +267,22 @@ The model and the transistors are compared below at each corner, from the `model
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm | model | 10.466 | 7.077 | 8.469 | 12.661 | 9.702 |
-| | transistors | 10.475 | 7.079 | 8.470 | 12.687 | 9.708 |
-| Drain efficiency, % | model | 46.0 | 36.1 | 45.5 | 51.8 | 49.7 |
-| | transistors | 45.9 | 36.1 | 45.4 | 52.0 | 49.7 |
-| Drain at switch-on, x VDD | model | 0.051 | 0.463 | 0.301 | 0.220 | 0.376 |
-| | transistors | 0.051 | 0.463 | 0.302 | 0.235 | 0.377 |
-| Second harmonic, dBc | model | −50.2 | −49.0 | −50.5 | −54.9 | −51.8 |
-| | transistors | −50.2 | −48.9 | −50.4 | −54.9 | −51.7 |
-| Switch dissipation, mW | model | 6.30 | 4.69 | 4.48 | 8.54 | 4.22 |
-| | transistors | 6.52 | 4.78 | 4.59 | 9.38 | 4.32 |
-| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.008 | 0.002 | 0.001 | 0.026 | 0.006 |
-| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.08, 0.04 | 0.02, 0.07, 0.03 | 0.02, 0.07, 0.03 | 0.02, 0.09, 0.05 | 0.02, 0.06, 0.02 |
+| Output power, dBm | model | 10.435 | 7.056 | 8.426 | 12.635 | 9.656 |
+| | transistors | 10.436 | 7.062 | 8.430 | 12.647 | 9.660 |
+| Drain efficiency, % | model | 46.3 | 36.4 | 45.8 | 52.2 | 50.0 |
+| | transistors | 46.3 | 36.4 | 45.8 | 52.3 | 50.1 |
+| Drain at switch-on, x VDD | model | 0.074 | 0.483 | 0.326 | 0.239 | 0.431 |
+| | transistors | 0.076 | 0.483 | 0.327 | 0.250 | 0.433 |
+| Second harmonic, dBc | model | −50.3 | −49.3 | −50.8 | −55.0 | −52.2 |
+| | transistors | −49.8 | −48.8 | −50.3 | −54.8 | −51.5 |
+| vss against the board, peak to peak, mV | model | 67 | 44 | 51 | 111 | 51 |
+| | transistors | 73 | 49 | 57 | 119 | 55 |
+| Switch dissipation, mW | model | 6.11 | 4.58 | 4.35 | 8.30 | 4.07 |
+| | transistors | 6.33 | 4.66 | 4.44 | 9.11 | 4.17 |
+| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.001 | 0.006 | 0.004 | 0.012 | 0.005 |
+| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.08, 0.05 | 0.02, 0.07, 0.04 | 0.02, 0.07, 0.04 | 0.02, 0.09, 0.05 | 0.02, 0.06, 0.03 |
 
-The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.84 mW below the transistors'. Its cause was not traced.
+The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.81 mW below the transistors'. Its cause was not traced. The model leaves out the currents that the last stage and the clamp put into `vss`, and its `vss` moves 4 to 8 mV less than the transistors'.
 
 The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, the merging of 0 V sources, the drain impedance of a switch that returns through a ground lead beside a decoupling bank, and the grounded result under a vanishing lead. They refuse a netlist without the pair, one with an unknown element on the network or on `vss`, a kit passive or decoupling bank without its corner value, and a garbled number.
 
@@ -265,7 +290,7 @@ The model's own tests (`tests/test_model.py`) run it with an ideal switch. With 
 
 The core is drawn by one Magic script, `layout/scpa_core.tcl`, which places the kit's generated devices and draws its own straps. `make layout` runs it headless and writes `build/gds/scpa_core.gds`, which is not kept in the repository. Every device size is set in the table at the top of the script, so a change of sizes in `cells/scpa_core.spice` is a change of numbers there.
 
-The switch is one generated device of 60 fingers in one guard ring. Its gate is strapped at both ends of the fingers, and the two gate bars are joined by metal3 links at both sides of the ring. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. The clamp sits under the switch on the lower bar. The drain strap crosses the middle of the fingers and leaves to the east, where the drain pad and the shunt fill are, and the source strap runs along the top of the fingers to the vss rail on the west. Both straps are 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below on one metal3 sheet, which is the bottom plate of every capacitor on vss. The series chain of MIMs stands in one row east of the short-channel bank. The tank capacitor sits on top of the trap capacitor, and its bottom plate is joined to the top plate of the first series unit. The two series units stand side by side with their bottom plates joined in metal3 and their top plates over a metal4 bridge, and their bottom plate reaches the match capacitor's top plate.
+The switch is one generated device of 60 fingers in one guard ring, and an n-well guard ring tied to `vdd` surrounds that ring 1.1 µm out, between the switch and the last stage, because the drain swings below `vss` at ff_cold (section 5.1) and its junction then injects into the substrate. The switch's gate is strapped at both ends of the fingers, and the two gate bars are joined by links at both sides of the ring, in metal4 to the west and metal5 to the east, so that the source's metal3 can leave at both ends. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. The clamp sits under the switch on the lower bar. The drain strap crosses the middle of the fingers and leaves to the east on 3.8 µm of metal2, metal3 and metal4 to the drain pad, where the shunt fill is. The source strap runs along the top of the fingers and leaves at both ends, west into the vss rail and east by a metal3 strap to the vss plane. Over the fingers both straps stay 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below on one metal3 sheet, which is the bottom plate of every capacitor on vss. The series chain of MIMs stands in one row east of the short-channel bank. The tank capacitor sits on top of the trap capacitor, and its bottom plate is joined to the top plate of the first series unit. The two series units stand side by side with their bottom plates joined in metal3 and their top plates over a metal4 bridge, and their bottom plate reaches the match capacitor's top plate.
 
 ![Drawn core](doc/scpa_core_layout.png)
 
@@ -283,18 +308,51 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 | `vddpa` | 4 | bar under the vddpa bank |
 | `vss` | 3 | rail west of the switch |
 
-`signoff/scpa_core.toml` lists the core alone. It holds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the output power at every corner with the core extracted (capacitance only) inside the whole IP. `signoff/scpa.toml` simulates the same extraction in every bench. The extraction gives the figures below. They are from the extraction of the present drawing in `signoff run signoff/scpa_core.toml`, which ended SIGNOFF PASS with DRC, LVS, extraction, the `pout` row at the five corners and the layout fault.
+`signoff/scpa_core.toml` lists the core alone. It holds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the output power at every corner with the core extracted (capacitance only) inside the whole IP. `signoff/scpa.toml` simulates the same extraction in every bench. The extraction gives the figures below, from `signoff run signoff/scpa_core.toml` on the present drawing (section 14).
 
 | Figure | Value |
 |---|---|
 | Area (`scpa_core.area_um2`) | 68 396 µm², set by the vddpa bank |
-| Wiring capacitance, all nets | 6018 fF |
-| of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2559 fF and 2911 fF |
-| Drain to `vss`, drain to gate | 78 fF, 33 fF |
-| Gate to `vss`, `vdd` and `drv` | 93 fF, 68 fF, 14 fF |
+| Wiring capacitance, all nets | 6084 fF |
+| of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2595 fF and 2911 fF |
+| Drain to `vss`, drain to gate | 80 fF, 33 fF |
+| Gate to `vss`, `vdd` and `drv` | 96 fF, 86 fF, 15 fF |
 | `tank` to `mid`, `ser` to `tank`, `mid` to `vss`, `trap` to `vss` | 144 fF, 13 fF, 30 fF, 14 fF |
 
-Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The 144 fF from `tank` to `mid` is the metal4 bridge over the two series plates, in parallel with their 3.2 pF. Every transistor figure of sections 2, 5 and 6 is simulated on this extraction.
+Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The gate to `vdd` capacitance rose from 68 fF to 86 fF with the guard ring and the wider gate bar. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The 144 fF from `tank` to `mid` is the metal4 bridge over the two series plates, in parallel with their 3.2 pF. Every transistor figure of sections 2, 5 and 7 is simulated on this extraction.
+
+### 8.1 Current exits
+
+Every exit from the fingers to a port carries its current within the kit's current limits, which the technology LEF of its high-density standard cells gives at a junction temperature of 90 °C (metal2 2.8 mA/µm average and 6.1 mA/µm RMS, metal3 and metal4 6.8 and 14.9, metal5 10.17 and 22.34, and 0.29, 0.48 and 0.48 mA a cut for via1, via2 and via3, which have no RMS figure). The table below gives each exit at ff_cold, the worst corner. The port currents are the `pa` bench's figures at ff_cold in the run of section 2 (section 5.1). The capacitance-only extraction has no strap resistance, so the share of a port current that each strap carries is a hand calculation from the straps' sheet resistance, with the switch's source current taken as the drain port's mean (17.8 mA) and the `vss` port's RMS (30.6 mA). The source's two ends are given 70% and 50% of it, more than their resistances give, so that the split's uncertainty is covered. The gate bar (5.0 mA and 13.5 mA) and the last stage's supply strap and output drops (27.1 mA and 2.1 mA RMS) carry currents that never reach a port, and those are the second revision's, measured with 0 V sources inside a copy of its extracted core at ff_cold.
+
+| Exit | Layer | Drawn | Share | Average, mA | RMS, mA | Average / limit | RMS / limit |
+|---|---|---|---|---|---|---|---|
+| Source strap over the west end fingers | metal2 | 1.6 um | 21% | 3.8 | 6.5 | 0.84 | 0.66 |
+| Source strap over the west end fingers | metal3 | 1.6 um | 51% | 9.1 | 15.6 | 0.84 | 0.66 |
+| Source strap over the east end fingers | metal2 | 1.6 um | 14% | 2.5 | 4.3 | 0.55 | 0.44 |
+| Source strap over the east end fingers | metal3 | 1.6 um | 36% | 6.4 | 11.0 | 0.59 | 0.46 |
+| West source exit to the vss rail | metal2 | 6 um | 70% | 12.5 | 21.4 | 0.74 | 0.59 |
+| West source exit to the vss rail | metal3 | 6 um | 70% | 12.5 | 21.4 | 0.31 | 0.24 |
+| West exit into the rail | via2 | 72 cuts | 70% | 12.5 |  | 0.36 |  |
+| East source exit beside the ring | via2 | 35 cuts | 50% | 8.9 |  | 0.53 |  |
+| East source strap to the vss plane | metal3 | 2.5 um | 50% | 8.9 | 15.3 | 0.52 | 0.41 |
+| vss rail, sheet to the west exit | metal3 | 2.9 um | 50% | 8.9 | 15.3 | 0.45 | 0.35 |
+| Drain strap over the fingers | metal3 | 1.6 um | 42% | 7.5 | 16.3 | 0.69 | 0.68 |
+| Drain strap over the fingers | metal4 | 1.6 um | 42% | 7.5 | 16.3 | 0.69 | 0.68 |
+| Drain exit, ring to pad | metal4 | 3.8 um | 74% | 13.2 | 28.7 | 0.51 | 0.51 |
+| Drain pad | metal4 | 3.8 um | 100% | 17.8 | 38.8 | 0.69 | 0.69 |
+| Drain pad | via2 | 54 cuts | 100% | 17.8 |  | 0.69 |  |
+| Drain pad | via3 | 54 cuts | 100% | 17.8 |  | 0.69 |  |
+| Upper gate bar | metal2 | 3.2 um | 100% | 5.0 | 13.5 | 0.56 | 0.69 |
+| Lower gate bar and links | metal2 | 2.05 um | 50% | 2.5 | 6.8 | 0.44 | 0.54 |
+| Last stage output drop, each of 13 | metal2 | 0.5 um | 100% | 0.5 | 2.1 | 0.36 | 0.69 |
+| Last stage supply strap, each | metal3 | 2.6 um | 100% | 6.3 | 27.1 | 0.36 | 0.70 |
+| nfet supply into the vss rail | via2 | 30 cuts | 100% | 6.3 |  | 0.44 |  |
+| pfet supply into the vdd island | via2 | 27 cuts | 100% | 6.3 |  | 0.49 |  |
+| vdd island | via3 | 36 cuts | 100% | 6.3 |  | 0.37 |  |
+| vdd trunk to the short-channel bank | metal4 | 2.6 um | 100% | 6.3 | 27.1 | 0.36 | 0.70 |
+
+Each port's project row (`drain_exit_*`, `vss_exit_*`, `vdd_exit_*` in `signoff/scpa.toml`) holds its mean and RMS current at every corner within what its narrowest exit carries for its share: 25.8 mA and 56.6 mA at `drain` (the metal4 pad), 28.4 mA and 46.0 mA at `vss` (the straps over the west end fingers, which carry 16% and 38% of the port's mean and 21% and 51% of its RMS) and 12.9 mA and 38.7 mA at `vdd` (the 27 via2 cuts of the pfet supply and the metal4 trunk). The highest ratio in the table is 0.84, on the source straps over the west end fingers. Those straps keep the 1.5 µm band over the fingers.
 
 ## 9. Power-down behaviour
 
@@ -302,16 +360,20 @@ With `pd` high the buffer's header and footer are cut, its input is held on a ca
 
 | Figure (bench) | Specification | Value |
 |---|---|---|
-| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.111 µA |
-| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.110 µA |
-| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −146 dBm and −143 dBm |
+| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.100 µA |
+| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.095 µA |
+| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −46.3 dBm and −43.3 dBm |
 | Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 40.4 nA |
 | Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.4 ns (ss_cold) |
-| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.18 mW (ff_cold) |
-| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.17 VDD (ff_cold) |
+| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.15 mW (ff_cold) |
+| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.12 VDD (ff_cold) |
 | Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9800 V (ff_cold), the supply itself |
 
 Enabled with no carrier, the buffer output idles above the driver's trip point, the input at which the switch gate rises through VDD/2 (90 mV at sf_cold and more elsewhere, `buffer_levels`), so the switch stays off until the carrier arrives. At the hot crossings at 1.98 V the margin is smaller (section 14). In power-down the buffer's rail is cut from `vdd` by a slow pfet switch and held a few millivolts below it by a keeper, and the low level of `pdb` is lifted a few millivolts above `vss`, so that the carrier residue takes no buffer gate beyond the 1.98 V supply.
+
+With an ideal `vss` and the second revision's drawing the output in power-down was −146 dBm. The carrier's return current from `rfin` now leaves through the ground lead, and the −46 dBm is taken to come from that bounce of `vss`, which the network's capacitors to `vss` pass to `rfout`. This path was not traced further.
+
+After a burst the `vddpa` lead rings near 620 MHz, and a hand estimate put enough of that ring on `vss` to restart the switch through the buffer's input. `pa_gated` with the ground lead showed no restart of the switch at ff_cold (7.15 mW idle) or at 1.98 V and 85 °C (9.16 mW in `signoff sim crossings/scpa_crossings.toml pa_gated --corner ff_hot`, against the 10 mW row), so the buffer and d1 share the IP's one `vss`.
 
 ## 10. Planted faults
 
@@ -320,11 +382,13 @@ The sign-off plants the faults below, each a patch under `tests/faults/` applied
 | Fault | Slip | Must fail |
 |---|---|---|
 | `buffer_feedback_to_pad` | the buffer's feedback resistor tied to the pad side of the coupling capacitor | `buffer_startup` |
-| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.116 VDD at tt) |
-| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.109 VDD at tt) |
+| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors), not caught (0.065 VDD at tt), listed in `signoff/pending` |
+| `pair_dots_reversed_model` | the same patch | `model_zvs` (model), not caught (0.060 VDD at tt), listed in `signoff/pending` |
+| `pair_dots_reversed_power` | the same patch | `pout_typical` (transistors, 8.48 dBm at tt) |
+| `pair_dots_reversed_model_power` | the same patch | `model_pout_typical` (model, 8.49 dBm at tt) |
 | `switch_drain_on_sources` (`signoff/scpa_core.toml`) | the switch's drain strap drawn on the source stripes in the layout script | LVS |
 
-Under the reversed dots the model gives 8.56 dBm against 8.57 dBm on the transistors at tt. Both rows catch the fault with a small margin, because the second revision's L2 is small against L1 (n = 1.18 becomes 0.82) and the tank carries most of the branch reactance.
+The second revision's L2 is small against L1 (n = 1.18 becomes 0.82 under the fault) and the tank carries most of the branch reactance, so the reversed dots moved the drain at switch-on only to 0.116 VDD on the transistors and 0.109 VDD on the model at tt. With the ground lead and the third revision's drawing they give 0.065 and 0.060 VDD, below the design's own 0.076, and the two switching rows no longer catch them. Both entries stay in as listed misses. The same patch costs about 2 dB of output power, 8.48 dBm on the transistors and 8.49 dBm on the model at tt against the 9 dBm row and the project row `model_pout_typical`, which catch it.
 
 ## 11. Design values
 
@@ -351,9 +415,9 @@ The network was then fitted on transients of the whole IP with the core extracte
 
 ## 12. Set-up and use
 
-The project needs ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, GNU make, Python 3 with `venv`, and the sign-off command `signoff`, which is installed on the design machines. The layout picture needs the `klayout` module of `$PYTHON_EXE`. The Python packages (NumPy, spicelib, Matplotlib and pytest) come from the package index into `.venv`.
+The project needs ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, GNU make, Python 3 with `venv`, and the sign-off command `signoff`, which is installed on the design machines. The layout picture needs a Python with the `klayout` module: `make layout-png` takes `$PYTHON_EXE` where it has one, or else the first such Python on the path, and says what to set where none has. The Python packages (NumPy, spicelib, Matplotlib and pytest) come from the package index into `.venv`.
 
-The first command runs the PA at typical, prints its figures, and writes the drain and gate plot to `doc/drain_gate_tt.png`. The second draws the core, runs the tests of the measurement code and of the class-E model, and then the sign-off of the drawn core and of the whole IP.
+The first command draws the core, runs the PA at typical with the core extracted, prints its figures, and writes the drain and gate plot to `doc/drain_gate_tt.png`. It fails when signoff's run fails, before the plot. The second draws the core, runs the tests of the measurement code and of the class-E model, and then the sign-off of the drawn core and of the whole IP.
 
 ```
 make pa
@@ -362,12 +426,15 @@ make test
 
 `signoff run signoff/scpa.toml` judges every row of the specification at every corner, and `signoff run signoff/scpa_core.toml` the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The records of section 6 are make targets outside CI, because each takes from 5 to 18 minutes on two threads (band 4.5 minutes, supply sweep 17 minutes and input sweep 18 minutes in their last runs, beside other runs). Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
+CI (`.ci/run`) runs both commands in this order on a fresh clone and prints `signoff/pending`.
+
+The records of sections 4 and 6 are make targets outside CI, because each takes from 5 to 18 minutes on two threads (band 4.5 minutes, supply sweep 17 minutes and input sweep 18 minutes in their last runs, beside other runs). Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
 
 ```
 make pin-sweep
 make supply-sweep
 make band
+make ground-lead
 ```
 
 ## 13. Verification
@@ -394,7 +461,7 @@ The tests under `tests/` cover the measurement code, the model (section 7) and t
 
 ## 14. Notes
 
-One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 47 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 46.6 s to 48.3 s at the five corners in the run of section 2), because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 6.7 s to 7.3 s of CPU time in Python (`model_cpu_s` in the same run), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
+One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 57 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 54.3 s to 59.5 s at the five corners in the run of section 2), because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 8.3 s to 9.9 s of CPU time in Python (`model_cpu_s` in the same run), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run, on the design as committed (about 16 minutes with six simulations at once, beside `make pin-sweep`), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.025 V) and the last-stage stress (up to 2.151 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.544·VDD against 0.5. The power-down gate voltage at 1.98 V and the drain efficiency at fs_hot, missed by the first revision, are met.
 
