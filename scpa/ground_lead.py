@@ -2,9 +2,7 @@
 # ground_lead.py : whole-IP figures against the ground lead
 # ============================================================================
 
-import argparse
 import json
-import os
 import re
 import resource
 import sys
@@ -13,7 +11,7 @@ from pathlib import Path
 
 from scpa.measure import MeasureError, pa_figures
 from scpa.pin_sweep import (CONFIG, JOBS, RecordError, conditions, corner_sentence, entry, failures, netlist_views,
-                            views)
+                            record_main, views)
 from scpa.raw import RawError, Waveforms
 from scpa.spice import Setting, SpiceError, deck, pa_body, run
 
@@ -235,25 +233,7 @@ def write(corners, records=RECORDS, table_path=TABLE):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m scpa.ground_lead")
-    parser.add_argument("step", choices=("sweep", "table"),
-                        help="sweep runs one corner under signoff sim; table writes the document")
-    parser.add_argument("corners", nargs="*", help="corners of the document, in its order")
-    options = parser.parse_args(argv)
-    try:
-        if options.step == "sweep":
-            failed = report(sweep(os.environ))
-        else:
-            if not options.corners:
-                parser.error("table needs its corners")
-            failed = write(options.corners)
-            print(f"table in {TABLE}")
-            for failure in failed:
-                print(f"failed: {failure}", file=sys.stderr)
-    except (RecordError, SpiceError) as error:
-        sys.exit(f"ground lead: {error}")
-    if failed:
-        sys.exit(f"ground lead: {len(failed)} of the points failed")
+    record_main(argv, "python3 -m scpa.ground_lead", "ground lead", sweep, report, write, f"table in {TABLE}")
 
 
 if __name__ == "__main__":

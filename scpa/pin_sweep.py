@@ -229,26 +229,33 @@ def write(corners, records=RECORDS, table_path=TABLE, plot_path=PLOT):
 # Entry points
 # ----------------------------------------------------------------------------
 
-def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m scpa.pin_sweep")
+def record_main(argv, prog, title, sweep_step, report_step, write_step, written):
+    """The two steps of a record: sweep one corner under signoff sim, or
+    write the document from the corners' records."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("step", choices=("sweep", "table"),
-                        help="sweep runs one corner under signoff sim; table writes the table and plot")
-    parser.add_argument("corners", nargs="*", help="corners of the table, in its column order")
+                        help="sweep runs one corner under signoff sim; table writes the document")
+    parser.add_argument("corners", nargs="*", help="corners of the document, in its column order")
     options = parser.parse_args(argv)
     try:
         if options.step == "sweep":
-            failed = report(sweep(os.environ))
+            failed = report_step(sweep_step(os.environ))
         else:
             if not options.corners:
                 parser.error("table needs its corners")
-            failed = write(options.corners)
-            print(f"table in {TABLE}, plot in {PLOT}")
+            failed = write_step(options.corners)
+            print(written)
             for failure in failed:
                 print(f"failed: {failure}", file=sys.stderr)
     except (RecordError, SpiceError) as error:
-        sys.exit(f"pin sweep: {error}")
+        sys.exit(f"{title}: {error}")
     if failed:
-        sys.exit(f"pin sweep: {len(failed)} of the points failed")
+        sys.exit(f"{title}: {len(failed)} of the points failed")
+
+
+def main(argv):
+    record_main(argv, "python3 -m scpa.pin_sweep", "pin sweep", sweep, report, write,
+                f"table in {TABLE}, plot in {PLOT}")
 
 
 if __name__ == "__main__":
