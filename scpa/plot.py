@@ -20,8 +20,9 @@ CYCLES = 3
 def plot(raw_path, png_path, vdd, title):
     waves = Waveforms(raw_path)
     time = waves.time
-    drain = waves[NODES["drain"]]
-    gate = waves[NODES["gate"]]
+    ground = waves[NODES["vss"]]
+    drain = waves[NODES["drain"]] - ground
+    gate = waves[NODES["gate"]] - ground
     _, disable = enabled_interval(time, waves[NODES["pd"]], vdd)
 
     # last whole cycles before pd rises
@@ -37,7 +38,7 @@ def plot(raw_path, png_path, vdd, title):
         axis.axvline(1e12 * (instant - time[span][0]), color="grey", linewidth=0.6, linestyle=":")
     axis.axhline(0, color="black", linewidth=0.5)
     axis.set_xlabel("time (ps)")
-    axis.set_ylabel("voltage (V)")
+    axis.set_ylabel("voltage against vss (V)")
     axis.set_title(title, fontsize=9)
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(alpha=0.3)

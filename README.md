@@ -233,7 +233,7 @@ The plan's aims for the third revision are not rows of the specification. Those 
 
 ### 6.1 Drain and gate waveform
 
-The drain and gate at tt in steady state are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt, with the core extracted.
+The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.55 V, below the 4.78 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to about 0.8 V before the channel takes over.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
