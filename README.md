@@ -463,7 +463,7 @@ The tests under `tests/` cover the measurement code, the model (section 7) and t
 
 One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 57 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 54.3 s to 59.5 s at the five corners in the run of section 2), because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 8.3 s to 9.9 s of CPU time in Python (`model_cpu_s` in the same run), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
 
-The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run, on the design as committed (about 16 minutes with six simulations at once, beside `make pin-sweep`), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.025 V) and the last-stage stress (up to 2.151 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.544·VDD against 0.5. The power-down gate voltage at 1.98 V and the drain efficiency at fs_hot, missed by the first revision, are met.
+The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run, on the design as committed with the ground lead (about 22 minutes with six simulations at once, beside `make ground-lead`), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.032 V) and the last-stage stress (up to 2.151 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.588·VDD against 0.5 (0.544·VDD in the second revision). The current at every core port holds its row at every crossing. The power-down gate voltage at 1.98 V and the drain efficiency at fs_hot, missed by the first revision, are met.
 
 `.ci/run` in a fresh clone of the design as committed, with an empty HOME, took 7 min 43 s of wall time on 8 cores and exited 0. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 27 of 29 spec items met, the three faults caught, and the two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) in `signoff/pending`. The 139 tests passed.
 
