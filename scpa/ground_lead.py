@@ -4,16 +4,12 @@
 
 import json
 import re
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from scpa.measure import MeasureError, pa_figures
-from scpa.pin_sweep import (CONFIG, JOBS, RecordError, conditions, corner_sentence, entry, failures, netlist_views,
-                            record_main, views)
-from scpa.raw import RawError, Waveforms
-from scpa.spice import Setting, SpiceError, deck, pa_body, run
+from scpa.pin_sweep import (CONFIG, RecordError, conditions, corner_sentence, entry, failures, netlist_views,
+                            record_main, report_points, simulated, timed, views)
+from scpa.spice import Setting, pa_body
 
 BENCH    = "ground_lead"
 LEAD_NH  = (0.05, 0.1, 0.2, 0.3)
@@ -87,23 +83,9 @@ def with_lead(text, lead_nh):
 # One corner through signoff
 # ----------------------------------------------------------------------------
 
-def measured(lead_nh, raw, vdd):
-    point = {"lead_nh": lead_nh}
-    try:
-        figures = pa_figures(Waveforms(raw), vdd)
-    except (MeasureError, RawError) as error:
-        return {**point, "status": "failed", "reason": str(error)}
-    return {**point, "status": "measured", **{name: float(figures[name]) for name in FIGURES}}
-
-
 def simulate(setting, lead_nh, package):
-    folder = package.parent
     title = f"pa with a {lead_nh:g} nH ground lead, corner {setting.corner}"
-    try:
-        run(deck(title, setting, pa_body(package=package)), "pa", folder)
-    except SpiceError as error:
-        return {"lead_nh": lead_nh, "status": "failed", "reason": str(error)}
-    return measured(lead_nh, folder / "pa.raw", setting.vdd)
+    return simulated({"lead_nh": lead_nh}, setting, title, pa_body(package=package), package.parent, FIGURES)
 
 
 def sweep(environ, records=RECORDS, package=PACKAGE):
@@ -119,11 +101,7 @@ def sweep(environ, records=RECORDS, package=PACKAGE):
         path.write_text(with_lead(text, lead_nh))
         packages.append(path)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        points = list(pool.map(lambda lead_nh, path: simulate(setting, lead_nh, path), LEAD_NH, packages))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    points, cpu_s = timed(lambda point: simulate(setting, *point), list(zip(LEAD_NH, packages)))
 
     record = {"record": BENCH, "corner": setting.corner, "conditions": conditions(environ), "cells": cells,
               "command": f"signoff sim {CONFIG} {BENCH} --corner {setting.corner}", "folder": str(setting.folder),
@@ -134,14 +112,7 @@ def sweep(environ, records=RECORDS, package=PACKAGE):
 
 
 def report(record):
-    for point in record["points"]:
-        name = label(point["lead_nh"])
-        if point["status"] == "measured":
-            print("  ".join(f"{figure}_{name} = {point[figure]:.6g}" for figure in FIGURES))
-        else:
-            print(f"lead {point['lead_nh']:g} nH failed: {point['reason']}", file=sys.stderr)
-    print(f"cpu_s_per_run = {record['cpu_s_per_run']:.4g}")
-    return [point for point in record["points"] if point["status"] != "measured"]
+    return report_points(record, "lead_nh", FIGURES, label, lambda lead_nh: f"lead {lead_nh:g} nH")
 
 
 # ----------------------------------------------------------------------------

@@ -53,24 +53,41 @@ def netlist_views(path):
     return views
 
 
-def measured(pin_dbm, raw, vdd):
-    """The point's figures, or its failure with the reason."""
-    point = {"pin_dbm": pin_dbm}
+def point_figures(point, raw, vdd, figures=FIGURES):
+    """The point with its figures, or with its failure and the reason."""
     try:
-        figures = pa_figures(Waveforms(raw), vdd)
+        measured_figures = pa_figures(Waveforms(raw), vdd)
     except (MeasureError, RawError) as error:
         return {**point, "status": "failed", "reason": str(error)}
-    return {**point, "status": "measured", **{name: float(figures[name]) for name in FIGURES}}
+    return {**point, "status": "measured", **{name: float(measured_figures[name]) for name in figures}}
+
+
+def simulated(point, setting, title, body, folder, figures=FIGURES):
+    """One pa run of the point in its own folder, then its figures."""
+    try:
+        run(deck(title, setting, body), "pa", folder)
+    except SpiceError as error:
+        return {**point, "status": "failed", "reason": str(error)}
+    return point_figures(point, Path(folder) / "pa.raw", setting.vdd, figures)
+
+
+def timed(work, items):
+    """The points of work over items, JOBS at once, and the CPU time of their runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        points = list(pool.map(work, items))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return points, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def measured(pin_dbm, raw, vdd):
+    return point_figures({"pin_dbm": pin_dbm}, raw, vdd)
 
 
 def simulate(setting, pin_dbm):
-    folder = setting.folder / f"pin_{label(pin_dbm)}"
     title = f"pa at {pin_dbm} dBm available input power, corner {setting.corner}"
-    try:
-        run(deck(title, setting, pa_body(pin_dbm=pin_dbm)), "pa", folder)
-    except SpiceError as error:
-        return {"pin_dbm": pin_dbm, "status": "failed", "reason": str(error)}
-    return measured(pin_dbm, folder / "pa.raw", setting.vdd)
+    return simulated({"pin_dbm": pin_dbm}, setting, title, pa_body(pin_dbm=pin_dbm),
+                     setting.folder / f"pin_{label(pin_dbm)}")
 
 
 def conditions(environ):
@@ -83,11 +100,7 @@ def sweep(environ, records=RECORDS):
     setting = Setting(environ)
     views = netlist_views(setting.netlist)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        points = list(pool.map(lambda pin_dbm: simulate(setting, pin_dbm), PIN_DBM))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    points, cpu_s = timed(lambda pin_dbm: simulate(setting, pin_dbm), PIN_DBM)
 
     record = {"corner": setting.corner, "conditions": conditions(environ), "cells": views,
               "command": f"signoff sim {CONFIG} {BENCH} --corner {setting.corner}",
@@ -97,15 +110,20 @@ def sweep(environ, records=RECORDS):
     return record
 
 
-def report(record):
+def report_points(record, key, figures, name, describe):
+    """Each measured point's figures under its name, each failure on stderr,
+    and the points that failed."""
     for point in record["points"]:
-        name = label(point["pin_dbm"])
         if point["status"] == "measured":
-            print("  ".join(f"{figure}_{name} = {point[figure]:.6g}" for figure in FIGURES))
+            print("  ".join(f"{figure}_{name(point[key])} = {point[figure]:.6g}" for figure in figures))
         else:
-            print(f"pin {point['pin_dbm']} dBm failed: {point['reason']}", file=sys.stderr)
+            print(f"{describe(point[key])} failed: {point['reason']}", file=sys.stderr)
     print(f"cpu_s_per_run = {record['cpu_s_per_run']:.4g}")
     return [point for point in record["points"] if point["status"] != "measured"]
+
+
+def report(record):
+    return report_points(record, "pin_dbm", FIGURES, label, lambda pin_dbm: f"pin {pin_dbm} dBm")
 
 
 # ----------------------------------------------------------------------------
