@@ -465,6 +465,6 @@ One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 57 s of CPU time in ng
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run, on the design as committed with the ground lead (about 22 minutes with six simulations at once, beside `make ground-lead`), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.032 V) and the last-stage stress (up to 2.151 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.588·VDD against 0.5 (0.544·VDD in the second revision). The current at every core port holds its row at every crossing. The power-down gate voltage at 1.98 V and the drain efficiency at fs_hot, missed by the first revision, are met.
 
-`.ci/run` in a fresh clone of the design as committed, with an empty HOME and `CI=true`, took 11 min 17 s of wall time on 8 cores and exited 0. It ran `make pa` first, which drew the core, ran the PA at tt and wrote its plot, and then the test command. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 34 of 36 spec items met and 3 of the 5 faults caught. The two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) and the two reversed-dots entries that the switching rows no longer catch are in `signoff/pending`. The 167 tests passed. The figures of sections 2, 5, 7 and 9 are those of this run.
+`.ci/run` in a fresh clone of the design as committed, with an empty HOME and `CI=true`, took 11 min 9 s of wall time on 8 cores and exited 0. It ran `make pa` first, which drew the core, ran the PA at tt and wrote its plot, and then the test command. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 34 of 36 spec items met and 3 of the 5 faults caught. The two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) and the two reversed-dots entries that the switching rows no longer catch are in `signoff/pending`. The 167 tests passed. The figures of sections 2, 5, 7 and 9 are those of this run.
 
 The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The reviews of the plan, of the first circuit and of the first two revisions are in `doc/design_review.rst`.
