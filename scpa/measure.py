@@ -144,19 +144,37 @@ def port_current(time, current, start, cycles, name, f0=F0):
     return mean, np.sqrt(np.mean(samples ** 2))
 
 
-def rise_time(time, gate, start, stop, vdd):
-    """Mean 10 to 90% rise of the gate over the rising edges inside the window."""
+def rising_edges(time, gate, start, stop, vdd):
+    """Each rise of the gate from 10% to 90% of VDD that starts inside the
+    window, as the pair of instants."""
     lows = crossings(time, gate, 0.1 * vdd, rising=True)
     highs = crossings(time, gate, 0.9 * vdd, rising=True)
     lows = lows[(lows >= start) & (lows < stop)]
-    rises = []
+    edges = []
     for low in lows:
         later = highs[highs > low]
         if len(later):
-            rises.append(later[0] - low)
-    if not rises:
+            edges.append((low, later[0]))
+    if not edges:
         raise MeasureError("the switch gate never rises through 90% of VDD in the measured window")
-    return float(np.mean(rises))
+    return edges
+
+
+def rise_time(time, gate, start, stop, vdd):
+    """Mean 10 to 90% rise of the gate over the rising edges inside the window."""
+    return float(np.mean([high - low for low, high in rising_edges(time, gate, start, stop, vdd)]))
+
+
+def turn_on_peak(time, gate, drain, start, stop, vdd):
+    """Largest drain voltage while the gate rises from 10% to 90% of VDD,
+    the worst over the rising edges inside the window. The samples between
+    the two instants count, and the drain interpolated at each of them."""
+    worst = -np.inf
+    for low, high in rising_edges(time, gate, start, stop, vdd):
+        inside = drain[(time > low) & (time < high)]
+        ends = np.interp([low, high], time, drain)
+        worst = max(worst, np.max(np.concatenate([inside, ends])))
+    return worst
 
 
 def duty(time, gate, start, cycles, vdd, f0=F0):
@@ -241,11 +259,14 @@ def pa_figures(waves, vdd, vddpa=None, f0=F0, load=LOAD_OHM, nodes=NODES):
     shares["switch"] = 1 - drain_efficiency - sum(shares.values())
 
     von, slope = switching_instants(time, gate, drain, start, stop, vdd)
+    turn_on = turn_on_peak(time, gate, drain, start, stop, vdd)
     return {
         "pout_dbm": db(pout / 1e-3),
         "de_pct": 100 * drain_efficiency,
         "pae_pct": 100 * (pout - pin) / (p_vdd + p_vddpa),
         "ptotal_mw": 1e3 * (p_vdd + p_vddpa),
+        "vdd_mw": 1e3 * p_vdd,
+        "vddpa_mw": 1e3 * p_vddpa,
         "out_amplitude_v": amplitude[1],
         "phase_deg": carrier_phase(grid, out, f0),
         "vds_peak_ratio": peak / vddpa,
@@ -254,6 +275,7 @@ def pa_figures(waves, vdd, vddpa=None, f0=F0, load=LOAD_OHM, nodes=NODES):
         "h3_dbc": 20 * np.log10(amplitude[3] / amplitude[1]),
         "von_ratio": von / vddpa,
         "slope_ratio": slope / (2 * np.pi * f0 * vddpa),
+        "turn_on_peak_ratio": turn_on / vddpa,
         "vds_min_v": np.min(drain[span]),
         "gate_rise_ps": 1e12 * rise_time(time, gate, start, stop, vdd),
         "duty_pct": 100 * duty(time, gate, start, cycles, vdd, f0),

@@ -42,6 +42,8 @@ KNOBS = {
     "ct_um":       (0.50, 6.0, 20.0),
     "cm_um":       (0.50, 1.0, 12.0),
     "cs_um":       (2.00, 10.0, 30.0),
+    "lsn_um":      (12,   36,  240),
+    "lsp_um":      (10,   200, 480),
 }
 
 # the knobs that a search moves unless told otherwise, in the order tried
@@ -51,20 +53,25 @@ WINDINGS = {"l1": ("l1_nh", "r1", 13), "l2": ("l2_nh", "r2", 10), "ltk": ("ltk_n
             "lt": ("lt_nh", "rt", 13), "lm": ("lm_nh", "rm", 13)}
 MIMS = {"xcsh": "csh_um", "xctk": "ctk_um", "xcs": "cs_um", "xct": "ct_um", "xcm": "cm_um"}
 DRIVER = {"xc1n": "c1n_um", "xc2p": "c2p_um"}
+# last stage: knob, then the finger width that the drawn core keeps
+LAST_STAGE = {"xlsn": ("lsn_um", 6), "xlsp": ("lsp_um", 5)}
 
 # aims with margin over the specification's limits, and the scale of one unit of margin
 AIMS = [
     # figure, corners, aim, sense, scale
-    ("pout_dbm",       ("tt",),  10.5, +1, 1.0),
-    ("pout_dbm",       CORNERS,  7.0,  +1, 1.0),
-    ("de_pct",         ("tt",),  48.0, +1, 3.0),
-    ("de_pct",         CORNERS,  36.0, +1, 3.0),
-    ("von_ratio",      ("tt",),  0.08, -1, 0.1),
-    ("slope_ratio",    ("tt",),  0.40, -1, 0.2),
-    ("von_ratio",      CORNERS,  0.40, -1, 0.1),
-    ("h2_dbc",         CORNERS,  -35,  -1, 3.0),
-    ("vds_peak_ratio", CORNERS,  3.4,  -1, 0.3),
-    ("ptotal_mw",      ("tt",),  45.0, -1, 5.0),
+    ("pout_dbm",           ("tt",),  10.5, +1, 1.0),
+    ("pout_dbm",           CORNERS,  7.0,  +1, 1.0),
+    ("de_pct",             ("tt",),  48.0, +1, 3.0),
+    ("de_pct",             CORNERS,  38.0, +1, 3.0),
+    ("von_ratio",          ("tt",),  0.08, -1, 0.1),
+    ("slope_ratio",        ("tt",),  0.40, -1, 0.2),
+    ("von_ratio",          CORNERS,  0.45, -1, 0.1),
+    ("turn_on_peak_ratio", ("tt",),  0.35, -1, 0.1),
+    ("turn_on_peak_ratio", CORNERS,  0.65, -1, 0.1),
+    ("h2_dbc",             CORNERS,  -45,  -1, 3.0),
+    ("vds_peak_ratio",     CORNERS,  3.8,  -1, 0.3),
+    ("vdd_mw",             ("tt",),  24.0, -1, 2.0),
+    ("pae_pct",            ("tt",),  24.0, +1, 2.0),
 ]
 
 
@@ -130,6 +137,15 @@ def apply(values, root):
         text = replace_line(text, instance, sized(width, max(1, round(width / 4)), 0.29, 3))
     driver.write_text(text)
 
+    # the last stage, in whole fingers of the drawn core's width
+    stage = {knob: (finger, max(1, round(values[knob] / finger))) for knob, finger in LAST_STAGE.values() if knob in values}
+    text = core.read_text()
+    for instance, (knob, _) in LAST_STAGE.items():
+        if knob in stage:
+            finger, count = stage[knob]
+            text = replace_line(text, instance, sized(finger * count, count, 0.29, 3))
+    core.write_text(text)
+
     script = root / "layout/scpa_core.tcl"
     if script.exists():
         text = script.read_text()
@@ -138,6 +154,11 @@ def apply(values, root):
             text = re.sub(rf"^(set mim\({instance}\)\s+{{)\S+\s+\S+", rf"\g<1>{side}  {side}", text, flags=re.MULTILINE)
         text = re.sub(r"^(set mos\(xsw\)\s+{\S+\s+)\S+(\s+\S+\s+)\S+",
                       rf"\g<1>{fingers * 10}\g<2>{fingers}", text, flags=re.MULTILINE)
+        for instance, (knob, _) in LAST_STAGE.items():
+            if knob in stage:
+                finger, count = stage[knob]
+                text = re.sub(rf"^(set mos\({instance}\)\s+{{\S+\s+)\S+(\s+\S+\s+)\S+",
+                              rf"\g<1>{finger * count}\g<2>{count}", text, flags=re.MULTILINE)
         script.write_text(text)
 
 
@@ -282,7 +303,8 @@ def grid(source, jobs, corners, axes):
             for corner in corners:
                 figures = (results or {}).get(corner) or {}
                 print(f"      {corner}: " + ", ".join(f"{key} {figures.get(key, float('nan')):.4g}"
-                                                    for key in ("pout_dbm", "de_pct", "von_ratio", "h2_dbc")), flush=True)
+                                                    for key in ("pout_dbm", "de_pct", "pae_pct", "vdd_mw", "von_ratio",
+                                                                "slope_ratio", "turn_on_peak_ratio", "h2_dbc")), flush=True)
             if trial_score > best_score:
                 best, best_values, best_score = results, point, trial_score
     return best_values, best, best_score
@@ -302,6 +324,8 @@ def read_values(source):
     driver = (source / "cells/scpa_driver.spice").read_text()
     for instance, knob in DRIVER.items():
         values[knob] = float(re.search(rf"^{instance}\s.*\bw=(\S+)", driver, re.MULTILINE).group(1))
+    for instance, (knob, _) in LAST_STAGE.items():
+        values[knob] = float(re.search(rf"^{instance}\s.*\bw=(\S+)", core, re.MULTILINE).group(1))
 
     # tank resonance from the tank inductor and the MIM's side
     side = values.pop("ctk_um")
@@ -318,7 +342,8 @@ def report(values, best, best_score, corners, path):
              "The values found are listed below.", "", "| Knob | Value |", "|---|---|"]
     lines += [f"| `{name}` | {value:.4g} |" for name, value in values.items()]
     lines += ["", f"The worst margin over the aims is {best_score:.3f} units. The figures at each corner are below.", ""]
-    names = ["pout_dbm", "de_pct", "von_ratio", "slope_ratio", "h2_dbc", "vds_peak_ratio", "ptotal_mw", "loss_switch_pct"]
+    names = ["pout_dbm", "de_pct", "pae_pct", "von_ratio", "slope_ratio", "turn_on_peak_ratio", "h2_dbc",
+             "vds_peak_ratio", "vdd_mw", "ptotal_mw", "loss_switch_pct"]
     lines += ["| Corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for corner in corners:
         figures = best.get(corner) or {}

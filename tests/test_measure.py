@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
 from scpa.measure import MeasureError, Unsettled, pa_figures
 from scpa.raw import RawError, Waveforms
-from synthetic import F0, VDD, case, write_raw
+from synthetic import F0, GATE_RISE, VDD, case, drain_shape, write_raw
 
 
 def figures(tmp_path, name="run.raw", vddpa=None, **options):
@@ -38,6 +38,8 @@ def test_efficiencies_and_supply(tmp_path):
     result = figures(tmp_path)
     assert result["de_pct"] == pytest.approx(100 * 10 / 18, abs=0.3)
     assert result["ptotal_mw"] == pytest.approx(21.6, abs=0.05)
+    assert result["vdd_mw"] == pytest.approx(3.6, abs=0.01)
+    assert result["vddpa_mw"] == pytest.approx(18.0, abs=0.05)
     assert result["pae_pct"] == pytest.approx(100 * (10 - 1.8) / 21.6, abs=0.3)
 
 
@@ -61,6 +63,38 @@ def test_switching_figures(tmp_path):
     reversed_slope = figures(tmp_path, "falling.raw", von=0.08, slope=-0.3)
     assert reversed_slope["von_ratio"] == pytest.approx(0.08, abs=0.005)
     assert reversed_slope["slope_ratio"] == pytest.approx(0.3, abs=0.03)
+
+
+def drain_at(delay, von=0.05, slope=0.2, peak=3.6):
+    """The synthetic drain's base, in vddpa units, delay seconds after the gate's 10% point."""
+    return drain_shape(2 * np.pi * F0 * delay, von, slope, peak)
+
+
+def test_turn_on_peak_is_the_drain_at_the_gate_top(tmp_path):
+    # The base drain rises all through the gate's rise, so its largest value
+    # is at the 90% point, 80 ps after the 10% point.
+    result = figures(tmp_path, samples=512)
+    assert result["turn_on_peak_ratio"] == pytest.approx(drain_at(0.8 * GATE_RISE), abs=0.005)
+
+
+def test_turn_on_peak_sees_a_known_bump(tmp_path):
+    # 1.5 x VDD, 30 ps after the 10% point, on a vss 0.2 V above the board
+    result = figures(tmp_path, samples=512, bumps=((30e-12, 1.5),), vss_offset=0.2)
+    assert result["turn_on_peak_ratio"] == pytest.approx(drain_at(30e-12) + 1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("heights", [(1.2, 1.8), (1.8, 1.2)])
+def test_turn_on_peak_takes_the_larger_of_two_bumps(tmp_path, heights):
+    delays = (20e-12, 55e-12)
+    result = figures(tmp_path, samples=512, bumps=tuple(zip(delays, heights)))
+    expected = max(drain_at(delay) + height for delay, height in zip(delays, heights))
+    assert result["turn_on_peak_ratio"] == pytest.approx(expected, abs=0.01)
+
+
+def test_turn_on_peak_ignores_bumps_outside_the_rise(tmp_path):
+    # one 40 ps before the next 10% point and one 30 ps after the 90% point
+    result = figures(tmp_path, samples=512, bumps=((1 / F0 - 40e-12, 2.0), (110e-12, 1.0)))
+    assert result["turn_on_peak_ratio"] == pytest.approx(drain_at(0.8 * GATE_RISE), abs=0.005)
 
 
 def test_drain_peak(tmp_path):

@@ -13,6 +13,7 @@ CYCLES = 34
 ENABLE_CYCLE = 0.5
 DISABLE_CYCLE = 33.0
 GATE_RISE = 100e-12
+BUMP_WIDTH = 8e-12
 BRANCH_LOSSES_MW = {"r1": 1.5, "r2": 0.1, "rtk": 0.3, "rt": 0.4, "rm": 0.8}
 PORTS_MA = {"drain": (15.0, 30.0), "vdd": (6.0, 8.0), "vss": (20.0, 24.0)}
 PORT_TRACES = {"drain": ("i(v.xpa.vdrain)", 1), "vdd": ("i(v.xpa.vcvdd)", 1), "vss": ("i(v.xpa.vcvss)", -1)}
@@ -35,11 +36,18 @@ def write_raw(path, traces, title="synthetic PA waveforms, written by tests/case
         stream.write(data.tobytes())
 
 
+def drain_shape(theta, von, slope, peak):
+    """The drain in vddpa units against theta, zero where the gate rises through 10% of VDD."""
+    rise = peak - von
+    height = (rise ** 2 - slope ** 2) / rise
+    return von + slope * np.sin(theta) + height / 2 * (1 - np.cos(theta))
+
+
 def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0,
          envelope_decay=0.0, vddpa=VDD, von=0.05, slope=0.2, peak=3.6, vddpa_ma=10.0, vdd_ma=2.0,
          input_mw=1.8, spike=None, worst_cycle=None, ripple_mv=20.0, rail_spike=None,
          gate_spike=None, losses_mw=BRANCH_LOSSES_MW, disable_cycle=DISABLE_CYCLE, duty=0.5, drop=(),
-         vss_offset=0.0, vss_mv=0.0, ports_ma=PORTS_MA):
+         vss_offset=0.0, vss_mv=0.0, ports_ma=PORTS_MA, samples=SAMPLES_PER_CYCLE, bumps=()):
     """Traces of one run, with the figures that they must give.
 
     The output fundamental is amplitude sin(2 pi F0 (t - out_delay) + phase_deg).
@@ -50,10 +58,13 @@ def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0
     The IP's vss sits vss_offset above the board with a ripple of vss_mv peak to
     peak, and the drain, gate and rail ride on it. Each core port current is
     mean + peak sin(2 pi F0 t) with (mean, peak) from ports_ma, so its RMS is
-    sqrt(mean^2 + peak^2/2).
+    sqrt(mean^2 + peak^2/2). Each of bumps, (delay, height), adds to the drain in
+    every cycle a Gaussian of height vddpa units and 1/e half-width BUMP_WIDTH,
+    centred delay seconds after the gate's 10% point, for a delay from 0 to
+    just under one period. samples sets the points a cycle.
     """
     omega = 2 * np.pi * F0
-    time = np.arange(CYCLES * SAMPLES_PER_CYCLE + 1) / (SAMPLES_PER_CYCLE * F0)
+    time = np.arange(CYCLES * samples + 1) / (samples * F0)
     cycle = time * F0
     enabled = (cycle >= ENABLE_CYCLE) & (cycle < disable_cycle)
 
@@ -77,20 +88,20 @@ def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0
     gate = np.where(enabled, gate, 0.0)
     if gate_spike is not None:
         at_cycle, level = gate_spike
-        gate = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, level, gate)
+        gate = np.where(np.abs(cycle - at_cycle) < 0.5 / samples, level, gate)
     crossing = (np.floor(cycle - 0.25) + 0.25) / F0 + 0.1 * GATE_RISE
     theta = omega * (time - crossing)
     drain_von = np.full_like(time, von)
     if worst_cycle is not None:
         index, value = worst_cycle
         drain_von = np.where(np.floor(cycle - 0.25) == index, value, drain_von)
-    rise = peak - von
-    height = (rise ** 2 - slope ** 2) / rise
-    drain = vddpa * (drain_von + slope * np.sin(theta) + height / 2 * (1 - np.cos(theta)))
+    drain = vddpa * drain_shape(theta, drain_von, slope, peak)
+    for delay, bump in bumps:
+        drain = drain + vddpa * bump * np.exp(-((time - crossing - delay) / BUMP_WIDTH) ** 2)
     drain = np.where(enabled, drain, 0.0)
     if spike is not None:
         at_cycle, level = spike
-        drain = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, vddpa * level, drain)
+        drain = np.where(np.abs(cycle - at_cycle) < 0.5 / samples, vddpa * level, drain)
 
     # IP ground behind its lead, under the drain, gate and rail
     ground = vss_offset + vss_mv * 1e-3 / 2 * np.sin(omega * time + 1.1)
@@ -110,7 +121,7 @@ def case(amplitude=1.0, phase_deg=0.0, out_delay=0.0, h2_dbc=-30.0, h3_dbc=-40.0
     rail = VDD + ripple_mv * 1e-3 / 2 * np.sin(omega * time + 0.4)
     if rail_spike is not None:
         at_cycle, level = rail_spike
-        rail = np.where(np.abs(cycle - at_cycle) < 0.5 / SAMPLES_PER_CYCLE, level, rail)
+        rail = np.where(np.abs(cycle - at_cycle) < 0.5 / samples, level, rail)
     traces["v(vdd)"] = rail + ground
     traces["v(vss)"] = ground
 
