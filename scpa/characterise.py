@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from scpa import spice
-from scpa.measure import WINDOW_CYCLES, enabled_interval, pa_figures, steady_windows
-from scpa.model import F0, Gate, ModelError, Network, Switch, expand, flatten
+from scpa.measure import NODES, WINDOW_CYCLES, enabled_interval, pa_figures, steady_windows
+from scpa.model import F0, Gate, ModelError, Network, Switch, channel_loss_split, expand, flatten
 from scpa.raw import Waveforms
 
 PACKAGE = Path("benches/package.spice")
@@ -216,18 +216,31 @@ def pa_run(setting, folder, vddpa=None, pin_dbm=None, f0=None):
     return waves, figures
 
 
-def gate_waveform(waves, vdd, f0=F0, count=GATE_SAMPLES):
-    """The switch gate against the IP's vss over the last steady window,
-    folded on absolute time into one period."""
+def folded(waves, vdd, node, f0=F0, count=GATE_SAMPLES):
+    """One node against the IP's vss over the last steady window, folded on
+    absolute time into cycles of one period each."""
     time = waves.time
-    enable, disable = enabled_interval(time, waves["v(pd)"], vdd)
-    start = steady_windows(time, waves["v(rfout)"], enable, disable, f0)[-1]
+    enable, disable = enabled_interval(time, waves[NODES["pd"]], vdd)
+    start = steady_windows(time, waves[NODES["out"]], enable, disable, f0)[-1]
     first = math.ceil(start * f0) / f0
     cycles = WINDOW_CYCLES - 1
     grid_times = first + np.arange(cycles * count) / (count * f0)
-    gate = waves["v(xpa.gate)"] - waves["v(vss)"]
-    samples = np.interp(grid_times, time, gate).reshape(cycles, count)
-    return Gate(samples.mean(axis=0), f0)
+    values = waves[NODES[node]] - waves[NODES["vss"]]
+    return np.interp(grid_times, time, values).reshape(cycles, count)
+
+
+def gate_waveform(waves, vdd, f0=F0, count=GATE_SAMPLES):
+    """The switch gate over one period, the mean of the folded cycles."""
+    return Gate(folded(waves, vdd, "gate", f0, count).mean(axis=0), f0)
+
+
+def pa_loss_split(waves, switch, vdd, f0=F0):
+    """Channel loss of the transistor run by the gate's phase, from the
+    characterised channel current along its gate and drain, the mean over
+    the folded cycles."""
+    gates, drains = folded(waves, vdd, "gate", f0), folded(waves, vdd, "drain", f0)
+    splits = [channel_loss_split(switch, gate, drain, vdd) for gate, drain in zip(gates, drains)]
+    return {name: float(np.mean([split[name] for split in splits])) for name in splits[0]}
 
 
 # ----------------------------------------------------------------------------

@@ -314,6 +314,29 @@ class Switch:
         return charge, capacitance
 
 
+def channel_loss_split(switch, gate, drain, vdd):
+    """Mean channel loss over one period of uniform samples, split by the gate:
+    turn-on while it rises from 10% to 90% of vdd, conduction until its last
+    fall through 90%, turn-off until it is below 10%, and off."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    rising = np.nonzero((gate < low) & (np.roll(gate, -1) >= low))[0]
+    if len(rising) != 1:
+        raise ModelError(f"the gate rises through {low:.3g} V {len(rising)} times a period, not once")
+    power = np.array([switch.channel(g, np.array([v]))[0][0] * v for g, v in zip(gate, drain)])
+
+    # one period from the rise, so that ringing across 90% stays conduction
+    order = (rising[0] + 1 + np.arange(len(gate))) % len(gate)
+    level = gate[order]
+    top = np.nonzero(level >= high)[0]
+    if len(top) == 0:
+        raise ModelError(f"the gate never reaches {high:.3g} V")
+    on = top[0]
+    off = on + np.argmax(level[on:] < low) if np.any(level[on:] < low) else len(level)
+    fall = top[top < off][-1] + 1
+    parts = {"turn_on": (0, on), "conduction": (on, fall), "turn_off": (fall, off), "off": (off, len(level))}
+    return {name: power[order[first:last]].sum() / len(gate) for name, (first, last) in parts.items()}
+
+
 def uniform(values, name):
     grid = np.asarray(values, float)
     steps = np.diff(grid)
@@ -718,17 +741,25 @@ class ClassE:
         # from the off side, since an ideal switch collapses the drain within a step
         slope = (drain[k] - drain[k - 1]) / self.h
         vddpa = net.supply_volts
+        split = channel_loss_split(self.switch, gate, drain, self.vdd)
+
+        # largest drain while the gate rises on to 90% of vdd
+        order = (k + 1 + np.arange(self.steps)) % self.steps
+        rise = order[: np.argmax(gate[order] >= 0.9 * self.vdd)]
+        turn_on = max(von, drain[rise].max()) if len(rise) else von
         return {
             "pout_dbm": 10 * math.log10(pout / 1e-3),
             "de_pct": 100 * pout / supply,
             "supply_mw": 1e3 * supply,
             "switch_loss_mw": 1e3 * np.mean((channel + charging) * drain),
             "channel_loss_mw": 1e3 * np.mean(channel * drain),
+            **{f"{name}_loss_mw": 1e3 * value for name, value in split.items()},
             "h2_dbc": 20 * math.log10(amplitude[1] / amplitude[0]),
             "h3_dbc": 20 * math.log10(amplitude[2] / amplitude[0]),
             "von_ratio": abs(von) / vddpa,
             "drain_on_v": von,
             "slope_ratio": abs(slope) / (2 * math.pi * self.f0 * vddpa),
+            "turn_on_peak_ratio": turn_on / vddpa,
             "vds_peak_ratio": drain.max() / vddpa,
             "vss_bounce_mv": 1e3 * np.ptp(ground),
             "out_amplitude_v": amplitude[0],

@@ -7,14 +7,15 @@ import time
 
 import numpy as np
 
-from scpa.characterise import (check_impedance, drain_impedance, gate_waveform, network_at_corner, pa_run,
-                               switch_at_corner)
+from scpa.characterise import (check_impedance, drain_impedance, gate_waveform, network_at_corner, pa_loss_split,
+                               pa_run, switch_at_corner)
 from scpa.measure import MeasureError
 from scpa.model import ClassE, ModelError
 from scpa.raw import RawError
 from scpa.spice import Setting, SpiceError
 
-COMPARED = ("pout_dbm", "de_pct", "von_ratio", "slope_ratio", "h2_dbc", "h3_dbc", "vds_peak_ratio", "vss_bounce_mv")
+SPLIT = ("turn_on", "conduction", "turn_off", "off")
+COMPARED = ("pout_dbm", "de_pct", "von_ratio", "slope_ratio", "turn_on_peak_ratio", "h2_dbc", "h3_dbc", "vds_peak_ratio", "vss_bounce_mv")
 
 
 def main():
@@ -29,6 +30,7 @@ def main():
         start = time.process_time()
         model = ClassE(network, switch, gate, setting.vdd).run()
         model_cpu = time.process_time() - start
+        pa_split = pa_loss_split(waves, switch, setting.vdd)
     except (ModelError, SpiceError, MeasureError, RawError) as error:
         sys.exit(f"model bench failed: {error}")
 
@@ -40,9 +42,11 @@ def main():
         "model_switch_loss_mw": model["switch_loss_mw"],
         "model_channel_loss_mw": model["channel_loss_mw"],
         "model_supply_mw": model["supply_mw"],
+        **{f"model_{name}_loss_mw": model[f"{name}_loss_mw"] for name in SPLIT},
         **{f"pa_{name}": transistors[name] for name in COMPARED},
         "pa_switch_loss_mw": supply_mw * transistors["loss_switch_pct"] / 100,
         "pa_supply_mw": supply_mw,
+        **{f"pa_{name}_loss_mw": 1e3 * pa_split[name] for name in SPLIT},
         "ron_ohm": switch.on_resistance(setting.vdd),
         "drain_cap_ff": 1e15 * switch.charge(0.0, np.array([setting.vdd]))[1][0],
         **{f"z{order}_error_pct": 100 * error for order, error in errors.items()},

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
 from classe_decks import LOAD_OHM, OMEGA, VDD, deck, grounded_deck, resonator
-from scpa.model import ClassE, Gate, ModelError, Network, Switch, expand, flatten, number
+from scpa.model import ClassE, Gate, ModelError, Network, Switch, channel_loss_split, expand, flatten, number
 
 STEPS = 512
 ON_OHM = LOAD_OHM / 1000
@@ -49,6 +49,7 @@ def test_raab_power_and_peak():
     assert power_factor(result) == pytest.approx(RAAB_POWER, rel=0.01)
     assert result["vds_peak_ratio"] == pytest.approx(RAAB_PEAK, rel=0.01)
     assert result["von_ratio"] < 0.02
+    assert result["turn_on_peak_ratio"] < 0.02
     assert result["de_pct"] > 99
 
 
@@ -195,6 +196,49 @@ def test_charge_follows_drain_and_gate():
     charge, _ = switch.charge(2.0, np.array([3.0]))
     reference, _ = switch.charge(0.0, np.array([0.0]))
     assert charge[0] - reference[0] == pytest.approx(300e-15 * 3.0 - 100e-15 * 2.0, rel=1e-9)
+
+
+def trapezoid(ring=0.0):
+    """1000 samples of a gate with 100-sample ramps, high from 200 to 600,
+    and a dip of ring volts at sample 400. The ramps sit half a sample off
+    the grid, so the 10% and 90% points fall between samples."""
+    index = np.arange(1000)
+    gate = VDD * np.clip(np.minimum((index - 99.5) / 100, 1 - (index - 599.5) / 100), 0, 1)
+    gate[400] -= ring
+    return gate
+
+
+def test_channel_loss_split_of_a_known_gate():
+    # 10 ohm at VDD and linear in the gate, so a sample at 1 V loses 0.1 gate / VDD W
+    switch = Switch.ideal(10.0, 1e12, 1e-15, VDD / 2)
+    split = channel_loss_split(switch, trapezoid(), np.ones(1000), VDD)
+    assert split["turn_on"] == pytest.approx(4.0e-3, rel=1e-6)
+    assert split["conduction"] == pytest.approx(41.9e-3, rel=1e-6)
+    assert split["turn_off"] == pytest.approx(4.0e-3, rel=1e-6)
+    assert split["off"] == pytest.approx(0.1e-3, rel=1e-6)
+
+
+def test_channel_loss_split_follows_the_drain_on_the_rise():
+    switch = Switch.ideal(10.0, 1e12, 1e-15, VDD / 2)
+    drain = np.ones(1000)
+    drain[110:190] = 2.0
+    split = channel_loss_split(switch, trapezoid(), drain, VDD)
+    # twice the drain on a resistive channel loses four times as much
+    assert split["turn_on"] == pytest.approx(16.0e-3, rel=1e-6)
+    assert split["turn_off"] == pytest.approx(4.0e-3, rel=1e-6)
+
+
+def test_channel_loss_split_keeps_a_ring_below_90_percent_in_conduction():
+    switch = Switch.ideal(10.0, 1e12, 1e-15, VDD / 2)
+    split = channel_loss_split(switch, trapezoid(ring=0.5), np.ones(1000), VDD)
+    assert split["conduction"] == pytest.approx(41.9e-3 - 0.1 * 0.5 / VDD / 1000, rel=1e-6)
+    assert split["turn_off"] == pytest.approx(4.0e-3, rel=1e-6)
+
+
+def test_channel_loss_split_refuses_a_gate_that_never_reaches_90_percent():
+    switch = Switch.ideal(10.0, 1e12, 1e-15, VDD / 2)
+    with pytest.raises(ModelError, match="never reaches"):
+        channel_loss_split(switch, 0.5 * trapezoid(), np.ones(1000), VDD)
 
 
 def test_uneven_channel_grid_is_refused():
