@@ -120,6 +120,36 @@ end
     return gates, np.array(drains), capacitance, trans[:, 1]
 
 
+def gate_charge(setting, folder, frequency=F0, step=0.05):
+    """Charge that the last stage puts on the switch gate node from vss to
+    vdd with the drain held at zero, as in a switch turned on and off at
+    zero voltage, from the gate node's AC capacitance along the gate."""
+    gates = grid(0.0, setting.vdd, step)
+    gate_list = " ".join(f"{volts:.4g}" for volts in gates)
+    omega = f"(2 * pi * {frequency:g})"
+    body = FORCED_CORE + f"""
+vg     gate   0  dc 0 ac 1
+vd     drain  0  dc 0
+
+.control
+set num_threads=1
+foreach gatev {gate_list}
+  alter vg dc = $gatev
+  ac lin 1 {frequency:g} {frequency:g}
+  let gate_c = -imag(i(vg)) / {omega}
+  echo gate_node_cap $gatev $&gate_c
+end
+.endc
+"""
+    log = spice.run(spice.deck("switch gate node capacitance against gate voltage", setting, body), "gate_node", folder)
+    rows = np.array(spice.echoed(log, "gate_node_cap"))
+    if rows.shape != (len(gates), 2):
+        raise ModelError(f"gate capacitance sweep gave {len(rows)} of {len(gates)} points")
+    if np.any(rows[:, 1] <= 0):
+        raise ModelError("gate capacitance sweep gave a negative capacitance: a current sign is reversed")
+    return float(np.sum(step * (rows[1:, 1] + rows[:-1, 1]) / 2))
+
+
 # ----------------------------------------------------------------------------
 # Passives and the network's drain impedance
 # ----------------------------------------------------------------------------

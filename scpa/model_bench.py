@@ -7,10 +7,10 @@ import time
 
 import numpy as np
 
-from scpa.characterise import (check_impedance, drain_impedance, gate_waveform, network_at_corner, pa_loss_split,
-                               pa_run, switch_at_corner)
+from scpa.characterise import (check_impedance, drain_impedance, gate_charge, gate_waveform, network_at_corner,
+                               pa_loss_split, pa_run, switch_at_corner)
 from scpa.measure import MeasureError
-from scpa.model import ClassE, ModelError
+from scpa.model import F0, ClassE, ModelError
 from scpa.raw import RawError
 from scpa.spice import Setting, SpiceError
 
@@ -24,6 +24,7 @@ def main():
         folder = setting.folder
         network = network_at_corner(setting, folder)
         switch = switch_at_corner(setting, folder)
+        charge = gate_charge(setting, folder)
         errors = check_impedance(network, switch, drain_impedance(setting, folder))
         waves, transistors = pa_run(setting, folder)
         gate = gate_waveform(waves, setting.vdd)
@@ -48,6 +49,8 @@ def main():
         "pa_supply_mw": supply_mw,
         **{f"pa_{name}_loss_mw": 1e3 * pa_split[name] for name in SPLIT},
         "ron_ohm": switch.on_resistance(setting.vdd),
+        "gate_charge_pc": 1e12 * charge,
+        "gate_drive_mw": 1e3 * charge * setting.vdd * F0,
         "drain_cap_ff": 1e15 * switch.charge(0.0, np.array([setting.vdd]))[1][0],
         **{f"z{order}_error_pct": 100 * error for order, error in errors.items()},
         "pa_cpu_s": transistors["cpu_s"],
