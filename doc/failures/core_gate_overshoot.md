@@ -41,3 +41,22 @@ Three last stages were then simulated on the design as kept, from its 156 um nfe
 | nfet 300 um in 50 fingers | 2.053 | 55 | 6.44 | 36.0 |
 
 As with the smaller stage, a wider nfet trims the undershoot but not the overshoot above `vdd`, and every change costs output power at ss_hot, below the plan's 7 dBm aim. The design keeps its stage, and the row stays open with 2.105 V.
+
+## Third revision (open)
+
+With the third revision the figure is 2.101 V, reached at 4.7 ns in the soft start, where the gate is at −0.091 V while `vdd` is at 2.010 V. In steady state it is 2.083 V. The gate then sits between −0.09 V and −0.10 V for about 60 ps while the drain falls from 5.7 V to −0.7 V, and it rises to 2.025 V at the start of each turn-off. The undershoot is the drain's fall current through the gate-drain capacitance times the on resistance of the weakening nfet, and the gate's own time constant is only a few picoseconds, so it lasts as long as the fall. Every figure in this section is from the `pa` bench at ff_cold with the core extracted and the ground lead.
+
+Three changes were simulated, as listed below. The gate capacitors were added in the bench beside the extracted core and were not drawn. The damped bank was added to the buffer's schematic, as in the failure note on `vdd` at ff_cold, to lower the supply ripple at the moment of the undershoot.
+
+| Change | Stress, V | Steady stress, V | Lowest gate, V | Highest gate, V | Gate rise, ps | vdd, mW |
+|---|---|---|---|---|---|---|
+| None | 2.101 | 2.083 | −0.101 | 2.025 | 46.6 | 29.3 |
+| MIM of about 290 fF from the gate to `vss` | 2.099 | 2.086 | −0.102 | 2.019 | 51.9 | 31.9 |
+| MIM of about 290 fF from the gate to `vdd` | 2.097 | 2.084 | −0.102 | 2.021 | 51.8 | 32.0 |
+| Damped `vdd` bank, 100 pF behind 2 ohm | 2.091 | 2.082 | −0.101 | 2.026 | 46.7 | 29.3 |
+
+A gate capacitor diluted the kick of the last stage by 4 mV to 6 mV but did not touch the undershoot, for the reason above, and the extra gate charge raised the steady stress through the larger ripple. At ss_hot the capacitor to `vss` cost 0.48 dB (6.58 dBm), a drain efficiency of 35.2% and 0.508·VDD at switch-on, over the 0.5 limit of `soft_switching`, with a gate rise of 86 ps against 76 ps. The capacitor to `vdd` was run at ff_cold only.
+
+The damped bank lowered the soft-start figure by 10 mV, because `vdd` rose less there, and the steady figure by 1 mV. Its costs equal the design's own figures (7.06 dBm and 36.4% at ss_hot, 0.483·VDD and 0.074·VDD at switch-on at ss_hot and tt, 24.3 mW from `vdd` at tt, and 7.15 mW of idle power in `pa_gated` at ff_cold).
+
+None of the changes holds the gate within 1.98 V, so the design keeps its last stage. The steady undershoot needs a lower resistance from the gate to `vss` during the whole fall of the drain, which a wider nfet gives at a cost in output power at ss_hot, or a source for the last stage's nfet lifted above `vss` by its own average current.
