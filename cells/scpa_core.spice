@@ -25,19 +25,19 @@ xsw    drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=150 
 * shunt fill, about 60 fF
 xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
 
-* 2f0 tank capacitor, about 0.29 pF
-* With the load's tank inductor it resonates at 4.6 GHz, just below 2f0. It
+* 2f0 tank capacitor, about 0.32 pF
+* With the load's tank inductor it resonates at 4.7 GHz, just below 2f0. It
 * opens the series branch at 2f0, so that the trap behind it no longer loads
 * the drain there, but leaves enough 2f0 current for zero-voltage switching
 * at tt, which a tank tuned to 4.8 GHz lost.
-xctk   ser   tank sky130_fd_pr__cap_mim_m3_1 w=11.79 l=11.79
+xctk   ser   tank sky130_fd_pr__cap_mim_m3_1 w=12.43 l=12.43
 
 * series capacitor, about 3.2 pF in two plates
 * A DC block, so the tank and the match set the branch reactance.
 xcs    tank  mid  sky130_fd_pr__cap_mim_m3_1 w=28.09 l=28.09 m=2
 
-* trap capacitor, about 0.31 pF, with Lt resonant at 5.1 GHz
-xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=12.21 l=12.21
+* trap capacitor, about 0.22 pF, with Lt resonant at 5.1 GHz
+xct    trap  vss  sky130_fd_pr__cap_mim_m3_1 w=10.33 l=10.33
 
 * match capacitor, about 3 fF
 * The trap's own shunt capacitance at f0 now does the match's work, so this

@@ -16,9 +16,9 @@ set mos(xdvs)     {nfet_01v8        375    16      15       2}
 
 #                  width  length  count
 set mim(xcsh)     {5.35   5.35    1}
-set mim(xctk)     {11.79  11.79   1}
+set mim(xctk)     {12.43  12.43   1}
 set mim(xcs)      {28.09  28.09   2}
-set mim(xct)      {12.21  12.21   1}
+set mim(xct)      {10.33  10.33   1}
 set mim(xcm)      {1.00   1.00    1}
 set mim(xdpa)     {30     30      33}
 

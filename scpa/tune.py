@@ -34,6 +34,8 @@ KNOBS = {
     "lm_nh":       (0.30, 3.0, 14.0),
     "ltk_nh":      (0.20, 1.0, 5.0),
     "tank_ghz":    (0.10, 4.6, 5.2),
+    # for grids only, since the cells carry the trap MIM and not its resonance
+    "trap_ghz":    (0.10, 4.8, 5.6),
     "csh_um":      (0.50, 2.0, 15.0),
     "l1_nh":       (0.30, 2.0, 9.0),
     "sw_fingers":  (4,    30,  90),
@@ -99,6 +101,10 @@ def sized(width, count, diffusion, digits):
               "pd": form(drains * (2 * finger + 2 * diffusion)), "ps": form(sources * (2 * finger + 2 * diffusion))}
 
     def rewrite(line):
+        # A device already at this width and count keeps its own junction
+        # figures, which the drawn core's rounding set.
+        if re.search(rf"\bw={fields['w']}\s", line) and re.search(rf"\bnf={count}\b", line):
+            return line
         for key, value in fields.items():
             line = set_field(line, key, value)
         return line
@@ -111,6 +117,10 @@ def apply(values, root):
     resonant where tank_ghz puts it wherever a search moves the inductor."""
     capacitance = tank_capacitance(values["ltk_nh"] * 1e-9, values["tank_ghz"] * 1e9 / 2)
     values = dict(values, ctk_um=mim_side(capacitance)[0])
+    # the trap MIM follows the trap inductor only where a grid names its resonance
+    if "trap_ghz" in values:
+        trap = 1 / ((2 * math.pi * values["trap_ghz"] * 1e9) ** 2 * values["lt_nh"] * 1e-9)
+        values["ct_um"] = mim_side(trap)[0]
     load = root / "cells/scpa_load.spice"
     text = load.read_text()
     for inductor, (knob, resistor, quality) in WINDINGS.items():
@@ -118,6 +128,12 @@ def apply(values, root):
         length = 2 * math.pi * F0 * henry / quality / OHM_PER_UM
         text = replace_line(text, inductor, lambda line: re.sub(r"\S+n$", f"{values[knob]:.4g}n", line))
         text = replace_line(text, resistor, lambda line: set_field(line, "l", f"{length:.0f}"))
+
+    # inter-winding capacitance, about sqrt(L1)
+    scale = math.sqrt(values["l1_nh"] / float(re.search(r"^l1\s.*?(\S+)n\s*$", load.read_text(), re.MULTILINE).group(1)))
+    for capacitor in ("cw1", "cw2"):
+        text = replace_line(text, capacitor,
+                            lambda line: re.sub(r"(\S+)f$", lambda match: f"{float(match.group(1)) * scale:.3g}f", line))
     load.write_text(text)
 
     core = root / "cells/scpa_core.spice"
@@ -151,7 +167,7 @@ def apply(values, root):
         text = script.read_text()
         for instance, knob in MIMS.items():
             side = f"{values[knob]:.2f}"
-            text = re.sub(rf"^(set mim\({instance}\)\s+{{)\S+\s+\S+", rf"\g<1>{side}  {side}", text, flags=re.MULTILINE)
+            text = re.sub(rf"^(set mim\({instance}\)\s+{{)\S+\s+\S+\s+", rf"\g<1>{side:<7}{side:<8}", text, flags=re.MULTILINE)
         text = re.sub(r"^(set mos\(xsw\)\s+{\S+\s+)\S+(\s+\S+\s+)\S+",
                       rf"\g<1>{fingers * 10}\g<2>{fingers}", text, flags=re.MULTILINE)
         for instance, (knob, _) in LAST_STAGE.items():
@@ -181,7 +197,7 @@ def wiring(extracted):
     return lines
 
 
-def evaluate(values, source, work, corners, pool, proxy=None):
+def evaluate(values, source, work, corners, pool, proxy=None, keep=False):
     root = Path(tempfile.mkdtemp(prefix="candidate-", dir=work))
     for name in COPIED:
         path = source / name
@@ -197,7 +213,8 @@ def evaluate(values, source, work, corners, pool, proxy=None):
         core = root / "cells/scpa_core.spice"
         core.write_text(core.read_text().replace(".ends scpa_core", "\n".join(proxy) + "\n.ends scpa_core"))
     elif (root / "layout/scpa_core.tcl").exists():
-        subprocess.run(["make", "-s", "layout"], cwd=root, check=True, capture_output=True)
+        # drawn in a slot of the pool, so the jobs bound magic too
+        pool.submit(subprocess.run, ["make", "-s", "layout"], cwd=root, check=True, capture_output=True).result()
 
     def run(corner):
         command = ["signoff", "sim", "signoff/scpa.toml", "pa", "--corner", corner, "--out", f"build/{corner}"]
@@ -207,7 +224,10 @@ def evaluate(values, source, work, corners, pool, proxy=None):
         return corner, figures_of(done.stdout, corner)
 
     results = dict(pool.map(run, corners))
-    shutil.rmtree(root)
+    if keep:
+        (root / "values.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in values.items()))
+    else:
+        shutil.rmtree(root)
     return results
 
 
@@ -243,14 +263,14 @@ def worst_aims(results, count=3):
 # Coordinate search
 # ----------------------------------------------------------------------------
 
-def search(source, start, budget, jobs, corners, knobs, proxy=None):
+def search(source, start, budget, jobs, corners, knobs, proxy=None, work=None, keep=False):
     values = dict(start)
     steps = {name: KNOBS[name][0] for name in knobs}
-    work = Path(source, "build/tune")
+    work = Path(work or Path(source, "build/tune"))
     work.mkdir(parents=True, exist_ok=True)
     log = []
     with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=2) as both:
-        best = evaluate(values, source, work, corners, pool, proxy)
+        best = evaluate(values, source, work, corners, pool, proxy, keep)
         best_score = score(best)
         log.append((dict(values), best_score, best))
         print(f"start: score {best_score:.3f}, worst {worst_aims(best)}", flush=True)
@@ -271,7 +291,7 @@ def search(source, start, budget, jobs, corners, knobs, proxy=None):
                         trials.append(trial)
 
                 # both directions at once, the better one kept if it gains
-                outcomes = list(both.map(lambda trial: evaluate(trial, source, work, corners, pool, proxy), trials))
+                outcomes = list(both.map(lambda trial: evaluate(trial, source, work, corners, pool, proxy, keep), trials))
                 for trial, results in zip(trials, outcomes):
                     count += 1
                     trial_score = score(results)
@@ -284,18 +304,18 @@ def search(source, start, budget, jobs, corners, knobs, proxy=None):
     return values, best, best_score, log
 
 
-def grid(source, jobs, corners, axes):
+def grid(source, jobs, corners, axes, work=None, keep=False):
     """Every combination of the listed knob values, from the design's own values; the best is kept."""
     base = read_values(source)
-    work = Path(source, "build/tune")
+    work = Path(work or Path(source, "build/tune"))
     work.mkdir(parents=True, exist_ok=True)
     names = list(axes)
     points = [dict(base)]
     for name in names:
         points = [dict(point, **{name: value}) for point in points for value in axes[name]]
     best, best_values, best_score = None, base, -math.inf
-    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=max(1, jobs // len(corners))) as many:
-        outcomes = many.map(lambda point: evaluate(point, source, work, corners, pool), points)
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=jobs) as many:
+        outcomes = many.map(lambda point: evaluate(point, source, work, corners, pool, keep=keep), points)
         for count, (point, results) in enumerate(zip(points, outcomes), 1):
             trial_score = score(results)
             shown = ", ".join(f"{name} = {point[name]:.4g}" for name in names)
@@ -358,6 +378,8 @@ def main(argv):
     parser.add_argument("--knobs", default=",".join(SEARCHED), help="comma-separated knobs to move")
     parser.add_argument("--apply", action="store_true", help="write the best values into the cells")
     parser.add_argument("--report", default="doc/tune.md")
+    parser.add_argument("--work", help="folder for the candidate copies, build/tune unless given")
+    parser.add_argument("--keep", action="store_true", help="keep each candidate's copy and runs")
     parser.add_argument("--proxy", metavar="EXTRACTED", help="simulate the schematic with this extraction's wiring capacitors")
     parser.add_argument("--grid", action="append", metavar="KNOB=V1,V2,...",
                         help="simulate every combination of these knob values instead of the coordinate search")
@@ -376,7 +398,7 @@ def main(argv):
             if name not in KNOBS or not values:
                 raise SystemExit(f"tune: cannot read the grid axis {item!r}")
             axes[name] = [float(value) for value in values.split(",")]
-        values, best, best_score = grid(Path.cwd(), options.jobs, corners, axes)
+        values, best, best_score = grid(Path.cwd(), options.jobs, corners, axes, options.work, options.keep)
         if best_score == -math.inf:
             raise SystemExit("tune: no grid point ran at every corner")
         report(values, best, best_score, corners, options.report)
@@ -395,7 +417,7 @@ def main(argv):
         start.update(start_values(options.ohms, options.vdd))
         start.pop("ctk_um")
         start["tank_ghz"] = 2 * F0 / 1e9
-    values, best, best_score, _ = search(source, start, options.budget, options.jobs, corners, knobs, proxy)
+    values, best, best_score, _ = search(source, start, options.budget, options.jobs, corners, knobs, proxy, options.work, options.keep)
     if best_score == -math.inf:
         raise SystemExit("tune: no candidate ran at every corner")
     report(values, best, best_score, corners, options.report)
