@@ -7,9 +7,10 @@
 * coupled pair, fluxes adding
 * Both dots are at the first node, so current from vddpa into the drain and on
 * into ser is series-aiding. L1 alone is the class-E feed inductance, and
-* L2 = 0.051 L1 sets the turns ratio n = 1 + k sqrt(L2/L1) to 1.18. L1 was
-* raised from 6.07 nH, with L2 following, for drain efficiency. Its slower
-* ring leaves the drain higher at switch-on, which the trap and Lm restore.
+* L2 = 0.051 L1 sets the turns ratio n = 1 + k sqrt(L2/L1) to 1.18. L1 sits
+* above the 6.1 nH of the sizing equations for drain efficiency, and its
+* slower ring leaves the drain higher at switch-on, which the trap and Lm
+* restore.
 l1     vddpa x1    7.25n
 r1     x1    drain sky130_fd_pr__res_generic_m5 w=10 l=3031
 l2     drain x2    0.3671n
@@ -23,9 +24,8 @@ cw1    vddpa drain 28.4f
 cw2    drain ser   28.4f
 
 * 2f0 tank inductor, with the core's 0.32 pF at 4.7 GHz
-* Inductive at f0, where it gives the branch most of its reactance. At 3.6 nH
-* rather than 4.17 nH it gives more output power and drain efficiency. The
-* tank sits at 4.7 GHz, because at 4.6 GHz the second harmonic rose by 1.5 dB
+* Inductive at f0, where it gives the branch most of its reactance. The tank
+* sits at 4.7 GHz, because at 4.6 GHz the second harmonic was 1.5 dB higher
 * at ss_hot and 2.7 dB at tt.
 ltk    ser   x5    3.6n
 rtk    x5    tank  sky130_fd_pr__res_generic_m5 w=10 l=1505
@@ -39,7 +39,7 @@ lt     mid   x3    4.4n
 rt     x3    trap  sky130_fd_pr__res_generic_m5 w=10 l=1839
 
 * match inductor, series toward the 50 ohm load
-* Shortened from 5.85 nH to hold output power and the valley at ss_hot.
+* Short enough to hold output power and the valley at ss_hot.
 lm     mid   x4    5.25n
 rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=2195
 
