@@ -23,11 +23,17 @@ Every figure below is from `pa` with the core extracted and the ground lead, at 
 | 3. as 2 with Lm 5.25 nH, Lt 4.2 nH, tank 3.6 nH at 4.6 GHz | 10.54 / 7.17 | 47.1 / 37.3 | 0.037 / 0.447 | 0.20 | 0.276 / 0.609 | −45.8 / −44.9 |
 | 3. the same, tank at 4.7 GHz | 10.59 / 7.18 | 47.0 / 37.2 | 0.018 / 0.437 | 0.11 | 0.292 / 0.629 | −48.5 / −46.3 |
 | 4. L1 7.25 nH, Lt 4.4 nH, Lm 5.25 nH, tank 3.6 nH at 4.7 GHz | 10.52 / 7.16 | 47.5 / 37.7 | 0.041 / 0.449 | 0.21 | 0.277 / 0.611 | −48.2 / −46.1 |
+| 5. as 4, fill 6 um, delay pull-up 16 um | 10.45 / 7.06 | 48.3 / 38.5 | 0.082 / 0.465 | 0.22 | 0.300 / 0.624 | −48.5 / −46.1 |
+| 5. as 4, fill 6.6 um, delay pull-up 16 um | 10.39 / 7.07 | 49.3 / 39.3 | 0.150 / 0.511 | 0.32 | 0.313 / 0.625 | −48.8 / −46.6 |
+| 5. as 4, fill 5.7 um, delay pull-up 14 um | 10.46 / 6.96 | 47.8 / 37.9 | 0.032 / 0.423 | 0.07 | 0.310 / 0.639 | −48.2 / −45.5 |
+| 5. as 4, fill 6 um, delay pull-up 12 um | 10.41 / 6.79 | 48.1 / 38.1 | 0.037 / 0.421 | 0.00 | 0.332 / 0.659 | −48.2 / −45.1 |
+| 5. as 4, fill 6 um, delay pull-up 14 um | 10.43 / 6.96 | 48.2 / 38.3 | 0.061 / 0.443 | 0.13 | 0.312 / 0.637 | −48.4 / −45.7 |
 
 1. A grid over the fill (5.35, 8 and 10 um) and Lm (5.25, 5.55 and 5.85 nH). A shorter Lm deepened the valley but brought it earlier, so the slope at tt passed 0.5 and the peak rose. A larger fill raised drain efficiency by up to 7 points and cut the step, but the drain no longer reached its valley before the gate rose, and `zvs_voltage` failed at every fill above 5.35 um. No point lowered the peak.
 2. The class-E model (`scpa/model.py`, with the gate of the committed design) was then run over the fill, Lm, the tank inductor, the trap inductor and L1 at tt and ss_hot. On the seven points that were also run on the bench it agreed to within 0.015 of VDD in the turn-on peak and 0.4 points in drain efficiency. A larger trap inductor at the same 5.1 GHz resonance makes the trap's shunt arm at f0 smaller, so the drain sees less resistance and more reactance and is still falling at the 10% point. A tank inductor of 6 to 7 nH did the same at a cost of 5 to 6 points of drain efficiency. A larger L1 raised drain efficiency and the valley with it. The bench was then run on L1 7.0 nH (L2 following at 0.051 L1), Lt 4.0 nH and two values of Lm.
 3. A smaller tank inductor (3.6 nH) gave back output power. With the tank at 4.6 GHz the second harmonic was 1.5 to 2.7 dB higher than at 4.7 GHz.
-4. L1 7.25 nH and Lt 4.4 nH, the point kept. In the model, the same trap tuned to 5.0 GHz gave 48.2% at tt and 38.3% at ss_hot, but took the drain at switch-on at ss_hot back to 0.48 of VDD and the second harmonic there to −44.1 dBc, so it was not run on the bench.
+4. L1 7.25 nH and Lt 4.4 nH, the network kept. In the model, the same trap tuned to 5.0 GHz gave 48.2% at tt and 38.3% at ss_hot, but took the drain at switch-on at ss_hot back to 0.48 of VDD and the second harmonic there to −44.1 dBc, so it was not run on the bench.
+5. With that network, the fill and the delay's pull-up (`xc2p` in the driver, 20 um) were swept together, because the drain now falls through the gate's 10% point and a later switch-on spends that fall. A fill of 6 um raised drain efficiency by 0.7 to 0.8 points at both corners, and a pull-up of 14 um moved the switch-on earlier, to hold the drain at switch-on within 0.08 of VDD at tt and 0.45 at ss_hot. A larger fill or a pull-up of 16 um and more took the drain at switch-on over those aims, and 12 um turned the switch on early enough at ss_hot to cost 0.4 dB there. The fill of 6 um and the pull-up of 14 um were kept.
 
 ## Fix
 
