@@ -28,12 +28,17 @@ Every figure below is from `pa` with the core extracted and the ground lead, at 
 | 5. as 4, fill 5.7 um, delay pull-up 14 um | 10.46 / 6.96 | 47.8 / 37.9 | 0.032 / 0.423 | 0.07 | 0.310 / 0.639 | −48.2 / −45.5 |
 | 5. as 4, fill 6 um, delay pull-up 12 um | 10.41 / 6.79 | 48.1 / 38.1 | 0.037 / 0.421 | 0.00 | 0.332 / 0.659 | −48.2 / −45.1 |
 | 5. as 4, fill 6 um, delay pull-up 14 um | 10.43 / 6.96 | 48.2 / 38.3 | 0.061 / 0.443 | 0.13 | 0.312 / 0.637 | −48.4 / −45.7 |
+| 6. as 5, Lm 5.0 nH, delay pull-up 14 um | 10.55 / 7.01 | 47.8 / 37.8 | 0.043 / 0.427 | 0.05 | 0.325 / 0.643 | −48.0 / −45.2 |
+| 6. as 5, Lm 5.0 nH, delay pull-up 15 um | 10.56 / 7.07 | 47.9 / 37.9 | 0.053 / 0.437 | 0.10 | 0.317 / 0.636 | −48.1 / −45.4 |
+| 6. as 5, Lm 5.1 nH, delay pull-up 14 um | 10.50 / 6.99 | 48.0 / 38.0 | 0.050 / 0.433 | 0.08 | 0.319 / 0.641 | −48.2 / −45.4 |
+| 6. as 5, Lm 5.1 nH, delay pull-up 15 um | 10.51 / 7.05 | 48.0 / 38.1 | 0.060 / 0.444 | 0.13 | 0.312 / 0.633 | −48.2 / −45.6 |
 
 1. A grid over the fill (5.35, 8 and 10 um) and Lm (5.25, 5.55 and 5.85 nH). A shorter Lm deepened the valley but brought it earlier, so the slope at tt passed 0.5 and the peak rose. A larger fill raised drain efficiency by up to 7 points and cut the step, but the drain no longer reached its valley before the gate rose, and `zvs_voltage` failed at every fill above 5.35 um. No point lowered the peak.
 2. The class-E model (`scpa/model.py`, with the gate of the committed design) was then run over the fill, Lm, the tank inductor, the trap inductor and L1 at tt and ss_hot. On the seven points that were also run on the bench it agreed to within 0.015 of VDD in the turn-on peak and 0.4 points in drain efficiency. A larger trap inductor at the same 5.1 GHz resonance makes the trap's shunt arm at f0 smaller, so the drain sees less resistance and more reactance and is still falling at the 10% point. A tank inductor of 6 to 7 nH did the same at a cost of 5 to 6 points of drain efficiency. A larger L1 raised drain efficiency and the valley with it. The bench was then run on L1 7.0 nH (L2 following at 0.051 L1), Lt 4.0 nH and two values of Lm.
 3. A smaller tank inductor (3.6 nH) gave back output power. With the tank at 4.6 GHz the second harmonic was 1.5 to 2.7 dB higher than at 4.7 GHz.
 4. L1 7.25 nH and Lt 4.4 nH, the network kept. In the model, the same trap tuned to 5.0 GHz gave 48.2% at tt and 38.3% at ss_hot, but took the drain at switch-on at ss_hot back to 0.48 of VDD and the second harmonic there to −44.1 dBc, so it was not run on the bench.
-5. With that network, the fill and the delay's pull-up (`xc2p` in the driver, 20 um) were swept together, because the drain now falls through the gate's 10% point and a later switch-on spends that fall. A fill of 6 um raised drain efficiency by 0.7 to 0.8 points at both corners, and a pull-up of 14 um moved the switch-on earlier, to hold the drain at switch-on within 0.08 of VDD at tt and 0.45 at ss_hot. A larger fill or a pull-up of 16 um and more took the drain at switch-on over those aims, and 12 um turned the switch on early enough at ss_hot to cost 0.4 dB there. The fill of 6 um and the pull-up of 14 um were kept.
+5. With that network, the fill and the delay's pull-up (`xc2p` in the driver, 20 um) were swept together, because the drain now falls through the gate's 10% point and a later switch-on spends that fall. A fill of 6 um raised drain efficiency by 0.7 to 0.8 points at both corners, and a pull-up of 14 um moved the switch-on earlier, to hold the drain at switch-on within 0.08 of VDD at tt and 0.45 at ss_hot. A larger fill or a pull-up of 16 um and more took the drain at switch-on over those aims, and 12 um turned the switch on early enough at ss_hot to cost 0.4 dB there. The fill of 6 um was kept.
+6. With the fill of 6 um, Lm and the pull-up were moved in small steps to bring back the output power that the fill had cost. Lm 5.1 nH with a pull-up of 15 um holds 10.5 dBm at tt and 7 dBm at ss_hot with both efficiency aims and the drain at switch-on within 0.08 and 0.45 of VDD, and it was kept. Lm 5.0 nH gave more output power and less drain efficiency.
 
 ## Fix
 
