@@ -40,7 +40,7 @@ rt     x3    trap  sky130_fd_pr__res_generic_m5 w=10 l=1839
 
 * match inductor, series toward the 50 ohm load
 * Short enough to hold output power and the valley at ss_hot.
-lm     mid   x4    5.1n
-rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=2132
+lm     mid   x4    5.25n
+rm     x4    rfout sky130_fd_pr__res_generic_m5 w=10 l=2195
 
 .ends scpa_load

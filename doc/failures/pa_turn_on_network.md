@@ -38,7 +38,7 @@ Every figure below is from `pa` with the core extracted and the ground lead, at 
 3. A smaller tank inductor (3.6 nH) gave back output power. With the tank at 4.6 GHz the second harmonic was 1.5 to 2.7 dB higher than at 4.7 GHz.
 4. L1 7.25 nH and Lt 4.4 nH, the network kept. In the model, the same trap tuned to 5.0 GHz gave 48.2% at tt and 38.3% at ss_hot, but took the drain at switch-on at ss_hot back to 0.48 of VDD and the second harmonic there to −44.1 dBc, so it was not run on the bench.
 5. With that network, the fill and the delay's pull-up (`xc2p` in the driver, 20 um) were swept together, because the drain now falls through the gate's 10% point and a later switch-on spends that fall. A fill of 6 um raised drain efficiency by 0.7 to 0.8 points at both corners, and a pull-up of 14 um moved the switch-on earlier, to hold the drain at switch-on within 0.08 of VDD at tt and 0.45 at ss_hot. A larger fill or a pull-up of 16 um and more took the drain at switch-on over those aims, and 12 um turned the switch on early enough at ss_hot to cost 0.4 dB there. The fill of 6 um was kept.
-6. With the fill of 6 um, Lm and the pull-up were moved in small steps to bring back the output power that the fill had cost. Lm 5.1 nH with a pull-up of 15 um holds 10.5 dBm at tt and 7 dBm at ss_hot with both efficiency aims and the drain at switch-on within 0.08 and 0.45 of VDD, and it was kept. Lm 5.0 nH gave more output power and less drain efficiency.
+6. With the fill of 6 um, Lm and the pull-up were moved in small steps to bring back the output power that the fill had cost. Lm 5.1 nH with a pull-up of 15 um held 10.5 dBm at tt and 7 dBm at ss_hot with both efficiency aims and the drain at switch-on within 0.08 and 0.45 of VDD, and Lm 5.0 nH gave more output power and less drain efficiency. With Lm 5.1 nH, however, the switch kept switching after a burst at 1.98 V and 85 °C (failure note on the restart after a burst), so Lm stays at 5.25 nH with the pull-up of 14 um, and the output power misses its aims by 0.07 dB at tt and 0.04 dB at ss_hot.
 
 ## Fix
 
