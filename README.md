@@ -33,35 +33,39 @@ The table below gives the main figures of the IP. Transistor figures are from on
 
 | Figure | Specification | Value | Source |
 |---|---|---|---|
-| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.44 dBm | extracted core |
-| Output power, worst corner | ≥ 6 dBm | 7.06 dBm (ss_hot) | extracted core |
-| Drain efficiency, worst corner | ≥ 30% | 36.4% (ss_hot) | extracted core |
-| Drain efficiency, tt | | 46.3% | extracted core |
-| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.14 VDD (ff_cold) | extracted core |
-| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −48.8 dBc (ss_hot) | extracted core |
-| Drain at switch-on, tt | ≤ 0.10 VDD | 0.076 VDD | extracted core |
-| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.32 ω·VDD | extracted core |
-| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.483 VDD (ss_hot) | extracted core |
-| Total supply power, tt | ≤ 60 mW | 48.2 mW | extracted core |
-| Power-added efficiency, tt | stretch ≥ 36% | 22.8% | extracted core |
-| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.012 dB (ff_cold) | model and extracted core |
-| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.074 VDD | model |
-| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.100 µA | extracted core |
+| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.43 dBm | extracted core |
+| Output power, worst corner | ≥ 6 dBm | 6.96 dBm (ss_hot) | extracted core |
+| Drain efficiency, worst corner | ≥ 30% | 38.3% (ss_hot) | extracted core |
+| Drain efficiency, tt | | 48.2% | extracted core |
+| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.15 VDD (ff_cold) | extracted core |
+| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −44.7 dBc (ff_cold) | extracted core |
+| Drain at switch-on, tt | ≤ 0.10 VDD | 0.061 VDD | extracted core |
+| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.13 ω·VDD | extracted core |
+| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.443 VDD (ss_hot) | extracted core |
+| Largest drain during the switch gate's rise, tt and worst corner | | 0.312 VDD, 0.637 VDD (ss_hot) | extracted core |
+| Total supply power, tt | ≤ 60 mW | 47.3 mW | extracted core |
+| Power-added efficiency, tt | stretch ≥ 36% | 23.2% | extracted core |
+| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.006 dB (ff_cold) | model and extracted core |
+| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.059 VDD | model |
+| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.099 µA | extracted core |
 | Core area | | 68 396 µm² | drawn core |
 
-The second revision (section 11), before the ground lead and the widened current exits, gave the figures below in the same kind of run with the core extracted, beside the first revision (78 fingers, no tank). They are kept for comparison only.
+The earlier revisions gave the figures below in the same kind of run with the core extracted. They are kept for comparison only. The first revision had 78 fingers and no tank. The second (section 11 as it was) had an ideal `vss` and the narrow current exits. The third revision first kept the second's network and driver with the widened exits, the guard ring and the ground lead, and then retuned the network, the fill and the delay for the switch's turn-on (section 5.6).
 
-| Figure | First revision | Second revision | Third revision |
-|---|---|---|---|
-| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 |
-| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 |
-| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 |
-| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 |
-| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 |
-| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% |
-| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 |
-| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 |
-| Ground | ideal | ideal | 0.1 nH and 0.05 Ω |
+| Figure | First revision | Second revision | Third, exits and ground lead | Third, turn-on retuned |
+|---|---|---|---|---|
+| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 | 10.43, 6.96 |
+| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 | 48.2, 38.3 |
+| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 | 0.061, 0.443 |
+| Largest drain during the gate's rise, tt and ss_hot, x VDD | | 0.45, 0.78 | 0.440, 0.770 | 0.312, 0.637 |
+| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 | 25.0, 32.1 |
+| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 | 42.6 to 46.1 |
+| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% | 47.3 mW, 23.2% |
+| `vdd` power, tt, mW | | 24.0 | 24.3 | 24.4 |
+| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 | −44.7 |
+| Third harmonic, worst corner, dBc | | | −30.3 | −25.4 |
+| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 | 3.15 |
+| Ground | ideal | ideal | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω |
 
 ## 3. Pins
 
@@ -96,36 +100,37 @@ The figures below are the least and greatest over the five corners of the specif
 
 | Figure (bench) | Specification | Min | Typical (tt) | Max | Min at | Max at |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.06 | 10.44 | 12.65 | ss_hot | ff_cold |
-| Drain efficiency, % (`pa`) | ≥ 30 | 36.4 | 46.3 | 52.3 | ss_hot | ff_cold |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.0 | 22.8 | 28.4 | ss_hot | ff_cold |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.4 | 48.2 | 64.5 | ss_hot | ff_cold |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.14 | 2.66 | 3.14 | ss_hot | ff_cold |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 3.46 | 4.78 | 6.21 | ss_hot | ff_cold |
-| Lowest drain voltage, V (`pa`) | | −0.77 | −0.19 | 0.29 | ff_cold | ss_hot |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −54.8 | −49.8 | −48.8 | ff_cold | ss_hot |
-| Third harmonic, dBc (`pa`) |  | −38.9 | −35.6 | −30.3 | ff_cold | sf_cold |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.076 | 0.076 | 0.483 | tt | ss_hot |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.07 | 0.32 | 1.04 | ss_hot | ff_cold |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 45.3 | 47.3 | 48.4 | ss_hot | sf_cold |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 47 | 59 | 78 | ff_cold | sf_cold |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.763 | 1.934 | 2.101 | ss_hot | ff_cold |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 10.7 | 13.0 | 13.8 | ss_cold | ff_cold |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.653 | 1.837 | 2.024 | ss_hot | ff_cold |
-| vss against the board, peak to peak, mV (`pa`) |  | 49 | 73 | 119 | ss_hot | ff_cold |
-| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.6 | 13.3 | 17.8 | ss_hot | ff_cold |
-| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.8 | 27.6 | 38.8 | ss_hot | ff_cold |
-| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 14.7 | 19.7 | 24.1 | ss_hot | ff_cold |
-| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 18.2 | 24.7 | 30.6 | ss_hot | ff_cold |
-| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 6.06 | 6.40 | 6.66 | ss_cold | sf_cold |
-| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.45 | 8.54 | 9.63 | ss_cold | ff_cold |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 6.96 | 10.43 | 12.83 | ss_hot | ff_cold |
+| Drain efficiency, % (`pa`) | ≥ 30 | 38.3 | 48.2 | 56.7 | ss_hot | ff_cold |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.1 | 23.2 | 30.2 | ss_hot | ff_cold |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 32.3 | 47.3 | 63.3 | ss_hot | ff_cold |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.16 | 2.65 | 3.15 | ss_hot | ff_cold |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 3.51 | 4.76 | 6.25 | ss_hot | ff_cold |
+| Lowest drain voltage, V (`pa`) |  | −0.75 | −0.12 | 0.34 | ff_cold | ss_hot |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.4 | −48.4 | −44.7 | tt | ff_cold |
+| Third harmonic, dBc (`pa`) |  | −45.4 | −29.3 | −25.4 | ss_cold | sf_cold |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.061 | 0.061 | 0.443 | tt | ss_hot |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.12 | 0.13 | 0.75 | ss_cold | sf_cold |
+| Largest drain during the gate's rise over VDD (`pa`) |  | 0.133 | 0.312 | 0.637 | ff_cold | ss_hot |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 42.6 | 45.3 | 46.1 | ss_hot | sf_cold |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 42 | 57 | 76 | ff_cold | sf_cold |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.749 | 1.927 | 2.086 | ss_hot | ff_cold |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 11.2 | 13.6 | 14.2 | ss_cold | ff_cold |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.651 | 1.837 | 2.022 | ss_cold | ff_cold |
+| vss against the board, peak to peak, mV (`pa`) |  | 46 | 64 | 94 | ss_hot | ff_cold |
+| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.0 | 12.7 | 17.1 | ss_hot | ff_cold |
+| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.3 | 26.9 | 36.7 | ss_hot | ff_cold |
+| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 14.0 | 19.2 | 23.5 | ss_hot | ff_cold |
+| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 17.8 | 24.4 | 30.5 | ss_hot | ff_cold |
+| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 5.92 | 6.47 | 6.54 | ss_cold | sf_cold |
+| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.25 | 8.53 | 9.62 | ss_cold | ff_cold |
 | Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.29 | 7.15 | ss_cold | ff_cold |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.16 | 2.65 | 3.12 | ss_hot | ff_cold |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.4 | 10.4 | ff_cold | ss_cold |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.14 | 2.62 | 3.15 | ss_hot | ff_cold |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.4 | 10.5 | ff_cold | ss_cold |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 89.0 | 90.8 | 93.4 | ss_hot | ss_cold |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 90 | 96 | 136 | sf_cold | ss_cold |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 97.9 | 103.4 | 103.9 | ss_cold | ff_cold |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.658 | 1.806 | 1.948 | sf_cold | ff_cold |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 93.5 | 103.3 | 103.9 | ss_cold | ff_cold |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.658 | 1.805 | 1.948 | sf_cold | ff_cold |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6200 | 1.8000 | 1.9800 | ss_hot | ff_cold |
 
 Two rows are judged at tt alone. The mismatch sigma of the idle margin over 20 fixed-seed samples (`buffer_levels`, project row `buffer_idle_margin_spread`, ≤ 5 mV) is 2.89 mV, so the 90 mV of the worst corner holds 31 sigma. The buffer's supply power with a 0 dBm carrier (`buffer_start`, project row `buffer_power`, ≤ 2 mW) is 1.66 mW.
@@ -136,62 +141,64 @@ The same figures are given below at each corner (extracted core). The corners ar
 
 | Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.44 | 7.06 | 8.43 | 12.65 | 9.66 |
-| Drain efficiency, % (`pa`) | ≥ 30 | 46.3 | 36.4 | 45.8 | 52.3 | 50.1 |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 22.8 | 15.0 | 20.2 | 28.4 | 23.9 |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 48.2 | 33.4 | 34.0 | 64.5 | 38.4 |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.66 | 2.14 | 2.36 | 3.14 | 2.54 |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 4.78 | 3.46 | 3.83 | 6.21 | 4.12 |
-| Lowest drain voltage, V (`pa`) | | −0.19 | 0.29 | 0.23 | −0.77 | 0.09 |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −49.8 | −48.8 | −50.3 | −54.8 | −51.5 |
-| Third harmonic, dBc (`pa`) |  | −35.6 | −34.2 | −38.7 | −38.9 | −30.3 |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.076 | 0.483 | 0.327 | 0.250 | 0.433 |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.32 | 0.07 | 0.09 | 1.04 | 0.62 |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 47.3 | 45.3 | 45.3 | 47.3 | 48.4 |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 59 | 76 | 75 | 47 | 78 |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.934 | 1.763 | 1.840 | 2.101 | 1.826 |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 13.0 | 11.1 | 10.7 | 13.8 | 11.1 |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.837 | 1.653 | 1.653 | 2.024 | 1.657 |
-| vss against the board, peak to peak, mV (`pa`) |  | 73 | 49 | 57 | 119 | 55 |
-| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 13.3, 27.6 | 8.6, 17.8 | 9.4, 20.0 | 17.8, 38.8 | 11.4, 23.2 |
-| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 19.7, 24.7 | 14.7, 18.2 | 15.4, 19.6 | 24.1, 30.6 | 18.1, 22.3 |
-| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.4, 8.5 | 6.1, 7.5 | 6.1, 7.5 | 6.3, 9.6 | 6.7, 8.2 |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.43 | 6.96 | 8.26 | 12.83 | 9.43 |
+| Drain efficiency, % (`pa`) | ≥ 30 | 48.2 | 38.3 | 47.0 | 56.7 | 50.8 |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 23.2 | 15.1 | 20.2 | 30.2 | 23.5 |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 47.3 | 32.3 | 32.8 | 63.3 | 37.0 |
+| `vdd` and `vddpa` power, mW (`pa`) | | 24.4, 22.9 | 19.3, 13.0 | 18.6, 14.3 | 29.5, 33.8 | 19.7, 17.3 |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.65 | 2.16 | 2.39 | 3.15 | 2.55 |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 4.76 | 3.51 | 3.87 | 6.25 | 4.14 |
+| Lowest drain voltage, V (`pa`) |  | −0.12 | 0.34 | 0.28 | −0.75 | 0.11 |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.4 | −45.7 | −47.0 | −44.7 | −48.2 |
+| Third harmonic, dBc (`pa`) |  | −29.3 | −33.8 | −45.4 | −31.3 | −25.4 |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.061 | 0.443 | 0.275 | 0.295 | 0.335 |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.13 | 0.19 | 0.12 | 0.72 | 0.75 |
+| Largest drain during the gate's rise over VDD (`pa`) |  | 0.312 | 0.637 | 0.538 | 0.133 | 0.338 |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 45.3 | 42.6 | 42.6 | 45.3 | 46.1 |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 57 | 73 | 71 | 42 | 76 |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.927 | 1.749 | 1.816 | 2.086 | 1.814 |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 13.6 | 11.5 | 11.2 | 14.2 | 11.5 |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.837 | 1.652 | 1.651 | 2.022 | 1.656 |
+| vss against the board, peak to peak, mV (`pa`) |  | 64 | 46 | 53 | 94 | 53 |
+| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 12.7, 26.9 | 8.0, 17.3 | 8.8, 19.6 | 17.1, 36.7 | 10.7, 22.8 |
+| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 19.2, 24.4 | 14.0, 17.8 | 14.7, 19.1 | 23.5, 30.5 | 17.2, 21.7 |
+| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.5, 8.5 | 6.0, 7.3 | 5.9, 7.2 | 6.4, 9.6 | 6.5, 8.0 |
 | Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.29 | 1.51 | 0.84 | 7.15 | 1.12 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.65 | 2.16 | 2.33 | 3.12 | 2.82 |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.4 | 5.2 | 9.5 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.62 | 2.14 | 2.39 | 3.15 | 2.91 |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.5 | 5.2 | 9.5 |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.8 | 89.0 | 93.4 | 91.6 | 89.9 |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 104 | 136 | 99 | 90 |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.4 | 99.3 | 97.9 | 103.9 | 102.1 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.806 | 1.670 | 1.686 | 1.948 | 1.658 |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.3 | 98.5 | 93.5 | 103.9 | 101.0 |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.805 | 1.670 | 1.685 | 1.948 | 1.658 |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8000 | 1.6200 | 1.6200 | 1.9800 | 1.6201 |
 
-The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted, the supplies on the package and `vss` on its ground lead. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 30% to 31% below the shunt capacitance and L1 alone.
+The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted, the supplies on the package and `vss` on its ground lead. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 26% to 27% below the shunt capacitance and L1 alone.
 
 | Figure (`load_z`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Drain at f0, Ω | 67.0 + j75.8 | 79.5 + j63.5 | 77.1 + j70.1 | 53.7 + j80.6 | 74.4 + j70.4 |
-| Drain at 2f0, magnitude, Ω | 106 | 86.4 | 87.1 | 134 | 91.3 |
-| Drain at 3f0, magnitude, Ω | 22.3 | 14.3 | 14.0 | 30.2 | 14.2 |
-| Branch at f0, Ω | 135.7 + j74.5 | 140.1 + j46.2 | 140.5 + j53.0 | 119.7 + j94.8 | 140.5 + j53.1 |
-| Branch at 2f0, Ω | 85 − j569 | 34 − j286 | 24 − j291 | 3216 − j3205 | 25 − j294 |
-| Branch at 3f0, Ω | 5.0 − j34.3 | 6.9 − j17.2 | 5.5 − j17.2 | 3.2 − j56.6 | 5.6 − j17.3 |
-| Shunt capacitance, fF | 409 | 423 | 422 | 396 | 405 |
-| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −18.4 | −30.0 | −29.8 | −2.2 | −31.0 |
+| Drain at f0, Ω | 68.1 + j77.3 | 81.6 + j69.7 | 77.2 + j76.3 | 56.1 + j79.5 | 74.3 + j76.3 |
+| Drain at 2f0, magnitude, Ω | 94.8 | 77.1 | 77.7 | 120 | 81 |
+| Drain at 3f0, magnitude, Ω | 14.6 | 10.6 | 8.91 | 24.3 | 8.95 |
+| Branch at f0, Ω | 98.6 + j87.5 | 113.3 + j77.1 | 108.4 + j82.9 | 84.6 + j91.7 | 108.4 + j82.9 |
+| Branch at 2f0, Ω | 157.5 − j669.4 | 46.0 − j292.4 | 33.4 − j299.7 | 1339 + j2052 | 34.7 − j302.8 |
+| Branch at 3f0, Ω | 8.1 − j17.4 | 10.8 + j0.3 | 9.0 + j0.4 | 5.7 − j40.4 | 9.0 + j0.4 |
+| Shunt capacitance, fF | 425 | 441 | 440 | 410 | 423 |
+| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −13.6 | −25.9 | −25.7 | 4.0 | −26.5 |
 
-The branch at f0 is about 136 Ω at tt, a little above the 115 to 130 Ω that the sizing equations start from, because Lm was raised to bring the drain slope at switch-on at tt within its row. ω·C_sh·R is 0.84 at tt.
+The branch at f0 is about 96 + j86 Ω at tt, below the 115 to 130 Ω that the sizing equations start from and more inductive, because the trap's larger inductor shrinks the L-section's shunt arm, so that the drain is still falling as the switch gate rises (section 5.6). ω·C_sh·R is 0.61 at tt.
 
 ### 5.3 Harmonics and filtering
 
-At the load the second harmonic is −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. In the second revision's band record the second harmonic rose to −43.9 dBc at 2.480 GHz at ss_hot (`make band`, doc/band.md).
+At the load the second harmonic is −44.7 dBc to −48.4 dBc and the third −25.4 dBc to −45.4 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. The turn-on retune (section 5.6) raised both. With the earlier network the second harmonic was −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc, because the smaller trap inductor and the longer Lm filtered more. The band record of section 6.4 gives the harmonics across the channels.
 
-The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls in the restricted band of 4.5 GHz to 5.15 GHz, and the third of the channels from 2.418 GHz up (32 of the 40) in that of 7.25 GHz to 7.75 GHz (FCC Part 15, section 15.205). There the radiated limit of 500 µV/m at 3 m (section 15.209) is about −41 dBm EIRP. The table below gives each harmonic at `rfout` in dBm and the rejection that the chip must add between `rfout` and an antenna of 0 dBi to meet that limit. The third harmonic needs up to 21 dB, so the chip must carry a filter toward the antenna, for example a 3f0 trap or a low-pass section.
+The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls in the restricted band of 4.5 GHz to 5.15 GHz, and the third of the channels from 2.418 GHz up (32 of the 40) in that of 7.25 GHz to 7.75 GHz (FCC Part 15, section 15.205). There the radiated limit of 500 µV/m at 3 m (section 15.209) is about −41 dBm EIRP. The table below gives each harmonic at `rfout` in dBm and the rejection that the chip must add between `rfout` and an antenna of 0 dBi to meet that limit. The third harmonic needs up to 25 dB and the second up to 9 dB, so the chip must carry a filter toward the antenna, for example a 3f0 trap or a low-pass section with its first zero near 7.2 GHz.
 
 | Harmonic at `rfout`, dBm (`pa`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Second, 4.8 GHz | −39.3 | −41.8 | −41.8 | −42.1 | −41.8 |
-| Rejection needed for −41 dBm EIRP, dB | 2 | 0 | 0 | 0 | 0 |
-| Third, 7.2 GHz | −25.1 | −27.1 | −30.3 | −26.2 | −20.6 |
-| Rejection needed for −41 dBm EIRP, dB | 16 | 14 | 11 | 15 | 21 |
+| Second, 4.8 GHz | −37.9 | −38.7 | −38.7 | −31.8 | −38.8 |
+| Rejection needed for −41 dBm EIRP, dB | 3 | 2 | 2 | 9 | 2 |
+| Third, 7.2 GHz | −18.8 | −26.8 | −37.1 | −18.4 | −16.0 |
+| Rejection needed for −41 dBm EIRP, dB | 22 | 14 | 4 | 23 | 25 |
 
 With the second revision's second harmonic of −43.9 dBc at 2.480 GHz and ss_hot (−36.9 dBm), the second harmonic needs about 4 dB of rejection across the band.
 
@@ -201,33 +208,62 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 | Share of the vddpa power, % | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Load (drain efficiency) | 46.3 | 36.4 | 45.8 | 52.3 | 50.1 |
-| Switch | 26.5 | 33.4 | 29.2 | 25.9 | 22.6 |
-| Feed winding L1 | 15.2 | 15.8 | 12.8 | 12.2 | 14.3 |
-| Series winding L2 | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| Tank inductor | 3.6 | 4.4 | 3.6 | 3.0 | 3.8 |
-| Trap inductor | 1.8 | 2.7 | 2.2 | 1.5 | 2.4 |
-| Match inductor | 6.4 | 7.1 | 6.2 | 4.8 | 6.7 |
+| Load (drain efficiency) | 48.2 | 38.3 | 47.0 | 56.7 | 50.8 |
+| Switch | 25.0 | 32.1 | 28.7 | 22.0 | 22.5 |
+| Feed winding L1 | 15.2 | 16.2 | 13.0 | 12.1 | 14.6 |
+| Series winding L2 | 0.2 | 0.3 | 0.2 | 0.2 | 0.2 |
+| Tank inductor | 4.3 | 4.8 | 4.1 | 3.7 | 4.2 |
+| Trap inductor | 1.1 | 1.7 | 1.4 | 0.7 | 1.5 |
+| Match inductor | 5.9 | 6.7 | 5.7 | 4.6 | 6.2 |
+
+The `model` bench splits the switch's own loss by the phase of its gate, as given below from the same run. The channel current is taken from the drawn switch's characterised current against gate and drain voltage, along the gate and drain of the `pa` transient (the model's own waveforms give the same split within 0.02 mW). Turn-on runs while the gate rises from 10% to 90% of VDD, conduction until its last fall through 90%, and turn-off until it is below 10%. The rest of the switch's share is the charge of its drain and its gate-drain capacitance, which the channel discharges and the network and the gate driver supply.
+
+| Switch loss, mW (`model`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| Channel, turn-on | 0.68 | 1.24 | 1.00 | 0.38 | 0.56 |
+| Channel, conduction | 2.85 | 2.01 | 2.03 | 3.62 | 1.62 |
+| Channel, turn-off | 0.53 | 0.35 | 0.26 | 0.54 | 0.47 |
+| Channel, off | 0.00 | 0.00 | 0.00 | 0.04 | 0.00 |
+| Whole switch, from the `pa` split above | 5.73 | 4.15 | 4.10 | 7.44 | 3.88 |
+| Switch gate charge, vss to VDD, pC | 2.45 | 2.16 | 2.11 | 2.75 | 2.18 |
+| Gate drive at that charge, mW | 10.6 | 8.4 | 8.2 | 13.1 | 8.5 |
+
+The gate charge is taken from the AC capacitance of the gate node of the drawn core, the switch and the last stage's own drains, along the gate from `vss` to VDD with the drain held at zero, as in a switch turned on and off at zero voltage.
 
 ### 5.5 Figures not met
 
-The items below are not met. The first five stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
+The items below are not met. The first four stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
 
-- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.024 V against `vss` (`rail_peak`) and the last stage sees 2.101 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, and three more on the last stage that the second revision kept (best 2.006 V and 2.053 V), are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
-- At ss_cold a −10 dBm carrier does not drive the switch into class E. In the second revision's `make pin-sweep` the switch gate reaches 1.367 V and the output is 1.68 dBm, so that point fails its gate check; from −8 dBm up every point is measured (6.74 dBm at −8 dBm). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.022 V against `vss` (`rail_peak`) and the last stage sees 2.086 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
+- At ss_cold a −10 dBm carrier does not drive the switch into class E (section 6.2). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
 - `make crossings` finds the misses of section 14 outside the five corners.
-- The reversed-dots fault is no longer caught by the drain at switch-on at tt, on the transistors (0.065 VDD) or on the model (0.060 VDD), since the ground lead (section 10). The same patch is caught by the output power at tt on both.
-- PAE is 22.8% at tt against the 36% stretch goal (run of section 2, extracted core).
+- PAE is 23.2% at tt against the 36% stretch goal (run of section 2, extracted core). Section 5.6 shows that this architecture cannot reach it.
 
-The plan's aims for the third revision are not rows of the specification. Those below are missed in the run of section 2; the output power of 7 dBm at every corner, the drain at switch-on of 0.08·VDD at tt, the current at every core exit, the second harmonic of −45 dBc, the peak drain voltage of 3.8·VDD and the power-down current are met. The turn-on retune that the plan sets against the missed ones (moving width from the last stage's nfet to its pfet, the delay and the network's slope at switch-on) has not been made in this design, so these are the second revision's operating point with the current exits, the guard ring and the ground lead.
+The plan's aims for the third revision are not rows of the specification. After the turn-on retune of section 5.6 the drain efficiency (48% at tt, 38% at every corner), the largest drain during the gate's rise (0.35·VDD at tt, 0.65·VDD at every corner), the drain at switch-on (0.08·VDD at tt, 0.45·VDD at every corner), the current at every core exit, the peak drain voltage of 3.8·VDD and the power-down current are met, several by a small margin. Those below are missed in the run of section 2, each with the best figure of the recorded attempts.
 
-| Aim | Figure | Where |
+| Aim | Figure | Best in the attempts | Where |
+|---|---|---|---|
+| Output power ≥ 10.5 dBm at tt and ≥ 7 dBm at every corner | 10.43 dBm and 6.96 dBm | 10.51 dBm and 7.05 dBm with Lm at 5.1 nH, with which the switch kept switching after a burst at 1.98 V and 85 °C (failure note on the restart after a burst) | tt and ss_hot |
+| Buffer and driver (`vdd`) ≤ 24 mW at tt, no more than before the retune (24.3 mW) | 24.4 mW | 24.1 mW, with the turn-on peak at 0.55·VDD and 6.4 dBm at ss_hot (failure note on the driver side of the turn-on) | tt |
+| PAE ≥ 24% at tt | 23.2% | 23.45% with Lm at 5.0 nH and the delay's pull-up at 15 µm, at 47.9% drain efficiency (failure note on the drain rising during the gate's rise) | tt |
+| Second harmonic ≤ −45 dBc at every corner | −44.7 dBc | −54.8 dBc with the earlier network, whose turn-on peak was 0.44·VDD at tt | ff_cold |
+
+### 5.6 Turn-on and the PAE bound
+
+A thick-oxide gate at 1.8 V conducts only above about 1 V, so the switch takes over from the network some 20 ps after its gate passes 10% of VDD. Meanwhile the gate's rising charge couples through the switch's own gate-drain capacitance and lifts the drain. With the earlier network the drain reached its valley just before the gate's 10% point and then rose to 0.44·VDD at tt and 0.77·VDD at ss_hot before the channel pulled it down, which cost 0.90 mW in the channel at tt (`model` bench on that design). The `pa` bench prints this rise as `turn_on_peak_ratio`, the largest drain voltage over VDD while the gate rises from 10% to 90% of VDD in steady state.
+
+A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH, and the fill grew from 5.35 µm to 6 µm with the delay's pull-up cut from 20 µm to 14 µm (failure note on the drain rising during the gate's rise, six attempts). The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.312·VDD at tt and 0.637·VDD at ss_hot, with turn-on losses of 0.68 mW and 1.24 mW (section 5.4). The cost is in the harmonics (section 5.3).
+
+PAE has a bound in this architecture, which the run of section 2 gives at tt as follows. The output power is 11.05 mW and the input power 0.08 mW. `vdd` takes 24.4 mW, of which the core's `vdd` port takes 11.6 mW for the last stage, the switch gate's charge of 2.45 pC a cycle takes 10.6 mW of that, the buffer takes 1.66 mW (`buffer_start`), and the rest of the driver takes 11.1 mW. `vddpa` takes 22.9 mW, of which the channel loses 0.68 mW at turn-on and 0.53 mW at turn-off. The table below gives PAE with parts of this power taken away.
+
+| Case at tt | Supply power, mW | PAE, % |
 |---|---|---|
-| Output power ≥ 10.5 dBm at tt | 10.44 dBm | tt |
-| Drain efficiency ≥ 48% at tt and ≥ 38% at every corner | 46.3% and 36.4% | tt and ss_hot |
-| Drain at switch-on ≤ 0.45·VDD at every corner | 0.483·VDD | ss_hot |
-| Buffer and driver (`vdd`) ≤ 24 mW at tt | 24.3 mW (48.2 mW in all less 23.9 mW from `vddpa`) | tt |
-| PAE ≥ 24% at tt | 22.8% | tt |
+| As built | 47.3 | 23.2 |
+| No turn-on or turn-off loss in the channel | 46.1 | 23.8 |
+| That, with `vdd` for the last stage and the buffer only (no predrivers) | 35.0 | 31.3 |
+| That, with `vdd` for the switch gate's charge only | 32.3 | 34.0 |
+
+Even a lossless driver that only charges the switch gate, with a switch that turns on and off without loss, stays below the 36% stretch row, because the gate charge of a switch large enough for 10 dBm at 1.8 V, the channel's conduction and the windings' Q take the rest. The stretch row is therefore out of reach in this architecture, and it stays printed as unmet with the best figure of 23.2%. A switch with less gate charge for its on-resistance, or a gate swing that recovers its charge, would be needed to approach it.
 
 ## 6. Curves
 
@@ -261,28 +297,30 @@ The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 G
 
 The core's `vss` is a node of the network, returned to the board through the ground lead of `benches/package.spice`. The `vdd` decoupling banks enter as capacitors from `vdd` to `vss` at their corner value, and `vdd` is left behind its own bond wire, because it follows `vss` in the `pa` bench, where at tt the f0 component of vdd − vss is 3 mV against 27 mV of `vss`. The other currents into `vss` and `vdd`, from the last stage, the clamp, the buffer and the driver, are left out.
 
-The `model` bench (`scpa/model_bench.py`, a command bench of `signoff/scpa.toml`) simulates at each corner through signoff's header and netlist: the drain current of the drawn core against gate and drain voltage (DC), dQ_d/dv_d at 27 gate and 16 drain voltages and dQ_d/dv_g at zero drain voltage (AC at 2.4 GHz), each kit resistor, MIM capacitor and decoupling MOS of the network (operating and AC points, the MOS biased at VDD), the drain impedance at 2.4, 4.8 and 7.2 GHz with `vss` on its ground lead, which the model's network must match within 2% before it integrates, and the `pa` transient. The gate-dependent drain charge and the decoupled supply are both needed for the model to switch as the transistors do (failure note on the model's drain at switch-on).
+The `model` bench (`scpa/model_bench.py`, a command bench of `signoff/scpa.toml`) simulates at each corner through signoff's header and netlist: the drain current of the drawn core against gate and drain voltage (DC), dQ_d/dv_d at 27 gate and 16 drain voltages and dQ_d/dv_g at zero drain voltage (AC at 2.4 GHz), each kit resistor, MIM capacitor and decoupling MOS of the network (operating and AC points, the MOS biased at VDD), the drain impedance at 2.4, 4.8 and 7.2 GHz with `vss` on its ground lead, which the model's network must match within 2% before it integrates, the capacitance of the switch gate's node from `vss` to VDD with the drain at zero (AC at 2.4 GHz), whose integral is the gate charge, and the `pa` transient. The gate-dependent drain charge and the decoupled supply are both needed for the model to switch as the transistors do (failure note on the model's drain at switch-on).
 
 The model and the transistors are compared below at each corner, from the `model` bench of the run of section 2. The switch dissipation of the model is the power into the drain terminal, and that of the transistors is what the load and the five windings leave of the `vddpa` power.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm | model | 10.435 | 7.056 | 8.426 | 12.635 | 9.656 |
-| | transistors | 10.436 | 7.062 | 8.430 | 12.647 | 9.660 |
-| Drain efficiency, % | model | 46.3 | 36.4 | 45.8 | 52.2 | 50.0 |
-| | transistors | 46.3 | 36.4 | 45.8 | 52.3 | 50.1 |
-| Drain at switch-on, x VDD | model | 0.074 | 0.483 | 0.326 | 0.239 | 0.431 |
-| | transistors | 0.076 | 0.483 | 0.327 | 0.250 | 0.433 |
-| Second harmonic, dBc | model | −50.3 | −49.3 | −50.8 | −55.0 | −52.2 |
-| | transistors | −49.8 | −48.8 | −50.3 | −54.8 | −51.5 |
-| vss against the board, peak to peak, mV | model | 67 | 44 | 51 | 111 | 51 |
-| | transistors | 73 | 49 | 57 | 119 | 55 |
-| Switch dissipation, mW | model | 6.11 | 4.58 | 4.35 | 8.30 | 4.07 |
-| | transistors | 6.33 | 4.66 | 4.44 | 9.11 | 4.17 |
-| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.001 | 0.006 | 0.004 | 0.012 | 0.005 |
-| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.08, 0.05 | 0.02, 0.07, 0.04 | 0.02, 0.07, 0.04 | 0.02, 0.09, 0.05 | 0.02, 0.06, 0.03 |
+| Output power, dBm | model | 10.516 | 7.045 | 8.367 | 12.928 | 9.529 |
+| | transistors | 10.512 | 7.048 | 8.370 | 12.922 | 9.531 |
+| Drain efficiency, % | model | 48.1 | 38.1 | 46.7 | 56.7 | 50.7 |
+| | transistors | 48.0 | 38.1 | 46.7 | 56.6 | 50.7 |
+| Drain at switch-on, x VDD | model | 0.059 | 0.444 | 0.275 | 0.293 | 0.350 |
+| | transistors | 0.060 | 0.444 | 0.274 | 0.295 | 0.349 |
+| Largest drain during the gate's rise, x VDD | model | 0.316 | 0.635 | 0.534 | 0.136 | 0.350 |
+| | transistors | 0.312 | 0.633 | 0.532 | 0.134 | 0.349 |
+| Second harmonic, dBc | model | −48.7 | −46.0 | −47.3 | −44.5 | −48.7 |
+| | transistors | −48.2 | −45.6 | −46.9 | −44.5 | −48.1 |
+| vss against the board, peak to peak, mV | model | 59 | 41 | 47 | 86 | 49 |
+| | transistors | 65 | 47 | 54 | 95 | 54 |
+| Switch dissipation, mW | model | 5.82 | 4.28 | 4.24 | 7.37 | 3.94 |
+| | transistors | 5.97 | 4.34 | 4.30 | 7.72 | 4.04 |
+| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.004 | 0.003 | 0.003 | 0.006 | 0.002 |
+| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.07, 0.04 | 0.02, 0.07, 0.03 | 0.02, 0.07, 0.02 | 0.01, 0.08, 0.05 | 0.02, 0.05, 0.02 |
 
-The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.81 mW below the transistors'. Its cause was not traced. The model leaves out the currents that the last stage and the clamp put into `vss`, and its `vss` moves 4 to 8 mV less than the transistors'.
+The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.35 mW below the transistors'. Its cause was not traced. The model leaves out the currents that the last stage and the clamp put into `vss`, and its `vss` moves 5 to 9 mV less than the transistors'. The `model` bench also prints the channel loss split and the gate charge of section 5.4.
 
 The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, the merging of 0 V sources, the drain impedance of a switch that returns through a ground lead beside a decoupling bank, and the grounded result under a vanishing lead. They refuse a netlist without the pair, one with an unknown element on the network or on `vss`, a kit passive or decoupling bank without its corner value, and a garbled number.
 
@@ -313,46 +351,46 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 | Figure | Value |
 |---|---|
 | Area (`scpa_core.area_um2`) | 68 396 µm², set by the vddpa bank |
-| Wiring capacitance, all nets | 6084 fF |
+| Wiring capacitance, all nets | 6083 fF |
 | of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2595 fF and 2911 fF |
-| Drain to `vss`, drain to gate | 80 fF, 33 fF |
+| Drain to `vss`, drain to gate | 81 fF, 33 fF |
 | Gate to `vss`, `vdd` and `drv` | 96 fF, 86 fF, 15 fF |
-| `tank` to `mid`, `ser` to `tank`, `mid` to `vss`, `trap` to `vss` | 144 fF, 13 fF, 30 fF, 14 fF |
+| `tank` to `mid`, `ser` to `tank`, `mid` to `vss`, `trap` to `vss` | 144 fF, 14 fF, 30 fF, 10 fF |
 
 Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The gate to `vdd` capacitance rose from 68 fF to 86 fF with the guard ring and the wider gate bar. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The 144 fF from `tank` to `mid` is the metal4 bridge over the two series plates, in parallel with their 3.2 pF. Every transistor figure of sections 2, 5 and 7 is simulated on this extraction.
 
 ### 8.1 Current exits
 
-Every exit from the fingers to a port carries its current within the kit's current limits, which the technology LEF of its high-density standard cells gives at a junction temperature of 90 °C (metal2 2.8 mA/µm average and 6.1 mA/µm RMS, metal3 and metal4 6.8 and 14.9, metal5 10.17 and 22.34, and 0.29, 0.48 and 0.48 mA a cut for via1, via2 and via3, which have no RMS figure). The table below gives each exit at ff_cold, the worst corner. The port currents are the `pa` bench's figures at ff_cold in the run of section 2 (section 5.1). The capacitance-only extraction has no strap resistance, so the share of a port current that each strap carries is a hand calculation from the straps' sheet resistance, with the switch's source current taken as the drain port's mean (17.8 mA) and the `vss` port's RMS (30.6 mA). The source's two ends are given 70% and 50% of it, more than their resistances give, so that the split's uncertainty is covered. The gate bar (5.0 mA and 13.5 mA) and the last stage's supply strap and output drops (27.1 mA and 2.1 mA RMS) carry currents that never reach a port, and those are the second revision's, measured with 0 V sources inside a copy of its extracted core at ff_cold.
+Every exit from the fingers to a port carries its current within the kit's current limits, which the technology LEF of its high-density standard cells gives at a junction temperature of 90 °C (metal2 2.8 mA/µm average and 6.1 mA/µm RMS, metal3 and metal4 6.8 and 14.9, metal5 10.17 and 22.34, and 0.29, 0.48 and 0.48 mA a cut for via1, via2 and via3, which have no RMS figure). The table below gives each exit at ff_cold, the worst corner. The port currents are the `pa` bench's figures at ff_cold in the run of section 2 (section 5.1). The capacitance-only extraction has no strap resistance, so the share of a port current that each strap carries is a hand calculation from the straps' sheet resistance, with the switch's source current taken as the drain port's mean (17.1 mA) and the `vss` port's RMS (30.5 mA). The source's two ends are given 70% and 50% of it, more than their resistances give, so that the split's uncertainty is covered. The gate bar (5.0 mA and 13.5 mA) and the last stage's supply strap and output drops (27.1 mA and 2.1 mA RMS) carry currents that never reach a port, and those are the second revision's, measured with 0 V sources inside a copy of its extracted core at ff_cold.
 
 | Exit | Layer | Drawn | Share | Average, mA | RMS, mA | Average / limit | RMS / limit |
 |---|---|---|---|---|---|---|---|
-| Source strap over the west end fingers | metal2 | 1.6 um | 21% | 3.8 | 6.5 | 0.84 | 0.66 |
-| Source strap over the west end fingers | metal3 | 1.6 um | 51% | 9.1 | 15.6 | 0.84 | 0.66 |
-| Source strap over the east end fingers | metal2 | 1.6 um | 14% | 2.5 | 4.3 | 0.55 | 0.44 |
-| Source strap over the east end fingers | metal3 | 1.6 um | 36% | 6.4 | 11.0 | 0.59 | 0.46 |
-| West source exit to the vss rail | metal2 | 6 um | 70% | 12.5 | 21.4 | 0.74 | 0.59 |
-| West source exit to the vss rail | metal3 | 6 um | 70% | 12.5 | 21.4 | 0.31 | 0.24 |
-| West exit into the rail | via2 | 72 cuts | 70% | 12.5 |  | 0.36 |  |
-| East source exit beside the ring | via2 | 35 cuts | 50% | 8.9 |  | 0.53 |  |
-| East source strap to the vss plane | metal3 | 2.5 um | 50% | 8.9 | 15.3 | 0.52 | 0.41 |
-| vss rail, sheet to the west exit | metal3 | 2.9 um | 50% | 8.9 | 15.3 | 0.45 | 0.35 |
-| Drain strap over the fingers | metal3 | 1.6 um | 42% | 7.5 | 16.3 | 0.69 | 0.68 |
-| Drain strap over the fingers | metal4 | 1.6 um | 42% | 7.5 | 16.3 | 0.69 | 0.68 |
-| Drain exit, ring to pad | metal4 | 3.8 um | 74% | 13.2 | 28.7 | 0.51 | 0.51 |
-| Drain pad | metal4 | 3.8 um | 100% | 17.8 | 38.8 | 0.69 | 0.69 |
-| Drain pad | via2 | 54 cuts | 100% | 17.8 |  | 0.69 |  |
-| Drain pad | via3 | 54 cuts | 100% | 17.8 |  | 0.69 |  |
+| Source strap over the west end fingers | metal2 | 1.6 um | 21% | 3.6 | 6.5 | 0.81 | 0.66 |
+| Source strap over the west end fingers | metal3 | 1.6 um | 51% | 8.7 | 15.6 | 0.81 | 0.66 |
+| Source strap over the east end fingers | metal2 | 1.6 um | 14% | 2.4 | 4.3 | 0.53 | 0.44 |
+| Source strap over the east end fingers | metal3 | 1.6 um | 36% | 6.1 | 11.0 | 0.57 | 0.46 |
+| West source exit to the vss rail | metal2 | 6 um | 70% | 12.0 | 21.3 | 0.71 | 0.59 |
+| West source exit to the vss rail | metal3 | 6 um | 70% | 12.0 | 21.3 | 0.30 | 0.24 |
+| West exit into the rail | via2 | 72 cuts | 70% | 12.0 |  | 0.35 |  |
+| East source exit beside the ring | via2 | 35 cuts | 50% | 8.5 |  | 0.51 |  |
+| East source strap to the vss plane | metal3 | 2.5 um | 50% | 8.5 | 15.3 | 0.50 | 0.41 |
+| vss rail, sheet to the west exit | metal3 | 2.9 um | 50% | 8.5 | 15.3 | 0.43 | 0.35 |
+| Drain strap over the fingers | metal3 | 1.6 um | 42% | 7.2 | 15.4 | 0.66 | 0.64 |
+| Drain strap over the fingers | metal4 | 1.6 um | 42% | 7.2 | 15.4 | 0.66 | 0.64 |
+| Drain exit, ring to pad | metal4 | 3.8 um | 74% | 12.7 | 27.1 | 0.49 | 0.48 |
+| Drain pad | metal4 | 3.8 um | 100% | 17.1 | 36.7 | 0.66 | 0.65 |
+| Drain pad | via2 | 54 cuts | 100% | 17.1 |  | 0.66 |  |
+| Drain pad | via3 | 54 cuts | 100% | 17.1 |  | 0.66 |  |
 | Upper gate bar | metal2 | 3.2 um | 100% | 5.0 | 13.5 | 0.56 | 0.69 |
 | Lower gate bar and links | metal2 | 2.05 um | 50% | 2.5 | 6.8 | 0.44 | 0.54 |
 | Last stage output drop, each of 13 | metal2 | 0.5 um | 100% | 0.5 | 2.1 | 0.36 | 0.69 |
-| Last stage supply strap, each | metal3 | 2.6 um | 100% | 6.3 | 27.1 | 0.36 | 0.70 |
-| nfet supply into the vss rail | via2 | 30 cuts | 100% | 6.3 |  | 0.44 |  |
-| pfet supply into the vdd island | via2 | 27 cuts | 100% | 6.3 |  | 0.49 |  |
-| vdd island | via3 | 36 cuts | 100% | 6.3 |  | 0.37 |  |
-| vdd trunk to the short-channel bank | metal4 | 2.6 um | 100% | 6.3 | 27.1 | 0.36 | 0.70 |
+| Last stage supply strap, each | metal3 | 2.6 um | 100% | 6.4 | 27.1 | 0.37 | 0.70 |
+| nfet supply into the vss rail | via2 | 30 cuts | 100% | 6.4 |  | 0.45 |  |
+| pfet supply into the vdd island | via2 | 27 cuts | 100% | 6.4 |  | 0.50 |  |
+| vdd island | via3 | 36 cuts | 100% | 6.4 |  | 0.38 |  |
+| vdd trunk to the short-channel bank | metal4 | 2.6 um | 100% | 6.4 | 27.1 | 0.37 | 0.70 |
 
-Each port's project row (`drain_exit_*`, `vss_exit_*`, `vdd_exit_*` in `signoff/scpa.toml`) holds its mean and RMS current at every corner within what its narrowest exit carries for its share: 25.8 mA and 56.6 mA at `drain` (the metal4 pad), 28.4 mA and 46.0 mA at `vss` (the straps over the west end fingers, which carry 16% and 38% of the port's mean and 21% and 51% of its RMS) and 12.9 mA and 38.7 mA at `vdd` (the 27 via2 cuts of the pfet supply and the metal4 trunk). The highest ratio in the table is 0.84, on the source straps over the west end fingers. Those straps keep the 1.5 µm band over the fingers.
+Each port's project row (`drain_exit_*`, `vss_exit_*`, `vdd_exit_*` in `signoff/scpa.toml`) holds its mean and RMS current at every corner within what its narrowest exit carries for its share: 25.8 mA and 56.6 mA at `drain` (the metal4 pad), 28.4 mA and 46.0 mA at `vss` (the straps over the west end fingers, which carry 16% and 38% of the port's mean and 21% and 51% of its RMS) and 12.9 mA and 38.7 mA at `vdd` (the 27 via2 cuts of the pfet supply and the metal4 trunk). The highest ratio in the table is 0.81, on the source straps over the west end fingers. Those straps keep the 1.5 µm band over the fingers.
 
 ## 9. Power-down behaviour
 
@@ -360,18 +398,18 @@ With `pd` high the buffer's header and footer are cut, its input is held on a ca
 
 | Figure (bench) | Specification | Value |
 |---|---|---|
-| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.100 µA |
-| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.095 µA |
-| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −46.3 dBm and −43.3 dBm |
+| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.099 µA |
+| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.094 µA |
+| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −48.8 dBm and −45.8 dBm |
 | Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 40.4 nA |
-| Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.4 ns (ss_cold) |
+| Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.5 ns (ss_cold) |
 | Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.15 mW (ff_cold) |
-| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.12 VDD (ff_cold) |
+| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.14 VDD (ff_cold) |
 | Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9800 V (ff_cold), the supply itself |
 
 Enabled with no carrier, the buffer output idles above the driver's trip point, the input at which the switch gate rises through VDD/2 (90 mV at sf_cold and more elsewhere, `buffer_levels`), so the switch stays off until the carrier arrives. At the hot crossings at 1.98 V the margin is smaller (section 14). In power-down the buffer's rail is cut from `vdd` by a slow pfet switch and held a few millivolts below it by a keeper, and the low level of `pdb` is lifted a few millivolts above `vss`, so that the carrier residue takes no buffer gate beyond the 1.98 V supply.
 
-With an ideal `vss` and the second revision's drawing the output in power-down was −146 dBm. The carrier's return current from `rfin` now leaves through the ground lead, and the −46 dBm is taken to come from that bounce of `vss`, which the network's capacitors to `vss` pass to `rfout`. This path was not traced further.
+With an ideal `vss` and the second revision's drawing the output in power-down was −146 dBm. The carrier's return current from `rfin` now leaves through the ground lead, and the −49 dBm is taken to come from that bounce of `vss`, which the network's capacitors to `vss` pass to `rfout`. This path was not traced further.
 
 After a burst the `vddpa` lead rings near 620 MHz, and a hand estimate put enough of that ring on `vss` to restart the switch through the buffer's input. `pa_gated` with the ground lead showed no restart of the switch at ff_cold (7.15 mW idle) or at 1.98 V and 85 °C (9.16 mW in `signoff sim crossings/scpa_crossings.toml pa_gated --corner ff_hot`, against the 10 mW row), so the buffer and d1 share the IP's one `vss`.
 
@@ -443,7 +481,7 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 
 | Bench | Run | Figures |
 |---|---|---|
-| `pa` | whole IP on the package and ground lead, wired as `scpa_top` with a 0 V source at each of the core's `drain`, `vdd` and `vss` ports, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vds_peak_ratio`, `vds_peak_v`, `vds_min_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `vss_bounce_mv`, `drain_avg_ma`, `drain_rms_ma`, `vdd_avg_ma`, `vdd_rms_ma`, `vss_avg_ma`, `vss_rms_ma`, `loss_*_pct` |
+| `pa` | whole IP on the package and ground lead, wired as `scpa_top` with a 0 V source at each of the core's `drain`, `vdd` and `vss` ports, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vdd_mw`, `vddpa_mw`, `vds_peak_ratio`, `vds_peak_v`, `vds_min_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `turn_on_peak_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `vss_bounce_mv`, `drain_avg_ma`, `drain_rms_ma`, `vdd_avg_ma`, `vdd_rms_ma`, `vss_avg_ma`, `vss_rms_ma`, `loss_*_pct` |
 | `pa_gated` | whole IP on the package and ground lead, enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
 | `pa_off` | whole IP on the package and ground lead in power-down with 0 dBm and +3 dBm carriers, current over 30 to 40 ns | `current_ua`, `current_3dbm_ua` |
 | `load_z` | AC of the load network with the core's capacitors, the supplies on the package and `vss` on the ground lead, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
@@ -451,9 +489,9 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 | `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
 | `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin to the input at which the switch gate rises through VDD/2, and power-down current, operating points only | `margin_mv`, `pd_na` |
 | `buffer_drive` | three copies of the chain: −10 dBm squaring, gate voltages at +3 dBm enabled and powered down | `swing_pct`, `gate_v`, `gate_pd_v` |
-| `model` | command bench (`scpa/model_bench.py`): sweeps of the drawn switch, passives, drain impedance, the whole-IP `pa` transient and the class-E model driven by its gate | `pout_error_db`, `model_*`, `pa_*`, `ron_ohm`, `drain_cap_ff`, `z*_error_pct` |
+| `model` | command bench (`scpa/model_bench.py`): sweeps of the drawn switch, passives, drain impedance, the whole-IP `pa` transient and the class-E model driven by its gate | `pout_error_db`, `model_*`, `pa_*` (among them `*_turn_on_loss_mw`, `*_conduction_loss_mw`, `*_turn_off_loss_mw`), `ron_ohm`, `drain_cap_ff`, `gate_charge_pc`, `gate_drive_mw`, `z*_error_pct` |
 
-The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses three windows of ten cycles before pd rises and refuses a run whose output moves by more than 0.01 dB between the last two. The switching figures are taken where the gate rises through 10% of VDD, and the drain's peak and minimum from release to the end of the run. Device voltages (the drain, the gate, `vdd` and the last stage's stress) are read against the IP's own `vss` behind its ground lead, while the output and input power are read across the load and the source, which return to the board. The port currents are the mean and RMS over the last window, each signed so that its mean is positive, and a reversed meter is refused. Its tests under `tests/` run on synthetic raw files written by `tests/cases/synthetic.py`, among them a known offset and ripple on `vss`.
+The `pa` figures are computed by `scpa/measure.py` from the raw file. It uses three windows of ten cycles before pd rises and refuses a run whose output moves by more than 0.01 dB between the last two. The switching figures are taken where the gate rises through 10% of VDD, the largest drain during each rise from 10% to 90% of VDD is the worst over the window's rises, and the drain's peak and minimum are taken from release to the end of the run. Device voltages (the drain, the gate, `vdd` and the last stage's stress) are read against the IP's own `vss` behind its ground lead, while the output and input power are read across the load and the source, which return to the board. The port currents are the mean and RMS over the last window, each signed so that its mean is positive, and a reversed meter is refused. Its tests under `tests/` run on synthetic raw files written by `tests/cases/synthetic.py`, among them a known offset and ripple on `vss`, a known bump on the drain during the gate's rise, two unequal bumps in both orders, and bumps just outside the rise.
 
 `load_z` takes the series branch out of the drain reading as Z_branch = 1/(1/Z_drain − Y_sh − Y_feed), where Y_sh is the drain admittance of a second core with its network nodes grounded and Y_feed that of a second load whose series branch is left open. The project row `drain_open_2f0` holds the drain at 2f0 within 20% of the shunt capacitance in parallel with L1 alone, at tt.
 
