@@ -275,7 +275,8 @@ copies of its decks with 0 V sources on each block's supply and inside the
 extracted core, the straps of the drawn core measured in its GDS against the
 kit's current limits, and trial runs with a ground lead. The third revision
 carries the fixes below for the findings on the main command, the current
-exits, the ground and the drain's excursion below ground. Its figures are
+exits, the ground, the drain's excursion below ground, the switch's
+turn-on, the bound on PAE and the last stage's stress. Its figures are
 from ``signoff run signoff/scpa.toml`` with the core extracted and the ground
 lead in place.
 
@@ -309,6 +310,35 @@ lead in place.
        calculation in the datasheet's exit table.
      - ``pa`` figures ``*_avg_ma`` and ``*_rms_ma``, project rows
        ``drain_exit_*``, ``vss_exit_*`` and ``vdd_exit_*`` at every corner
+   * - 28
+     - The switch turned on after the drain's valley. A thick-oxide gate at
+       1.8 V conducts above about 1 V, and the drain rose to 0.44·VDD at tt
+       and 0.77·VDD at ss_hot while the gate rose from 10% to 90% of VDD,
+       which cost 0.90 mW in the channel at tt.
+     - medium
+     - ``pa`` prints ``turn_on_peak_ratio``. A faster gate through the last
+       stage and the taper gained only a few picoseconds within the
+       switching rows, so the network was retuned (L1, tank, trap, Lm, the
+       fill and the delay's pull-up) to keep the drain falling as the gate
+       rises. The figure is 0.312·VDD at tt and 0.637·VDD at ss_hot, and the
+       ``model`` bench splits the channel loss into turn-on (0.68 mW at tt),
+       conduction and turn-off.
+     - ``pa`` figure ``turn_on_peak_ratio`` at every corner in
+       ``signoff run signoff/scpa.toml``, ``zvs_voltage``, ``zvs_slope``,
+       ``soft_switching``, the turn-on tests of ``tests/test_measure.py``, the
+       loss-split tests of ``tests/test_model.py``
+   * - 29
+     - The PAE stretch row is out of reach in this architecture, because the
+       switch gate's charge alone takes about 10 mW from ``vdd``.
+     - medium
+     - The datasheet gives the bound with its arithmetic from the run of its
+       section 2. The gate charge is 2.45 pC a cycle (10.6 mW), and with no
+       turn-on or turn-off loss and ``vdd`` spent on that charge alone PAE
+       would be 34.0% at tt against 23.2% as built. The stretch row stays
+       printed as unmet.
+     - ``pa`` figures ``pae_pct``, ``vdd_mw`` and ``vddpa_mw``, ``model``
+       figures ``gate_charge_pc``, ``gate_drive_mw`` and the channel loss
+       split, datasheet section 5.6
    * - 30
      - ``vss`` was ideal in every bench. A ground lead moves the drain at
        switch-on (0.094·VDD at tt with 0.3 nH in a trial) and could restart
@@ -322,6 +352,17 @@ lead in place.
      - ``pa``, ``pa_gated``, ``pa_off``, ``buffer_loop`` and ``load_z`` on
        the lead, ``model_pout``, ``make ground-lead``, the ``vss`` offset
        tests of ``tests/test_measure.py``
+   * - 31
+     - The last stage's 1.8 V devices see more than 1.95 V at ff_cold, where
+       the supply itself is 1.98 V.
+     - medium
+     - Three new attempts on each of ``last_stage_overstress`` and
+       ``rail_peak`` were run and recorded (gate capacitors, a damped bank, a
+       bleeder, a soft stop). None met its row, and the design keeps its
+       stage and banks. The rows stay in ``signoff/pending`` at 2.086 V and
+       2.022 V, and the datasheet states the exposure at the 1.98 V end of the
+       supply range.
+     - ``last_stage_overstress`` and ``rail_peak`` (pending)
    * - 32
      - The drain swings to -0.77 V at ff_cold beside the 1.8 V last stage,
        so its junction injects into the substrate next to the stage's

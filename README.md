@@ -2,7 +2,7 @@
 
 SelfCoupled PA is a 2.4 GHz class-E power amplifier, delivered as hard IP in SKY130, for the Bluetooth LE radio of a wearable health monitor. It delivers 10 dBm into 50 Ω from one 1.8 V rail. A self-biased inverter squares the carrier, a driver whose delay sets the switch duty drives a thick-oxide switch with a full 1.8 V gate swing, and the switch drives a class-E load network.
 
-The DC-feed inductor L1 is finite and is inter-wound with the output series inductor L2 as one coupled pair (k = 0.8), with the dots placed so that the fluxes add for current from `vddpa` through the drain to the output. The drain sees L1 alone as its feed inductance, and the pair acts as an autotransformer with turns ratio n = 1 + M/L1 followed by a small leakage inductance. The feed inductance shrinks from an RF choke to 6.1 nH, and the load resistance at the drain is raised by n² toward the output network.
+The DC-feed inductor L1 is finite and is inter-wound with the output series inductor L2 as one coupled pair (k = 0.8), with the dots placed so that the fluxes add for current from `vddpa` through the drain to the output. The drain sees L1 alone as its feed inductance, and the pair acts as an autotransformer with turns ratio n = 1 + M/L1 followed by a small leakage inductance. The feed inductance shrinks from an RF choke to 7.25 nH, and the load resistance at the drain is raised by n² toward the output network.
 
 ## 1. Block diagram
 
@@ -269,7 +269,7 @@ Even a lossless driver that only charges the switch gate, with a switch that tur
 
 ### 6.1 Drain and gate waveform
 
-The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.55 V, below the 4.78 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to about 0.8 V before the channel takes over.
+The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.63 V, below the 4.76 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to 0.56 V (0.31·VDD) before the channel takes over, against about 0.8 V before the turn-on retune.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
@@ -420,34 +420,34 @@ The sign-off plants the faults below, each a patch under `tests/faults/` applied
 | Fault | Slip | Must fail |
 |---|---|---|
 | `buffer_feedback_to_pad` | the buffer's feedback resistor tied to the pad side of the coupling capacitor | `buffer_startup` |
-| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors), not caught (0.065 VDD at tt), listed in `signoff/pending` |
-| `pair_dots_reversed_model` | the same patch | `model_zvs` (model), not caught (0.060 VDD at tt), listed in `signoff/pending` |
-| `pair_dots_reversed_power` | the same patch | `pout_typical` (transistors, 8.48 dBm at tt) |
-| `pair_dots_reversed_model_power` | the same patch | `model_pout_typical` (model, 8.49 dBm at tt) |
+| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.302 VDD at tt) |
+| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.302 VDD at tt) |
+| `pair_dots_reversed_power` | the same patch | `pout_typical` (transistors, 8.11 dBm at tt) |
+| `pair_dots_reversed_model_power` | the same patch | `model_pout_typical` (model, 8.11 dBm at tt) |
 | `switch_drain_on_sources` (`signoff/scpa_core.toml`) | the switch's drain strap drawn on the source stripes in the layout script | LVS |
 
-The second revision's L2 is small against L1 (n = 1.18 becomes 0.82 under the fault) and the tank carries most of the branch reactance, so the reversed dots moved the drain at switch-on only to 0.116 VDD on the transistors and 0.109 VDD on the model at tt. With the ground lead and the third revision's drawing they give 0.065 and 0.060 VDD, below the design's own 0.076, and the two switching rows no longer catch them. Both entries stay in as listed misses. The same patch costs about 2 dB of output power, 8.48 dBm on the transistors and 8.49 dBm on the model at tt against the 9 dBm row and the project row `model_pout_typical`, which catch it.
+L2 is small against L1 (n = 1.18 becomes 0.82 under the fault), so the reversed dots move the switching less than their size suggests. With the second revision's network they moved the drain at switch-on at tt only to 0.116 VDD, and with the ground lead to 0.065 VDD, below that design's own 0.076, where neither switching row caught them. With the retuned network of section 5.6, which holds the drain falling through switch-on by a narrow balance, they give 0.302 VDD on the transistors and on the model, and both switching rows catch them again. The same patch costs about 2.3 dB of output power (8.11 dBm on both at tt), which `pout_typical` and the project row `model_pout_typical` catch.
 
 ## 11. Design values
 
 The switch stage starts from the sizing equations of `scpa/design.py`, which `python3 -m scpa.design --ohms 125 --vdd 1.8` prints. They take the finite-DC-feed design set of Acar, Annema and Nauta at q = 1.412 (C_sh = 0.685/(ωR), L1 = 0.732·R/ω, P_DC = 1.365·VDD²/R), move it to the inductive branch (X = +0.55·R) and the larger shunt capacitance (ω·C_sh·R = 0.88) that zero-voltage switching needed on the extracted core, and size the fill from 5.6 fF a finger and the winding capacitance, L2 from the turns ratio, the tank at 2f0, the L-section to 50 Ω from the impedance at `mid`, and the trap from the L-section's shunt capacitance. Its tests (`tests/test_design.py`) hold it to the published constants of Raab and of Acar, Annema and Nauta and to round trips through the network.
 
-The network was then fitted on transients of the whole IP with the core extracted, because the extraction moves the branch and the series branch has a loaded Q below 0.5. `python3 -m scpa.tune` runs the coordinate search from the equations' values (`make tune`), and `--grid KNOB=V1,V2,... --corners tt,ss_hot` the grids. The tank's resonance is a knob of its own (`tank_ghz`), and the tank MIM follows the tank inductor. The searches and grids are recorded with their figures in the failure note on zero-voltage switching in the second revision. The search alone does not reproduce the values in the cells. Its last run from the equations' values, on the design as committed (`python3 -m scpa.tune --jobs 6 --report build/tune_check.md`, without `--apply`; 41 candidates at the five corners, 47 minutes on six threads, core extracted), ended at a worst margin over the aims of −1.31 units against −0.68 for the cells, with ltk 2.97 nH, the tank at 4.9 GHz, Lm 5.55 nH, the fill at 5.60 µm and the delay pull-down at 16 µm. That point misses three rows: the drain at switch-on is 0.122·VDD with a slope of 0.66 at tt, and 0.531·VDD at ss_hot. The values below, in the cells, came from a stopped search and the grids that followed it.
+The network was then fitted on transients of the whole IP with the core extracted, because the extraction moves the branch and the series branch has a loaded Q below 0.5. `python3 -m scpa.tune` runs the coordinate search from the equations' values (`make tune`), and `--grid KNOB=V1,V2,... --corners tt,ss_hot` the grids. The tank's resonance is a knob of its own (`tank_ghz`), and the tank MIM follows the tank inductor. The searches and grids are recorded with their figures in the failure note on zero-voltage switching in the second revision. The search alone does not reproduce the values in the cells. Its last run from the equations' values, on the second revision (`python3 -m scpa.tune --jobs 6 --report build/tune_check.md`, without `--apply`; 41 candidates at the five corners, 47 minutes on six threads, core extracted), ended at a worst margin over the aims of −1.31 units against −0.68 for the cells, with ltk 2.97 nH, the tank at 4.9 GHz, Lm 5.55 nH, the fill at 5.60 µm and the delay pull-down at 16 µm. That point misses three rows: the drain at switch-on is 0.122·VDD with a slope of 0.66 at tt, and 0.531·VDD at ss_hot. The second revision's values came from a stopped search and the grids that followed it, and the third revision moved L1, the tank, the trap, Lm, the fill and the delay's pull-up by the grids of section 5.6. The values below are those in the cells.
 
 | Element | Value | Note |
 |---|---|---|
-| Switch | 600 µm, 60 fingers, L 0.5 µm | about 6.6 Ω on, 405 fF of shunt capacitance with the fill and windings (`load_z`) |
-| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 59 ps at tt |
-| Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 20 µm, pull-up 20 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
-| L1 | 6.07 nH, Q 13 | class-E feed inductance, 0.732·R/ω at 125 Ω |
-| L2 | 0.307 nH, Q 10, k = 0.8 | n = 1.18 |
+| Switch | 600 µm, 60 fingers, L 0.5 µm | about 6.6 Ω on, 425 fF of shunt capacitance with the fill and windings (`load_z`) |
+| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 57 ps at tt |
+| Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 20 µm, pull-up 14 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay; the pull-up sets the switch-on instant |
+| L1 | 7.25 nH, Q 13 | class-E feed inductance, above the 0.732·R/ω of 6.1 nH at 125 Ω for drain efficiency |
+| L2 | 0.367 nH, Q 10, k = 0.8 | n = 1.18 |
 | Winding resistance | `sky130_fd_pr__res_generic_m5`, 10 µm wide | Q 13 and 10 at 27 °C, 1.4 times typical at ss_hot |
-| Inter-winding capacitance | 2 × 26 fF | estimated, grown with sqrt(L1) from the first revision's 20 fF |
-| Shunt fill | 60 fF MIM (5.35 µm) | |
-| Ltk, Ctk | 4.17 nH (Q 13), 0.29 pF MIM | 2f0 tank resonant at 4.6 GHz |
+| Inter-winding capacitance | 2 × 28.4 fF | estimated, grown with sqrt(L1) from the first revision's 20 fF |
+| Shunt fill | 77 fF MIM (6 µm) | trades the drain at switch-on for drain efficiency |
+| Ltk, Ctk | 3.6 nH (Q 13), 0.32 pF MIM | 2f0 tank resonant at 4.7 GHz |
 | Cs | 3.2 pF MIM in two plates | DC block |
-| Lt, Ct | 3.17 nH (Q 13), 0.31 pF MIM | series trap at 5.1 GHz |
-| Lm, Cm | 5.85 nH (Q 13), 3 fF MIM | L-section to 50 Ω with the trap's capacitance at f0 |
+| Lt, Ct | 4.4 nH (Q 13), 0.22 pF MIM | series trap at 5.1 GHz, its small capacitance keeping the drain falling at switch-on |
+| Lm, Cm | 5.25 nH (Q 13), 3 fF MIM | L-section to 50 Ω with the trap's capacitance at f0 |
 | vdd decoupling | 16 pF nfet L 2 µm, 100 pF nfet L 16 µm | in the core |
 | vddpa decoupling | 60 pF MIM | in the core |
 
