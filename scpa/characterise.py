@@ -97,34 +97,15 @@ end
         raise ModelError(f"drain capacitance sweep gave {len(rows)} of {len(gates) * len(drains)} points")
     capacitance = rows[:, 2].reshape(len(gates), len(drains))
 
-    body = FORCED_CORE + f"""
-vg     gate   0  dc 0 ac 1
-vd     drain  0  dc 0
-
-.control
-set num_threads=1
-foreach gatev {gate_list}
-  alter vg dc = $gatev
-  ac lin 1 {frequency:g} {frequency:g}
-  let gate_c = -imag(i(vd)) / {omega}
-  echo gate_cap $gatev $&gate_c
-end
-.endc
-"""
-    log = spice.run(spice.deck("drain charge against gate voltage", setting, body), "gate_cap", folder)
-    trans = np.array(spice.echoed(log, "gate_cap"))
-    if trans.shape != (len(gates), 2):
-        raise ModelError(f"gate transcapacitance sweep gave {len(trans)} of {len(gates)} points")
+    trans = gate_sweep(setting, folder, gates, frequency)
     if np.any(capacitance <= 0):
         raise ModelError("drain capacitance sweep gave a negative capacitance: a current sign is reversed")
-    return gates, np.array(drains), capacitance, trans[:, 1]
+    return gates, np.array(drains), capacitance, trans[:, 0]
 
 
-def gate_charge(setting, folder, frequency=F0, step=0.05):
-    """Charge that the last stage puts on the switch gate node from vss to
-    vdd with the drain held at zero, as in a switch turned on and off at
-    zero voltage, from the gate node's AC capacitance along the gate."""
-    gates = grid(0.0, setting.vdd, step)
+def gate_sweep(setting, folder, gates, frequency=F0, name="gate_cap"):
+    """dQ_d/dv_g and the gate node's own capacitance at each gate voltage,
+    with the drain held at zero, from AC points of the drawn core."""
     gate_list = " ".join(f"{volts:.4g}" for volts in gates)
     omega = f"(2 * pi * {frequency:g})"
     body = FORCED_CORE + f"""
@@ -136,18 +117,29 @@ set num_threads=1
 foreach gatev {gate_list}
   alter vg dc = $gatev
   ac lin 1 {frequency:g} {frequency:g}
+  let trans_c = -imag(i(vd)) / {omega}
   let gate_c = -imag(i(vg)) / {omega}
-  echo gate_node_cap $gatev $&gate_c
+  echo gate_cap $gatev $&trans_c $&gate_c
 end
 .endc
 """
-    log = spice.run(spice.deck("switch gate node capacitance against gate voltage", setting, body), "gate_node", folder)
-    rows = np.array(spice.echoed(log, "gate_node_cap"))
-    if rows.shape != (len(gates), 2):
-        raise ModelError(f"gate capacitance sweep gave {len(rows)} of {len(gates)} points")
-    if np.any(rows[:, 1] <= 0):
-        raise ModelError("gate capacitance sweep gave a negative capacitance: a current sign is reversed")
-    return float(np.sum(step * (rows[1:, 1] + rows[:-1, 1]) / 2))
+    log = spice.run(spice.deck("drain charge and gate node capacitance against gate voltage", setting, body),
+                    name, folder)
+    rows = np.array(spice.echoed(log, "gate_cap"))
+    if rows.shape != (len(gates), 3):
+        raise ModelError(f"gate sweep gave {len(rows)} of {len(gates)} points")
+    if np.any(rows[:, 2] <= 0):
+        raise ModelError("gate sweep gave a negative gate capacitance: a current sign is reversed")
+    return rows[:, 1:]
+
+
+def gate_charge(setting, folder, frequency=F0, step=0.05):
+    """Charge that the last stage puts on the switch gate node from vss to
+    vdd with the drain held at zero, as in a switch turned on and off at
+    zero voltage."""
+    gates = grid(0.0, setting.vdd, step)
+    capacitance = gate_sweep(setting, folder, gates, frequency, "gate_node")[:, 1]
+    return float(np.sum(step * (capacitance[1:] + capacitance[:-1]) / 2))
 
 
 # ----------------------------------------------------------------------------
