@@ -22,10 +22,11 @@ xclamp gate  pd   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=
 * shunt capacitance.
 xsw    drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=150 as=155 pd=630 ps=651
 
-* shunt fill, about 77 fF
-* Each step of the fill trades the drain at switch-on for drain efficiency.
-* At 6 um the drain stays within 0.08 times VDD at tt and 0.45 at ss_hot.
-xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=6.00 l=6.00
+* shunt fill, about 60 fF
+* A larger fill gains drain efficiency but moves the valley later, and the
+* later switch-on that follows it shortens the small carrier's pulses at
+* ss_cold.
+xcsh   drain vss  sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
 
 * 2f0 tank capacitor, about 0.32 pF
 * With the load's tank inductor it resonates at 4.7 GHz, just below 2f0. It

@@ -16,13 +16,14 @@ xd1p  mid    in     vdd    vdd sky130_fd_pr__pfet_01v8     w=48  l=0.15 nf=12 ad
 * delay, mid to late
 * Only the rising edge of late sets the switch timing, so the first inverter
 * pulls down hard and the second pulls up hard. Their slow edges only have to
-* finish within the half cycle in which mid is low. The 14 um pull-up of the
-* second turns the switch on while the drain is still falling toward its
-* valley, at 0.06 times VDD at tt and 0.44 at ss_hot.
+* finish within the half cycle in which mid is low. They turn the switch on
+* while the drain is still falling toward its valley, at 0.04 times VDD at tt
+* and 0.45 at ss_hot. A weaker pull-up turns it on later and shortens the
+* pulses of a small carrier at ss_cold.
 xc1n  late_n mid    vss    vss sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=5  ad=3.48 as=3.48 pd=25.7 ps=25.7
 xc1p  late_n mid    vdd    vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6
 xc2n  late   late_n vss    vss sky130_fd_pr__nfet_01v8     w=6   l=0.15 nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6
-xc2p  late   late_n vdd    vdd sky130_fd_pr__pfet_01v8     w=14  l=0.15 nf=4  ad=2.03 as=3.04 pd=15.2 ps=22.7
+xc2p  late   late_n vdd    vdd sky130_fd_pr__pfet_01v8     w=20  l=0.15 nf=5  ad=3.48 as=3.48 pd=25.7 ps=25.7
 
 * d2, NAND of mid and late
 * The switch is on while mid and late are both high, for the high time of mid

@@ -15,7 +15,7 @@ set mos(xdvf)     {nfet_01v8        500    2       20       2}
 set mos(xdvs)     {nfet_01v8        375    16      15       2}
 
 #                  width  length  count
-set mim(xcsh)     {6.00   6.00    1}
+set mim(xcsh)     {5.35   5.35    1}
 set mim(xctk)     {12.43  12.43   1}
 set mim(xcs)      {28.09  28.09   2}
 set mim(xct)      {10.33  10.33   1}
