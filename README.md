@@ -252,7 +252,7 @@ The plan's aims for the third revision are not rows of the specification. After 
 
 A thick-oxide gate at 1.8 V conducts only above about 1 V, so the switch takes over from the network some 20 ps after its gate passes 10% of VDD. Meanwhile the gate's rising charge couples through the switch's own gate-drain capacitance and lifts the drain. With the earlier network the drain reached its valley just before the gate's 10% point and then rose to 0.44·VDD at tt and 0.77·VDD at ss_hot before the channel pulled it down, which cost 0.90 mW in the channel at tt (`model` bench on that design). The `pa` bench prints this rise as `turn_on_peak_ratio`, the largest drain voltage over VDD while the gate rises from 10% to 90% of VDD in steady state.
 
-A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH, and the fill grew from 5.35 µm to 6 µm with the delay's pull-up cut from 20 µm to 14 µm (failure note on the drain rising during the gate's rise, six attempts). The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.312·VDD at tt and 0.637·VDD at ss_hot, with turn-on losses of 0.68 mW and 1.24 mW (section 5.4). The cost is in the harmonics (section 5.3).
+A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH (failure note on the drain rising during the gate's rise, six attempts). A larger fill with a later switch-on met the efficiency aims of the plan, but it cost 1.1 dB of output power from a −8 dBm carrier at ss_cold and was not kept. The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.312·VDD at tt and 0.637·VDD at ss_hot, with turn-on losses of 0.68 mW and 1.24 mW (section 5.4). The cost is in the harmonics (section 5.3).
 
 PAE has a bound in this architecture, which the run of section 2 gives at tt as follows. The output power is 11.05 mW and the input power 0.08 mW. `vdd` takes 24.4 mW, of which the core's `vdd` port takes 11.6 mW for the last stage, the switch gate's charge of 2.45 pC a cycle takes 10.6 mW of that, the buffer takes 1.66 mW (`buffer_start`), and the rest of the driver takes 11.1 mW. `vddpa` takes 22.9 mW, of which the channel loses 0.68 mW at turn-on and 0.53 mW at turn-off. The table below gives PAE with parts of this power taken away.
 
@@ -432,18 +432,18 @@ L2 is small against L1 (n = 1.18 becomes 0.82 under the fault), so the reversed 
 
 The switch stage starts from the sizing equations of `scpa/design.py`, which `python3 -m scpa.design --ohms 125 --vdd 1.8` prints. They take the finite-DC-feed design set of Acar, Annema and Nauta at q = 1.412 (C_sh = 0.685/(ωR), L1 = 0.732·R/ω, P_DC = 1.365·VDD²/R), move it to the inductive branch (X = +0.55·R) and the larger shunt capacitance (ω·C_sh·R = 0.88) that zero-voltage switching needed on the extracted core, and size the fill from 5.6 fF a finger and the winding capacitance, L2 from the turns ratio, the tank at 2f0, the L-section to 50 Ω from the impedance at `mid`, and the trap from the L-section's shunt capacitance. Its tests (`tests/test_design.py`) hold it to the published constants of Raab and of Acar, Annema and Nauta and to round trips through the network.
 
-The network was then fitted on transients of the whole IP with the core extracted, because the extraction moves the branch and the series branch has a loaded Q below 0.5. `python3 -m scpa.tune` runs the coordinate search from the equations' values (`make tune`), and `--grid KNOB=V1,V2,... --corners tt,ss_hot` the grids. The tank's resonance is a knob of its own (`tank_ghz`), and the tank MIM follows the tank inductor. The searches and grids are recorded with their figures in the failure note on zero-voltage switching in the second revision. The search alone does not reproduce the values in the cells. Its last run from the equations' values, on the second revision (`python3 -m scpa.tune --jobs 6 --report build/tune_check.md`, without `--apply`; 41 candidates at the five corners, 47 minutes on six threads, core extracted), ended at a worst margin over the aims of −1.31 units against −0.68 for the cells, with ltk 2.97 nH, the tank at 4.9 GHz, Lm 5.55 nH, the fill at 5.60 µm and the delay pull-down at 16 µm. That point misses three rows: the drain at switch-on is 0.122·VDD with a slope of 0.66 at tt, and 0.531·VDD at ss_hot. The second revision's values came from a stopped search and the grids that followed it, and the third revision moved L1, the tank, the trap, Lm, the fill and the delay's pull-up by the grids of section 5.6. The values below are those in the cells.
+The network was then fitted on transients of the whole IP with the core extracted, because the extraction moves the branch and the series branch has a loaded Q below 0.5. `python3 -m scpa.tune` runs the coordinate search from the equations' values (`make tune`), and `--grid KNOB=V1,V2,... --corners tt,ss_hot` the grids. The tank's resonance is a knob of its own (`tank_ghz`), and the tank MIM follows the tank inductor. The searches and grids are recorded with their figures in the failure note on zero-voltage switching in the second revision. The search alone does not reproduce the values in the cells. Its last run from the equations' values, on the second revision (`python3 -m scpa.tune --jobs 6 --report build/tune_check.md`, without `--apply`; 41 candidates at the five corners, 47 minutes on six threads, core extracted), ended at a worst margin over the aims of −1.31 units against −0.68 for the cells, with ltk 2.97 nH, the tank at 4.9 GHz, Lm 5.55 nH, the fill at 5.60 µm and the delay pull-down at 16 µm. That point misses three rows: the drain at switch-on is 0.122·VDD with a slope of 0.66 at tt, and 0.531·VDD at ss_hot. The second revision's values came from a stopped search and the grids that followed it, and the third revision moved L1, the tank, the trap and Lm by the grids of section 5.6. The values below are those in the cells.
 
 | Element | Value | Note |
 |---|---|---|
 | Switch | 600 µm, 60 fingers, L 0.5 µm | about 6.6 Ω on, 425 fF of shunt capacitance with the fill and windings (`load_z`) |
 | Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 57 ps at tt |
-| Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 20 µm, pull-up 14 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay; the pull-up sets the switch-on instant |
+| Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 20 µm, pull-up 20 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
 | L1 | 7.25 nH, Q 13 | class-E feed inductance, above the 0.732·R/ω of 6.1 nH at 125 Ω for drain efficiency |
 | L2 | 0.367 nH, Q 10, k = 0.8 | n = 1.18 |
 | Winding resistance | `sky130_fd_pr__res_generic_m5`, 10 µm wide | Q 13 and 10 at 27 °C, 1.4 times typical at ss_hot |
 | Inter-winding capacitance | 2 × 28.4 fF | estimated, grown with sqrt(L1) from the first revision's 20 fF |
-| Shunt fill | 77 fF MIM (6 µm) | trades the drain at switch-on for drain efficiency |
+| Shunt fill | 60 fF MIM (5.35 µm) | a larger fill needs a later switch-on, which costs the small carrier at ss_cold |
 | Ltk, Ctk | 3.6 nH (Q 13), 0.32 pF MIM | 2f0 tank resonant at 4.7 GHz |
 | Cs | 3.2 pF MIM in two plates | DC block |
 | Lt, Ct | 4.4 nH (Q 13), 0.22 pF MIM | series trap at 5.1 GHz, its small capacitance keeping the drain falling at switch-on |

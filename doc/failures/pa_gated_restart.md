@@ -17,4 +17,4 @@ The loop runs through the leads. Each switch edge rings the ground lead and the 
 
 ## Fix
 
-Lm stays at 5.25 nH with the pull-up at 14 um, which costs the output power aims 0.07 dB at tt and 0.04 dB at ss_hot. `make crossings` now runs `pa_gated` at every crossing, so that the idle power after a burst is recorded wherever the supply and temperature move. The margin of the loop was not measured, and the plan's remedies, a ground of their own for the buffer and d1 or a damped `vddpa` bank, were not tried.
+Lm stays at 5.25 nH. The fill and the pull-up later went back to 5.35 um and 20 um for the small carrier at ss_cold (failure note on the drain rising during the switch gate's rise), which is the second row of the table. `make crossings` now runs `pa_gated` at every crossing, so that the idle power after a burst is recorded wherever the supply and temperature move. The margin of the loop was not measured, and the plan's remedies, a ground of their own for the buffer and d1 or a damped `vddpa` bank, were not tried.

@@ -36,9 +36,9 @@ Every figure below is from `pa` with the core extracted and the ground lead, at 
 1. A grid over the fill (5.35, 8 and 10 um) and Lm (5.25, 5.55 and 5.85 nH). A shorter Lm deepened the valley but brought it earlier, so the slope at tt passed 0.5 and the peak rose. A larger fill raised drain efficiency by up to 7 points and cut the step, but the drain no longer reached its valley before the gate rose, and `zvs_voltage` failed at every fill above 5.35 um. No point lowered the peak.
 2. The class-E model (`scpa/model.py`, with the gate of the committed design) was then run over the fill, Lm, the tank inductor, the trap inductor and L1 at tt and ss_hot. On the seven points that were also run on the bench it agreed to within 0.015 of VDD in the turn-on peak and 0.4 points in drain efficiency. A larger trap inductor at the same 5.1 GHz resonance makes the trap's shunt arm at f0 smaller, so the drain sees less resistance and more reactance and is still falling at the 10% point. A tank inductor of 6 to 7 nH did the same at a cost of 5 to 6 points of drain efficiency. A larger L1 raised drain efficiency and the valley with it. The bench was then run on L1 7.0 nH (L2 following at 0.051 L1), Lt 4.0 nH and two values of Lm.
 3. A smaller tank inductor (3.6 nH) gave back output power. With the tank at 4.6 GHz the second harmonic was 1.5 to 2.7 dB higher than at 4.7 GHz.
-4. L1 7.25 nH and Lt 4.4 nH, the network kept. In the model, the same trap tuned to 5.0 GHz gave 48.2% at tt and 38.3% at ss_hot, but took the drain at switch-on at ss_hot back to 0.48 of VDD and the second harmonic there to −44.1 dBc, so it was not run on the bench.
-5. With that network, the fill and the delay's pull-up (`xc2p` in the driver, 20 um) were swept together, because the drain now falls through the gate's 10% point and a later switch-on spends that fall. A fill of 6 um raised drain efficiency by 0.7 to 0.8 points at both corners, and a pull-up of 14 um moved the switch-on earlier, to hold the drain at switch-on within 0.08 of VDD at tt and 0.45 at ss_hot. A larger fill or a pull-up of 16 um and more took the drain at switch-on over those aims, and 12 um turned the switch on early enough at ss_hot to cost 0.4 dB there. The fill of 6 um was kept.
-6. With the fill of 6 um, Lm and the pull-up were moved in small steps to bring back the output power that the fill had cost. Lm 5.1 nH with a pull-up of 15 um held 10.5 dBm at tt and 7 dBm at ss_hot with both efficiency aims and the drain at switch-on within 0.08 and 0.45 of VDD, and Lm 5.0 nH gave more output power and less drain efficiency. With Lm 5.1 nH, however, the switch kept switching after a burst at 1.98 V and 85 °C (failure note on the restart after a burst), so Lm stays at 5.25 nH with the pull-up of 14 um, and the output power misses its aims by 0.07 dB at tt and 0.04 dB at ss_hot.
+4. L1 7.25 nH and Lt 4.4 nH, the network kept with the fill at 5.35 um and the pull-up at 20 um. In the model, the same trap tuned to 5.0 GHz gave 48.2% at tt and 38.3% at ss_hot, but took the drain at switch-on at ss_hot back to 0.48 of VDD and the second harmonic there to −44.1 dBc, so it was not run on the bench.
+5. With that network, the fill and the delay's pull-up (`xc2p` in the driver, 20 um) were swept together, because the drain now falls through the gate's 10% point and a later switch-on spends that fall. A fill of 6 um raised drain efficiency by 0.7 to 0.8 points at both corners, and a pull-up of 14 um moved the switch-on later, to hold the drain at switch-on within 0.08 of VDD at tt and 0.45 at ss_hot. A larger fill or a pull-up of 16 um and more took the drain at switch-on over those aims, and 12 um cost 0.4 dB at ss_hot. The fill of 6 um with the pull-up of 14 um met both efficiency aims in `signoff run signoff/scpa.toml` (48.2% at tt and 38.3% at ss_hot, with 10.43 dBm and 6.96 dBm), but `make pin-sweep` then gave 5.79 dBm at ss_cold from a −8 dBm carrier against 6.88 dBm with the network of attempt 4, and 7.17 dBm against 7.74 dBm at −6 dBm. The later switch-on shortens the pulses that a small carrier leaves after the delay, so the fill and the pull-up were returned to 5.35 um and 20 um.
+6. Before the small carrier was checked, Lm and the pull-up were moved in small steps with the fill of 6 um, to bring back the output power that the fill had cost. Lm 5.1 nH with a pull-up of 15 um held 10.5 dBm at tt and 7 dBm at ss_hot with both efficiency aims, and Lm 5.0 nH gave more output power and less drain efficiency. With Lm 5.1 nH, however, the switch kept switching after a burst at 1.98 V and 85 °C (failure note on the restart after a burst), and Lm stays at 5.25 nH.
 
 ## Fix
 
