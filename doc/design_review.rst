@@ -318,10 +318,9 @@ lead in place.
      - medium
      - ``pa`` prints ``turn_on_peak_ratio``. A faster gate through the last
        stage and the taper gained only a few picoseconds within the
-       switching rows, so the network was retuned (L1, tank, trap, Lm, the
-       fill and the delay's pull-up) to keep the drain falling as the gate
-       rises. The figure is 0.312·VDD at tt and 0.637·VDD at ss_hot, and the
-       ``model`` bench splits the channel loss into turn-on (0.68 mW at tt),
+       switching rows, so the network was retuned (L1, tank, trap and Lm)
+       to keep the drain falling as the gate rises. The figure is 0.277·VDD at tt and 0.611·VDD at ss_hot, and the
+       ``model`` bench splits the channel loss into turn-on (0.59 mW at tt),
        conduction and turn-off.
      - ``pa`` figure ``turn_on_peak_ratio`` at every corner in
        ``signoff run signoff/scpa.toml``, ``zvs_voltage``, ``zvs_slope``,
@@ -334,7 +333,7 @@ lead in place.
      - The datasheet gives the bound with its arithmetic from the run of its
        section 2. The gate charge is 2.45 pC a cycle (10.6 mW), and with no
        turn-on or turn-off loss and ``vdd`` spent on that charge alone PAE
-       would be 34.0% at tt against 23.2% as built. The stretch row stays
+       would be 33.8% at tt against 23.2% as built. The stretch row stays
        printed as unmet.
      - ``pa`` figures ``pae_pct``, ``vdd_mw`` and ``vddpa_mw``, ``model``
        figures ``gate_charge_pc``, ``gate_drive_mw`` and the channel loss
@@ -359,8 +358,8 @@ lead in place.
      - Three new attempts on each of ``last_stage_overstress`` and
        ``rail_peak`` were run and recorded (gate capacitors, a damped bank, a
        bleeder, a soft stop). None met its row, and the design keeps its
-       stage and banks. The rows stay in ``signoff/pending`` at 2.086 V and
-       2.022 V, and the datasheet states the exposure at the 1.98 V end of the
+       stage and banks. The rows stay in ``signoff/pending`` at 2.091 V and
+       2.023 V, and the datasheet states the exposure at the 1.98 V end of the
        supply range.
      - ``last_stage_overstress`` and ``rail_peak`` (pending)
    * - 32

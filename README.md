@@ -33,38 +33,38 @@ The table below gives the main figures of the IP. Transistor figures are from on
 
 | Figure | Specification | Value | Source |
 |---|---|---|---|
-| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.43 dBm | extracted core |
-| Output power, worst corner | ≥ 6 dBm | 6.96 dBm (ss_hot) | extracted core |
-| Drain efficiency, worst corner | ≥ 30% | 38.3% (ss_hot) | extracted core |
-| Drain efficiency, tt | | 48.2% | extracted core |
-| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.15 VDD (ff_cold) | extracted core |
-| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −44.7 dBc (ff_cold) | extracted core |
-| Drain at switch-on, tt | ≤ 0.10 VDD | 0.061 VDD | extracted core |
-| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.13 ω·VDD | extracted core |
-| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.443 VDD (ss_hot) | extracted core |
-| Largest drain during the switch gate's rise, tt and worst corner | | 0.312 VDD, 0.637 VDD (ss_hot) | extracted core |
-| Total supply power, tt | ≤ 60 mW | 47.3 mW | extracted core |
+| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.52 dBm | extracted core |
+| Output power, worst corner | ≥ 6 dBm | 7.16 dBm (ss_hot) | extracted core |
+| Drain efficiency, worst corner | ≥ 30% | 37.7% (ss_hot) | extracted core |
+| Drain efficiency, tt | | 47.5% | extracted core |
+| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.19 VDD (ff_cold) | extracted core |
+| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −44.5 dBc (ff_cold) | extracted core |
+| Drain at switch-on, tt | ≤ 0.10 VDD | 0.041 VDD | extracted core |
+| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.21 ω·VDD | extracted core |
+| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.449 VDD (ss_hot) | extracted core |
+| Largest drain during the switch gate's rise, tt and worst corner | | 0.277 VDD, 0.611 VDD (ss_hot) | extracted core |
+| Total supply power, tt | ≤ 60 mW | 48.3 mW | extracted core |
 | Power-added efficiency, tt | stretch ≥ 36% | 23.2% | extracted core |
 | Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.006 dB (ff_cold) | model and extracted core |
-| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.059 VDD | model |
-| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.099 µA | extracted core |
+| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.040 VDD | model |
+| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.100 µA | extracted core |
 | Core area | | 68 396 µm² | drawn core |
 
 The earlier revisions gave the figures below in the same kind of run with the core extracted. They are kept for comparison only. The first revision had 78 fingers and no tank. The second (section 11 as it was) had an ideal `vss` and the narrow current exits. The third revision first kept the second's network and driver with the widened exits, the guard ring and the ground lead, and then retuned the network, the fill and the delay for the switch's turn-on (section 5.6).
 
 | Figure | First revision | Second revision | Third, exits and ground lead | Third, turn-on retuned |
 |---|---|---|---|---|
-| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 | 10.43, 6.96 |
-| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 | 48.2, 38.3 |
-| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 | 0.061, 0.443 |
-| Largest drain during the gate's rise, tt and ss_hot, x VDD | | 0.45, 0.78 | 0.440, 0.770 | 0.312, 0.637 |
-| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 | 25.0, 32.1 |
-| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 | 42.6 to 46.1 |
-| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% | 47.3 mW, 23.2% |
-| `vdd` power, tt, mW | | 24.0 | 24.3 | 24.4 |
-| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 | −44.7 |
-| Third harmonic, worst corner, dBc | | | −30.3 | −25.4 |
-| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 | 3.15 |
+| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 | 10.52, 7.16 |
+| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 | 47.5, 37.7 |
+| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 | 0.041, 0.449 |
+| Largest drain during the gate's rise, tt and ss_hot, x VDD | | 0.45, 0.78 | 0.440, 0.770 | 0.277, 0.611 |
+| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 | 25.8, 32.8 |
+| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 | 44.9 to 48.0 |
+| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% | 48.3 mW, 23.2% |
+| `vdd` power, tt, mW | | 24.0 | 24.3 | 24.5 |
+| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 | −44.5 |
+| Third harmonic, worst corner, dBc | | | −30.3 | −24.0 |
+| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 | 3.19 |
 | Ground | ideal | ideal | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω |
 
 ## 3. Pins
@@ -100,37 +100,37 @@ The figures below are the least and greatest over the five corners of the specif
 
 | Figure (bench) | Specification | Min | Typical (tt) | Max | Min at | Max at |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 6.96 | 10.43 | 12.83 | ss_hot | ff_cold |
-| Drain efficiency, % (`pa`) | ≥ 30 | 38.3 | 48.2 | 56.7 | ss_hot | ff_cold |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.1 | 23.2 | 30.2 | ss_hot | ff_cold |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 32.3 | 47.3 | 63.3 | ss_hot | ff_cold |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.16 | 2.65 | 3.15 | ss_hot | ff_cold |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 3.51 | 4.76 | 6.25 | ss_hot | ff_cold |
-| Lowest drain voltage, V (`pa`) |  | −0.75 | −0.12 | 0.34 | ff_cold | ss_hot |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.4 | −48.4 | −44.7 | tt | ff_cold |
-| Third harmonic, dBc (`pa`) |  | −45.4 | −29.3 | −25.4 | ss_cold | sf_cold |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.061 | 0.061 | 0.443 | tt | ss_hot |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.12 | 0.13 | 0.75 | ss_cold | sf_cold |
-| Largest drain during the gate's rise over VDD (`pa`) |  | 0.133 | 0.312 | 0.637 | ff_cold | ss_hot |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 42.6 | 45.3 | 46.1 | ss_hot | sf_cold |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 42 | 57 | 76 | ff_cold | sf_cold |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.749 | 1.927 | 2.086 | ss_hot | ff_cold |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 11.2 | 13.6 | 14.2 | ss_cold | ff_cold |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.651 | 1.837 | 2.022 | ss_cold | ff_cold |
-| vss against the board, peak to peak, mV (`pa`) |  | 46 | 64 | 94 | ss_hot | ff_cold |
-| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.0 | 12.7 | 17.1 | ss_hot | ff_cold |
-| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.3 | 26.9 | 36.7 | ss_hot | ff_cold |
-| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 14.0 | 19.2 | 23.5 | ss_hot | ff_cold |
-| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 17.8 | 24.4 | 30.5 | ss_hot | ff_cold |
-| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 5.92 | 6.47 | 6.54 | ss_cold | sf_cold |
-| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.25 | 8.53 | 9.62 | ss_cold | ff_cold |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.16 | 10.52 | 12.86 | ss_hot | ff_cold |
+| Drain efficiency, % (`pa`) | ≥ 30 | 37.7 | 47.5 | 56.0 | ss_hot | ff_cold |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.3 | 23.2 | 30.1 | ss_hot | ff_cold |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.4 | 48.3 | 64.0 | ss_hot | ff_cold |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.19 | 2.68 | 3.19 | ss_hot | ff_cold |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 3.54 | 4.83 | 6.32 | ss_hot | ff_cold |
+| Lowest drain voltage, V (`pa`) |  | −0.78 | −0.20 | 0.32 | ff_cold | ss_hot |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.2 | −48.2 | −44.5 | tt | ff_cold |
+| Third harmonic, dBc (`pa`) |  | −33.9 | −28.3 | −24.0 | ss_cold | sf_cold |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.041 | 0.041 | 0.449 | tt | ss_hot |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.21 | 0.21 | 1.09 | tt | sf_cold |
+| Largest drain during the gate's rise over VDD (`pa`) |  | 0.127 | 0.277 | 0.611 | ff_cold | ss_hot |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 44.9 | 46.5 | 48.0 | ss_hot | sf_cold |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 42 | 56 | 76 | ff_cold | sf_cold |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.755 | 1.933 | 2.091 | ss_hot | ff_cold |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 11.0 | 13.4 | 14.1 | ss_cold | ff_cold |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.653 | 1.837 | 2.023 | ss_hot | ff_cold |
+| vss against the board, peak to peak, mV (`pa`) |  | 47 | 64 | 94 | ss_hot | ff_cold |
+| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.5 | 13.2 | 17.4 | ss_hot | ff_cold |
+| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.9 | 27.3 | 37.0 | ss_hot | ff_cold |
+| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 14.7 | 19.7 | 23.8 | ss_hot | ff_cold |
+| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 18.3 | 24.8 | 30.9 | ss_hot | ff_cold |
+| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 6.12 | 6.51 | 6.74 | ss_cold | sf_cold |
+| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.52 | 8.64 | 9.70 | ss_cold | ff_cold |
 | Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.29 | 7.15 | ss_cold | ff_cold |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.14 | 2.62 | 3.15 | ss_hot | ff_cold |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.13 | 2.65 | 3.17 | ss_hot | ff_cold |
 | Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.4 | 10.5 | ff_cold | ss_cold |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 89.0 | 90.8 | 93.4 | ss_hot | ss_cold |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 90 | 96 | 136 | sf_cold | ss_cold |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 93.5 | 103.3 | 103.9 | ss_cold | ff_cold |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.658 | 1.805 | 1.948 | sf_cold | ff_cold |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 97.9 | 103.5 | 103.9 | ss_cold | ff_cold |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.659 | 1.806 | 1.948 | sf_cold | ff_cold |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6200 | 1.8000 | 1.9800 | ss_hot | ff_cold |
 
 Two rows are judged at tt alone. The mismatch sigma of the idle margin over 20 fixed-seed samples (`buffer_levels`, project row `buffer_idle_margin_spread`, ≤ 5 mV) is 2.89 mV, so the 90 mV of the worst corner holds 31 sigma. The buffer's supply power with a 0 dBm carrier (`buffer_start`, project row `buffer_power`, ≤ 2 mW) is 1.66 mW.
@@ -141,64 +141,64 @@ The same figures are given below at each corner (extracted core). The corners ar
 
 | Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.43 | 6.96 | 8.26 | 12.83 | 9.43 |
-| Drain efficiency, % (`pa`) | ≥ 30 | 48.2 | 38.3 | 47.0 | 56.7 | 50.8 |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 23.2 | 15.1 | 20.2 | 30.2 | 23.5 |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 47.3 | 32.3 | 32.8 | 63.3 | 37.0 |
-| `vdd` and `vddpa` power, mW (`pa`) | | 24.4, 22.9 | 19.3, 13.0 | 18.6, 14.3 | 29.5, 33.8 | 19.7, 17.3 |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.65 | 2.16 | 2.39 | 3.15 | 2.55 |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 4.76 | 3.51 | 3.87 | 6.25 | 4.14 |
-| Lowest drain voltage, V (`pa`) |  | −0.12 | 0.34 | 0.28 | −0.75 | 0.11 |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.4 | −45.7 | −47.0 | −44.7 | −48.2 |
-| Third harmonic, dBc (`pa`) |  | −29.3 | −33.8 | −45.4 | −31.3 | −25.4 |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.061 | 0.443 | 0.275 | 0.295 | 0.335 |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.13 | 0.19 | 0.12 | 0.72 | 0.75 |
-| Largest drain during the gate's rise over VDD (`pa`) |  | 0.312 | 0.637 | 0.538 | 0.133 | 0.338 |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 45.3 | 42.6 | 42.6 | 45.3 | 46.1 |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 57 | 73 | 71 | 42 | 76 |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.927 | 1.749 | 1.816 | 2.086 | 1.814 |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 13.6 | 11.5 | 11.2 | 14.2 | 11.5 |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.837 | 1.652 | 1.651 | 2.022 | 1.656 |
-| vss against the board, peak to peak, mV (`pa`) |  | 64 | 46 | 53 | 94 | 53 |
-| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 12.7, 26.9 | 8.0, 17.3 | 8.8, 19.6 | 17.1, 36.7 | 10.7, 22.8 |
-| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 19.2, 24.4 | 14.0, 17.8 | 14.7, 19.1 | 23.5, 30.5 | 17.2, 21.7 |
-| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.5, 8.5 | 6.0, 7.3 | 5.9, 7.2 | 6.4, 9.6 | 6.5, 8.0 |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.52 | 7.16 | 8.51 | 12.86 | 9.57 |
+| Drain efficiency, % (`pa`) | ≥ 30 | 47.5 | 37.7 | 46.4 | 56.0 | 50.4 |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 23.2 | 15.3 | 20.5 | 30.1 | 23.6 |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 48.3 | 33.4 | 34.2 | 64.0 | 38.0 |
+| `vdd` and `vddpa` power, mW (`pa`) | | 24.5, 23.7 | 19.6, 13.8 | 18.9, 15.3 | 29.5, 34.5 | 20.1, 18.0 |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.68 | 2.19 | 2.42 | 3.19 | 2.59 |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 4.83 | 3.54 | 3.92 | 6.32 | 4.20 |
+| Lowest drain voltage, V (`pa`) |  | −0.20 | 0.32 | 0.25 | −0.78 | 0.03 |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.2 | −46.1 | −47.3 | −44.5 | −48.2 |
+| Third harmonic, dBc (`pa`) |  | −28.3 | −28.9 | −33.9 | −30.1 | −24.0 |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.041 | 0.449 | 0.277 | 0.310 | 0.418 |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.21 | 0.32 | 0.30 | 0.75 | 1.09 |
+| Largest drain during the gate's rise over VDD (`pa`) |  | 0.277 | 0.611 | 0.494 | 0.127 | 0.418 |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 46.5 | 44.9 | 44.9 | 46.1 | 48.0 |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 56 | 73 | 72 | 42 | 76 |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.933 | 1.755 | 1.833 | 2.091 | 1.819 |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 13.4 | 11.4 | 11.0 | 14.1 | 11.5 |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.837 | 1.653 | 1.653 | 2.023 | 1.657 |
+| vss against the board, peak to peak, mV (`pa`) |  | 64 | 47 | 53 | 94 | 54 |
+| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 13.2, 27.3 | 8.5, 17.9 | 9.4, 20.4 | 17.4, 37.0 | 11.1, 23.3 |
+| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 19.7, 24.8 | 14.7, 18.3 | 15.6, 19.8 | 23.8, 30.9 | 17.8, 22.1 |
+| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.5, 8.6 | 6.2, 7.6 | 6.1, 7.5 | 6.4, 9.7 | 6.7, 8.3 |
 | Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.29 | 1.51 | 0.84 | 7.15 | 1.12 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.62 | 2.14 | 2.39 | 3.15 | 2.91 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.65 | 2.13 | 2.39 | 3.17 | 2.92 |
 | Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.5 | 5.2 | 9.5 |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.8 | 89.0 | 93.4 | 91.6 | 89.9 |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 104 | 136 | 99 | 90 |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.3 | 98.5 | 93.5 | 103.9 | 101.0 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.805 | 1.670 | 1.685 | 1.948 | 1.658 |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.5 | 99.0 | 97.9 | 103.9 | 102.0 |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.806 | 1.670 | 1.686 | 1.948 | 1.659 |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8000 | 1.6200 | 1.6200 | 1.9800 | 1.6201 |
 
-The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted, the supplies on the package and `vss` on its ground lead. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 26% to 27% below the shunt capacitance and L1 alone.
+The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted, the supplies on the package and `vss` on its ground lead. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 27% to 28% below the shunt capacitance and L1 alone.
 
 | Figure (`load_z`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Drain at f0, Ω | 68.1 + j77.3 | 81.6 + j69.7 | 77.2 + j76.3 | 56.1 + j79.5 | 74.3 + j76.3 |
-| Drain at 2f0, magnitude, Ω | 94.8 | 77.1 | 77.7 | 120 | 81 |
-| Drain at 3f0, magnitude, Ω | 14.6 | 10.6 | 8.91 | 24.3 | 8.95 |
-| Branch at f0, Ω | 98.6 + j87.5 | 113.3 + j77.1 | 108.4 + j82.9 | 84.6 + j91.7 | 108.4 + j82.9 |
-| Branch at 2f0, Ω | 157.5 − j669.4 | 46.0 − j292.4 | 33.4 − j299.7 | 1339 + j2052 | 34.7 − j302.8 |
-| Branch at 3f0, Ω | 8.1 − j17.4 | 10.8 + j0.3 | 9.0 + j0.4 | 5.7 − j40.4 | 9.0 + j0.4 |
-| Shunt capacitance, fF | 425 | 441 | 440 | 410 | 423 |
-| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −13.6 | −25.9 | −25.7 | 4.0 | −26.5 |
+| Drain at f0, Ω | 65.7 + j76.9 | 78.6 + j70.2 | 74.1 + j76.3 | 54.3 + j78.8 | 71.3 + j76.2 |
+| Drain at 2f0, magnitude, Ω | 99.6 | 80.7 | 81.3 | 127 | 85 |
+| Drain at 3f0, magnitude, Ω | 14.9 | 10.6 | 8.96 | 24.7 | 9 |
+| Branch at f0, Ω | 98.6 + j87.5 | 113.3 + j77.2 | 108.4 + j83.0 | 84.6 + j91.8 | 108.4 + j83.0 |
+| Branch at 2f0, Ω | 161.9 − j680.5 | 46.7 − j295.4 | 33.8 − j302.8 | 1247 + j2019 | 35.1 − j305.8 |
+| Branch at 3f0, Ω | 8.2 − j17.5 | 10.8 + j0.3 | 9.0 + j0.4 | 5.7 − j40.7 | 9.1 + j0.4 |
+| Shunt capacitance, fF | 409 | 423 | 422 | 396 | 405 |
+| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −14.0 | −26.9 | −26.6 | 4.4 | −27.6 |
 
-The branch at f0 is about 96 + j86 Ω at tt, below the 115 to 130 Ω that the sizing equations start from and more inductive, because the trap's larger inductor shrinks the L-section's shunt arm, so that the drain is still falling as the switch gate rises (section 5.6). ω·C_sh·R is 0.61 at tt.
+The branch at f0 is about 99 + j88 Ω at tt, below the 115 to 130 Ω that the sizing equations start from and more inductive, because the trap's larger inductor shrinks the L-section's shunt arm, so that the drain is still falling as the switch gate rises (section 5.6). ω·C_sh·R is 0.61 at tt.
 
 ### 5.3 Harmonics and filtering
 
-At the load the second harmonic is −44.7 dBc to −48.4 dBc and the third −25.4 dBc to −45.4 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. The turn-on retune (section 5.6) raised both. With the earlier network the second harmonic was −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc, because the smaller trap inductor and the longer Lm filtered more. The band record of section 6.4 gives the harmonics across the channels.
+At the load the second harmonic is −44.5 dBc to −48.2 dBc and the third −24.0 dBc to −33.9 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. The turn-on retune (section 5.6) raised both. With the earlier network the second harmonic was −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc, because the smaller trap inductor and the longer Lm filtered more. The band record of section 6.4 gives the harmonics across the channels.
 
-The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls in the restricted band of 4.5 GHz to 5.15 GHz, and the third of the channels from 2.418 GHz up (32 of the 40) in that of 7.25 GHz to 7.75 GHz (FCC Part 15, section 15.205). There the radiated limit of 500 µV/m at 3 m (section 15.209) is about −41 dBm EIRP. The table below gives each harmonic at `rfout` in dBm and the rejection that the chip must add between `rfout` and an antenna of 0 dBi to meet that limit. The third harmonic needs up to 25 dB and the second up to 9 dB, so the chip must carry a filter toward the antenna, for example a 3f0 trap or a low-pass section with its first zero near 7.2 GHz.
+The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls in the restricted band of 4.5 GHz to 5.15 GHz, and the third of the channels from 2.418 GHz up (32 of the 40) in that of 7.25 GHz to 7.75 GHz (FCC Part 15, section 15.205). There the radiated limit of 500 µV/m at 3 m (section 15.209) is about −41 dBm EIRP. The table below gives each harmonic at `rfout` in dBm and the rejection that the chip must add between `rfout` and an antenna of 0 dBi to meet that limit. The third harmonic needs up to 27 dB and the second up to 9 dB, so the chip must carry a filter toward the antenna, for example a 3f0 trap or a low-pass section with its first zero near 7.2 GHz.
 
 | Harmonic at `rfout`, dBm (`pa`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Second, 4.8 GHz | −37.9 | −38.7 | −38.7 | −31.8 | −38.8 |
+| Second, 4.8 GHz | −37.7 | −38.9 | −38.8 | −31.7 | −38.6 |
 | Rejection needed for −41 dBm EIRP, dB | 3 | 2 | 2 | 9 | 2 |
-| Third, 7.2 GHz | −18.8 | −26.8 | −37.1 | −18.4 | −16.0 |
-| Rejection needed for −41 dBm EIRP, dB | 22 | 14 | 4 | 23 | 25 |
+| Third, 7.2 GHz | −17.8 | −21.8 | −25.4 | −17.2 | −14.4 |
+| Rejection needed for −41 dBm EIRP, dB | 23 | 19 | 16 | 24 | 27 |
 
 With the second revision's second harmonic of −43.9 dBc at 2.480 GHz and ss_hot (−36.9 dBm), the second harmonic needs about 4 dB of rejection across the band.
 
@@ -208,23 +208,23 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 | Share of the vddpa power, % | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Load (drain efficiency) | 48.2 | 38.3 | 47.0 | 56.7 | 50.8 |
-| Switch | 25.0 | 32.1 | 28.7 | 22.0 | 22.5 |
-| Feed winding L1 | 15.2 | 16.2 | 13.0 | 12.1 | 14.6 |
+| Load (drain efficiency) | 47.5 | 37.7 | 46.4 | 56.0 | 50.4 |
+| Switch | 25.8 | 32.8 | 29.2 | 22.7 | 22.8 |
+| Feed winding L1 | 15.3 | 16.4 | 13.2 | 12.2 | 14.7 |
 | Series winding L2 | 0.2 | 0.3 | 0.2 | 0.2 | 0.2 |
-| Tank inductor | 4.3 | 4.8 | 4.1 | 3.7 | 4.2 |
+| Tank inductor | 4.2 | 4.7 | 3.9 | 3.7 | 4.1 |
 | Trap inductor | 1.1 | 1.7 | 1.4 | 0.7 | 1.5 |
-| Match inductor | 5.9 | 6.7 | 5.7 | 4.6 | 6.2 |
+| Match inductor | 5.8 | 6.6 | 5.6 | 4.5 | 6.1 |
 
 The `model` bench splits the switch's own loss by the phase of its gate, as given below from the same run. The channel current is taken from the drawn switch's characterised current against gate and drain voltage, along the gate and drain of the `pa` transient (the model's own waveforms give the same split within 0.02 mW). Turn-on runs while the gate rises from 10% to 90% of VDD, conduction until its last fall through 90%, and turn-off until it is below 10%. The rest of the switch's share is the charge of its drain and its gate-drain capacitance, which the channel discharges and the network and the gate driver supply.
 
 | Switch loss, mW (`model`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Channel, turn-on | 0.68 | 1.24 | 1.00 | 0.38 | 0.56 |
-| Channel, conduction | 2.85 | 2.01 | 2.03 | 3.62 | 1.62 |
-| Channel, turn-off | 0.53 | 0.35 | 0.26 | 0.54 | 0.47 |
-| Channel, off | 0.00 | 0.00 | 0.00 | 0.04 | 0.00 |
-| Whole switch, from the `pa` split above | 5.73 | 4.15 | 4.10 | 7.44 | 3.88 |
+| Channel, turn-on | 0.59 | 1.16 | 0.88 | 0.38 | 0.44 |
+| Channel, conduction | 3.06 | 2.14 | 2.15 | 3.75 | 1.76 |
+| Channel, turn-off | 0.58 | 0.43 | 0.32 | 0.59 | 0.53 |
+| Channel, off | 0.00 | 0.00 | 0.00 | 0.07 | 0.00 |
+| Whole switch, from the `pa` split above | 6.11 | 4.52 | 4.48 | 7.85 | 4.10 |
 | Switch gate charge, vss to VDD, pC | 2.45 | 2.16 | 2.11 | 2.75 | 2.18 |
 | Gate drive at that charge, mW | 10.6 | 8.4 | 8.2 | 13.1 | 8.5 |
 
@@ -234,34 +234,34 @@ The gate charge is taken from the AC capacitance of the gate node of the drawn c
 
 The items below are not met. The first four stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
 
-- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.022 V against `vss` (`rail_peak`) and the last stage sees 2.086 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.023 V against `vss` (`rail_peak`) and the last stage sees 2.091 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
 - At ss_cold a −10 dBm carrier does not drive the switch into class E (section 6.2). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
 - `make crossings` finds the misses of section 14 outside the five corners.
 - PAE is 23.2% at tt against the 36% stretch goal (run of section 2, extracted core). Section 5.6 shows that this architecture cannot reach it.
 
-The plan's aims for the third revision are not rows of the specification. After the turn-on retune of section 5.6 the drain efficiency (48% at tt, 38% at every corner), the largest drain during the gate's rise (0.35·VDD at tt, 0.65·VDD at every corner), the drain at switch-on (0.08·VDD at tt, 0.45·VDD at every corner), the current at every core exit, the peak drain voltage of 3.8·VDD and the power-down current are met, several by a small margin. Those below are missed in the run of section 2, each with the best figure of the recorded attempts.
+The plan's aims for the third revision are not rows of the specification. After the turn-on retune of section 5.6 the output power (10.5 dBm at tt, 7 dBm at every corner), the largest drain during the gate's rise (0.35·VDD at tt, 0.65·VDD at every corner), the drain at switch-on (0.08·VDD at tt, 0.45·VDD at every corner), the current at every core exit, the peak drain voltage of 3.8·VDD and the power-down current are met, the drain at switch-on at ss_hot by a small margin. Those below are missed in the run of section 2, each with the best figure of the recorded attempts.
 
 | Aim | Figure | Best in the attempts | Where |
 |---|---|---|---|
-| Output power ≥ 10.5 dBm at tt and ≥ 7 dBm at every corner | 10.43 dBm and 6.96 dBm | 10.51 dBm and 7.05 dBm with Lm at 5.1 nH, with which the switch kept switching after a burst at 1.98 V and 85 °C (failure note on the restart after a burst) | tt and ss_hot |
-| Buffer and driver (`vdd`) ≤ 24 mW at tt, no more than before the retune (24.3 mW) | 24.4 mW | 24.1 mW, with the turn-on peak at 0.55·VDD and 6.4 dBm at ss_hot (failure note on the driver side of the turn-on) | tt |
-| PAE ≥ 24% at tt | 23.2% | 23.45% with Lm at 5.0 nH and the delay's pull-up at 15 µm, at 47.9% drain efficiency (failure note on the drain rising during the gate's rise) | tt |
-| Second harmonic ≤ −45 dBc at every corner | −44.7 dBc | −54.8 dBc with the earlier network, whose turn-on peak was 0.44·VDD at tt | ff_cold |
+| Drain efficiency ≥ 48% at tt and ≥ 38% at every corner | 47.5% and 37.7% | 48.2% and 38.3% with a fill of 6 µm and the delay's pull-up at 14 µm, at a cost of 1.1 dB of output power from a −8 dBm carrier at ss_cold (failure note on the drain rising during the gate's rise) | tt and ss_hot |
+| Buffer and driver (`vdd`) ≤ 24 mW at tt, no more than before the retune (24.3 mW) | 24.5 mW | 24.1 mW, with the turn-on peak at 0.55·VDD and 6.4 dBm at ss_hot (failure note on the driver side of the turn-on) | tt |
+| PAE ≥ 24% at tt | 23.2% | 23.45% with Lm at 5.0 nH, a fill of 6 µm and the delay's pull-up at 15 µm (failure note on the drain rising during the gate's rise) | tt |
+| Second harmonic ≤ −45 dBc at every corner | −44.5 dBc | −54.8 dBc with the earlier network, whose turn-on peak was 0.44·VDD at tt | ff_cold |
 
 ### 5.6 Turn-on and the PAE bound
 
 A thick-oxide gate at 1.8 V conducts only above about 1 V, so the switch takes over from the network some 20 ps after its gate passes 10% of VDD. Meanwhile the gate's rising charge couples through the switch's own gate-drain capacitance and lifts the drain. With the earlier network the drain reached its valley just before the gate's 10% point and then rose to 0.44·VDD at tt and 0.77·VDD at ss_hot before the channel pulled it down, which cost 0.90 mW in the channel at tt (`model` bench on that design). The `pa` bench prints this rise as `turn_on_peak_ratio`, the largest drain voltage over VDD while the gate rises from 10% to 90% of VDD in steady state.
 
-A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH (failure note on the drain rising during the gate's rise, six attempts). A larger fill with a later switch-on met the efficiency aims of the plan, but it cost 1.1 dB of output power from a −8 dBm carrier at ss_cold and was not kept. The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.312·VDD at tt and 0.637·VDD at ss_hot, with turn-on losses of 0.68 mW and 1.24 mW (section 5.4). The cost is in the harmonics (section 5.3).
+A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH (failure note on the drain rising during the gate's rise, six attempts). A larger fill with a later switch-on met the efficiency aims of the plan, but it cost 1.1 dB of output power from a −8 dBm carrier at ss_cold and was not kept. The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.277·VDD at tt and 0.611·VDD at ss_hot, with turn-on losses of 0.59 mW and 1.16 mW (section 5.4). The cost is in the harmonics (section 5.3).
 
-PAE has a bound in this architecture, which the run of section 2 gives at tt as follows. The output power is 11.05 mW and the input power 0.08 mW. `vdd` takes 24.4 mW, of which the core's `vdd` port takes 11.6 mW for the last stage, the switch gate's charge of 2.45 pC a cycle takes 10.6 mW of that, the buffer takes 1.66 mW (`buffer_start`), and the rest of the driver takes 11.1 mW. `vddpa` takes 22.9 mW, of which the channel loses 0.68 mW at turn-on and 0.53 mW at turn-off. The table below gives PAE with parts of this power taken away.
+PAE has a bound in this architecture, which the run of section 2 gives at tt as follows. The output power is 11.27 mW and the input power 0.08 mW. `vdd` takes 24.5 mW, of which the core's `vdd` port takes 11.7 mW for the last stage, the switch gate's charge of 2.45 pC a cycle takes 10.6 mW of that, the buffer takes 1.66 mW (`buffer_start`), and the rest of the driver takes 11.2 mW. `vddpa` takes 23.7 mW, of which the channel loses 0.59 mW at turn-on and 0.58 mW at turn-off. The table below gives PAE with parts of this power taken away.
 
 | Case at tt | Supply power, mW | PAE, % |
 |---|---|---|
-| As built | 47.3 | 23.2 |
-| No turn-on or turn-off loss in the channel | 46.1 | 23.8 |
-| That, with `vdd` for the last stage and the buffer only (no predrivers) | 35.0 | 31.3 |
-| That, with `vdd` for the switch gate's charge only | 32.3 | 34.0 |
+| As built | 48.3 | 23.2 |
+| No turn-on or turn-off loss in the channel | 47.1 | 23.8 |
+| That, with `vdd` for the last stage and the buffer only (no predrivers) | 35.9 | 31.1 |
+| That, with `vdd` for the switch gate's charge only | 33.1 | 33.8 |
 
 Even a lossless driver that only charges the switch gate, with a switch that turns on and off without loss, stays below the 36% stretch row, because the gate charge of a switch large enough for 10 dBm at 1.8 V, the channel's conduction and the windings' Q take the rest. The stretch row is therefore out of reach in this architecture, and it stays printed as unmet with the best figure of 23.2%. A switch with less gate charge for its on-resistance, or a gate swing that recovers its charge, would be needed to approach it.
 
@@ -303,21 +303,21 @@ The model and the transistors are compared below at each corner, from the `model
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm | model | 10.516 | 7.045 | 8.367 | 12.928 | 9.529 |
-| | transistors | 10.512 | 7.048 | 8.370 | 12.922 | 9.531 |
-| Drain efficiency, % | model | 48.1 | 38.1 | 46.7 | 56.7 | 50.7 |
-| | transistors | 48.0 | 38.1 | 46.7 | 56.6 | 50.7 |
-| Drain at switch-on, x VDD | model | 0.059 | 0.444 | 0.275 | 0.293 | 0.350 |
-| | transistors | 0.060 | 0.444 | 0.274 | 0.295 | 0.349 |
-| Largest drain during the gate's rise, x VDD | model | 0.316 | 0.635 | 0.534 | 0.136 | 0.350 |
-| | transistors | 0.312 | 0.633 | 0.532 | 0.134 | 0.349 |
-| Second harmonic, dBc | model | −48.7 | −46.0 | −47.3 | −44.5 | −48.7 |
-| | transistors | −48.2 | −45.6 | −46.9 | −44.5 | −48.1 |
-| vss against the board, peak to peak, mV | model | 59 | 41 | 47 | 86 | 49 |
-| | transistors | 65 | 47 | 54 | 95 | 54 |
-| Switch dissipation, mW | model | 5.82 | 4.28 | 4.24 | 7.37 | 3.94 |
-| | transistors | 5.97 | 4.34 | 4.30 | 7.72 | 4.04 |
-| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.004 | 0.003 | 0.003 | 0.006 | 0.002 |
+| Output power, dBm | model | 10.522 | 7.157 | 8.511 | 12.866 | 9.563 |
+| | transistors | 10.518 | 7.161 | 8.514 | 12.860 | 9.565 |
+| Drain efficiency, % | model | 47.6 | 37.7 | 46.4 | 56.1 | 50.4 |
+| | transistors | 47.5 | 37.7 | 46.4 | 56.0 | 50.4 |
+| Drain at switch-on, x VDD | model | 0.040 | 0.450 | 0.278 | 0.309 | 0.418 |
+| | transistors | 0.041 | 0.449 | 0.277 | 0.310 | 0.418 |
+| Largest drain during the gate's rise, x VDD | model | 0.283 | 0.613 | 0.496 | 0.129 | 0.418 |
+| | transistors | 0.277 | 0.611 | 0.494 | 0.127 | 0.418 |
+| Second harmonic, dBc | model | −48.7 | −46.5 | −47.8 | −44.5 | −48.8 |
+| | transistors | −48.2 | −46.1 | −47.3 | −44.5 | −48.2 |
+| vss against the board, peak to peak, mV | model | 59 | 41 | 47 | 85 | 48 |
+| | transistors | 64 | 47 | 53 | 94 | 54 |
+| Switch dissipation, mW | model | 5.96 | 4.46 | 4.41 | 7.50 | 3.99 |
+| | transistors | 6.11 | 4.52 | 4.48 | 7.85 | 4.10 |
+| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.004 | 0.004 | 0.003 | 0.006 | 0.002 |
 | Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.07, 0.04 | 0.02, 0.07, 0.03 | 0.02, 0.07, 0.02 | 0.01, 0.08, 0.05 | 0.02, 0.05, 0.02 |
 
 The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.35 mW below the transistors'. Its cause was not traced. The model leaves out the currents that the last stage and the clamp put into `vss`, and its `vss` moves 5 to 9 mV less than the transistors'. The `model` bench also prints the channel loss split and the gate charge of section 5.4.
@@ -351,9 +351,9 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 | Figure | Value |
 |---|---|
 | Area (`scpa_core.area_um2`) | 68 396 µm², set by the vddpa bank |
-| Wiring capacitance, all nets | 6083 fF |
+| Wiring capacitance, all nets | 6082 fF |
 | of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2595 fF and 2911 fF |
-| Drain to `vss`, drain to gate | 81 fF, 33 fF |
+| Drain to `vss`, drain to gate | 80 fF, 33 fF |
 | Gate to `vss`, `vdd` and `drv` | 96 fF, 86 fF, 15 fF |
 | `tank` to `mid`, `ser` to `tank`, `mid` to `vss`, `trap` to `vss` | 144 fF, 14 fF, 30 fF, 10 fF |
 
@@ -361,26 +361,26 @@ Most of the gate and drain capacitance lies between the interleaved stripes of t
 
 ### 8.1 Current exits
 
-Every exit from the fingers to a port carries its current within the kit's current limits, which the technology LEF of its high-density standard cells gives at a junction temperature of 90 °C (metal2 2.8 mA/µm average and 6.1 mA/µm RMS, metal3 and metal4 6.8 and 14.9, metal5 10.17 and 22.34, and 0.29, 0.48 and 0.48 mA a cut for via1, via2 and via3, which have no RMS figure). The table below gives each exit at ff_cold, the worst corner. The port currents are the `pa` bench's figures at ff_cold in the run of section 2 (section 5.1). The capacitance-only extraction has no strap resistance, so the share of a port current that each strap carries is a hand calculation from the straps' sheet resistance, with the switch's source current taken as the drain port's mean (17.1 mA) and the `vss` port's RMS (30.5 mA). The source's two ends are given 70% and 50% of it, more than their resistances give, so that the split's uncertainty is covered. The gate bar (5.0 mA and 13.5 mA) and the last stage's supply strap and output drops (27.1 mA and 2.1 mA RMS) carry currents that never reach a port, and those are the second revision's, measured with 0 V sources inside a copy of its extracted core at ff_cold.
+Every exit from the fingers to a port carries its current within the kit's current limits, which the technology LEF of its high-density standard cells gives at a junction temperature of 90 °C (metal2 2.8 mA/µm average and 6.1 mA/µm RMS, metal3 and metal4 6.8 and 14.9, metal5 10.17 and 22.34, and 0.29, 0.48 and 0.48 mA a cut for via1, via2 and via3, which have no RMS figure). The table below gives each exit at ff_cold, the worst corner. The port currents are the `pa` bench's figures at ff_cold in the run of section 2 (section 5.1). The capacitance-only extraction has no strap resistance, so the share of a port current that each strap carries is a hand calculation from the straps' sheet resistance, with the switch's source current taken as the drain port's mean (17.4 mA) and the `vss` port's RMS (30.9 mA). The source's two ends are given 70% and 50% of it, more than their resistances give, so that the split's uncertainty is covered. The gate bar (5.0 mA and 13.5 mA) and the last stage's supply strap and output drops (27.1 mA and 2.1 mA RMS) carry currents that never reach a port, and those are the second revision's, measured with 0 V sources inside a copy of its extracted core at ff_cold.
 
 | Exit | Layer | Drawn | Share | Average, mA | RMS, mA | Average / limit | RMS / limit |
 |---|---|---|---|---|---|---|---|
-| Source strap over the west end fingers | metal2 | 1.6 um | 21% | 3.6 | 6.5 | 0.81 | 0.66 |
-| Source strap over the west end fingers | metal3 | 1.6 um | 51% | 8.7 | 15.6 | 0.81 | 0.66 |
-| Source strap over the east end fingers | metal2 | 1.6 um | 14% | 2.4 | 4.3 | 0.53 | 0.44 |
-| Source strap over the east end fingers | metal3 | 1.6 um | 36% | 6.1 | 11.0 | 0.57 | 0.46 |
-| West source exit to the vss rail | metal2 | 6 um | 70% | 12.0 | 21.3 | 0.71 | 0.59 |
-| West source exit to the vss rail | metal3 | 6 um | 70% | 12.0 | 21.3 | 0.30 | 0.24 |
-| West exit into the rail | via2 | 72 cuts | 70% | 12.0 |  | 0.35 |  |
-| East source exit beside the ring | via2 | 35 cuts | 50% | 8.5 |  | 0.51 |  |
-| East source strap to the vss plane | metal3 | 2.5 um | 50% | 8.5 | 15.3 | 0.50 | 0.41 |
-| vss rail, sheet to the west exit | metal3 | 2.9 um | 50% | 8.5 | 15.3 | 0.43 | 0.35 |
-| Drain strap over the fingers | metal3 | 1.6 um | 42% | 7.2 | 15.4 | 0.66 | 0.64 |
-| Drain strap over the fingers | metal4 | 1.6 um | 42% | 7.2 | 15.4 | 0.66 | 0.64 |
-| Drain exit, ring to pad | metal4 | 3.8 um | 74% | 12.7 | 27.1 | 0.49 | 0.48 |
-| Drain pad | metal4 | 3.8 um | 100% | 17.1 | 36.7 | 0.66 | 0.65 |
-| Drain pad | via2 | 54 cuts | 100% | 17.1 |  | 0.66 |  |
-| Drain pad | via3 | 54 cuts | 100% | 17.1 |  | 0.66 |  |
+| Source strap over the west end fingers | metal2 | 1.6 um | 21% | 3.7 | 6.6 | 0.83 | 0.67 |
+| Source strap over the west end fingers | metal3 | 1.6 um | 51% | 8.9 | 15.8 | 0.83 | 0.67 |
+| Source strap over the east end fingers | metal2 | 1.6 um | 14% | 2.4 | 4.3 | 0.54 | 0.44 |
+| Source strap over the east end fingers | metal3 | 1.6 um | 36% | 6.2 | 11.1 | 0.58 | 0.47 |
+| West source exit to the vss rail | metal2 | 6 um | 70% | 12.2 | 21.5 | 0.72 | 0.60 |
+| West source exit to the vss rail | metal3 | 6 um | 70% | 12.2 | 21.5 | 0.31 | 0.24 |
+| West exit into the rail | via2 | 72 cuts | 70% | 12.2 |  | 0.36 |  |
+| East source exit beside the ring | via2 | 35 cuts | 50% | 8.7 |  | 0.52 |  |
+| East source strap to the vss plane | metal3 | 2.5 um | 50% | 8.7 | 15.5 | 0.51 | 0.41 |
+| vss rail, sheet to the west exit | metal3 | 2.9 um | 50% | 8.7 | 15.5 | 0.44 | 0.35 |
+| Drain strap over the fingers | metal3 | 1.6 um | 42% | 7.3 | 15.5 | 0.67 | 0.65 |
+| Drain strap over the fingers | metal4 | 1.6 um | 42% | 7.3 | 15.5 | 0.67 | 0.65 |
+| Drain exit, ring to pad | metal4 | 3.8 um | 74% | 12.9 | 27.3 | 0.50 | 0.48 |
+| Drain pad | metal4 | 3.8 um | 100% | 17.4 | 37.0 | 0.67 | 0.66 |
+| Drain pad | via2 | 54 cuts | 100% | 17.4 |  | 0.67 |  |
+| Drain pad | via3 | 54 cuts | 100% | 17.4 |  | 0.67 |  |
 | Upper gate bar | metal2 | 3.2 um | 100% | 5.0 | 13.5 | 0.56 | 0.69 |
 | Lower gate bar and links | metal2 | 2.05 um | 50% | 2.5 | 6.8 | 0.44 | 0.54 |
 | Last stage output drop, each of 13 | metal2 | 0.5 um | 100% | 0.5 | 2.1 | 0.36 | 0.69 |
@@ -390,7 +390,7 @@ Every exit from the fingers to a port carries its current within the kit's curre
 | vdd island | via3 | 36 cuts | 100% | 6.4 |  | 0.38 |  |
 | vdd trunk to the short-channel bank | metal4 | 2.6 um | 100% | 6.4 | 27.1 | 0.37 | 0.70 |
 
-Each port's project row (`drain_exit_*`, `vss_exit_*`, `vdd_exit_*` in `signoff/scpa.toml`) holds its mean and RMS current at every corner within what its narrowest exit carries for its share: 25.8 mA and 56.6 mA at `drain` (the metal4 pad), 28.4 mA and 46.0 mA at `vss` (the straps over the west end fingers, which carry 16% and 38% of the port's mean and 21% and 51% of its RMS) and 12.9 mA and 38.7 mA at `vdd` (the 27 via2 cuts of the pfet supply and the metal4 trunk). The highest ratio in the table is 0.81, on the source straps over the west end fingers. Those straps keep the 1.5 µm band over the fingers.
+Each port's project row (`drain_exit_*`, `vss_exit_*`, `vdd_exit_*` in `signoff/scpa.toml`) holds its mean and RMS current at every corner within what its narrowest exit carries for its share: 25.8 mA and 56.6 mA at `drain` (the metal4 pad), 28.4 mA and 46.0 mA at `vss` (the straps over the west end fingers, which carry 16% and 38% of the port's mean and 21% and 51% of its RMS) and 12.9 mA and 38.7 mA at `vdd` (the 27 via2 cuts of the pfet supply and the metal4 trunk). The highest ratio in the table is 0.83, on the source straps over the west end fingers. Those straps keep the 1.5 µm band over the fingers.
 
 ## 9. Power-down behaviour
 
@@ -398,13 +398,13 @@ With `pd` high the buffer's header and footer are cut, its input is held on a ca
 
 | Figure (bench) | Specification | Value |
 |---|---|---|
-| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.099 µA |
-| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.094 µA |
-| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −48.8 dBm and −45.8 dBm |
+| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.100 µA |
+| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.095 µA |
+| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −49.1 dBm and −46.2 dBm |
 | Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 40.4 nA |
 | Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.5 ns (ss_cold) |
 | Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.15 mW (ff_cold) |
-| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.14 VDD (ff_cold) |
+| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.17 VDD (ff_cold) |
 | Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9800 V (ff_cold), the supply itself |
 
 Enabled with no carrier, the buffer output idles above the driver's trip point, the input at which the switch gate rises through VDD/2 (90 mV at sf_cold and more elsewhere, `buffer_levels`), so the switch stays off until the carrier arrives. At the hot crossings at 1.98 V the margin is smaller (section 14). In power-down the buffer's rail is cut from `vdd` by a slow pfet switch and held a few millivolts below it by a keeper, and the low level of `pdb` is lifted a few millivolts above `vss`, so that the carrier residue takes no buffer gate beyond the 1.98 V supply.
@@ -420,13 +420,13 @@ The sign-off plants the faults below, each a patch under `tests/faults/` applied
 | Fault | Slip | Must fail |
 |---|---|---|
 | `buffer_feedback_to_pad` | the buffer's feedback resistor tied to the pad side of the coupling capacitor | `buffer_startup` |
-| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.302 VDD at tt) |
-| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.302 VDD at tt) |
-| `pair_dots_reversed_power` | the same patch | `pout_typical` (transistors, 8.11 dBm at tt) |
-| `pair_dots_reversed_model_power` | the same patch | `model_pout_typical` (model, 8.11 dBm at tt) |
+| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.286 VDD at tt) |
+| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.286 VDD at tt) |
+| `pair_dots_reversed_power` | the same patch | `pout_typical` (transistors, 8.21 dBm at tt) |
+| `pair_dots_reversed_model_power` | the same patch | `model_pout_typical` (model, 8.21 dBm at tt) |
 | `switch_drain_on_sources` (`signoff/scpa_core.toml`) | the switch's drain strap drawn on the source stripes in the layout script | LVS |
 
-L2 is small against L1 (n = 1.18 becomes 0.82 under the fault), so the reversed dots move the switching less than their size suggests. With the second revision's network they moved the drain at switch-on at tt only to 0.116 VDD, and with the ground lead to 0.065 VDD, below that design's own 0.076, where neither switching row caught them. With the retuned network of section 5.6, which holds the drain falling through switch-on by a narrow balance, they give 0.302 VDD on the transistors and on the model, and both switching rows catch them again. The same patch costs about 2.3 dB of output power (8.11 dBm on both at tt), which `pout_typical` and the project row `model_pout_typical` catch.
+L2 is small against L1 (n = 1.18 becomes 0.82 under the fault), so the reversed dots move the switching less than their size suggests. With the second revision's network they moved the drain at switch-on at tt only to 0.116 VDD, and with the ground lead to 0.065 VDD, below that design's own 0.076, where neither switching row caught them. With the retuned network of section 5.6, which holds the drain falling through switch-on by a narrow balance, they give 0.286 VDD on the transistors and on the model, and both switching rows catch them again. The same patch costs about 2.3 dB of output power (8.21 dBm on both at tt), which `pout_typical` and the project row `model_pout_typical` catch.
 
 ## 11. Design values
 
@@ -436,8 +436,8 @@ The network was then fitted on transients of the whole IP with the core extracte
 
 | Element | Value | Note |
 |---|---|---|
-| Switch | 600 µm, 60 fingers, L 0.5 µm | about 6.6 Ω on, 425 fF of shunt capacitance with the fill and windings (`load_z`) |
-| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 57 ps at tt |
+| Switch | 600 µm, 60 fingers, L 0.5 µm | about 6.6 Ω on, 409 fF of shunt capacitance with the fill and windings (`load_z`) |
+| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 56 ps at tt |
 | Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 20 µm, pull-up 20 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
 | L1 | 7.25 nH, Q 13 | class-E feed inductance, above the 0.732·R/ω of 6.1 nH at 125 Ω for drain efficiency |
 | L2 | 0.367 nH, Q 10, k = 0.8 | n = 1.18 |

@@ -42,14 +42,14 @@ Every figure below is from `pa` with the core extracted and the ground lead, at 
 
 ## Fix
 
-The network now has L1 7.25 nH and L2 0.367 nH (n = 1.18 as before), the tank at 3.6 nH with 0.32 pF (4.7 GHz), the trap at 4.4 nH with 0.22 pF (5.1 GHz) and Lm 5.25 nH, with the fill at 6 um (77 fF) and the delay's pull-up at 14 um. Cs and Cm are unchanged. `load_z` at tt reads the drain at 2f0 13.6% below the shunt capacitance and L1 alone (18.4% before). The figures at the five corners are below, from `signoff run signoff/scpa.toml` on this design.
+The network now has L1 7.25 nH and L2 0.367 nH (n = 1.18 as before), the tank at 3.6 nH with 0.32 pF (4.7 GHz), the trap at 4.4 nH with 0.22 pF (5.1 GHz) and Lm 5.25 nH. The fill, Cs, Cm and the driver are unchanged. `load_z` at tt reads the drain at 2f0 14.0% below the shunt capacitance and L1 alone (18.4% before). The figures at the five corners are below, from `signoff run signoff/scpa.toml` on this design.
 
 | Corner | Pout, dBm | DE, % | PAE, % | von, x VDD | Slope | Turn-on peak, x VDD | Peak drain, x VDD | H2, dBc | H3, dBc |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.43 | 48.2 | 23.2 | 0.061 | 0.13 | 0.312 | 2.65 | −48.4 | −29.3 |
-| ss_hot | 6.96 | 38.3 | 15.1 | 0.443 | 0.19 | 0.637 | 2.16 | −45.7 | −33.8 |
-| ss_cold | 8.26 | 47.0 | 20.2 | 0.275 | 0.12 | 0.538 | 2.39 | −47.0 | −45.4 |
-| ff_cold | 12.83 | 56.7 | 30.2 | 0.295 | 0.72 | 0.133 | 3.15 | −44.7 | −31.3 |
-| sf_cold | 9.43 | 50.8 | 23.5 | 0.335 | 0.75 | 0.338 | 2.55 | −48.2 | −25.4 |
+| tt | 10.52 | 47.5 | 23.2 | 0.041 | 0.21 | 0.277 | 2.68 | −48.2 | −28.3 |
+| ss_hot | 7.16 | 37.7 | 15.3 | 0.449 | 0.32 | 0.611 | 2.19 | −46.1 | −28.9 |
+| ss_cold | 8.51 | 46.4 | 20.5 | 0.277 | 0.30 | 0.494 | 2.42 | −47.3 | −33.9 |
+| ff_cold | 12.86 | 56.0 | 30.1 | 0.310 | 0.75 | 0.127 | 3.19 | −44.5 | −30.1 |
+| sf_cold | 9.57 | 50.4 | 23.6 | 0.418 | 1.09 | 0.418 | 2.59 | −48.2 | −24.0 |
 
-The turn-on peak and the drain efficiency meet the plan's aims at every corner, and PAE at tt rises from 22.8% to 23.2% against the aim of 24%. The output power misses its aims by 0.07 dB at tt and 0.04 dB at ss_hot. The cost is in the harmonics. The second harmonic at ff_cold rises from −54.8 to −44.7 dBc, 0.3 dB over the plan's aim of −45 dBc and well inside the −25 dBc row, and the third harmonic, which has no row, rises from −35.6 to −29.3 dBc at tt and from −30.3 to −25.4 dBc at sf_cold. The reversed-dots fault now gives 0.302 of VDD at switch-on at tt on the transistors and on the model, so `zvs_voltage` and `model_zvs` catch it again, and 8.11 dBm against the 9 dBm of `pout_typical` on both.
+The turn-on peak meets the plan's aims at every corner. Drain efficiency rises by 1.2 points at tt and 1.3 at ss_hot but stays under the aims of 48% and 38%, and PAE at tt rises from 22.8% to 23.2% against the aim of 24%. The cost is in the harmonics. The second harmonic at ff_cold rises from −54.8 to −44.5 dBc, 0.5 dB over the plan's aim of −45 dBc and well inside the −25 dBc row, and the third harmonic, which has no row, rises from −35.6 to −28.3 dBc at tt and from −30.3 to −24.0 dBc at sf_cold. The reversed-dots fault now gives 0.286 of VDD at switch-on at tt on the transistors and on the model, so `zvs_voltage` and `model_zvs` catch it again, and 8.21 dBm against the 9 dBm of `pout_typical` on both.
