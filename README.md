@@ -269,13 +269,13 @@ Even a lossless driver that only charges the switch gate, with a switch that tur
 
 ### 6.1 Drain and gate waveform
 
-The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.63 V, below the 4.76 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to 0.56 V (0.31·VDD) before the channel takes over, against about 0.8 V before the turn-on retune.
+The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.67 V, below the 4.83 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to 0.50 V (0.28·VDD) before the channel takes over, against about 0.8 V before the turn-on retune.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
 ### 6.2 Output power and PAE against input power
 
-The figure below is from transistors with the core extracted (`make pin-sweep` on the second revision, with an ideal `vss` and the earlier current exits, table in doc/pin_sweep.md). It has not been rerun on the third revision. At tt the output power rises from 10.35 dBm at −10 dBm of input to 10.51 dBm at +3 dBm, and the PAE stays between 22.5% and 23.0%. At ss_cold the output power is 8.56 dBm at +3 dBm, 8.47 dBm at 0 dBm, 7.62 dBm at −6 dBm and 6.74 dBm at −8 dBm, and the point at −10 dBm fails its measurement (section 5.5).
+The figure below is from transistors with the core extracted and the ground lead (`make pin-sweep` on the design as committed, table in doc/pin_sweep.md). At tt the output power rises from 10.48 dBm at −10 dBm of input to 10.53 dBm at +3 dBm, and the PAE stays between 23.0% and 23.2%. At ss_cold the output power is 8.58 dBm at +3 dBm, 8.51 dBm at 0 dBm, 7.74 dBm at −6 dBm and 6.88 dBm at −8 dBm, and the point at −10 dBm fails its measurement, because the switch gate reaches only 1.39 V there (section 5.5).
 
 ![Pout and PAE against input power](doc/pin_sweep.png)
 

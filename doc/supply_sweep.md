@@ -6,7 +6,7 @@ The output amplitude of a class-E stage follows its drain supply, so the PA can 
 
 ## 1. Method
 
-At each corner the drawn switch is characterised once, and the pa bench is run at the corner's own supply (vddpa = vdd) to give the switch gate waveform. The model is then run at every `vddpa` with that nominal gate waveform and with its load network rebuilt from the bench with the PA supply source at `vddpa`. Every rebuilt network must match the simulator's drain impedance at the first three harmonics to within 2% (the largest error was 0.17%). Transistor points come from the pa bench at vddpa = 1, 1.4, 1.8 and 1.98 V and at the corner's vdd.
+At each corner the drawn switch is characterised once, and the pa bench is run at the corner's own supply (vddpa = vdd) to give the switch gate waveform. The model is then run at every `vddpa` with that nominal gate waveform and with its load network rebuilt from the bench with the PA supply source at `vddpa`. Every rebuilt network must match the simulator's drain impedance at the first three harmonics to within 2% (the largest error was 0.16%). Transistor points come from the pa bench at vddpa = 1, 1.4, 1.8 and 1.98 V and at the corner's vdd.
 
 AM-PM is the phase of the output fundamental against the source carrier, less the phase at vddpa = 1.8 V from the same source, wrapped into (−180°, 180°]. The model is referred to the model and the transistors to the transistors. A positive AM-PM means that the output advances in phase.
 
@@ -18,17 +18,17 @@ Table 1 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.595 | 5.48 | 51.1 | −15.44 | 0.599 | 5.55 | 51.7 | −13.40 |
-| 1.10 | 0.653 | 6.30 | 50.0 | −12.54 |  |  |  |  |
-| 1.20 | 0.712 | 7.05 | 49.1 | −10.03 |  |  |  |  |
-| 1.30 | 0.771 | 7.74 | 48.4 | −7.85 |  |  |  |  |
-| 1.40 | 0.829 | 8.37 | 47.8 | −5.93 | 0.831 | 8.40 | 48.1 | −5.00 |
-| 1.50 | 0.887 | 8.95 | 47.3 | −4.21 |  |  |  |  |
-| 1.60 | 0.944 | 9.50 | 46.8 | −2.67 |  |  |  |  |
-| 1.70 | 1.000 | 10.00 | 46.4 | −1.27 |  |  |  |  |
-| 1.80 | 1.055 | 10.47 | 46.0 | 0.00 | 1.056 | 10.47 | 45.9 | 0.00 |
-| 1.90 | 1.109 | 10.90 | 45.5 | 1.17 |  |  |  |  |
-| 1.98 | 1.151 | 11.22 | 45.2 | 2.03 | 1.152 | 11.23 | 45.1 | 1.65 |
+| 1.00 | 0.594 | 5.47 | 53.1 | −15.41 | 0.597 | 5.52 | 53.8 | −14.31 |
+| 1.10 | 0.653 | 6.30 | 51.8 | −12.57 |  |  |  |  |
+| 1.20 | 0.712 | 7.05 | 50.9 | −10.10 |  |  |  |  |
+| 1.30 | 0.772 | 7.75 | 50.2 | −7.94 |  |  |  |  |
+| 1.40 | 0.831 | 8.39 | 49.5 | −6.03 | 0.832 | 8.41 | 49.8 | −5.54 |
+| 1.50 | 0.890 | 8.98 | 49.0 | −4.31 |  |  |  |  |
+| 1.60 | 0.948 | 9.53 | 48.5 | −2.75 |  |  |  |  |
+| 1.70 | 1.005 | 10.05 | 48.0 | −1.31 |  |  |  |  |
+| 1.80 | 1.062 | 10.52 | 47.6 | 0.00 | 1.062 | 10.52 | 47.5 | 0.00 |
+| 1.90 | 1.117 | 10.96 | 47.1 | 1.23 |  |  |  |  |
+| 1.98 | 1.161 | 11.29 | 46.8 | 2.15 | 1.160 | 11.29 | 46.6 | 1.95 |
 
 ### 2.2 ss_hot
 
@@ -36,18 +36,18 @@ Table 2 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.471 | 3.46 | 40.6 | −13.60 | 0.475 | 3.54 | 41.4 | −12.91 |
-| 1.10 | 0.513 | 4.20 | 39.6 | −10.84 |  |  |  |  |
-| 1.20 | 0.554 | 4.87 | 38.8 | −8.51 |  |  |  |  |
-| 1.30 | 0.594 | 5.48 | 38.1 | −6.51 |  |  |  |  |
-| 1.40 | 0.633 | 6.03 | 37.4 | −4.80 | 0.635 | 6.06 | 37.6 | −4.63 |
-| 1.50 | 0.671 | 6.54 | 36.8 | −3.31 |  |  |  |  |
-| 1.60 | 0.707 | 6.99 | 36.3 | −2.03 |  |  |  |  |
-| 1.62 | 0.714 | 7.08 | 36.1 | −1.79 | 0.714 | 7.08 | 36.1 | −1.77 |
-| 1.70 | 0.741 | 7.40 | 35.7 | −0.93 |  |  |  |  |
-| 1.80 | 0.773 | 7.76 | 35.0 | 0.00 | 0.772 | 7.75 | 34.9 | 0.00 |
-| 1.90 | 0.802 | 8.08 | 34.4 | 0.79 |  |  |  |  |
-| 1.98 | 0.823 | 8.30 | 33.8 | 1.32 | 0.822 | 8.29 | 33.6 | 1.33 |
+| 1.00 | 0.471 | 3.46 | 42.5 | −14.40 | 0.474 | 3.51 | 43.2 | −12.49 |
+| 1.10 | 0.514 | 4.21 | 41.4 | −11.59 |  |  |  |  |
+| 1.20 | 0.556 | 4.90 | 40.5 | −9.18 |  |  |  |  |
+| 1.30 | 0.597 | 5.53 | 39.8 | −7.10 |  |  |  |  |
+| 1.40 | 0.638 | 6.09 | 39.1 | −5.28 | 0.638 | 6.10 | 39.2 | −4.53 |
+| 1.50 | 0.676 | 6.60 | 38.5 | −3.69 |  |  |  |  |
+| 1.60 | 0.714 | 7.07 | 37.8 | −2.29 |  |  |  |  |
+| 1.62 | 0.721 | 7.16 | 37.7 | −2.04 | 0.721 | 7.16 | 37.7 | −1.75 |
+| 1.70 | 0.749 | 7.49 | 37.2 | −1.07 |  |  |  |  |
+| 1.80 | 0.782 | 7.86 | 36.6 | 0.00 | 0.782 | 7.87 | 36.5 | 0.00 |
+| 1.90 | 0.812 | 8.19 | 35.9 | 0.93 |  |  |  |  |
+| 1.98 | 0.834 | 8.43 | 35.3 | 1.58 | 0.835 | 8.44 | 35.1 | 1.38 |
 
 ### 2.3 ss_cold
 
@@ -55,18 +55,18 @@ Table 3 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.537 | 4.59 | 49.5 | −12.83 | 0.542 | 4.69 | 50.6 | −12.27 |
-| 1.10 | 0.588 | 5.39 | 48.6 | −10.22 |  |  |  |  |
-| 1.20 | 0.639 | 6.11 | 47.9 | −8.00 |  |  |  |  |
-| 1.30 | 0.689 | 6.76 | 47.3 | −6.11 |  |  |  |  |
-| 1.40 | 0.738 | 7.36 | 46.7 | −4.48 | 0.739 | 7.38 | 47.0 | −4.40 |
-| 1.50 | 0.785 | 7.89 | 46.2 | −3.08 |  |  |  |  |
-| 1.60 | 0.830 | 8.38 | 45.6 | −1.89 |  |  |  |  |
-| 1.62 | 0.838 | 8.47 | 45.5 | −1.67 | 0.839 | 8.47 | 45.4 | −1.68 |
-| 1.70 | 0.872 | 8.81 | 45.0 | −0.86 |  |  |  |  |
-| 1.80 | 0.912 | 9.20 | 44.3 | 0.00 | 0.911 | 9.19 | 44.1 | 0.00 |
-| 1.90 | 0.948 | 9.53 | 43.5 | 0.72 |  |  |  |  |
-| 1.98 | 0.974 | 9.77 | 42.9 | 1.20 | 0.972 | 9.75 | 42.6 | 1.29 |
+| 1.00 | 0.534 | 4.56 | 50.6 | −13.54 | 0.538 | 4.62 | 51.7 | −11.41 |
+| 1.10 | 0.587 | 5.37 | 49.7 | −10.88 |  |  |  |  |
+| 1.20 | 0.639 | 6.11 | 49.0 | −8.61 |  |  |  |  |
+| 1.30 | 0.690 | 6.77 | 48.3 | −6.66 |  |  |  |  |
+| 1.40 | 0.739 | 7.38 | 47.7 | −4.95 | 0.740 | 7.39 | 47.9 | −4.09 |
+| 1.50 | 0.787 | 7.92 | 47.1 | −3.46 |  |  |  |  |
+| 1.60 | 0.834 | 8.42 | 46.5 | −2.15 |  |  |  |  |
+| 1.62 | 0.842 | 8.51 | 46.4 | −1.91 | 0.843 | 8.51 | 46.4 | −1.58 |
+| 1.70 | 0.877 | 8.86 | 45.9 | −1.00 |  |  |  |  |
+| 1.80 | 0.918 | 9.25 | 45.2 | 0.00 | 0.918 | 9.26 | 45.1 | 0.00 |
+| 1.90 | 0.955 | 9.60 | 44.4 | 0.86 |  |  |  |  |
+| 1.98 | 0.981 | 9.84 | 43.7 | 1.46 | 0.984 | 9.86 | 43.5 | 1.27 |
 
 ## 3. Model against transistors
 
@@ -74,22 +74,22 @@ Table 4 gives the model minus the transistors at each transistor point. The own-
 
 | Corner | vddpa (V) | ΔPout, nominal gate (dB) | ΔPout, own gate (dB) | ΔDE, nominal gate (%) | ΔAM-PM, nominal gate (°) | ΔAM-PM, own gate (°) |
 |---|---|---|---|---|---|---|
-| tt | 1.00 | −0.06 | −0.01 | −0.6 | −2.05 | −0.10 |
-| tt | 1.40 | −0.03 | −0.01 | −0.3 | −0.93 | −0.04 |
-| tt | 1.80 | −0.01 | −0.01 | 0.0 | 0.00 | 0.00 |
-| tt | 1.98 | −0.01 | −0.01 | 0.1 | 0.39 | 0.01 |
-| ss_hot | 1.00 | −0.08 | 0.00 | −0.8 | −0.69 | −0.13 |
-| ss_hot | 1.40 | −0.02 | 0.00 | −0.2 | −0.16 | −0.05 |
-| ss_hot | 1.62 | 0.00 | 0.00 | 0.0 | −0.03 | −0.01 |
-| ss_hot | 1.80 | 0.01 | 0.00 | 0.2 | 0.00 | 0.00 |
-| ss_hot | 1.98 | 0.01 | 0.00 | 0.2 | −0.01 | 0.01 |
-| ss_cold | 1.00 | −0.09 | 0.00 | −1.2 | −0.56 | −0.09 |
-| ss_cold | 1.40 | −0.02 | 0.00 | −0.3 | −0.09 | −0.04 |
-| ss_cold | 1.62 | 0.00 | 0.00 | 0.0 | 0.01 | −0.02 |
-| ss_cold | 1.80 | 0.01 | 0.00 | 0.2 | 0.00 | 0.00 |
-| ss_cold | 1.98 | 0.01 | 0.00 | 0.3 | −0.09 | 0.01 |
+| tt | 1.00 | −0.05 | 0.01 | −0.8 | −1.10 | −0.04 |
+| tt | 1.40 | −0.02 | 0.00 | −0.2 | −0.49 | −0.01 |
+| tt | 1.80 | 0.00 | 0.00 | 0.1 | 0.00 | 0.00 |
+| tt | 1.98 | 0.01 | 0.00 | 0.2 | 0.20 | 0.00 |
+| ss_hot | 1.00 | −0.05 | −0.01 | −0.8 | −1.91 | −0.11 |
+| ss_hot | 1.40 | −0.01 | −0.01 | −0.2 | −0.75 | −0.04 |
+| ss_hot | 1.62 | 0.00 | 0.00 | 0.0 | −0.29 | −0.01 |
+| ss_hot | 1.80 | 0.00 | 0.00 | 0.1 | 0.00 | 0.00 |
+| ss_hot | 1.98 | −0.01 | 0.00 | 0.1 | 0.21 | 0.01 |
+| ss_cold | 1.00 | −0.07 | −0.01 | −1.0 | −2.13 | −0.08 |
+| ss_cold | 1.40 | −0.01 | 0.00 | −0.2 | −0.86 | −0.03 |
+| ss_cold | 1.62 | 0.00 | 0.00 | 0.0 | −0.33 | −0.01 |
+| ss_cold | 1.80 | −0.01 | 0.00 | 0.1 | 0.00 | 0.00 |
+| ss_cold | 1.98 | −0.02 | 0.00 | 0.1 | 0.20 | 0.00 |
 
-The model's output power is within 0.5 dB of the transistors' at all 14 points compared. With the nominal gate the largest differences are 0.09 dB in output power and 2.05° in AM-PM, and with each run's own gate 0.01 dB and 0.13°.
+The model's output power is within 0.5 dB of the transistors' at all 14 points compared. With the nominal gate the largest differences are 0.07 dB in output power and 2.13° in AM-PM, and with each run's own gate 0.01 dB and 0.11°.
 
 ## 4. Failed points
 
@@ -120,4 +120,4 @@ doc/supply_sweep.csv has one row for each point, with a comment line first. Its 
 
 ## 7. Run cost
 
-Each of the 49 model runs took 6.9 s to 12.3 s of CPU (mean 8.5 s), after the switch is characterised once for each corner. Each pa transient took 50 s to 70 s of CPU (mean 55 s).
+Each of the 49 model runs took 7.5 s to 13.5 s of CPU (mean 8.5 s), after the switch is characterised once for each corner. Each pa transient took 56 s to 67 s of CPU (mean 60 s).
