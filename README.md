@@ -411,7 +411,7 @@ Enabled with no carrier, the buffer output idles above the driver's trip point, 
 
 With an ideal `vss` and the second revision's drawing the output in power-down was −146 dBm. The carrier's return current from `rfin` now leaves through the ground lead, and the −49 dBm is taken to come from that bounce of `vss`, which the network's capacitors to `vss` pass to `rfout`. This path was not traced further.
 
-After a burst the `vddpa` lead rings near 620 MHz, and a hand estimate put enough of that ring on `vss` to restart the switch through the buffer's input. `pa_gated` with the ground lead showed no restart of the switch at ff_cold (7.15 mW idle) or at 1.98 V and 85 °C (9.16 mW in `signoff sim crossings/scpa_crossings.toml pa_gated --corner ff_hot`, against the 10 mW row), so the buffer and d1 share the IP's one `vss`.
+After a burst the `vddpa` lead rings near 620 MHz, and a hand estimate put enough of that ring on `vss` to restart the switch through the buffer's input. `pa_gated` with the ground lead showed no restart of the switch at the five corners (7.15 mW idle at ff_cold) or at ff, 1.98 V and 85 °C (9.16 mW, `make crossings`), against the 10 mW row. At sf and 1.98 V, at −20 °C and at 85 °C, the switch keeps switching after the burst (74.2 mW and 82.1 mW in the same record), on this design and on the design before the turn-on retune alike (failure note on the restart after a burst). The buffer and d1 still share the IP's one `vss`, and a ground of their own on a second bond, or a damped `vddpa` bank, has not been tried. The miss is listed in `signoff/pending`.
 
 ## 10. Planted faults
 
@@ -501,7 +501,7 @@ The tests under `tests/` cover the measurement code, the model (section 7) and t
 
 One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 57 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 54.3 s to 59.5 s at the five corners in the run of section 2), because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 8.3 s to 9.9 s of CPU time in Python (`model_cpu_s` in the same run), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
 
-The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner. The last run, on the design as committed with the ground lead (about 22 minutes with six simulations at once, beside `make ground-lead`), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.032 V) and the last-stage stress (up to 2.151 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.588·VDD against 0.5 (0.544·VDD in the second revision). The current at every core port holds its row at every crossing. The power-down gate voltage at 1.98 V and the drain efficiency at fs_hot, missed by the first revision, are met.
+The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner, and since this revision runs `pa_gated` there too. The last run, on the design as committed with the ground lead (24 minutes with three simulations at once, beside the input and supply sweeps), met every row at every crossing but 16: at the six 1.98 V crossings the rail peak (up to 2.031 V) and the last-stage stress (up to 2.137 V), as at ff_cold; the idle power after a burst at sf_cold_1v98 and sf_hot_1v98 (74.2 mW and 82.1 mW, section 9); the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.577·VDD against 0.5 (0.588·VDD before the turn-on retune). The current at every core port holds its row at every crossing.
 
 `.ci/run` in a fresh clone of the design as committed, with an empty HOME and `CI=true`, took 11 min 9 s of wall time on 8 cores and exited 0. It ran `make pa` first, which drew the core, ran the PA at tt and wrote its plot, and then the test command. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 34 of 36 spec items met and 3 of the 5 faults caught. The two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) and the two reversed-dots entries that the switching rows no longer catch are in `signoff/pending`. The 167 tests passed. The figures of sections 2, 5, 7 and 9 are those of this run.
 

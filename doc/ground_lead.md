@@ -18,19 +18,19 @@ Table 1 gives the pa bench's figures at tt against the ground lead's inductance.
 
 | Figure | Unit | 0.05 nH | 0.1 nH | 0.2 nH | 0.3 nH | Limit |
 |---|---|---|---|---|---|---|
-| `pout_dbm` | dBm | 10.44 | 10.44 | 10.43 | 10.43 | min 9 (pout_typical, tt only), min 6 (pout) |
-| `de_pct` | % | 46.2 | 46.3 | 46.5 | 46.7 | min 30 (drain_efficiency) |
-| `pae_pct` | % | 22.7 | 22.8 | 22.8 | 22.8 | min 36 (pae, stretch, tt only) |
-| `ptotal_mw` | mW | 48.3 | 48.2 | 48.1 | 48.1 | max 60 (supply_power, tt only) |
-| `vds_peak_ratio` | x VDD | 2.662 | 2.655 | 2.645 | 2.639 | max 4.0 (vds_peak) |
-| `vds_min_v` | V | -0.203 | -0.192 | -0.169 | -0.143 | none |
-| `h2_dbc` | dBc | -50.0 | -49.8 | -49.4 | -49.1 | max -25 (h2), max -35 (h2_stretch, stretch) |
-| `von_ratio` | x VDD | 0.071 | 0.076 | 0.082 | 0.087 | max 0.10 (zvs_voltage, tt only), max 0.5 (soft_switching) |
-| `slope_ratio` | x VDD w | 0.356 | 0.319 | 0.262 | 0.221 | max 0.5 (zvs_slope, tt only) |
-| `gate_stress_v` | V | 1.934 | 1.934 | 1.936 | 1.937 | max 1.98 (last_stage_overstress) |
+| `pout_dbm` | dBm | 10.53 | 10.52 | 10.50 | 10.49 | min 9 (pout_typical, tt only), min 6 (pout) |
+| `de_pct` | % | 47.4 | 47.5 | 47.7 | 47.8 | min 30 (drain_efficiency) |
+| `pae_pct` | % | 23.2 | 23.2 | 23.1 | 23.1 | min 36 (pae, stretch, tt only) |
+| `ptotal_mw` | mW | 48.3 | 48.3 | 48.2 | 48.1 | max 60 (supply_power, tt only) |
+| `vds_peak_ratio` | x VDD | 2.683 | 2.681 | 2.676 | 2.671 | max 4.0 (vds_peak) |
+| `vds_min_v` | V | -0.199 | -0.196 | -0.193 | -0.183 | none |
+| `h2_dbc` | dBc | -48.4 | -48.2 | -47.9 | -47.6 | max -25 (h2), max -35 (h2_stretch, stretch) |
+| `von_ratio` | x VDD | 0.031 | 0.041 | 0.056 | 0.068 | max 0.10 (zvs_voltage, tt only), max 0.5 (soft_switching) |
+| `slope_ratio` | x VDD w | 0.166 | 0.211 | 0.280 | 0.331 | max 0.5 (zvs_slope, tt only) |
+| `gate_stress_v` | V | 1.932 | 1.933 | 1.935 | 1.936 | max 1.98 (last_stage_overstress) |
 | `vdd_peak_v` | V | 1.835 | 1.837 | 1.842 | 1.846 | max 1.98 (rail_peak) |
-| `vdd_ripple_mv` | mV | 13.4 | 13.0 | 12.4 | 12.0 | max 30 (vdd_ripple) |
-| `vss_bounce_mv` | mV | 40.9 | 73.1 | 143.3 | 201.0 | none |
+| `vdd_ripple_mv` | mV | 13.7 | 13.4 | 12.9 | 12.5 | max 30 (vdd_ripple) |
+| `vss_bounce_mv` | mV | 36.7 | 63.8 | 123.5 | 171.7 | none |
 
 ## 3. Figures at ss_hot
 
@@ -38,16 +38,16 @@ Table 2 gives the pa bench's figures at ss_hot against the ground lead's inducta
 
 | Figure | Unit | 0.05 nH | 0.1 nH | 0.2 nH | 0.3 nH | Limit |
 |---|---|---|---|---|---|---|
-| `pout_dbm` | dBm | 7.05 | 7.06 | 7.08 | 7.10 | min 6 (pout) |
-| `de_pct` | % | 36.3 | 36.4 | 36.7 | 36.8 | min 30 (drain_efficiency) |
-| `pae_pct` | % | 14.9 | 15.0 | 15.0 | 15.0 | none |
-| `ptotal_mw` | mW | 33.4 | 33.4 | 33.4 | 33.5 | none |
-| `vds_peak_ratio` | x VDD | 2.134 | 2.136 | 2.137 | 2.140 | max 4.0 (vds_peak) |
-| `vds_min_v` | V | 0.290 | 0.288 | 0.287 | 0.286 | none |
-| `h2_dbc` | dBc | -48.9 | -48.8 | -48.8 | -48.7 | max -25 (h2), max -35 (h2_stretch, stretch) |
-| `von_ratio` | x VDD | 0.478 | 0.483 | 0.491 | 0.496 | max 0.5 (soft_switching) |
-| `slope_ratio` | x VDD w | 0.086 | 0.068 | 0.040 | 0.019 | none |
-| `gate_stress_v` | V | 1.763 | 1.763 | 1.763 | 1.764 | max 1.98 (last_stage_overstress) |
+| `pout_dbm` | dBm | 7.15 | 7.16 | 7.18 | 7.19 | min 6 (pout) |
+| `de_pct` | % | 37.6 | 37.7 | 37.9 | 38.0 | min 30 (drain_efficiency) |
+| `pae_pct` | % | 15.3 | 15.3 | 15.4 | 15.4 | none |
+| `ptotal_mw` | mW | 33.3 | 33.4 | 33.4 | 33.4 | none |
+| `vds_peak_ratio` | x VDD | 2.184 | 2.186 | 2.188 | 2.190 | max 4.0 (vds_peak) |
+| `vds_min_v` | V | 0.322 | 0.317 | 0.309 | 0.303 | none |
+| `h2_dbc` | dBc | -46.1 | -46.1 | -46.1 | -46.0 | max -25 (h2), max -35 (h2_stretch, stretch) |
+| `von_ratio` | x VDD | 0.444 | 0.449 | 0.457 | 0.463 | max 0.5 (soft_switching) |
+| `slope_ratio` | x VDD w | 0.298 | 0.318 | 0.349 | 0.370 | none |
+| `gate_stress_v` | V | 1.755 | 1.755 | 1.756 | 1.756 | max 1.98 (last_stage_overstress) |
 | `vdd_peak_v` | V | 1.651 | 1.653 | 1.656 | 1.659 | max 1.98 (rail_peak) |
-| `vdd_ripple_mv` | mV | 11.4 | 11.1 | 10.6 | 10.2 | max 30 (vdd_ripple) |
-| `vss_bounce_mv` | mV | 26.3 | 48.7 | 94.1 | 131.3 | none |
+| `vdd_ripple_mv` | mV | 11.6 | 11.4 | 11.0 | 10.6 | max 30 (vdd_ripple) |
+| `vss_bounce_mv` | mV | 24.9 | 46.6 | 86.8 | 120.0 | none |
