@@ -85,7 +85,7 @@ The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is br
 
 The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a 2.4 GHz carrier from −10 dBm to +3 dBm available from a 50 Ω source and a 50 Ω load. At ss_cold the switch is fully driven only from −8 dBm upward (section 5.5). It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire and `vss` returned to the board through 0.1 nH and 0.05 Ω, several downbonds to an exposed pad (`benches/package.spice`).
 
-The core carries the decoupling below, and the chip must add nothing at the IP. The supply leads must not exceed the inductance above. The ground lead was recorded from 0.05 nH to 0.3 nH at tt and ss_hot (`make ground-lead` on the design as committed, core extracted, doc/ground_lead.md). Every row that the `pa` bench reads holds at both corners up to 0.3 nH, the largest lead recorded, so the ground lead must not exceed 0.3 nH. At that lead the drain at switch-on reaches 0.087·VDD at tt against 0.10 and 0.496·VDD at ss_hot against 0.5, so there is no margin beyond it. The other corners were not recorded with other leads.
+The core carries the decoupling below, and the chip must add nothing at the IP. The supply leads must not exceed the inductance above. The ground lead was recorded from 0.05 nH to 0.3 nH at tt and ss_hot (`make ground-lead` on the design as committed, core extracted, doc/ground_lead.md). Every row that the `pa` bench reads holds at both corners up to 0.3 nH, the largest lead recorded, so the ground lead must not exceed 0.3 nH. At that lead the drain at switch-on reaches 0.068·VDD at tt against 0.10 and 0.463·VDD at ss_hot against 0.5, and the slope at tt 0.37 against 0.5. The other corners were not recorded with other leads.
 
 | Rail | Decoupling in the core |
 |---|---|
