@@ -200,7 +200,7 @@ The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls
 | Third, 7.2 GHz | −17.8 | −21.8 | −25.4 | −17.2 | −14.4 |
 | Rejection needed for −41 dBm EIRP, dB | 23 | 19 | 16 | 24 | 27 |
 
-With the second revision's second harmonic of −43.9 dBc at 2.480 GHz and ss_hot (−36.9 dBm), the second harmonic needs about 4 dB of rejection across the band.
+With the second harmonic of −40.9 dBc at 2.480 GHz and ss_hot (−33.9 dBm, section 6.4), it needs up to 8 dB of rejection across the band at that corner, and 9 dB at ff_cold at 2.4 GHz.
 
 ### 5.4 Loss split
 
@@ -287,7 +287,7 @@ The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so
 
 ### 6.4 Bluetooth LE band
 
-The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the second revision, core extracted with an ideal `vss`, table in doc/band.md; not rerun on the third revision). At tt the output power falls from 10.47 dBm to 10.31 dBm across the band and the drain efficiency rises from 46.1% to 49.9%. At ss_hot the output power stays between 7.05 dBm and 7.08 dBm and the drain efficiency rises from 36.2% to 38.8%. Model and transistors agree to 0.01 dB at the six transistor points.
+The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the design as committed, core extracted, ground lead, table in doc/band.md). At tt the output power falls from 10.51 dBm to 10.22 dBm across the band and the drain efficiency rises from 47.6% to 50.6%. At ss_hot the output power stays between 7.04 dBm and 7.16 dBm, the drain efficiency rises from 37.8% to 40.5%, and the second harmonic rises from −46.0 dBc to −40.9 dBc. Model and transistors agree to 0.01 dB at the six transistor points.
 
 ![Bluetooth LE band](doc/band.png)
 

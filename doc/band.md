@@ -6,7 +6,7 @@ The load network is tuned at 2.4 GHz, and a Bluetooth LE transmitter uses carrie
 
 ## 1. Method
 
-The pa bench is run at 2.402, 2.440 and 2.480 GHz with its carrier moved. The model is run every 8 MHz from 2.402 GHz and at each of those carriers. Because the model needs a switch gate waveform at its own carrier, each model point takes the gate of the transistor run nearest in frequency (the lower one on a tie), stretched onto its own period. The column 'Gate from' names that run. The switch is characterised once for each corner, and the load network's drain impedance must match the simulator's at the first three harmonics of each carrier to within 2% (the largest error was 0.08%).
+The pa bench is run at 2.402, 2.440 and 2.480 GHz with its carrier moved. The model is run every 8 MHz from 2.402 GHz and at each of those carriers. Because the model needs a switch gate waveform at its own carrier, each model point takes the gate of the transistor run nearest in frequency (the lower one on a tie), stretched onto its own period. The column 'Gate from' names that run. The switch is characterised once for each corner, and the load network's drain impedance must match the simulator's at the first three harmonics of each carrier to within 2% (the largest error was 0.07%).
 
 ## 2. Results
 
@@ -16,18 +16,18 @@ Table 1 gives the model at every frequency and the transistors at the band's edg
 
 | Carrier (GHz) | Gate from (GHz) | Model Pout (dBm) | Model DE (%) | Model H2 (dBc) | Transistor Pout (dBm) | Transistor DE (%) | Transistor H2 (dBc) |
 |---|---|---|---|---|---|---|---|
-| 2.402 | 2.402 | 10.46 | 46.1 | −50.2 | 10.47 | 46.1 | −50.3 |
-| 2.410 | 2.402 | 10.46 | 46.5 | −50.6 |  |  |  |
-| 2.418 | 2.402 | 10.45 | 47.0 | −51.1 |  |  |  |
-| 2.426 | 2.440 | 10.42 | 47.3 | −51.5 |  |  |  |
-| 2.434 | 2.440 | 10.41 | 47.7 | −52.0 |  |  |  |
-| 2.440 | 2.440 | 10.40 | 48.0 | −52.5 | 10.41 | 48.0 | −52.5 |
-| 2.442 | 2.440 | 10.40 | 48.1 | −52.6 |  |  |  |
-| 2.450 | 2.440 | 10.38 | 48.5 | −53.2 |  |  |  |
-| 2.458 | 2.440 | 10.37 | 48.9 | −53.9 |  |  |  |
-| 2.466 | 2.480 | 10.33 | 49.3 | −54.5 |  |  |  |
-| 2.474 | 2.480 | 10.31 | 49.6 | −55.1 |  |  |  |
-| 2.480 | 2.480 | 10.30 | 49.9 | −55.5 | 10.31 | 49.9 | −55.5 |
+| 2.402 | 2.402 | 10.52 | 47.7 | −48.7 | 10.51 | 47.6 | −48.2 |
+| 2.410 | 2.402 | 10.49 | 48.0 | −49.0 |  |  |  |
+| 2.418 | 2.402 | 10.46 | 48.3 | −49.3 |  |  |  |
+| 2.426 | 2.440 | 10.42 | 48.6 | −49.6 |  |  |  |
+| 2.434 | 2.440 | 10.40 | 48.9 | −50.0 |  |  |  |
+| 2.440 | 2.440 | 10.38 | 49.1 | −50.4 | 10.37 | 49.1 | −49.8 |
+| 2.442 | 2.440 | 10.37 | 49.2 | −50.5 |  |  |  |
+| 2.450 | 2.440 | 10.34 | 49.5 | −51.0 |  |  |  |
+| 2.458 | 2.440 | 10.31 | 49.8 | −51.6 |  |  |  |
+| 2.466 | 2.480 | 10.27 | 50.1 | −52.1 |  |  |  |
+| 2.474 | 2.480 | 10.24 | 50.4 | −52.6 |  |  |  |
+| 2.480 | 2.480 | 10.22 | 50.6 | −53.0 | 10.22 | 50.6 | −52.3 |
 
 ### 2.2 ss_hot
 
@@ -35,18 +35,18 @@ Table 2 gives the model at every frequency and the transistors at the band's edg
 
 | Carrier (GHz) | Gate from (GHz) | Model Pout (dBm) | Model DE (%) | Model H2 (dBc) | Transistor Pout (dBm) | Transistor DE (%) | Transistor H2 (dBc) |
 |---|---|---|---|---|---|---|---|
-| 2.402 | 2.402 | 7.08 | 36.2 | −48.8 | 7.08 | 36.2 | −48.8 |
-| 2.410 | 2.402 | 7.09 | 36.5 | −48.4 |  |  |  |
-| 2.418 | 2.402 | 7.10 | 36.8 | −47.9 |  |  |  |
-| 2.426 | 2.440 | 7.06 | 37.1 | −47.2 |  |  |  |
-| 2.434 | 2.440 | 7.07 | 37.4 | −46.7 |  |  |  |
-| 2.440 | 2.440 | 7.07 | 37.6 | −46.3 | 7.08 | 37.5 | −46.2 |
-| 2.442 | 2.440 | 7.08 | 37.7 | −46.2 |  |  |  |
-| 2.450 | 2.440 | 7.08 | 37.9 | −45.7 |  |  |  |
-| 2.458 | 2.440 | 7.09 | 38.2 | −45.3 |  |  |  |
-| 2.466 | 2.480 | 7.04 | 38.4 | −44.7 |  |  |  |
-| 2.474 | 2.480 | 7.04 | 38.6 | −44.3 |  |  |  |
-| 2.480 | 2.480 | 7.05 | 38.8 | −44.0 | 7.05 | 38.8 | −43.9 |
+| 2.402 | 2.402 | 7.15 | 37.8 | −46.4 | 7.16 | 37.8 | −46.0 |
+| 2.410 | 2.402 | 7.16 | 38.1 | −45.8 |  |  |  |
+| 2.418 | 2.402 | 7.16 | 38.4 | −45.3 |  |  |  |
+| 2.426 | 2.440 | 7.10 | 38.6 | −44.5 |  |  |  |
+| 2.434 | 2.440 | 7.10 | 38.9 | −44.0 |  |  |  |
+| 2.440 | 2.440 | 7.10 | 39.1 | −43.6 | 7.11 | 39.1 | −43.4 |
+| 2.442 | 2.440 | 7.10 | 39.2 | −43.5 |  |  |  |
+| 2.450 | 2.440 | 7.10 | 39.5 | −43.0 |  |  |  |
+| 2.458 | 2.440 | 7.10 | 39.8 | −42.6 |  |  |  |
+| 2.466 | 2.480 | 7.04 | 40.0 | −41.9 |  |  |  |
+| 2.474 | 2.480 | 7.04 | 40.3 | −41.4 |  |  |  |
+| 2.480 | 2.480 | 7.04 | 40.5 | −41.1 | 7.04 | 40.5 | −40.9 |
 
 ## 3. Model against transistors
 
@@ -54,16 +54,16 @@ Table 3 gives the model minus the transistors at each transistor point, where th
 
 | Corner | Carrier (GHz) | ΔPout (dB) | ΔDE (%) | ΔH2 (dB) |
 |---|---|---|---|---|
-| tt | 2.402 | −0.01 | 0.0 | 0.0 |
-| tt | 2.440 | −0.01 | 0.0 | 0.0 |
-| tt | 2.480 | 0.00 | 0.0 | 0.0 |
-| ss_hot | 2.402 | 0.00 | 0.0 | −0.1 |
-| ss_hot | 2.440 | 0.00 | 0.0 | −0.1 |
-| ss_hot | 2.480 | 0.00 | 0.1 | −0.1 |
+| tt | 2.402 | 0.00 | 0.1 | −0.5 |
+| tt | 2.440 | 0.00 | 0.1 | −0.6 |
+| tt | 2.480 | 0.00 | 0.1 | −0.7 |
+| ss_hot | 2.402 | 0.00 | 0.0 | −0.4 |
+| ss_hot | 2.440 | 0.00 | 0.0 | −0.3 |
+| ss_hot | 2.480 | 0.00 | 0.0 | −0.2 |
 
 The model's output power is within 0.5 dB of the transistors' at all 6 points compared.
 
-Where the model's gate changes from one transistor run to the next, its output power jumps by up to 0.06 dB beyond the trend on either side (ss_hot, 2.458 GHz to 2.466 GHz). That jump is the order of the error in borrowing the gate of a run up to 18 MHz away.
+Where the model's gate changes from one transistor run to the next, its output power jumps by up to 0.07 dB beyond the trend on either side (ss_hot, 2.458 GHz to 2.466 GHz). That jump is the order of the error in borrowing the gate of a run up to 18 MHz away.
 
 ## 4. Failed points
 
@@ -77,4 +77,4 @@ Figure 1 plots the model as lines and the transistors as circles for each corner
 
 ## 6. Run cost
 
-Each of the 24 model runs took 7.4 s to 11.1 s of CPU (mean 8.9 s), after the switch is characterised once for each corner. Each pa transient took 51 s to 53 s of CPU (mean 52 s).
+Each of the 24 model runs took 7.6 s to 9.8 s of CPU (mean 8.4 s), after the switch is characterised once for each corner. Each pa transient took 61 s to 72 s of CPU (mean 67 s).
