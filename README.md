@@ -466,7 +466,7 @@ make test
 
 CI (`.ci/run`) runs both commands in this order on a fresh clone and prints `signoff/pending`.
 
-The records of sections 4 and 6 are make targets outside CI, because each takes from 5 to 18 minutes on two threads (band 4.5 minutes, supply sweep 17 minutes and input sweep 18 minutes in their last runs, beside other runs). Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
+The records of sections 4 and 6 are make targets outside CI, because each takes from 5 to 25 minutes (in their last runs, beside one another: input sweep 12 minutes and supply sweep 18 minutes on two threads each, crossings 24 minutes on three, ground lead 5 minutes and band 6.5 minutes). Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
 
 ```
 make pin-sweep
@@ -499,7 +499,7 @@ The tests under `tests/` cover the measurement code, the model (section 7) and t
 
 ## 14. Notes
 
-One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 57 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 54.3 s to 59.5 s at the five corners in the run of section 2), because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 8.3 s to 9.9 s of CPU time in Python (`model_cpu_s` in the same run), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
+One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 60 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 56.2 s to 65.7 s at the five corners in the run of section 2, beside seven other simulations), because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 7.4 s to 13.9 s of CPU time in Python (`model_cpu_s` in the same run), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner, and since this revision runs `pa_gated` there too. The last run, on the design as committed with the ground lead (24 minutes with three simulations at once, beside the input and supply sweeps), met every row at every crossing but 16: at the six 1.98 V crossings the rail peak (up to 2.031 V) and the last-stage stress (up to 2.137 V), as at ff_cold; the idle power after a burst at sf_cold_1v98 and sf_hot_1v98 (74.2 mW and 82.1 mW, section 9); the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.577·VDD against 0.5 (0.588·VDD before the turn-on retune). The current at every core port holds its row at every crossing.
 
