@@ -123,27 +123,36 @@ def apply(values, root):
         values["ct_um"] = mim_side(trap)[0]
     load = root / "cells/scpa_load.spice"
     text = load.read_text()
+    # inter-winding capacitance, about sqrt(L1)
+    scale = math.sqrt(values["l1_nh"] / float(re.search(r"^l1\s.*?(\S+)n\s*$", text, re.MULTILINE).group(1)))
     for inductor, (knob, resistor, quality) in WINDINGS.items():
         henry = values[knob] * 1e-9
         length = 2 * math.pi * F0 * henry / quality / OHM_PER_UM
         text = replace_line(text, inductor, lambda line: re.sub(r"\S+n$", f"{values[knob]:.4g}n", line))
         text = replace_line(text, resistor, lambda line: set_field(line, "l", f"{length:.0f}"))
-
-    # inter-winding capacitance, about sqrt(L1)
-    scale = math.sqrt(values["l1_nh"] / float(re.search(r"^l1\s.*?(\S+)n\s*$", load.read_text(), re.MULTILINE).group(1)))
     for capacitor in ("cw1", "cw2"):
         text = replace_line(text, capacitor,
                             lambda line: re.sub(r"(\S+)f$", lambda match: f"{float(match.group(1)) * scale:.3g}f", line))
     load.write_text(text)
+
+    # drawn transistors as width and fingers: the switch in fingers of 10 um,
+    # the last stage in whole fingers of the drawn core's width
+    fingers = int(values["sw_fingers"])
+    drawn = {"xsw": (fingers * 10, fingers)}
+    for instance, (knob, finger) in LAST_STAGE.items():
+        if knob in values:
+            count = max(1, round(values[knob] / finger))
+            drawn[instance] = (finger * count, count)
 
     core = root / "cells/scpa_core.spice"
     text = core.read_text()
     for instance, knob in MIMS.items():
         side = f"{values[knob]:.2f}"
         text = replace_line(text, instance, lambda line: set_field(set_field(line, "w", side), "l", side))
-    # the switch, fingers of 10 um with 0.5 um of diffusion each side
-    fingers = int(values["sw_fingers"])
-    core.write_text(replace_line(text, "xsw", sized(fingers * 10, fingers, 0.5, 0)))
+    for instance, (width, count) in drawn.items():
+        # the switch has 0.5 um of diffusion each side, the last stage 0.29 um
+        text = replace_line(text, instance, sized(width, count, 0.5, 0) if instance == "xsw" else sized(width, count, 0.29, 3))
+    core.write_text(text)
 
     # the delay's edges, in fingers of about 4 um, set when late rises
     driver = root / "cells/scpa_driver.spice"
@@ -153,28 +162,15 @@ def apply(values, root):
         text = replace_line(text, instance, sized(width, max(1, round(width / 4)), 0.29, 3))
     driver.write_text(text)
 
-    # the last stage, in whole fingers of the drawn core's width
-    stage = {knob: (finger, max(1, round(values[knob] / finger))) for knob, finger in LAST_STAGE.values() if knob in values}
-    text = core.read_text()
-    for instance, (knob, _) in LAST_STAGE.items():
-        if knob in stage:
-            finger, count = stage[knob]
-            text = replace_line(text, instance, sized(finger * count, count, 0.29, 3))
-    core.write_text(text)
-
     script = root / "layout/scpa_core.tcl"
     if script.exists():
         text = script.read_text()
         for instance, knob in MIMS.items():
             side = f"{values[knob]:.2f}"
             text = re.sub(rf"^(set mim\({instance}\)\s+{{)\S+\s+\S+\s+", rf"\g<1>{side:<7}{side:<8}", text, flags=re.MULTILINE)
-        text = re.sub(r"^(set mos\(xsw\)\s+{\S+\s+)\S+(\s+\S+\s+)\S+",
-                      rf"\g<1>{fingers * 10}\g<2>{fingers}", text, flags=re.MULTILINE)
-        for instance, (knob, _) in LAST_STAGE.items():
-            if knob in stage:
-                finger, count = stage[knob]
-                text = re.sub(rf"^(set mos\({instance}\)\s+{{\S+\s+)\S+(\s+\S+\s+)\S+",
-                              rf"\g<1>{finger * count}\g<2>{count}", text, flags=re.MULTILINE)
+        for instance, (width, count) in drawn.items():
+            text = re.sub(rf"^(set mos\({instance}\)\s+{{\S+\s+)\S+(\s+\S+\s+)\S+",
+                          rf"\g<1>{width}\g<2>{count}", text, flags=re.MULTILINE)
         script.write_text(text)
 
 
