@@ -261,7 +261,7 @@ def pa_loss_split(waves, switch, vdd, f0=F0):
     characterised channel current along its gate and drain, the mean over
     the folded cycles."""
     gates, drains = folded(waves, vdd, "gate", f0), folded(waves, vdd, "drain", f0)
-    splits = [channel_loss_split(switch, gate, drain, vdd) for gate, drain in zip(gates, drains)]
+    splits = [channel_loss_split(gate, switch.channel_power(gate, drain), vdd) for gate, drain in zip(gates, drains)]
     return {name: float(np.mean([split[name] for split in splits])) for name in splits[0]}
 
 

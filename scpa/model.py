@@ -299,6 +299,10 @@ class Switch:
         row = self.row(gate) if row is None else row
         return cell_linear(row, self.drain_volts[0], self.drain_volts[1] - self.drain_volts[0], drain)
 
+    def channel_power(self, gates, drains):
+        """The channel's loss, i(v_g, v_d) v_d, at each pair of samples."""
+        return np.array([self.channel(g, np.array([v]))[0][0] * v for g, v in zip(gates, drains)])
+
     def charge(self, gate, drain, rows=None):
         """Drain charge and dQ_d/dv_d; the capacitance is linear in each fine
         cell, so the charge is quadratic there and its slope continuous."""
@@ -314,17 +318,15 @@ class Switch:
         return charge, capacitance
 
 
-def channel_loss_split(switch, gate, drain, vdd):
-    """Mean channel loss over one period of uniform samples, split by the gate:
-    turn-on while it rises from 10% to 90% of vdd, conduction until its last
-    fall through 90%, turn-off until it is below 10%, and off."""
+def gate_phases(gate, vdd):
+    """One period of uniform gate samples in order from its rise through 10%
+    of vdd, with the places in that order where it first reaches 90%, last
+    falls through 90% and falls below 10%, so that ringing across 90% stays
+    within the on-time."""
     low, high = 0.1 * vdd, 0.9 * vdd
     rising = np.nonzero((gate < low) & (np.roll(gate, -1) >= low))[0]
     if len(rising) != 1:
         raise ModelError(f"the gate rises through {low:.3g} V {len(rising)} times a period, not once")
-    power = np.array([switch.channel(g, np.array([v]))[0][0] * v for g, v in zip(gate, drain)])
-
-    # one period from the rise, so that ringing across 90% stays conduction
     order = (rising[0] + 1 + np.arange(len(gate))) % len(gate)
     level = gate[order]
     top = np.nonzero(level >= high)[0]
@@ -333,7 +335,15 @@ def channel_loss_split(switch, gate, drain, vdd):
     on = top[0]
     off = on + np.argmax(level[on:] < low) if np.any(level[on:] < low) else len(level)
     fall = top[top < off][-1] + 1
-    parts = {"turn_on": (0, on), "conduction": (on, fall), "turn_off": (fall, off), "off": (off, len(level))}
+    return order, on, fall, off
+
+
+def channel_loss_split(gate, power, vdd):
+    """Mean of the channel's loss over one period of uniform samples, split by
+    the gate: turn-on while it rises from 10% to 90% of vdd, conduction until
+    its last fall through 90%, turn-off until it is below 10%, and off."""
+    order, on, fall, off = gate_phases(gate, vdd)
+    parts = {"turn_on": (0, on), "conduction": (on, fall), "turn_off": (fall, off), "off": (off, len(gate))}
     return {name: power[order[first:last]].sum() / len(gate) for name, (first, last) in parts.items()}
 
 
@@ -741,12 +751,11 @@ class ClassE:
         # from the off side, since an ideal switch collapses the drain within a step
         slope = (drain[k] - drain[k - 1]) / self.h
         vddpa = net.supply_volts
-        split = channel_loss_split(self.switch, gate, drain, self.vdd)
+        split = channel_loss_split(gate, channel * drain, self.vdd)
 
         # largest drain while the gate rises on to 90% of vdd
-        order = (k + 1 + np.arange(self.steps)) % self.steps
-        rise = order[: np.argmax(gate[order] >= 0.9 * self.vdd)]
-        turn_on = max(von, drain[rise].max()) if len(rise) else von
+        order, on, _, _ = gate_phases(gate, self.vdd)
+        turn_on = max(von, drain[order[:on]].max()) if on else von
         return {
             "pout_dbm": 10 * math.log10(pout / 1e-3),
             "de_pct": 100 * pout / supply,

@@ -211,7 +211,8 @@ def trapezoid(ring=0.0):
 def test_channel_loss_split_of_a_known_gate():
     # 10 ohm at VDD and linear in the gate, so a sample at 1 V loses 0.1 gate / VDD W
     switch = Switch.ideal(10.0, 1e12, 1e-15, VDD / 2)
-    split = channel_loss_split(switch, trapezoid(), np.ones(1000), VDD)
+    gate = trapezoid()
+    split = channel_loss_split(gate, switch.channel_power(gate, np.ones(1000)), VDD)
     assert split["turn_on"] == pytest.approx(4.0e-3, rel=1e-6)
     assert split["conduction"] == pytest.approx(41.9e-3, rel=1e-6)
     assert split["turn_off"] == pytest.approx(4.0e-3, rel=1e-6)
@@ -222,7 +223,8 @@ def test_channel_loss_split_follows_the_drain_on_the_rise():
     switch = Switch.ideal(10.0, 1e12, 1e-15, VDD / 2)
     drain = np.ones(1000)
     drain[110:190] = 2.0
-    split = channel_loss_split(switch, trapezoid(), drain, VDD)
+    gate = trapezoid()
+    split = channel_loss_split(gate, switch.channel_power(gate, drain), VDD)
     # twice the drain on a resistive channel loses four times as much
     assert split["turn_on"] == pytest.approx(16.0e-3, rel=1e-6)
     assert split["turn_off"] == pytest.approx(4.0e-3, rel=1e-6)
@@ -230,15 +232,17 @@ def test_channel_loss_split_follows_the_drain_on_the_rise():
 
 def test_channel_loss_split_keeps_a_ring_below_90_percent_in_conduction():
     switch = Switch.ideal(10.0, 1e12, 1e-15, VDD / 2)
-    split = channel_loss_split(switch, trapezoid(ring=0.5), np.ones(1000), VDD)
+    gate = trapezoid(ring=0.5)
+    split = channel_loss_split(gate, switch.channel_power(gate, np.ones(1000)), VDD)
     assert split["conduction"] == pytest.approx(41.9e-3 - 0.1 * 0.5 / VDD / 1000, rel=1e-6)
     assert split["turn_off"] == pytest.approx(4.0e-3, rel=1e-6)
 
 
 def test_channel_loss_split_refuses_a_gate_that_never_reaches_90_percent():
     switch = Switch.ideal(10.0, 1e12, 1e-15, VDD / 2)
+    gate = 0.5 * trapezoid()
     with pytest.raises(ModelError, match="never reaches"):
-        channel_loss_split(switch, 0.5 * trapezoid(), np.ones(1000), VDD)
+        channel_loss_split(gate, switch.channel_power(gate, np.ones(1000)), VDD)
 
 
 def test_uneven_channel_grid_is_refused():
