@@ -8,7 +8,8 @@ vdd    vdd_src   0  {vdd}
 vddpa  vddpa_src 0  {vdd}
 xpkg   vdd_src vddpa_src vdd vddpa package
 xgnd   vss ground
-vpd    pd     0    0
+vpd    pd_src 0    0
+rpd    pd_src pd   200
 vdrv   drv    vdd  0
 vg     gate   vss  0
 

@@ -9,7 +9,10 @@ xpkg   vdd_src vddpa_src vdd vddpa package
 xgnd   vss ground
 
 * power-down, released at 1 ns and asserted again at 60 ns
-vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 60n 0 60.1n {vdd})
+* pd comes from a logic driver on the same rail, through 200 ohm. From an
+* ideal source, the header's gate would tie vdd to the board at RF.
+vpd    pd_src 0  pwl(0 {vdd} 1n {vdd} 1.1n 0 60n 0 60.1n {vdd})
+rpd    pd_src pd 200
 
 * carrier, 0 dBm available behind 50 ohm
 vrf    src    0  sin(0 0.632 2.4g)

@@ -9,7 +9,10 @@ xpkg   vdd_src vddpa_src vdd vddpa package
 xgnd   vss ground
 
 * power-down, released at 1 ns and asserted again at 100 ns
-vpd    pd     0  pwl(0 {vdd} 1n {vdd} 1.1n 0 100n 0 100.1n {vdd})
+* The 10 ohm is a numerical aid like the pad capacitance below. With pd's
+* header gate on an ideal source the first time steps collapse at tt.
+vpd    pd_src 0  pwl(0 {vdd} 1n {vdd} 1.1n 0 100n 0 100.1n {vdd})
+rpd    pd_src pd 10
 
 * carrier burst from 15 ns to 45 ns, 0 dBm available behind 50 ohm
 * The second source cancels the first exactly, because the burst is a whole

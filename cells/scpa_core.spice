@@ -5,16 +5,29 @@
 .subckt scpa_core drv gate pd drain ser tank mid trap vdd vddpa vss
 
 * last driver stage
-* Balanced for a fast rise into the 1.2 pF switch gate. It is the stage of
-* the 78-finger switch, kept because one scaled to the 60-finger gate charge
-* cost 0.3 dB and the zero-voltage switching margin at ss_hot. The duty is
-* set ahead of it, in the driver. The nfet is low-threshold so that a narrow
-* one turns the switch off fast while loading drv little.
+* Balanced for a fast rise into the 1.2 pF switch gate. The duty is set
+* ahead of it, in the driver. The nfet is low-threshold so that a narrow one
+* turns the switch off fast while loading drv little. The pfet grew from
+* 360 um to 400 um to make up for the header's drop, which had cost 1.1 dB
+* at ss_cold from a -8 dBm carrier. Wider, it switches on too early at
+* ss_hot.
 xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.6 as=24.4 pd=164 ps=176
-xlsp   gate  drv  vdd vdd sky130_fd_pr__pfet_01v8     w=360 l=0.15 nf=72 ad=52.2 as=53.7 pd=381 ps=392
+xlsp   gate  drv  vls vls sky130_fd_pr__pfet_01v8     w=400 l=0.15 nf=80 ad=58.0 as=59.5 pd=423 ps=434
 
-* gate clamp, on in power-down
-xclamp gate  pd   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* header, off in power-down
+* With pd high the last stage cannot pull the gate up, whatever drv does.
+* Without it the clamp lost to the 360 um pfet while the supplies ramped
+* and the driver chain had not yet settled. It is wide because it sits in
+* the gate's charging path. The last-stage pfet keeps its body on vls,
+* so that the drop across the header costs it no threshold.
+xlsh   vls   pd   vdd vdd sky130_fd_pr__pfet_01v8     w=2880 l=0.15 nf=120 ad=417.6 as=424.6 pd=2915 ps=2963
+
+* gate clamp and pull-down
+* The clamp holds the gate once pd is above a threshold. Below that, while
+* the supplies ramp, the resistor holds the gate against the drain and vdd
+* coupling onto it, at about 0.4 mW with the switch running.
+xclamp gate  pd   vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=4  ad=2.9  as=4.35 pd=21.2 ps=31.7
+xrgd   gate  vss  vss     sky130_fd_pr__res_high_po   w=0.69 l=7.5
 
 * class-E switch
 * 60 fingers of 10 um, about 6.6 ohm on. With the extraction's stripes they

@@ -9,8 +9,9 @@
 #                  device           width  length  fingers  multiplier
 set mos(xsw)      {nfet_g5v0d10v5   600    0.5     60       1}
 set mos(xlsn)     {nfet_01v8_lvt    156    0.15    26       1}
-set mos(xlsp)     {pfet_01v8        360    0.15    72       1}
-set mos(xclamp)   {nfet_01v8        2      0.15    1        1}
+set mos(xlsp)     {pfet_01v8        400    0.15    80       1}
+set mos(xlsh)     {pfet_01v8        2880   0.15    120      1}
+set mos(xclamp)   {nfet_01v8_lvt    20     0.15    4        1}
 set mos(xdvf)     {nfet_01v8        500    2       20       2}
 set mos(xdvs)     {nfet_01v8        375    16      15       2}
 
@@ -21,6 +22,9 @@ set mim(xcs)      {28.09  28.09   2}
 set mim(xct)      {10.33  10.33   1}
 set mim(xcm)      {1.00   1.00    1}
 set mim(xdpa)     {30     30      33}
+
+#                  device            width  length
+set res(xrgd)     {res_high_po_0p69  0.69   7.5}
 
 # ----------------------------------------------------------------------------
 # Exits
@@ -345,19 +349,56 @@ cuts drain_m3 [expr {($pad1 + $pad2) / 2}] 0
 cuts drain_m4 [expr {($pad1 + $pad2) / 2}] 0
 
 # ----------------------------------------------------------------------------
-# Last driver stage and gate clamp
+# Last driver stage, header, clamp and pull-down
 # ----------------------------------------------------------------------------
 
-# Output stripes dropped one by one onto a switch gate bar at the near end of
-# the fingers, supply on a strap at the far end, and the input taken from both
-# rows of poly contacts to an input bar beyond the far end. Side is 1 for a
-# gate bar below the device and -1 for one above.
-proc driver {name side reach input1 input2} {
-    global band exit geo
+# Supply on a strap over the far end of the fingers, on the even stripes and
+# the ring. Side is 1 when the far end is at the top.
+proc supply {name side width} {
+    global geo
     lassign [value $name box] x1 y1 x2 y2
     set centre [value $name y]
-    set finger [value $name finger]
+    set far [expr {$side * ([value $name finger] / 2 - 0.1)}]
+    set low [expr {min($far, $far - $side * $width)}]
+    set high [expr {max($far, $far - $side * $width)}]
+    strap $name 0 $low $high
+    stack $name 1 $low $high m3
+    foreach x [list $x1 $x2] {
+        area m1 [expr {$x - 0.13}] [expr {$centre + $low - 0.05}] [expr {$x + 0.13}] [expr {$centre + $high + 0.05}]
+        area via1 [expr {$x - 0.13}] [expr {$centre + $low}] [expr {$x + 0.13}] [expr {$centre + $high}]
+    }
+    area m2 [expr {$x1 - 0.2}] [expr {$centre + $low - 0.05}] [expr {$x2 + 0.2}] [expr {$centre + $high + 0.05}]
+    dict set geo($name) supply [list [expr {$centre + $low - 0.05}] [expr {$centre + $high + 0.05}]]
+}
+
+# Gate taken from both rows of poly contacts to an input bar beyond the far
+# end, the near row through side links.
+proc inputs {name side input1 input2} {
+    lassign [value $name box] x1 y1 x2 y2
+    set centre [value $name y]
     set pad [value $name pad]
+    set edge [expr {$side > 0 ? $input2 : $input1}]
+    set row [expr {$centre - $side * $pad}]
+    area m1 [expr {$x1 - 1.1}] [expr {$row - 0.115}] [expr {$x2 + 1.1}] [expr {$row + 0.115}]
+    set row [expr {$centre + $side * $pad}]
+    area m1 [expr {$x1 + 0.4}] [expr {min($row - $side * 0.115, $edge)}] [expr {$x2 - 0.4}] [expr {max($row - $side * 0.115, $edge)}]
+    area via1 [expr {$x1 + 0.5}] [expr {$input1 + 0.1}] [expr {$x2 - 0.5}] [expr {$input2 - 0.1}]
+    foreach x [list [expr {$x1 - 0.85}] [expr {$x2 + 0.85}]] {
+        set row [expr {$centre - $side * ($pad + 0.115)}]
+        area m1 [expr {$x - 0.25}] [expr {min($row, $edge)}] [expr {$x + 0.25}] [expr {max($row, $edge)}]
+        area via1 [expr {$x - 0.23}] [expr {$input1 + 0.1}] [expr {$x + 0.23}] [expr {$input2 - 0.1}]
+    }
+    area m2 [expr {$x1 - 1.1}] $input1 [expr {$x2 + 1.1}] $input2
+}
+
+# Output stripes dropped one by one onto a switch gate bar at the near end of
+# the fingers, supply on a strap at the far end, and the input taken to a bar
+# beyond the far end. Side is 1 for a gate bar below the device and -1 for
+# one above.
+proc driver {name side reach input1 input2} {
+    global band exit
+    set centre [value $name y]
+    set finger [value $name finger]
     set fingers [value $name fingers]
     set width [expr {min($band, ($finger - 0.8) / 2)}]
 
@@ -374,32 +415,28 @@ proc driver {name side reach input1 input2} {
         area m2 [expr {$x - $drop}] [expr {min($reach, $low - 0.05)}] [expr {$x + $drop}] [expr {max($reach, $high + 0.05)}]
     }
 
-    # supply on the even stripes and the ring
-    set far [expr {$side * ($finger / 2 - 0.1)}]
-    set low [expr {min($far, $far - $side * $width)}]
-    set high [expr {max($far, $far - $side * $width)}]
-    strap $name 0 $low $high
-    stack $name 1 $low $high m3
-    foreach x [list $x1 $x2] {
-        area m1 [expr {$x - 0.13}] [expr {$centre + $low - 0.05}] [expr {$x + 0.13}] [expr {$centre + $high + 0.05}]
-        area via1 [expr {$x - 0.13}] [expr {$centre + $low}] [expr {$x + 0.13}] [expr {$centre + $high}]
-    }
-    area m2 [expr {$x1 - 0.2}] [expr {$centre + $low - 0.05}] [expr {$x2 + 0.2}] [expr {$centre + $high + 0.05}]
-    dict set geo($name) supply [list [expr {$centre + $low - 0.05}] [expr {$centre + $high + 0.05}]]
+    supply $name $side $width
+    inputs $name $side $input1 $input2
+}
 
-    # input on both rows of poly contacts, the near row through side links
-    set edge [expr {$side > 0 ? $input2 : $input1}]
-    set row [expr {$centre - $side * $pad}]
-    area m1 [expr {$x1 - 1.1}] [expr {$row - 0.115}] [expr {$x2 + 1.1}] [expr {$row + 0.115}]
-    set row [expr {$centre + $side * $pad}]
-    area m1 [expr {$x1 + 0.4}] [expr {min($row - $side * 0.115, $edge)}] [expr {$x2 - 0.4}] [expr {max($row - $side * 0.115, $edge)}]
-    area via1 [expr {$x1 + 0.5}] [expr {$input1 + 0.1}] [expr {$x2 - 0.5}] [expr {$input2 - 0.1}]
-    foreach x [list [expr {$x1 - 0.85}] [expr {$x2 + 0.85}]] {
-        set row [expr {$centre - $side * ($pad + 0.115)}]
-        area m1 [expr {$x - 0.25}] [expr {min($row, $edge)}] [expr {$x + 0.25}] [expr {max($row, $edge)}]
-        area via1 [expr {$x - 0.23}] [expr {$input1 + 0.1}] [expr {$x + 0.23}] [expr {$input2 - 0.1}]
-    }
-    area m2 [expr {$x1 - 1.1}] $input1 [expr {$x2 + 1.1}] $input2
+# Header with its drain on a strap over the near end of the fingers, at the
+# bottom, and its source on a strap over the far end.
+proc header {name width input1 input2} {
+    global geo
+    set centre [value $name y]
+    set near [expr {[value $name finger] / 2 - 0.1}]
+    set low [expr {-$near}]
+    set high [expr {$width - $near}]
+
+    # drain on the odd stripes
+    strap $name 1 $low $high
+    stack $name 2 $low $high m3
+    area m2 [expr {[stripe $name 0] - 0.13}] [expr {$centre + $low - 0.05}] \
+        [expr {[stripe $name [value $name fingers]] + 0.13}] [expr {$centre + $high + 0.05}]
+    dict set geo($name) drain [list [expr {$centre + $low - 0.05}] [expr {$centre + $high + 0.05}]]
+
+    supply $name 1 $width
+    inputs $name 1 $input1 $input2
 }
 
 # Short fingers take their poly contacts at alternate ends, so both rows of
@@ -407,6 +444,7 @@ proc driver {name side reach input1 input2} {
 # to let the near row of contacts out to the side links.
 mos xlsn viagl -60 viagr -60
 mos xlsp viagl -60 viagr -60
+mos xlsh viagl -60 viagr -60
 mos xclamp viagl +60 viagr +60
 
 # last stage over the switch, nfet to the west, both rings level at the top
@@ -423,22 +461,38 @@ lassign [value xlsp box] px1 py1 px2 py2
 area m2 [expr {$nx1 - 1.1}] $drv_bottom [expr {$px2 + 1.1}] $drv_top
 area m2 [expr {min($sx1 - 3.2, $nx1)}] $gate_low [expr {max($sx2 + 3.2, $px2)}] $gate_top
 
-# Nfet source west to the vss rail, pfet source east to the vdd trunk. The
-# metal3 widens over the far end of the rings, and the metal2 strap runs on
-# beside it to a via array of its own at each end.
+# Nfet source west to the vss rail. The metal3 widens over the far end of the
+# ring, and the metal2 strap runs on beside it to a via array of its own.
 lassign [value xlsn supply] supply1 supply2
 set supply_top [expr {$supply1 + $exit(supply)}]
 area m2 $rail1 $supply1 $nx1 $supply2
 area m3 $rail1 $supply1 [expr {$nx2 - 0.5}] $supply_top
 cuts vss_supply [expr {$rail1 + 2.15}] [expr {($supply1 + $supply2) / 2}]
-lassign [value xlsp supply] vdd1 vdd2
-set vdd_top [expr {$vdd1 + $exit(supply)}]
-set island1 [expr {max($pad1, $px2 + 1.5)}]
+
+# Header over the pfet, flush with its east end. The two wells are on
+# different nets, so the header ring stands a well spacing clear of the pfet
+# ring, beyond the drv bar.
+place xlsh [expr {$px2 - [half xlsh x]}] [expr {$drv_top + 1.0 + [half xlsh y]}]
+lassign [value xlsh box] ex1 ey1 ex2 ey2
+set pd_low [expr {$ey2 + 0.25}]
+set pd_high [expr {$pd_low + 1.0}]
+header xlsh $exit(supply) $pd_low $pd_high
+
+# vls, a metal3 sheet over the drv bar from the pfet supply strap up to the
+# header drain strap
+lassign [value xlsp supply] vls1 vls2
+lassign [value xlsh drain] drain1 drain2
+area m3 [expr {$px1 + 0.5}] $vls1 [expr {$px2 - 0.5}] $drain2
+
+# header source east to the vdd trunk, the metal2 strap beside the metal3 to
+# a via array of its own
+lassign [value xlsh supply] vdd1 vdd2
+set island1 [expr {max($pad1, $ex2 + 1.5)}]
 set island2 [expr {$island1 + 2.8}]
-area m2 $px2 $vdd1 $island2 $vdd2
-area m3 [expr {$px1 + 0.5}] $vdd1 $island2 $vdd_top
+area m2 $ex2 $vdd1 $island2 $vdd2
+area m3 [expr {$ex1 + 0.5}] $vdd1 $island2 $vdd2
 cuts vdd_supply [expr {$island2 - 1.95}] [expr {($vdd1 + $vdd2) / 2}]
-cuts vdd_trunk [expr {($island1 + $island2) / 2}] [expr {($vdd1 + $vdd_top) / 2}]
+cuts vdd_trunk [expr {($island1 + $island2) / 2}] [expr {($vdd1 + $vdd2) / 2}]
 
 # clamp under the switch, with pd on a bar below it
 place xclamp [expr {$sx1 + 4.0 + [half xclamp x]}] [expr {$gate_bottom - 1.6 - [half xclamp y]}]
@@ -448,6 +502,44 @@ driver xclamp -1 [expr {$gate_bottom + 1.0}] [lindex $pd_bar 1] [lindex $pd_bar 
 lassign [value xclamp supply] clamp1 clamp2
 set clamp_vss [list [expr {$cx1 - 3.5}] [expr {$cx1 - 2.0}] $clamp2]
 area m3 [lindex $clamp_vss 0] $clamp1 [expr {$cx2 - 0.5}] $clamp2
+
+# pd from the clamp bar to the header bar, in metal1 under the vss rail
+set pd_column [expr {($rail1 + $rail2) / 2}]
+area m2 [expr {$pd_column - 0.3}] [lindex $pd_bar 1] [lindex $pd_bar 0] [lindex $pd_bar 3]
+area m2 [expr {$pd_column - 0.3}] $pd_low [expr {$ex1 - 1.1}] $pd_high
+area m1 [expr {$pd_column - 0.3}] [lindex $pd_bar 1] [expr {$pd_column + 0.3}] $pd_high
+foreach bar [list [lindex $pd_bar 1] $pd_low] {
+    via via1 [expr {$pd_column - 0.2}] [expr {$bar + 0.1}] [expr {$pd_column + 0.2}] [expr {$bar + 0.9}]
+}
+
+# Gate pull-down west of the last stage nfet, its gate end dropped onto the
+# upper gate bar and its vss end carried up to the nfet supply strap.
+lassign $res(xrgd) device width length
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $width l $length viagt 100]
+set ring {}
+foreach value [cellname list property $cell FIXED_BBOX] {
+    lappend ring [magic::i2u $value]
+}
+lassign $ring rx1 ry1 rx2 ry2
+set rx [ongrid [expr {$ex1 - 2.0 - $rx2}]]
+set ry [ongrid [expr {$gate_top + 1.0 - $ry1}]]
+put xrgd $cell $rx $ry
+
+# The generator draws each contact head 2.05 um long beyond the end of the
+# body.
+set head [expr {$length / 2}]
+set head_end [expr {$length / 2 + 2.05}]
+
+# gate end down to the upper gate bar
+via via1 [expr {$rx - 0.2}] [expr {$ry - $head_end + 0.1}] [expr {$rx + 0.2}] [expr {$ry - $head - 0.1}]
+area m2 [expr {$rx - 0.25}] [expr {$gate_top - 1.0}] [expr {$rx + 0.25}] [expr {$ry - $head}]
+
+# vss end up to the nfet supply strap, with the ring tied to it
+foreach type {via1 via2} {
+    via $type [expr {$rx - 0.2}] [expr {$ry + $head + 0.1}] [expr {$rx + 0.2}] [expr {$ry + $head_end - 0.1}]
+}
+area m3 [expr {$rx - 0.3}] [expr {$supply_top - 0.3}] [expr {$rx + 0.3}] [expr {$ry + $head_end}]
+area m1 [expr {$rx - 0.295}] [expr {$ry + $head}] [expr {$rx + 0.295}] [expr {$ry + $ry2}]
 
 # ----------------------------------------------------------------------------
 # Guard ring
@@ -568,14 +660,14 @@ proc bank {name left bottom} {
 set fast_left [expr {max([lindex $shunt 4], $island2) + 3.5}]
 bank xdvf $fast_left [expr {$top + 2.0}]
 lassign [value xdvf box] fx1 fy1 fx2 fy2
-set slow_bottom [expr {max($fy2, $drv_top) + 3.0}]
+set slow_bottom [expr {max($fy2, $pd_high) + 3.0}]
 bank xdvs [expr {$rail1 + 5.5}] $slow_bottom
 lassign [value xdvs box] vx1 vy1 vx2 vy2
 
 # vss plane down to the vddpa bank, vdd plane up to the long-channel bank
 area m3 [expr {$fx1 - 0.2}] $top [expr {$fx2 + 0.2}] $slow_bottom
 area m4 [expr {$fx1 - 1.6}] $fy2 [expr {$fx2 + 1.6}] $slow_bottom
-area m4 $island1 $vdd1 [expr {$fx1 - 1.6}] $vdd_top
+area m4 $island1 $vdd1 [expr {$fx1 - 1.6}] $vdd2
 
 # switch source east to the vss plane, over the shunt fill's bottom plate
 area m3 $last $east1 [expr {$fx1 - 0.2}] $east2

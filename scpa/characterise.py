@@ -78,6 +78,10 @@ def drain_charge(setting, folder, frequency=F0):
 vg     gate   0  dc 0 ac 0
 vd     drain  0  dc 0 ac 1
 
+* Each AC point keeps a plot, and with every vector saved the sweep ran the
+* extracted core out of memory.
+.save i(vd)
+
 .control
 set num_threads=1
 foreach gatev {gate_list}
@@ -111,6 +115,7 @@ def gate_sweep(setting, folder, gates, frequency=F0, name="gate_cap"):
     body = FORCED_CORE + f"""
 vg     gate   0  dc 0 ac 1
 vd     drain  0  dc 0
+.save i(vd) i(vg)
 
 .control
 set num_threads=1
@@ -191,7 +196,8 @@ vdd    vdd_src   0  {{vdd}}
 vddpa  vddpa_src 0  {supply}
 xpkg   vdd_src vddpa_src vdd vddpa package
 xgnd   vss       ground
-vpd    pd     0  0
+vpd    pd_src 0  0
+rpd    pd_src pd 200
 vdrv   drv    vdd  0
 vg     gate   vss  0
 idrain 0      drain dc 0 ac 1
