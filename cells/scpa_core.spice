@@ -7,19 +7,17 @@
 * last driver stage
 * Balanced for a fast rise into the 1.2 pF switch gate. The duty is set
 * ahead of it, in the driver. The nfet is low-threshold so that a narrow one
-* turns the switch off fast while loading drv little. The pfet grew from
-* 360 um to 400 um to make up for the header's drop, which had cost 1.1 dB
-* at ss_cold from a -8 dBm carrier. Wider, it switches on too early at
-* ss_hot.
+* turns the switch off fast while loading drv little. The pfet is widened to
+* make up for the header's drop at a small carrier. Any wider, and it
+* switches on too early at ss_hot.
 xlsn   gate  drv  vss vss sky130_fd_pr__nfet_01v8_lvt w=156 l=0.15 nf=26 ad=22.6 as=24.4 pd=164 ps=176
 xlsp   gate  drv  vls vls sky130_fd_pr__pfet_01v8     w=400 l=0.15 nf=80 ad=58.0 as=59.5 pd=423 ps=434
 
 * header, off in power-down
-* With pd high the last stage cannot pull the gate up, whatever drv does.
-* Without it the clamp lost to the 360 um pfet while the supplies ramped
-* and the driver chain had not yet settled. It is wide because it sits in
-* the gate's charging path. The last-stage pfet keeps its body on vls,
-* so that the drop across the header costs it no threshold.
+* With pd high the last stage cannot pull the gate up, whatever drv does,
+* even while the supplies ramp and the driver chain has not settled. It is
+* wide because it sits in the gate's charging path. The pfet above keeps its
+* body on vls, so that the header's drop costs it no threshold.
 xlsh   vls   pd   vdd vdd sky130_fd_pr__pfet_01v8     w=2880 l=0.15 nf=120 ad=417.6 as=424.6 pd=2915 ps=2963
 
 * gate clamp and pull-down
