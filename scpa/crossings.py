@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/scpa_crossings.toml"
-BENCHES = ("buffer_loop", "buffer_start", "buffer_levels", "buffer_drive", "load_z", "pa", "pa_gated")
+BENCHES = ("buffer_loop", "buffer_start", "buffer_levels", "buffer_drive", "load_z", "pa", "pa_gated", "pa_powerup")
 ROW = re.compile(r"^row (\w+), (met|missed) on the (schematic|extracted layout|\w+): (\S+)")
 
 

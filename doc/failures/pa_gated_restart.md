@@ -22,3 +22,5 @@ Lm stays at 5.25 nH. The fill and the pull-up later went back to 5.35 um and 20 
 ## Still open at the sf crossings
 
 The first crossings run with `pa_gated` found the same loop on the design as kept at sf, 1.98 V, −20 °C and 85 °C (`sf_cold_1v98` and `sf_hot_1v98`), with 74.2 mW and 82.1 mW after the burst, although the buffer's idle margin there is 70 mV and 32 mV. The design before the turn-on retune gives 73.7 mW and 78.7 mW at the same crossings, so the loop is not new with the retune. It was not found before, because `pa_gated` ran only at the five corners and at ff_hot. The miss is listed in `signoff/pending`. The plan's remedies, a ground of their own for the buffer and d1 on a second `vss` bond or a damped `vddpa` bank, have not been tried, and the loop's gain around the leads was not measured.
+
+With the last stage's header on `pd` (failure note on the switch gate at power-up) the same crossings give 76.0 mW and 83.8 mW, and ff_hot 9.18 mW (`make crossings` on that design).
