@@ -6,7 +6,7 @@ The load network is tuned at 2.4 GHz, and a Bluetooth LE transmitter uses carrie
 
 ## 1. Method
 
-The pa bench is run at 2.402, 2.440 and 2.480 GHz with its carrier moved. The model is run every 8 MHz from 2.402 GHz and at each of those carriers. Because the model needs a switch gate waveform at its own carrier, each model point takes the gate of the transistor run nearest in frequency (the lower one on a tie), stretched onto its own period. The column 'Gate from' names that run. The switch is characterised once for each corner, and the load network's drain impedance must match the simulator's at the first three harmonics of each carrier to within 2% (the largest error was 0.07%).
+The pa bench is run at 2.402, 2.440 and 2.480 GHz with its carrier moved. The model is run every 8 MHz from 2.402 GHz and at each of those carriers. Because the model needs a switch gate waveform at its own carrier, each model point takes the gate of the transistor run nearest in frequency (the lower one on a tie), stretched onto its own period. The column 'Gate from' names that run. The switch is characterised once for each corner, and the load network's drain impedance must match the simulator's at the first three harmonics of each carrier to within 2% (the largest error was 0.43%).
 
 ## 2. Results
 
@@ -16,18 +16,18 @@ Table 1 gives the model at every frequency and the transistors at the band's edg
 
 | Carrier (GHz) | Gate from (GHz) | Model Pout (dBm) | Model DE (%) | Model H2 (dBc) | Transistor Pout (dBm) | Transistor DE (%) | Transistor H2 (dBc) |
 |---|---|---|---|---|---|---|---|
-| 2.402 | 2.402 | 10.52 | 47.7 | −48.7 | 10.51 | 47.6 | −48.2 |
-| 2.410 | 2.402 | 10.49 | 48.0 | −49.0 |  |  |  |
-| 2.418 | 2.402 | 10.46 | 48.3 | −49.3 |  |  |  |
-| 2.426 | 2.440 | 10.42 | 48.6 | −49.6 |  |  |  |
-| 2.434 | 2.440 | 10.40 | 48.9 | −50.0 |  |  |  |
-| 2.440 | 2.440 | 10.38 | 49.1 | −50.4 | 10.37 | 49.1 | −49.8 |
-| 2.442 | 2.440 | 10.37 | 49.2 | −50.5 |  |  |  |
-| 2.450 | 2.440 | 10.34 | 49.5 | −51.0 |  |  |  |
-| 2.458 | 2.440 | 10.31 | 49.8 | −51.6 |  |  |  |
-| 2.466 | 2.480 | 10.27 | 50.1 | −52.1 |  |  |  |
-| 2.474 | 2.480 | 10.24 | 50.4 | −52.6 |  |  |  |
-| 2.480 | 2.480 | 10.22 | 50.6 | −53.0 | 10.22 | 50.6 | −52.3 |
+| 2.402 | 2.402 | 10.47 | 47.4 | −48.7 | 10.47 | 47.4 | −48.4 |
+| 2.410 | 2.402 | 10.45 | 47.7 | −49.0 |  |  |  |
+| 2.418 | 2.402 | 10.42 | 48.0 | −49.3 |  |  |  |
+| 2.426 | 2.440 | 10.38 | 48.3 | −49.6 |  |  |  |
+| 2.434 | 2.440 | 10.36 | 48.6 | −50.0 |  |  |  |
+| 2.440 | 2.440 | 10.34 | 48.8 | −50.4 | 10.33 | 48.9 | −50.0 |
+| 2.442 | 2.440 | 10.33 | 48.9 | −50.5 |  |  |  |
+| 2.450 | 2.440 | 10.30 | 49.2 | −51.0 |  |  |  |
+| 2.458 | 2.440 | 10.27 | 49.5 | −51.6 |  |  |  |
+| 2.466 | 2.480 | 10.23 | 49.8 | −52.1 |  |  |  |
+| 2.474 | 2.480 | 10.20 | 50.1 | −52.7 |  |  |  |
+| 2.480 | 2.480 | 10.18 | 50.3 | −53.0 | 10.18 | 50.4 | −52.4 |
 
 ### 2.2 ss_hot
 
@@ -35,18 +35,18 @@ Table 2 gives the model at every frequency and the transistors at the band's edg
 
 | Carrier (GHz) | Gate from (GHz) | Model Pout (dBm) | Model DE (%) | Model H2 (dBc) | Transistor Pout (dBm) | Transistor DE (%) | Transistor H2 (dBc) |
 |---|---|---|---|---|---|---|---|
-| 2.402 | 2.402 | 7.15 | 37.8 | −46.4 | 7.16 | 37.8 | −46.0 |
-| 2.410 | 2.402 | 7.16 | 38.1 | −45.8 |  |  |  |
-| 2.418 | 2.402 | 7.16 | 38.4 | −45.3 |  |  |  |
-| 2.426 | 2.440 | 7.10 | 38.6 | −44.5 |  |  |  |
-| 2.434 | 2.440 | 7.10 | 38.9 | −44.0 |  |  |  |
-| 2.440 | 2.440 | 7.10 | 39.1 | −43.6 | 7.11 | 39.1 | −43.4 |
-| 2.442 | 2.440 | 7.10 | 39.2 | −43.5 |  |  |  |
-| 2.450 | 2.440 | 7.10 | 39.5 | −43.0 |  |  |  |
-| 2.458 | 2.440 | 7.10 | 39.8 | −42.6 |  |  |  |
-| 2.466 | 2.480 | 7.04 | 40.0 | −41.9 |  |  |  |
-| 2.474 | 2.480 | 7.04 | 40.3 | −41.4 |  |  |  |
-| 2.480 | 2.480 | 7.04 | 40.5 | −41.1 | 7.04 | 40.5 | −40.9 |
+| 2.402 | 2.402 | 7.04 | 37.4 | −46.2 | 7.05 | 37.5 | −45.9 |
+| 2.410 | 2.402 | 7.05 | 37.7 | −45.7 |  |  |  |
+| 2.418 | 2.402 | 7.05 | 38.0 | −45.1 |  |  |  |
+| 2.426 | 2.440 | 6.99 | 38.2 | −44.4 |  |  |  |
+| 2.434 | 2.440 | 7.00 | 38.6 | −43.9 |  |  |  |
+| 2.440 | 2.440 | 7.00 | 38.8 | −43.5 | 7.00 | 38.9 | −43.2 |
+| 2.442 | 2.440 | 7.00 | 38.9 | −43.4 |  |  |  |
+| 2.450 | 2.440 | 7.00 | 39.2 | −42.9 |  |  |  |
+| 2.458 | 2.440 | 7.00 | 39.5 | −42.4 |  |  |  |
+| 2.466 | 2.480 | 6.94 | 39.7 | −41.7 |  |  |  |
+| 2.474 | 2.480 | 6.94 | 40.0 | −41.3 |  |  |  |
+| 2.480 | 2.480 | 6.94 | 40.2 | −41.0 | 6.94 | 40.3 | −40.7 |
 
 ## 3. Model against transistors
 
@@ -54,12 +54,12 @@ Table 3 gives the model minus the transistors at each transistor point, where th
 
 | Corner | Carrier (GHz) | ΔPout (dB) | ΔDE (%) | ΔH2 (dB) |
 |---|---|---|---|---|
-| tt | 2.402 | 0.00 | 0.1 | −0.5 |
-| tt | 2.440 | 0.00 | 0.1 | −0.6 |
-| tt | 2.480 | 0.00 | 0.1 | −0.7 |
-| ss_hot | 2.402 | 0.00 | 0.0 | −0.4 |
-| ss_hot | 2.440 | 0.00 | 0.0 | −0.3 |
-| ss_hot | 2.480 | 0.00 | 0.0 | −0.2 |
+| tt | 2.402 | 0.00 | 0.0 | −0.3 |
+| tt | 2.440 | 0.00 | −0.1 | −0.4 |
+| tt | 2.480 | 0.00 | −0.1 | −0.7 |
+| ss_hot | 2.402 | 0.00 | −0.1 | −0.3 |
+| ss_hot | 2.440 | −0.01 | −0.1 | −0.3 |
+| ss_hot | 2.480 | −0.01 | −0.1 | −0.3 |
 
 The model's output power is within 0.5 dB of the transistors' at all 6 points compared.
 
@@ -77,4 +77,4 @@ Figure 1 plots the model as lines and the transistors as circles for each corner
 
 ## 6. Run cost
 
-Each of the 24 model runs took 7.6 s to 9.8 s of CPU (mean 8.4 s), after the switch is characterised once for each corner. Each pa transient took 61 s to 72 s of CPU (mean 67 s).
+Each of the 24 model runs took 9.0 s to 15.3 s of CPU (mean 10.8 s), after the switch is characterised once for each corner. Each pa transient took 97 s to 114 s of CPU (mean 105 s).

@@ -18,19 +18,19 @@ Table 1 gives the pa bench's figures at tt against the ground lead's inductance.
 
 | Figure | Unit | 0.05 nH | 0.1 nH | 0.2 nH | 0.3 nH | Limit |
 |---|---|---|---|---|---|---|
-| `pout_dbm` | dBm | 10.53 | 10.52 | 10.50 | 10.49 | min 9 (pout_typical, tt only), min 6 (pout) |
-| `de_pct` | % | 47.4 | 47.5 | 47.7 | 47.8 | min 30 (drain_efficiency) |
-| `pae_pct` | % | 23.2 | 23.2 | 23.1 | 23.1 | min 36 (pae, stretch, tt only) |
-| `ptotal_mw` | mW | 48.3 | 48.3 | 48.2 | 48.1 | max 60 (supply_power, tt only) |
-| `vds_peak_ratio` | x VDD | 2.683 | 2.681 | 2.676 | 2.671 | max 4.0 (vds_peak) |
-| `vds_min_v` | V | -0.199 | -0.196 | -0.193 | -0.183 | none |
-| `h2_dbc` | dBc | -48.4 | -48.2 | -47.9 | -47.6 | max -25 (h2), max -35 (h2_stretch, stretch) |
-| `von_ratio` | x VDD | 0.031 | 0.041 | 0.056 | 0.068 | max 0.10 (zvs_voltage, tt only), max 0.5 (soft_switching) |
-| `slope_ratio` | x VDD w | 0.166 | 0.211 | 0.280 | 0.331 | max 0.5 (zvs_slope, tt only) |
-| `gate_stress_v` | V | 1.932 | 1.933 | 1.935 | 1.936 | max 1.98 (last_stage_overstress) |
-| `vdd_peak_v` | V | 1.835 | 1.837 | 1.842 | 1.846 | max 1.98 (rail_peak) |
-| `vdd_ripple_mv` | mV | 13.7 | 13.4 | 12.9 | 12.5 | max 30 (vdd_ripple) |
-| `vss_bounce_mv` | mV | 36.7 | 63.8 | 123.5 | 171.7 | none |
+| `pout_dbm` | dBm | 10.49 | 10.48 | 10.45 | 10.43 | min 9 (pout_typical, tt only), min 6 (pout) |
+| `de_pct` | % | 47.2 | 47.3 | 47.5 | 47.6 | min 30 (drain_efficiency) |
+| `pae_pct` | % | 22.6 | 22.6 | 22.5 | 22.5 | min 36 (pae, stretch, tt only) |
+| `ptotal_mw` | mW | 49.3 | 49.1 | 48.9 | 48.7 | max 60 (supply_power, tt only) |
+| `vds_peak_ratio` | x VDD | 2.666 | 2.663 | 2.661 | 2.660 | max 4.0 (vds_peak) |
+| `vds_min_v` | V | -0.183 | -0.183 | -0.177 | -0.163 | none |
+| `h2_dbc` | dBc | -48.6 | -48.5 | -48.4 | -48.2 | max -25 (h2), max -35 (h2_stretch, stretch) |
+| `von_ratio` | x VDD | 0.048 | 0.050 | 0.053 | 0.056 | max 0.10 (zvs_voltage, tt only), max 0.5 (soft_switching) |
+| `slope_ratio` | x VDD w | 0.213 | 0.223 | 0.239 | 0.252 | max 0.5 (zvs_slope, tt only) |
+| `gate_stress_v` | V | 1.944 | 1.944 | 1.944 | 1.943 | max 1.98 (last_stage_overstress) |
+| `vdd_peak_v` | V | 1.825 | 1.826 | 1.824 | 1.830 | max 1.98 (rail_peak) |
+| `vdd_ripple_mv` | mV | 24.0 | 23.1 | 21.9 | 21.0 | max 30 (vdd_ripple) |
+| `vss_bounce_mv` | mV | 35.1 | 64.2 | 109.5 | 143.0 | none |
 
 ## 3. Figures at ss_hot
 
@@ -38,16 +38,16 @@ Table 2 gives the pa bench's figures at ss_hot against the ground lead's inducta
 
 | Figure | Unit | 0.05 nH | 0.1 nH | 0.2 nH | 0.3 nH | Limit |
 |---|---|---|---|---|---|---|
-| `pout_dbm` | dBm | 7.15 | 7.16 | 7.18 | 7.19 | min 6 (pout) |
-| `de_pct` | % | 37.6 | 37.7 | 37.9 | 38.0 | min 30 (drain_efficiency) |
-| `pae_pct` | % | 15.3 | 15.3 | 15.4 | 15.4 | none |
-| `ptotal_mw` | mW | 33.3 | 33.4 | 33.4 | 33.4 | none |
-| `vds_peak_ratio` | x VDD | 2.184 | 2.186 | 2.188 | 2.190 | max 4.0 (vds_peak) |
-| `vds_min_v` | V | 0.322 | 0.317 | 0.309 | 0.303 | none |
-| `h2_dbc` | dBc | -46.1 | -46.1 | -46.1 | -46.0 | max -25 (h2), max -35 (h2_stretch, stretch) |
-| `von_ratio` | x VDD | 0.444 | 0.449 | 0.457 | 0.463 | max 0.5 (soft_switching) |
-| `slope_ratio` | x VDD w | 0.298 | 0.318 | 0.349 | 0.370 | none |
-| `gate_stress_v` | V | 1.755 | 1.755 | 1.756 | 1.756 | max 1.98 (last_stage_overstress) |
-| `vdd_peak_v` | V | 1.651 | 1.653 | 1.656 | 1.659 | max 1.98 (rail_peak) |
-| `vdd_ripple_mv` | mV | 11.6 | 11.4 | 11.0 | 10.6 | max 30 (vdd_ripple) |
-| `vss_bounce_mv` | mV | 24.9 | 46.6 | 86.8 | 120.0 | none |
+| `pout_dbm` | dBm | 7.05 | 7.05 | 7.04 | 7.04 | min 6 (pout) |
+| `de_pct` | % | 37.3 | 37.4 | 37.7 | 37.8 | min 30 (drain_efficiency) |
+| `pae_pct` | % | 14.8 | 14.8 | 14.8 | 14.8 | none |
+| `ptotal_mw` | mW | 33.7 | 33.7 | 33.5 | 33.4 | none |
+| `vds_peak_ratio` | x VDD | 2.173 | 2.174 | 2.177 | 2.179 | max 4.0 (vds_peak) |
+| `vds_min_v` | V | 0.337 | 0.335 | 0.332 | 0.329 | none |
+| `h2_dbc` | dBc | -46.1 | -46.0 | -46.0 | -46.0 | max -25 (h2), max -35 (h2_stretch, stretch) |
+| `von_ratio` | x VDD | 0.459 | 0.460 | 0.460 | 0.461 | max 0.5 (soft_switching) |
+| `slope_ratio` | x VDD w | 0.321 | 0.323 | 0.328 | 0.331 | none |
+| `gate_stress_v` | V | 1.761 | 1.763 | 1.766 | 1.768 | max 1.98 (last_stage_overstress) |
+| `vdd_peak_v` | V | 1.635 | 1.635 | 1.636 | 1.641 | max 1.98 (rail_peak) |
+| `vdd_ripple_mv` | mV | 12.9 | 12.6 | 11.9 | 11.4 | max 30 (vdd_ripple) |
+| `vss_bounce_mv` | mV | 28.2 | 51.9 | 88.9 | 116.1 | none |

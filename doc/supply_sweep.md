@@ -6,7 +6,7 @@ The output amplitude of a class-E stage follows its drain supply, so the PA can 
 
 ## 1. Method
 
-At each corner the drawn switch is characterised once, and the pa bench is run at the corner's own supply (vddpa = vdd) to give the switch gate waveform. The model is then run at every `vddpa` with that nominal gate waveform and with its load network rebuilt from the bench with the PA supply source at `vddpa`. Every rebuilt network must match the simulator's drain impedance at the first three harmonics to within 2% (the largest error was 0.16%). Transistor points come from the pa bench at vddpa = 1, 1.4, 1.8 and 1.98 V and at the corner's vdd.
+At each corner the drawn switch is characterised once, and the pa bench is run at the corner's own supply (vddpa = vdd) to give the switch gate waveform. The model is then run at every `vddpa` with that nominal gate waveform and with its load network rebuilt from the bench with the PA supply source at `vddpa`. Every rebuilt network must match the simulator's drain impedance at the first three harmonics to within 2% (the largest error was 0.39%). Transistor points come from the pa bench at vddpa = 1, 1.4, 1.8 and 1.98 V and at the corner's vdd.
 
 AM-PM is the phase of the output fundamental against the source carrier, less the phase at vddpa = 1.8 V from the same source, wrapped into (−180°, 180°]. The model is referred to the model and the transistors to the transistors. A positive AM-PM means that the output advances in phase.
 
@@ -18,17 +18,17 @@ Table 1 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.594 | 5.47 | 53.1 | −15.41 | 0.597 | 5.52 | 53.8 | −14.31 |
-| 1.10 | 0.653 | 6.30 | 51.8 | −12.57 |  |  |  |  |
-| 1.20 | 0.712 | 7.05 | 50.9 | −10.10 |  |  |  |  |
-| 1.30 | 0.772 | 7.75 | 50.2 | −7.94 |  |  |  |  |
-| 1.40 | 0.831 | 8.39 | 49.5 | −6.03 | 0.832 | 8.41 | 49.8 | −5.54 |
-| 1.50 | 0.890 | 8.98 | 49.0 | −4.31 |  |  |  |  |
-| 1.60 | 0.948 | 9.53 | 48.5 | −2.75 |  |  |  |  |
-| 1.70 | 1.005 | 10.05 | 48.0 | −1.31 |  |  |  |  |
-| 1.80 | 1.062 | 10.52 | 47.6 | 0.00 | 1.062 | 10.52 | 47.5 | 0.00 |
-| 1.90 | 1.117 | 10.96 | 47.1 | 1.23 |  |  |  |  |
-| 1.98 | 1.161 | 11.29 | 46.8 | 2.15 | 1.160 | 11.29 | 46.6 | 1.95 |
+| 1.00 | 0.591 | 5.43 | 52.7 | −15.54 | 0.595 | 5.49 | 53.8 | −14.54 |
+| 1.10 | 0.650 | 6.26 | 51.5 | −12.67 |  |  |  |  |
+| 1.20 | 0.709 | 7.01 | 50.6 | −10.18 |  |  |  |  |
+| 1.30 | 0.768 | 7.71 | 49.8 | −8.00 |  |  |  |  |
+| 1.40 | 0.827 | 8.35 | 49.2 | −6.07 | 0.829 | 8.37 | 49.6 | −5.62 |
+| 1.50 | 0.886 | 8.95 | 48.7 | −4.34 |  |  |  |  |
+| 1.60 | 0.944 | 9.50 | 48.2 | −2.76 |  |  |  |  |
+| 1.70 | 1.001 | 10.01 | 47.7 | −1.32 |  |  |  |  |
+| 1.80 | 1.057 | 10.48 | 47.3 | 0.00 | 1.057 | 10.48 | 47.3 | 0.00 |
+| 1.90 | 1.112 | 10.92 | 46.8 | 1.23 |  |  |  |  |
+| 1.98 | 1.155 | 11.25 | 46.5 | 2.16 | 1.154 | 11.24 | 46.4 | 1.96 |
 
 ### 2.2 ss_hot
 
@@ -36,18 +36,18 @@ Table 2 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.471 | 3.46 | 42.5 | −14.40 | 0.474 | 3.51 | 43.2 | −12.49 |
-| 1.10 | 0.514 | 4.21 | 41.4 | −11.59 |  |  |  |  |
-| 1.20 | 0.556 | 4.90 | 40.5 | −9.18 |  |  |  |  |
-| 1.30 | 0.597 | 5.53 | 39.8 | −7.10 |  |  |  |  |
-| 1.40 | 0.638 | 6.09 | 39.1 | −5.28 | 0.638 | 6.10 | 39.2 | −4.53 |
-| 1.50 | 0.676 | 6.60 | 38.5 | −3.69 |  |  |  |  |
-| 1.60 | 0.714 | 7.07 | 37.8 | −2.29 |  |  |  |  |
-| 1.62 | 0.721 | 7.16 | 37.7 | −2.04 | 0.721 | 7.16 | 37.7 | −1.75 |
-| 1.70 | 0.749 | 7.49 | 37.2 | −1.07 |  |  |  |  |
-| 1.80 | 0.782 | 7.86 | 36.6 | 0.00 | 0.782 | 7.87 | 36.5 | 0.00 |
-| 1.90 | 0.812 | 8.19 | 35.9 | 0.93 |  |  |  |  |
-| 1.98 | 0.834 | 8.43 | 35.3 | 1.58 | 0.835 | 8.44 | 35.1 | 1.38 |
+| 1.00 | 0.466 | 3.37 | 42.1 | −14.29 | 0.470 | 3.44 | 43.1 | −12.66 |
+| 1.10 | 0.508 | 4.13 | 41.0 | −11.47 |  |  |  |  |
+| 1.20 | 0.550 | 4.81 | 40.2 | −9.06 |  |  |  |  |
+| 1.30 | 0.591 | 5.43 | 39.4 | −6.98 |  |  |  |  |
+| 1.40 | 0.630 | 5.99 | 38.7 | −5.18 | 0.632 | 6.01 | 39.0 | −4.56 |
+| 1.50 | 0.668 | 6.50 | 38.1 | −3.60 |  |  |  |  |
+| 1.60 | 0.705 | 6.96 | 37.5 | −2.23 |  |  |  |  |
+| 1.62 | 0.712 | 7.05 | 37.3 | −1.98 | 0.712 | 7.05 | 37.4 | −1.75 |
+| 1.70 | 0.739 | 7.37 | 36.8 | −1.04 |  |  |  |  |
+| 1.80 | 0.771 | 7.74 | 36.2 | 0.00 | 0.771 | 7.74 | 36.1 | 0.00 |
+| 1.90 | 0.800 | 8.06 | 35.5 | 0.90 |  |  |  |  |
+| 1.98 | 0.821 | 8.29 | 34.9 | 1.52 | 0.821 | 8.29 | 34.8 | 1.35 |
 
 ### 2.3 ss_cold
 
@@ -55,18 +55,18 @@ Table 3 gives the model at every supply and the transistors at their own supplie
 
 | vddpa (V) | Model amplitude (V) | Model Pout (dBm) | Model DE (%) | Model AM-PM (°) | Transistor amplitude (V) | Transistor Pout (dBm) | Transistor DE (%) | Transistor AM-PM (°) |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 | 0.534 | 4.56 | 50.6 | −13.54 | 0.538 | 4.62 | 51.7 | −11.41 |
-| 1.10 | 0.587 | 5.37 | 49.7 | −10.88 |  |  |  |  |
-| 1.20 | 0.639 | 6.11 | 49.0 | −8.61 |  |  |  |  |
-| 1.30 | 0.690 | 6.77 | 48.3 | −6.66 |  |  |  |  |
-| 1.40 | 0.739 | 7.38 | 47.7 | −4.95 | 0.740 | 7.39 | 47.9 | −4.09 |
-| 1.50 | 0.787 | 7.92 | 47.1 | −3.46 |  |  |  |  |
-| 1.60 | 0.834 | 8.42 | 46.5 | −2.15 |  |  |  |  |
-| 1.62 | 0.842 | 8.51 | 46.4 | −1.91 | 0.843 | 8.51 | 46.4 | −1.58 |
-| 1.70 | 0.877 | 8.86 | 45.9 | −1.00 |  |  |  |  |
-| 1.80 | 0.918 | 9.25 | 45.2 | 0.00 | 0.918 | 9.26 | 45.1 | 0.00 |
-| 1.90 | 0.955 | 9.60 | 44.4 | 0.86 |  |  |  |  |
-| 1.98 | 0.981 | 9.84 | 43.7 | 1.46 | 0.984 | 9.86 | 43.5 | 1.27 |
+| 1.00 | 0.529 | 4.47 | 50.1 | −13.43 | 0.534 | 4.55 | 51.4 | −11.65 |
+| 1.10 | 0.581 | 5.28 | 49.2 | −10.76 |  |  |  |  |
+| 1.20 | 0.632 | 6.01 | 48.5 | −8.49 |  |  |  |  |
+| 1.30 | 0.682 | 6.67 | 47.8 | −6.54 |  |  |  |  |
+| 1.40 | 0.730 | 7.27 | 47.2 | −4.84 | 0.732 | 7.29 | 47.6 | −4.14 |
+| 1.50 | 0.777 | 7.81 | 46.6 | −3.37 |  |  |  |  |
+| 1.60 | 0.822 | 8.30 | 46.0 | −2.08 |  |  |  |  |
+| 1.62 | 0.831 | 8.39 | 45.9 | −1.85 | 0.831 | 8.39 | 46.0 | −1.59 |
+| 1.70 | 0.865 | 8.74 | 45.3 | −0.96 |  |  |  |  |
+| 1.80 | 0.904 | 9.12 | 44.6 | 0.00 | 0.904 | 9.12 | 44.6 | 0.00 |
+| 1.90 | 0.939 | 9.45 | 43.8 | 0.82 |  |  |  |  |
+| 1.98 | 0.964 | 9.68 | 43.1 | 1.38 | 0.965 | 9.69 | 43.0 | 1.23 |
 
 ## 3. Model against transistors
 
@@ -74,22 +74,22 @@ Table 4 gives the model minus the transistors at each transistor point. The own-
 
 | Corner | vddpa (V) | ΔPout, nominal gate (dB) | ΔPout, own gate (dB) | ΔDE, nominal gate (%) | ΔAM-PM, nominal gate (°) | ΔAM-PM, own gate (°) |
 |---|---|---|---|---|---|---|
-| tt | 1.00 | −0.05 | 0.01 | −0.8 | −1.10 | −0.04 |
-| tt | 1.40 | −0.02 | 0.00 | −0.2 | −0.49 | −0.01 |
-| tt | 1.80 | 0.00 | 0.00 | 0.1 | 0.00 | 0.00 |
-| tt | 1.98 | 0.01 | 0.00 | 0.2 | 0.20 | 0.00 |
-| ss_hot | 1.00 | −0.05 | −0.01 | −0.8 | −1.91 | −0.11 |
-| ss_hot | 1.40 | −0.01 | −0.01 | −0.2 | −0.75 | −0.04 |
-| ss_hot | 1.62 | 0.00 | 0.00 | 0.0 | −0.29 | −0.01 |
-| ss_hot | 1.80 | 0.00 | 0.00 | 0.1 | 0.00 | 0.00 |
-| ss_hot | 1.98 | −0.01 | 0.00 | 0.1 | 0.21 | 0.01 |
-| ss_cold | 1.00 | −0.07 | −0.01 | −1.0 | −2.13 | −0.08 |
-| ss_cold | 1.40 | −0.01 | 0.00 | −0.2 | −0.86 | −0.03 |
-| ss_cold | 1.62 | 0.00 | 0.00 | 0.0 | −0.33 | −0.01 |
-| ss_cold | 1.80 | −0.01 | 0.00 | 0.1 | 0.00 | 0.00 |
-| ss_cold | 1.98 | −0.02 | 0.00 | 0.1 | 0.20 | 0.00 |
+| tt | 1.00 | −0.06 | 0.01 | −1.1 | −1.00 | −0.04 |
+| tt | 1.40 | −0.02 | 0.01 | −0.4 | −0.45 | −0.02 |
+| tt | 1.80 | 0.00 | 0.00 | 0.0 | 0.00 | 0.00 |
+| tt | 1.98 | 0.01 | 0.00 | 0.1 | 0.20 | 0.00 |
+| ss_hot | 1.00 | −0.07 | −0.01 | −0.9 | −1.62 | −0.11 |
+| ss_hot | 1.40 | −0.02 | −0.01 | −0.3 | −0.62 | −0.04 |
+| ss_hot | 1.62 | 0.00 | 0.00 | −0.1 | −0.23 | −0.01 |
+| ss_hot | 1.80 | 0.00 | 0.00 | 0.0 | 0.00 | 0.00 |
+| ss_hot | 1.98 | 0.00 | 0.00 | 0.1 | 0.17 | 0.02 |
+| ss_cold | 1.00 | −0.08 | −0.01 | −1.3 | −1.78 | −0.09 |
+| ss_cold | 1.40 | −0.02 | 0.00 | −0.3 | −0.70 | −0.03 |
+| ss_cold | 1.62 | 0.00 | 0.00 | −0.1 | −0.26 | −0.02 |
+| ss_cold | 1.80 | 0.00 | 0.00 | 0.0 | 0.00 | 0.00 |
+| ss_cold | 1.98 | −0.01 | 0.00 | 0.1 | 0.15 | 0.00 |
 
-The model's output power is within 0.5 dB of the transistors' at all 14 points compared. With the nominal gate the largest differences are 0.07 dB in output power and 2.13° in AM-PM, and with each run's own gate 0.01 dB and 0.11°.
+The model's output power is within 0.5 dB of the transistors' at all 14 points compared. With the nominal gate the largest differences are 0.08 dB in output power and 1.78° in AM-PM, and with each run's own gate 0.01 dB and 0.11°.
 
 ## 4. Failed points
 
@@ -120,4 +120,4 @@ doc/supply_sweep.csv has one row for each point, with a comment line first. Its 
 
 ## 7. Run cost
 
-Each of the 49 model runs took 7.5 s to 13.5 s of CPU (mean 8.5 s), after the switch is characterised once for each corner. Each pa transient took 56 s to 67 s of CPU (mean 60 s).
+Each of the 49 model runs took 7.5 s to 16.4 s of CPU (mean 10.0 s), after the switch is characterised once for each corner. Each pa transient took 107 s to 125 s of CPU (mean 114 s).
