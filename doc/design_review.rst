@@ -382,3 +382,10 @@ lead in place.
        limit of about -41 dBm EIRP with the rejection that the chip must
        add.
      - datasheet sections 5.3 and 8, ``make layout-png``
+   * - 35
+     - With ``pd`` high during a supply ramp, the last stage drove the
+       switch gate to ``vdd`` past the clamp.
+     - high
+     - A ``pd`` header on the last stage, a wider clamp and a gate
+       pull-down.
+     - ``powerup_gate_off`` (``pa_powerup``)

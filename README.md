@@ -23,7 +23,7 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 |---|---|---|
 | `scpa_buffer` | MIM coupling capacitor, low-threshold resistive-feedback inverter with offset resistor, RC filters in its supply and ground, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park, pd inverter | `in out pd vdd vss` |
 | `scpa_driver` | inverter d1, a two-inverter delay, the NAND d2 that sets the switch duty, and a two-inverter taper to the last stage | `in out vdd vss` |
-| `scpa_core` | last driver stage, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp, shunt fill, 2f0 tank capacitor Ctk, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 8) | `drv gate pd drain ser tank mid trap vdd vddpa vss` |
+| `scpa_core` | last driver stage with a header cut by pd, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp and pull-down, shunt fill, 2f0 tank capacitor Ctk, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 8) | `drv gate pd drain ser tank mid trap vdd vddpa vss` |
 | `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, 2f0 tank inductor Ltk, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser tank mid trap rfout` |
 | `scpa_top` | wiring of the four blocks | `rfin rfout pd vdd vddpa vss` |
 
@@ -33,39 +33,40 @@ The table below gives the main figures of the IP. Transistor figures are from on
 
 | Figure | Specification | Value | Source |
 |---|---|---|---|
-| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.52 dBm | extracted core |
-| Output power, worst corner | ≥ 6 dBm | 7.16 dBm (ss_hot) | extracted core |
-| Drain efficiency, worst corner | ≥ 30% | 37.7% (ss_hot) | extracted core |
-| Drain efficiency, tt | | 47.5% | extracted core |
-| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.19 VDD (ff_cold) | extracted core |
-| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −44.5 dBc (ff_cold) | extracted core |
-| Drain at switch-on, tt | ≤ 0.10 VDD | 0.041 VDD | extracted core |
-| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.21 ω·VDD | extracted core |
-| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.449 VDD (ss_hot) | extracted core |
-| Largest drain during the switch gate's rise, tt and worst corner | | 0.277 VDD, 0.611 VDD (ss_hot) | extracted core |
-| Total supply power, tt | ≤ 60 mW | 48.3 mW | extracted core |
-| Power-added efficiency, tt | stretch ≥ 36% | 23.2% | extracted core |
-| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.006 dB (ff_cold) | model and extracted core |
-| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.040 VDD | model |
-| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.100 µA | extracted core |
-| Core area | | 68 396 µm² | drawn core |
+| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.48 dBm | extracted core |
+| Output power, worst corner | ≥ 6 dBm | 7.05 dBm (ss_hot) | extracted core |
+| Drain efficiency, worst corner | ≥ 30% | 37.4% (ss_hot) | extracted core |
+| Drain efficiency, tt | | 47.3% | extracted core |
+| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.18 VDD (ff_cold) | extracted core |
+| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −44.7 dBc (ff_cold) | extracted core |
+| Drain at switch-on, tt | ≤ 0.10 VDD | 0.050 VDD | extracted core |
+| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.22 ω·VDD | extracted core |
+| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.460 VDD (ss_hot) | extracted core |
+| Largest drain during the switch gate's rise, tt and worst corner | | 0.286 VDD, 0.618 VDD (ss_hot) | extracted core |
+| Total supply power, tt | ≤ 60 mW | 49.1 mW | extracted core |
+| Power-added efficiency, tt | stretch ≥ 36% | 22.6% | extracted core |
+| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.007 dB (ff_cold) | model and extracted core |
+| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.049 VDD | model |
+| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.066 µA | extracted core |
+| Switch gate while both supplies ramp from 0 V with `pd` high, worst corner | project ≤ 0.10 VDD | 0.079 VDD (ss_cold) | extracted core |
+| Core area | | 71 071 µm² | drawn core |
 
-The earlier revisions gave the figures below in the same kind of run with the core extracted. They are kept for comparison only. The first revision had 78 fingers and no tank. The second (section 11 as it was) had an ideal `vss` and the narrow current exits. The third revision first kept the second's network and driver with the widened exits, the guard ring and the ground lead, and then retuned the network, the fill and the delay for the switch's turn-on (section 5.6).
+The earlier revisions gave the figures below in the same kind of run with the core extracted. They are kept for comparison only. The first revision had 78 fingers and no tank. The second (section 11 as it was) had an ideal `vss` and the narrow current exits. The third revision first kept the second's network and driver with the widened exits, the guard ring and the ground lead, and then retuned the network, the fill and the delay for the switch's turn-on (section 5.6). The design as committed adds to that the last stage's header on `pd`, its wider pfet, the wider clamp and the gate's pull-down (section 9), and the table of section 2 gives its figures.
 
-| Figure | First revision | Second revision | Third, exits and ground lead | Third, turn-on retuned |
-|---|---|---|---|---|
-| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 | 10.52, 7.16 |
-| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 | 47.5, 37.7 |
-| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 | 0.041, 0.449 |
-| Largest drain during the gate's rise, tt and ss_hot, x VDD | | 0.45, 0.78 | 0.440, 0.770 | 0.277, 0.611 |
-| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 | 25.8, 32.8 |
-| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 | 44.9 to 48.0 |
-| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% | 48.3 mW, 23.2% |
-| `vdd` power, tt, mW | | 24.0 | 24.3 | 24.5 |
-| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 | −44.5 |
-| Third harmonic, worst corner, dBc | | | −30.3 | −24.0 |
-| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 | 3.19 |
-| Ground | ideal | ideal | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω |
+| Figure | First revision | Second revision | Third, exits and ground lead | Third, turn-on retuned | Third, pd header |
+|---|---|---|---|---|---|
+| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 | 10.52, 7.16 | 10.48, 7.05 |
+| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 | 47.5, 37.7 | 47.3, 37.4 |
+| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 | 0.041, 0.449 | 0.050, 0.460 |
+| Largest drain during the gate's rise, tt and ss_hot, x VDD | | 0.45, 0.78 | 0.440, 0.770 | 0.277, 0.611 | 0.286, 0.618 |
+| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 | 25.8, 32.8 | 26.1, 33.3 |
+| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 | 44.9 to 48.0 | 44.9 to 47.7 |
+| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% | 48.3 mW, 23.2% | 49.1 mW, 22.6% |
+| `vdd` power, tt, mW | | 24.0 | 24.3 | 24.5 | 25.5 |
+| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 | −44.5 | −44.7 |
+| Third harmonic, worst corner, dBc | | | −30.3 | −24.0 | −24.3 |
+| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 | 3.19 | 3.18 |
+| Ground | ideal | ideal | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω |
 
 ## 3. Pins
 
@@ -85,7 +86,7 @@ The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is br
 
 The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a 2.4 GHz carrier from −10 dBm to +3 dBm available from a 50 Ω source and a 50 Ω load. At ss_cold the switch is fully driven only from −8 dBm upward (section 5.5). It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire and `vss` returned to the board through 0.1 nH and 0.05 Ω, several downbonds to an exposed pad (`benches/package.spice`).
 
-The core carries the decoupling below, and the chip must add nothing at the IP. The supply leads must not exceed the inductance above. The ground lead was recorded from 0.05 nH to 0.3 nH at tt and ss_hot (`make ground-lead` on the design as committed, core extracted, doc/ground_lead.md). Every row that the `pa` bench reads holds at both corners up to 0.3 nH, the largest lead recorded, so the ground lead must not exceed 0.3 nH. At that lead the drain at switch-on reaches 0.068·VDD at tt against 0.10 and 0.463·VDD at ss_hot against 0.5, and the slope at tt 0.37 against 0.5. The other corners were not recorded with other leads.
+The core carries the decoupling below, and the chip must add nothing at the IP. The supply leads must not exceed the inductance above. The ground lead was recorded from 0.05 nH to 0.3 nH at tt and ss_hot (`make ground-lead` on the design as committed, core extracted, doc/ground_lead.md). Every row that the `pa` bench reads holds at both corners up to 0.3 nH, the largest lead recorded, so the ground lead must not exceed 0.3 nH. At that lead the drain at switch-on reaches 0.056·VDD at tt against 0.10 and 0.461·VDD at ss_hot against 0.5, and the slope at tt 0.25 against 0.5. The other corners were not recorded with other leads.
 
 | Rail | Decoupling in the core |
 |---|---|
@@ -100,37 +101,38 @@ The figures below are the least and greatest over the five corners of the specif
 
 | Figure (bench) | Specification | Min | Typical (tt) | Max | Min at | Max at |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.16 | 10.52 | 12.86 | ss_hot | ff_cold |
-| Drain efficiency, % (`pa`) | ≥ 30 | 37.7 | 47.5 | 56.0 | ss_hot | ff_cold |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 15.3 | 23.2 | 30.1 | ss_hot | ff_cold |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.4 | 48.3 | 64.0 | ss_hot | ff_cold |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.19 | 2.68 | 3.19 | ss_hot | ff_cold |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 3.54 | 4.83 | 6.32 | ss_hot | ff_cold |
-| Lowest drain voltage, V (`pa`) |  | −0.78 | −0.20 | 0.32 | ff_cold | ss_hot |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.2 | −48.2 | −44.5 | tt | ff_cold |
-| Third harmonic, dBc (`pa`) |  | −33.9 | −28.3 | −24.0 | ss_cold | sf_cold |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.041 | 0.041 | 0.449 | tt | ss_hot |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.21 | 0.21 | 1.09 | tt | sf_cold |
-| Largest drain during the gate's rise over VDD (`pa`) |  | 0.127 | 0.277 | 0.611 | ff_cold | ss_hot |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 44.9 | 46.5 | 48.0 | ss_hot | sf_cold |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 42 | 56 | 76 | ff_cold | sf_cold |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.755 | 1.933 | 2.091 | ss_hot | ff_cold |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 11.0 | 13.4 | 14.1 | ss_cold | ff_cold |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.653 | 1.837 | 2.023 | ss_hot | ff_cold |
-| vss against the board, peak to peak, mV (`pa`) |  | 47 | 64 | 94 | ss_hot | ff_cold |
-| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.5 | 13.2 | 17.4 | ss_hot | ff_cold |
-| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.9 | 27.3 | 37.0 | ss_hot | ff_cold |
-| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 14.7 | 19.7 | 23.8 | ss_hot | ff_cold |
-| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 18.3 | 24.8 | 30.9 | ss_hot | ff_cold |
-| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 6.12 | 6.51 | 6.74 | ss_cold | sf_cold |
-| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.52 | 8.64 | 9.70 | ss_cold | ff_cold |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.29 | 7.15 | ss_cold | ff_cold |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.13 | 2.65 | 3.17 | ss_hot | ff_cold |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.4 | 10.5 | ff_cold | ss_cold |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.05 | 10.48 | 12.84 | ss_hot | ff_cold |
+| Drain efficiency, % (`pa`) | ≥ 30 | 37.4 | 47.3 | 55.9 | ss_hot | ff_cold |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 14.8 | 22.6 | 29.4 | ss_hot | ff_cold |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.7 | 49.1 | 65.3 | ss_hot | ff_cold |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.17 | 2.66 | 3.18 | ss_hot | ff_cold |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 3.52 | 4.79 | 6.29 | ss_hot | ff_cold |
+| Lowest drain voltage, V (`pa`) |  | −0.77 | −0.18 | 0.34 | ff_cold | ss_hot |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.5 | −48.5 | −44.7 | tt | ff_cold |
+| Third harmonic, dBc (`pa`) |  | −35.9 | −28.6 | −24.3 | ss_cold | sf_cold |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.050 | 0.050 | 0.460 | tt | ss_hot |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.22 | 0.22 | 1.12 | tt | sf_cold |
+| Largest drain during the gate's rise over VDD (`pa`) |  | 0.122 | 0.286 | 0.618 | ff_cold | ss_hot |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 44.9 | 46.5 | 47.7 | ss_hot | sf_cold |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 43 | 58 | 80 | ff_cold | sf_cold |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.763 | 1.944 | 2.105 | ss_hot | ff_cold |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 10.8 | 23.1 | 23.1 | ss_cold | tt |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.635 | 1.826 | 2.019 | ss_hot | ff_cold |
+| vss against the board, peak to peak, mV (`pa`) |  | 52 | 64 | 88 | ss_hot | ff_cold |
+| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.4 | 13.1 | 17.4 | ss_hot | ff_cold |
+| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.7 | 27.2 | 36.9 | ss_hot | ff_cold |
+| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 15.0 | 20.2 | 24.6 | ss_hot | ff_cold |
+| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 18.7 | 25.4 | 31.5 | ss_hot | ff_cold |
+| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 6.33 | 6.83 | 7.01 | ss_cold | sf_cold |
+| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.75 | 8.96 | 10.08 | ss_cold | ff_cold |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.87 | 3.39 | 7.23 | ss_cold | ff_cold |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.13 | 2.64 | 3.16 | ss_hot | ff_cold |
+| Switch gate over VDD, supplies ramped with pd high (`pa_powerup`) | project ≤ 0.10 | 0.059 | 0.068 | 0.079 | ff_cold | ss_cold |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.4 | 10.4 | ff_cold | ss_cold |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 89.0 | 90.8 | 93.4 | ss_hot | ss_cold |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 90 | 96 | 136 | sf_cold | ss_cold |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 97.9 | 103.5 | 103.9 | ss_cold | ff_cold |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.659 | 1.806 | 1.948 | sf_cold | ff_cold |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 96.3 | 102.7 | 103.6 | ss_cold | ff_cold |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.659 | 1.805 | 1.948 | sf_cold | ff_cold |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6200 | 1.8000 | 1.9800 | ss_hot | ff_cold |
 
 Two rows are judged at tt alone. The mismatch sigma of the idle margin over 20 fixed-seed samples (`buffer_levels`, project row `buffer_idle_margin_spread`, ≤ 5 mV) is 2.89 mV, so the 90 mV of the worst corner holds 31 sigma. The buffer's supply power with a 0 dBm carrier (`buffer_start`, project row `buffer_power`, ≤ 2 mW) is 1.66 mW.
@@ -141,66 +143,67 @@ The same figures are given below at each corner (extracted core). The corners ar
 
 | Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.52 | 7.16 | 8.51 | 12.86 | 9.57 |
-| Drain efficiency, % (`pa`) | ≥ 30 | 47.5 | 37.7 | 46.4 | 56.0 | 50.4 |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 23.2 | 15.3 | 20.5 | 30.1 | 23.6 |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 48.3 | 33.4 | 34.2 | 64.0 | 38.0 |
-| `vdd` and `vddpa` power, mW (`pa`) | | 24.5, 23.7 | 19.6, 13.8 | 18.9, 15.3 | 29.5, 34.5 | 20.1, 18.0 |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.68 | 2.19 | 2.42 | 3.19 | 2.59 |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 4.83 | 3.54 | 3.92 | 6.32 | 4.20 |
-| Lowest drain voltage, V (`pa`) |  | −0.20 | 0.32 | 0.25 | −0.78 | 0.03 |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.2 | −46.1 | −47.3 | −44.5 | −48.2 |
-| Third harmonic, dBc (`pa`) |  | −28.3 | −28.9 | −33.9 | −30.1 | −24.0 |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.041 | 0.449 | 0.277 | 0.310 | 0.418 |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.21 | 0.32 | 0.30 | 0.75 | 1.09 |
-| Largest drain during the gate's rise over VDD (`pa`) |  | 0.277 | 0.611 | 0.494 | 0.127 | 0.418 |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 46.5 | 44.9 | 44.9 | 46.1 | 48.0 |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 56 | 73 | 72 | 42 | 76 |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.933 | 1.755 | 1.833 | 2.091 | 1.819 |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 13.4 | 11.4 | 11.0 | 14.1 | 11.5 |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.837 | 1.653 | 1.653 | 2.023 | 1.657 |
-| vss against the board, peak to peak, mV (`pa`) |  | 64 | 47 | 53 | 94 | 54 |
-| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 13.2, 27.3 | 8.5, 17.9 | 9.4, 20.4 | 17.4, 37.0 | 11.1, 23.3 |
-| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 19.7, 24.8 | 14.7, 18.3 | 15.6, 19.8 | 23.8, 30.9 | 17.8, 22.1 |
-| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.5, 8.6 | 6.2, 7.6 | 6.1, 7.5 | 6.4, 9.7 | 6.7, 8.3 |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.29 | 1.51 | 0.84 | 7.15 | 1.12 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.65 | 2.13 | 2.39 | 3.17 | 2.92 |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.5 | 5.2 | 9.5 |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.48 | 7.05 | 8.39 | 12.84 | 9.52 |
+| Drain efficiency, % (`pa`) | ≥ 30 | 47.3 | 37.4 | 46.0 | 55.9 | 50.1 |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 22.6 | 14.8 | 19.8 | 29.4 | 23.0 |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 49.1 | 33.7 | 34.5 | 65.3 | 38.6 |
+| `vdd` and `vddpa` power, mW (`pa`) | | 25.5, 23.6 | 20.1, 13.5 | 19.5, 15.0 | 30.9, 34.4 | 20.7, 17.9 |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.66 | 2.17 | 2.41 | 3.18 | 2.54 |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 4.79 | 3.52 | 3.91 | 6.29 | 4.12 |
+| Lowest drain voltage, V (`pa`) |  | −0.18 | 0.34 | 0.26 | −0.77 | 0.13 |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.5 | −46.0 | −47.2 | −44.7 | −48.3 |
+| Third harmonic, dBc (`pa`) |  | −28.6 | −30.0 | −35.9 | −30.1 | −24.3 |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.050 | 0.460 | 0.293 | 0.307 | 0.440 |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.22 | 0.32 | 0.32 | 0.69 | 1.12 |
+| Largest drain during the gate's rise over VDD (`pa`) |  | 0.286 | 0.618 | 0.505 | 0.122 | 0.440 |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 46.5 | 44.9 | 45.3 | 46.1 | 47.7 |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 58 | 77 | 75 | 43 | 80 |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.944 | 1.763 | 1.841 | 2.105 | 1.825 |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 23.1 | 12.6 | 10.8 | 22.3 | 11.3 |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.826 | 1.635 | 1.640 | 2.019 | 1.645 |
+| vss against the board, peak to peak, mV (`pa`) |  | 64 | 52 | 57 | 88 | 56 |
+| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 13.1, 27.2 | 8.4, 17.7 | 9.3, 20.1 | 17.4, 36.9 | 11.0, 23.2 |
+| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 20.2, 25.4 | 15.0, 18.7 | 15.8, 20.1 | 24.6, 31.5 | 18.2, 22.6 |
+| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.8, 9.0 | 6.4, 7.8 | 6.3, 7.7 | 6.8, 10.1 | 7.0, 8.6 |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.39 | 1.55 | 0.87 | 7.23 | 1.12 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.64 | 2.13 | 2.39 | 3.16 | 2.89 |
+| Switch gate over VDD, supplies ramped with pd high (`pa_powerup`) | project ≤ 0.10 | 0.068 | 0.077 | 0.079 | 0.059 | 0.077 |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.4 | 5.2 | 9.5 |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.8 | 89.0 | 93.4 | 91.6 | 89.9 |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 104 | 136 | 99 | 90 |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 103.5 | 99.0 | 97.9 | 103.9 | 102.0 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.806 | 1.670 | 1.686 | 1.948 | 1.659 |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 102.7 | 97.3 | 96.3 | 103.6 | 101.0 |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.805 | 1.670 | 1.686 | 1.948 | 1.659 |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8000 | 1.6200 | 1.6200 | 1.9800 | 1.6201 |
 
 The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted, the supplies on the package and `vss` on its ground lead. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 27% to 28% below the shunt capacitance and L1 alone.
 
 | Figure (`load_z`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Drain at f0, Ω | 65.7 + j76.9 | 78.6 + j70.2 | 74.1 + j76.3 | 54.3 + j78.8 | 71.3 + j76.2 |
-| Drain at 2f0, magnitude, Ω | 99.6 | 80.7 | 81.3 | 127 | 85 |
-| Drain at 3f0, magnitude, Ω | 14.9 | 10.6 | 8.96 | 24.7 | 9 |
-| Branch at f0, Ω | 98.6 + j87.5 | 113.3 + j77.2 | 108.4 + j83.0 | 84.6 + j91.8 | 108.4 + j83.0 |
-| Branch at 2f0, Ω | 161.9 − j680.5 | 46.7 − j295.4 | 33.8 − j302.8 | 1247 + j2019 | 35.1 − j305.8 |
-| Branch at 3f0, Ω | 8.2 − j17.5 | 10.8 + j0.3 | 9.0 + j0.4 | 5.7 − j40.7 | 9.1 + j0.4 |
+| Drain at f0, Ω | 65.6 + j76.9 | 78.6 + j70.2 | 74.1 + j76.3 | 54.3 + j78.8 | 71.3 + j76.2 |
+| Drain at 2f0, magnitude, Ω | 99.2 | 80.3 | 80.9 | 126 | 84.6 |
+| Drain at 3f0, magnitude, Ω | 13.8 | 10.6 | 8.98 | 23.4 | 9.03 |
+| Branch at f0, Ω | 98.6 + j87.5 | 113.3 + j77.2 | 108.4 + j83.0 | 84.6 + j91.8 | 108.3 + j83.0 |
+| Branch at 2f0, Ω | 157.1 − j659.4 | 46.4 − j289.5 | 33.8 − j296.8 | 1407 + j2045 | 35.1 − j300.2 |
+| Branch at 3f0, Ω | 8.0 − j15.6 | 10.5 + j1.1 | 8.8 + j1.3 | 5.8 − j36.9 | 8.9 + j1.3 |
 | Shunt capacitance, fF | 409 | 423 | 422 | 396 | 405 |
-| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −14.0 | −26.9 | −26.6 | 4.4 | −27.6 |
+| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −14.4 | −27.3 | −27.0 | 4.1 | −27.9 |
 
 The branch at f0 is about 99 + j88 Ω at tt, below the 115 to 130 Ω that the sizing equations start from and more inductive, because the trap's larger inductor shrinks the L-section's shunt arm, so that the drain is still falling as the switch gate rises (section 5.6). ω·C_sh·R is 0.61 at tt.
 
 ### 5.3 Harmonics and filtering
 
-At the load the second harmonic is −44.5 dBc to −48.2 dBc and the third −24.0 dBc to −33.9 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. The turn-on retune (section 5.6) raised both. With the earlier network the second harmonic was −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc, because the smaller trap inductor and the longer Lm filtered more. The band record of section 6.4 gives the harmonics across the channels.
+At the load the second harmonic is −44.7 dBc to −48.5 dBc and the third −24.3 dBc to −35.9 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. The turn-on retune (section 5.6) raised both. With the earlier network the second harmonic was −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc, because the smaller trap inductor and the longer Lm filtered more. The band record of section 6.4 gives the harmonics across the channels.
 
-The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls in the restricted band of 4.5 GHz to 5.15 GHz, and the third of the channels from 2.418 GHz up (32 of the 40) in that of 7.25 GHz to 7.75 GHz (FCC Part 15, section 15.205). There the radiated limit of 500 µV/m at 3 m (section 15.209) is about −41 dBm EIRP. The table below gives each harmonic at `rfout` in dBm and the rejection that the chip must add between `rfout` and an antenna of 0 dBi to meet that limit. The third harmonic needs up to 27 dB and the second up to 9 dB, so the chip must carry a filter toward the antenna, for example a 3f0 trap or a low-pass section with its first zero near 7.2 GHz.
+The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls in the restricted band of 4.5 GHz to 5.15 GHz, and the third of the channels from 2.418 GHz up (32 of the 40) in that of 7.25 GHz to 7.75 GHz (FCC Part 15, section 15.205). There the radiated limit of 500 µV/m at 3 m (section 15.209) is about −41 dBm EIRP. The table below gives each harmonic at `rfout` in dBm and the rejection that the chip must add between `rfout` and an antenna of 0 dBi to meet that limit. The third harmonic needs up to 26 dB and the second up to 9 dB, so the chip must carry a filter toward the antenna, for example a 3f0 trap or a low-pass section with its first zero near 7.2 GHz.
 
 | Harmonic at `rfout`, dBm (`pa`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Second, 4.8 GHz | −37.7 | −38.9 | −38.8 | −31.7 | −38.6 |
+| Second, 4.8 GHz | −38.0 | −39.0 | −38.8 | −31.8 | −38.8 |
 | Rejection needed for −41 dBm EIRP, dB | 3 | 2 | 2 | 9 | 2 |
-| Third, 7.2 GHz | −17.8 | −21.8 | −25.4 | −17.2 | −14.4 |
-| Rejection needed for −41 dBm EIRP, dB | 23 | 19 | 16 | 24 | 27 |
+| Third, 7.2 GHz | −18.1 | −22.9 | −27.5 | −17.3 | −14.7 |
+| Rejection needed for −41 dBm EIRP, dB | 23 | 18 | 14 | 24 | 26 |
 
-With the second harmonic of −40.9 dBc at 2.480 GHz and ss_hot (−33.9 dBm, section 6.4), it needs up to 8 dB of rejection across the band at that corner, and 9 dB at ff_cold at 2.4 GHz.
+With the second harmonic of −40.7 dBc at 2.480 GHz and ss_hot (−33.8 dBm, section 6.4), it needs up to 8 dB of rejection across the band at that corner, and 9 dB at ff_cold at 2.4 GHz.
 
 ### 5.4 Loss split
 
@@ -208,25 +211,25 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 | Share of the vddpa power, % | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Load (drain efficiency) | 47.5 | 37.7 | 46.4 | 56.0 | 50.4 |
-| Switch | 25.8 | 32.8 | 29.2 | 22.7 | 22.8 |
-| Feed winding L1 | 15.3 | 16.4 | 13.2 | 12.2 | 14.7 |
+| Load (drain efficiency) | 47.3 | 37.4 | 46.0 | 55.9 | 50.1 |
+| Switch | 26.1 | 33.3 | 29.9 | 22.9 | 23.3 |
+| Feed winding L1 | 15.3 | 16.2 | 13.1 | 12.1 | 14.7 |
 | Series winding L2 | 0.2 | 0.3 | 0.2 | 0.2 | 0.2 |
-| Tank inductor | 4.2 | 4.7 | 3.9 | 3.7 | 4.1 |
-| Trap inductor | 1.1 | 1.7 | 1.4 | 0.7 | 1.5 |
-| Match inductor | 5.8 | 6.6 | 5.6 | 4.5 | 6.1 |
+| Tank inductor | 4.2 | 4.6 | 3.9 | 3.7 | 4.1 |
+| Trap inductor | 1.1 | 1.6 | 1.3 | 0.7 | 1.5 |
+| Match inductor | 5.8 | 6.5 | 5.5 | 4.5 | 6.1 |
 
 The `model` bench splits the switch's own loss by the phase of its gate, as given below from the same run. The channel current is taken from the drawn switch's characterised current against gate and drain voltage, along the gate and drain of the `pa` transient (the model's own waveforms give the same split within 0.02 mW). Turn-on runs while the gate rises from 10% to 90% of VDD, conduction until its last fall through 90%, and turn-off until it is below 10%. The rest of the switch's share is the charge of its drain and its gate-drain capacitance, which the channel discharges and the network and the gate driver supply.
 
 | Switch loss, mW (`model`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Channel, turn-on | 0.59 | 1.16 | 0.88 | 0.38 | 0.44 |
-| Channel, conduction | 3.06 | 2.14 | 2.15 | 3.75 | 1.76 |
-| Channel, turn-off | 0.58 | 0.43 | 0.32 | 0.59 | 0.53 |
-| Channel, off | 0.00 | 0.00 | 0.00 | 0.07 | 0.00 |
-| Whole switch, from the `pa` split above | 6.11 | 4.52 | 4.48 | 7.85 | 4.10 |
-| Switch gate charge, vss to VDD, pC | 2.45 | 2.16 | 2.11 | 2.75 | 2.18 |
-| Gate drive at that charge, mW | 10.6 | 8.4 | 8.2 | 13.1 | 8.5 |
+| Channel, turn-on | 0.62 | 1.22 | 0.94 | 0.37 | 0.46 |
+| Channel, conduction | 3.01 | 2.09 | 2.11 | 3.72 | 1.73 |
+| Channel, turn-off | 0.64 | 0.45 | 0.35 | 0.65 | 0.59 |
+| Channel, off | 0.00 | 0.00 | 0.00 | 0.05 | 0.00 |
+| Whole switch, from the `pa` split above | 6.15 | 4.51 | 4.50 | 7.89 | 4.16 |
+| Switch gate charge, vss to VDD, pC | 2.51 | 2.22 | 2.17 | 2.82 | 2.24 |
+| Gate drive at that charge, mW | 10.9 | 8.6 | 8.5 | 13.4 | 8.7 |
 
 The gate charge is taken from the AC capacitance of the gate node of the drawn core, the switch and the last stage's own drains, along the gate from `vss` to VDD with the drain held at zero, as in a switch turned on and off at zero voltage.
 
@@ -234,60 +237,62 @@ The gate charge is taken from the AC capacitance of the gate node of the drawn c
 
 The items below are not met. The first four stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
 
-- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.023 V against `vss` (`rail_peak`) and the last stage sees 2.091 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.019 V against `vss` (`rail_peak`) and the last stage sees 2.105 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
 - At ss_cold a −10 dBm carrier does not drive the switch into class E (section 6.2). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
 - `make crossings` finds the misses of section 14 outside the five corners.
-- PAE is 23.2% at tt against the 36% stretch goal (run of section 2, extracted core). Section 5.6 shows that this architecture cannot reach it.
+- PAE is 22.6% at tt against the 36% stretch goal (run of section 2, extracted core). Section 5.6 shows that this architecture cannot reach it.
 
-The plan's aims for the third revision are not rows of the specification. After the turn-on retune of section 5.6 the output power (10.5 dBm at tt, 7 dBm at every corner), the largest drain during the gate's rise (0.35·VDD at tt, 0.65·VDD at every corner), the drain at switch-on (0.08·VDD at tt, 0.45·VDD at every corner), the current at every core exit, the peak drain voltage of 3.8·VDD and the power-down current are met, the drain at switch-on at ss_hot by a small margin. Those below are missed in the run of section 2, each with the best figure of the recorded attempts.
+The plan's aims for the third revision are not rows of the specification. The output power at every corner (7 dBm), the largest drain during the gate's rise (0.35·VDD at tt, 0.65·VDD at every corner), the drain at switch-on at tt (0.08·VDD), the current at every core exit, the peak drain voltage of 3.8·VDD and the power-down current are met. Those below are missed in the run of section 2, each with the best figure of the recorded attempts. The last stage's header on `pd` (section 9) took the output power at tt and the drain at switch-on at ss_hot past their aims, which the design before it met with 10.52 dBm and 0.449·VDD.
 
 | Aim | Figure | Best in the attempts | Where |
 |---|---|---|---|
-| Drain efficiency ≥ 48% at tt and ≥ 38% at every corner | 47.5% and 37.7% | 48.2% and 38.3% with a fill of 6 µm and the delay's pull-up at 14 µm, at a cost of 1.1 dB of output power from a −8 dBm carrier at ss_cold (failure note on the drain rising during the gate's rise) | tt and ss_hot |
-| Buffer and driver (`vdd`) ≤ 24 mW at tt, no more than before the retune (24.3 mW) | 24.5 mW | 24.1 mW, with the turn-on peak at 0.55·VDD and 6.4 dBm at ss_hot (failure note on the driver side of the turn-on) | tt |
-| PAE ≥ 24% at tt | 23.2% | 23.45% with Lm at 5.0 nH, a fill of 6 µm and the delay's pull-up at 15 µm (failure note on the drain rising during the gate's rise) | tt |
-| Second harmonic ≤ −45 dBc at every corner | −44.5 dBc | −54.8 dBc with the earlier network, whose turn-on peak was 0.44·VDD at tt | ff_cold |
+| Output power ≥ 10.5 dBm at tt | 10.48 dBm | 10.52 dBm before the header | tt |
+| Drain at switch-on ≤ 0.45·VDD at every corner | 0.460·VDD | 0.440·VDD with the header and the pfet at 360 µm, at a cost of 0.66 dB more from a −8 dBm carrier at ss_cold (failure note on the switch gate at power-up) | ss_hot |
+| Drain efficiency ≥ 48% at tt and ≥ 38% at every corner | 47.3% and 37.4% | 48.2% and 38.3% with a fill of 6 µm and the delay's pull-up at 14 µm, at a cost of 1.1 dB of output power from a −8 dBm carrier at ss_cold (failure note on the drain rising during the gate's rise) | tt and ss_hot |
+| Buffer and driver (`vdd`) ≤ 24 mW at tt, no more than before the retune (24.3 mW) | 25.5 mW | 24.1 mW, with the turn-on peak at 0.55·VDD and 6.4 dBm at ss_hot (failure note on the driver side of the turn-on) | tt |
+| PAE ≥ 24% at tt | 22.6% | 23.45% with Lm at 5.0 nH, a fill of 6 µm and the delay's pull-up at 15 µm (failure note on the drain rising during the gate's rise) | tt |
+| Second harmonic ≤ −45 dBc at every corner | −44.7 dBc | −54.8 dBc with the earlier network, whose turn-on peak was 0.44·VDD at tt | ff_cold |
 
 ### 5.6 Turn-on and the PAE bound
 
 A thick-oxide gate at 1.8 V conducts only above about 1 V, so the switch takes over from the network some 20 ps after its gate passes 10% of VDD. Meanwhile the gate's rising charge couples through the switch's own gate-drain capacitance and lifts the drain. With the earlier network the drain reached its valley just before the gate's 10% point and then rose to 0.44·VDD at tt and 0.77·VDD at ss_hot before the channel pulled it down, which cost 0.90 mW in the channel at tt (`model` bench on that design). The `pa` bench prints this rise as `turn_on_peak_ratio`, the largest drain voltage over VDD while the gate rises from 10% to 90% of VDD in steady state.
 
-A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH (failure note on the drain rising during the gate's rise, six attempts). A larger fill with a later switch-on met the efficiency aims of the plan, but it cost 1.1 dB of output power from a −8 dBm carrier at ss_cold and was not kept. The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.277·VDD at tt and 0.611·VDD at ss_hot, with turn-on losses of 0.59 mW and 1.16 mW (section 5.4). The cost is in the harmonics (section 5.3).
+A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH (failure note on the drain rising during the gate's rise, six attempts). A larger fill with a later switch-on met the efficiency aims of the plan, but it cost 1.1 dB of output power from a −8 dBm carrier at ss_cold and was not kept. The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.286·VDD at tt and 0.618·VDD at ss_hot, with turn-on losses of 0.62 mW and 1.22 mW (section 5.4). The cost is in the harmonics (section 5.3).
 
-PAE has a bound in this architecture, which the run of section 2 gives at tt as follows. The output power is 11.27 mW and the input power 0.08 mW. `vdd` takes 24.5 mW, of which the core's `vdd` port takes 11.7 mW for the last stage, the switch gate's charge of 2.45 pC a cycle takes 10.6 mW of that, the buffer takes 1.66 mW (`buffer_start`), and the rest of the driver takes 11.2 mW. `vddpa` takes 23.7 mW, of which the channel loses 0.59 mW at turn-on and 0.58 mW at turn-off. The table below gives PAE with parts of this power taken away.
+PAE has a bound in this architecture, which the run of section 2 gives at tt as follows. The output power is 11.16 mW and the input power 0.08 mW. `vdd` takes 25.5 mW, of which the core's `vdd` port takes 12.3 mW for the last stage, the switch gate's charge of 2.51 pC a cycle takes 10.9 mW of that, the buffer takes 1.66 mW (`buffer_start`), and the rest of the driver takes 11.6 mW. `vddpa` takes 23.6 mW, of which the channel loses 0.62 mW at turn-on and 0.64 mW at turn-off. The table below gives PAE with parts of this power taken away.
 
 | Case at tt | Supply power, mW | PAE, % |
 |---|---|---|
-| As built | 48.3 | 23.2 |
-| No turn-on or turn-off loss in the channel | 47.1 | 23.8 |
-| That, with `vdd` for the last stage and the buffer only (no predrivers) | 35.9 | 31.1 |
-| That, with `vdd` for the switch gate's charge only | 33.1 | 33.8 |
+| As built | 49.1 | 22.6 |
+| No turn-on or turn-off loss in the channel | 47.8 | 23.2 |
+| That, with `vdd` for the last stage and the buffer only (no predrivers) | 36.3 | 30.5 |
+| That, with `vdd` for the switch gate's charge only | 33.2 | 33.4 |
 
-Even a lossless driver that only charges the switch gate, with a switch that turns on and off without loss, stays below the 36% stretch row, because the gate charge of a switch large enough for 10 dBm at 1.8 V, the channel's conduction and the windings' Q take the rest. The stretch row is therefore out of reach in this architecture, and it stays printed as unmet with the best figure of 23.2%. A switch with less gate charge for its on-resistance, or a gate swing that recovers its charge, would be needed to approach it.
+Even a lossless driver that only charges the switch gate, with a switch that turns on and off without loss, stays below the 36% stretch row, because the gate charge of a switch large enough for 10 dBm at 1.8 V, the channel's conduction and the windings' Q take the rest. The stretch row is therefore out of reach in this architecture, and it stays printed as unmet with the figure of 22.6% (23.2% before the last stage's header on `pd`). A switch with less gate charge for its on-resistance, or a gate swing that recovers its charge, would be needed to approach it.
 
 ## 6. Curves
 
 ### 6.1 Drain and gate waveform
 
-The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.67 V, below the 4.83 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to 0.50 V (0.28·VDD) before the channel takes over, against about 0.8 V before the turn-on retune.
+The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.66 V, below the 4.79 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to 0.51 V (0.29·VDD) before the channel takes over, against about 0.8 V before the turn-on retune.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
 ### 6.2 Output power and PAE against input power
 
-The figure below is from transistors with the core extracted and the ground lead (`make pin-sweep` on the design as committed, table in doc/pin_sweep.md). At tt the output power rises from 10.48 dBm at −10 dBm of input to 10.53 dBm at +3 dBm, and the PAE stays between 23.0% and 23.2%. At ss_cold the output power is 8.58 dBm at +3 dBm, 8.51 dBm at 0 dBm, 7.74 dBm at −6 dBm and 6.88 dBm at −8 dBm, and the point at −10 dBm fails its measurement, because the switch gate reaches only 1.39 V there (section 5.5).
+The figure below is from transistors with the core extracted and the ground lead (`make pin-sweep` on the design as committed, table in doc/pin_sweep.md). At tt the output power rises from 10.42 dBm at −10 dBm of input to 10.49 dBm at +3 dBm, and the PAE stays between 22.4% and 22.6%. At ss_cold the output power is 8.48 dBm at +3 dBm, 8.39 dBm at 0 dBm, 7.39 dBm at −6 dBm and 6.22 dBm at −8 dBm, and the point at −10 dBm fails its measurement, because the switch gate does not reach 90% of VDD there (section 5.5). The last stage's header on `pd` (section 9) cost 0.66 dB at −8 dBm at ss_cold, where the design before it gave 6.88 dBm.
 
 ![Pout and PAE against input power](doc/pin_sweep.png)
 
 ### 6.3 AM-AM and AM-PM against the PA supply
 
-The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep` on the design as committed, core extracted, ground lead, table in doc/supply_sweep.md and doc/supply_sweep.csv). At tt the model's output power moves from 5.47 dBm at 1.0 V to 11.29 dBm at 1.98 V (transistors 5.52 dBm and 11.29 dBm), and the phase from −15.4° to +2.2° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.07 dB in output power and 2.13° in phase. With each transistor run's own gate the phase agrees to 0.11°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
+The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep` on the design as committed, core extracted, ground lead, table in doc/supply_sweep.md and doc/supply_sweep.csv). At tt the model's output power moves from 5.43 dBm at 1.0 V to 11.25 dBm at 1.98 V (transistors 5.49 dBm and 11.24 dBm), and the phase from −15.5° to +2.2° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.08 dB in output power and 1.78° in phase. With each transistor run's own gate the phase agrees to 0.11°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
 
 ![AM-AM and AM-PM](doc/supply_sweep.png)
 
 ### 6.4 Bluetooth LE band
 
-The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the design as committed, core extracted, ground lead, table in doc/band.md). At tt the output power falls from 10.51 dBm to 10.22 dBm across the band and the drain efficiency rises from 47.6% to 50.6%. At ss_hot the output power stays between 7.04 dBm and 7.16 dBm, the drain efficiency rises from 37.8% to 40.5%, and the second harmonic rises from −46.0 dBc to −40.9 dBc. Model and transistors agree to 0.01 dB at the six transistor points.
+The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the design as committed, core extracted, ground lead, table in doc/band.md). At tt the output power falls from 10.47 dBm to 10.18 dBm across the band and the drain efficiency rises from 47.4% to 50.4%. At ss_hot the output power stays between 6.94 dBm and 7.05 dBm, the drain efficiency rises from 37.5% to 40.3%, and the second harmonic rises from −45.9 dBc to −40.7 dBc. Model and transistors agree to 0.01 dB at the six transistor points.
 
 ![Bluetooth LE band](doc/band.png)
 
@@ -303,24 +308,24 @@ The model and the transistors are compared below at each corner, from the `model
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm | model | 10.522 | 7.157 | 8.511 | 12.866 | 9.563 |
-| | transistors | 10.518 | 7.161 | 8.514 | 12.860 | 9.565 |
-| Drain efficiency, % | model | 47.6 | 37.7 | 46.4 | 56.1 | 50.4 |
-| | transistors | 47.5 | 37.7 | 46.4 | 56.0 | 50.4 |
-| Drain at switch-on, x VDD | model | 0.040 | 0.450 | 0.278 | 0.309 | 0.418 |
-| | transistors | 0.041 | 0.449 | 0.277 | 0.310 | 0.418 |
-| Largest drain during the gate's rise, x VDD | model | 0.283 | 0.613 | 0.496 | 0.129 | 0.418 |
-| | transistors | 0.277 | 0.611 | 0.494 | 0.127 | 0.418 |
-| Second harmonic, dBc | model | −48.7 | −46.5 | −47.8 | −44.5 | −48.8 |
-| | transistors | −48.2 | −46.1 | −47.3 | −44.5 | −48.2 |
-| vss against the board, peak to peak, mV | model | 59 | 41 | 47 | 85 | 48 |
-| | transistors | 64 | 47 | 53 | 94 | 54 |
-| Switch dissipation, mW | model | 5.96 | 4.46 | 4.41 | 7.50 | 3.99 |
-| | transistors | 6.11 | 4.52 | 4.48 | 7.85 | 4.10 |
-| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.004 | 0.004 | 0.003 | 0.006 | 0.002 |
-| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.07, 0.04 | 0.02, 0.07, 0.03 | 0.02, 0.07, 0.02 | 0.01, 0.08, 0.05 | 0.02, 0.05, 0.02 |
+| Output power, dBm | model | 10.482 | 7.046 | 8.392 | 12.846 | 9.515 |
+| | transistors | 10.477 | 7.049 | 8.394 | 12.839 | 9.516 |
+| Drain efficiency, % | model | 47.3 | 37.3 | 45.9 | 55.9 | 50.0 |
+| | transistors | 47.3 | 37.4 | 46.0 | 55.9 | 50.1 |
+| Drain at switch-on, x VDD | model | 0.049 | 0.461 | 0.294 | 0.306 | 0.440 |
+| | transistors | 0.050 | 0.460 | 0.293 | 0.307 | 0.440 |
+| Largest drain during the gate's rise, x VDD | model | 0.290 | 0.620 | 0.507 | 0.125 | 0.440 |
+| | transistors | 0.286 | 0.618 | 0.505 | 0.122 | 0.440 |
+| Second harmonic, dBc | model | −48.7 | −46.4 | −47.7 | −44.5 | −48.8 |
+| | transistors | −48.5 | −46.0 | −47.2 | −44.7 | −48.3 |
+| vss against the board, peak to peak, mV | model | 59 | 41 | 46 | 85 | 48 |
+| | transistors | 64 | 52 | 57 | 88 | 56 |
+| Switch dissipation, mW | model | 6.05 | 4.48 | 4.47 | 7.60 | 4.08 |
+| | transistors | 6.15 | 4.51 | 4.50 | 7.89 | 4.16 |
+| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.004 | 0.003 | 0.003 | 0.007 | 0.002 |
+| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.11, 0.32 | 0.02, 0.11, 0.31 | 0.02, 0.11, 0.37 | 0.01, 0.11, 0.25 | 0.01, 0.09, 0.37 |
 
-The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.35 mW below the transistors'. Its cause was not traced. The model leaves out the currents that the last stage and the clamp put into `vss`, and its `vss` moves 5 to 9 mV less than the transistors'. The `model` bench also prints the channel loss split and the gate charge of section 5.4.
+The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.29 mW below the transistors'. Its cause was not traced. The model leaves out the currents that the last stage, the clamp and the gate's pull-down put into `vss`, and its `vss` moves 4 to 11 mV less than the transistors'. The `model` bench also prints the channel loss split and the gate charge of section 5.4.
 
 The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, the merging of 0 V sources, the drain impedance of a switch that returns through a ground lead beside a decoupling bank, and the grounded result under a vanishing lead. They refuse a netlist without the pair, one with an unknown element on the network or on `vss`, a kit passive or decoupling bank without its corner value, and a garbled number.
 
@@ -328,7 +333,7 @@ The model's own tests (`tests/test_model.py`) run it with an ideal switch. With 
 
 The core is drawn by one Magic script, `layout/scpa_core.tcl`, which places the kit's generated devices and draws its own straps. `make layout` runs it headless and writes `build/gds/scpa_core.gds`, which is not kept in the repository. Every device size is set in the table at the top of the script, so a change of sizes in `cells/scpa_core.spice` is a change of numbers there.
 
-The switch is one generated device of 60 fingers in one guard ring, and an n-well guard ring tied to `vdd` surrounds that ring 1.1 µm out, between the switch and the last stage, because the drain swings below `vss` at ff_cold (section 5.1) and its junction then injects into the substrate. The switch's gate is strapped at both ends of the fingers, and the two gate bars are joined by links at both sides of the ring, in metal4 to the west and metal5 to the east, so that the source's metal3 can leave at both ends. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. The clamp sits under the switch on the lower bar. The drain strap crosses the middle of the fingers and leaves to the east on 3.8 µm of metal2, metal3 and metal4 to the drain pad, where the shunt fill is. The source strap runs along the top of the fingers and leaves at both ends, west into the vss rail and east by a metal3 strap to the vss plane. Over the fingers both straps stay 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below on one metal3 sheet, which is the bottom plate of every capacitor on vss. The series chain of MIMs stands in one row east of the short-channel bank. The tank capacitor sits on top of the trap capacitor, and its bottom plate is joined to the top plate of the first series unit. The two series units stand side by side with their bottom plates joined in metal3 and their top plates over a metal4 bridge, and their bottom plate reaches the match capacitor's top plate.
+The switch is one generated device of 60 fingers in one guard ring, and an n-well guard ring tied to `vdd` surrounds that ring 1.1 µm out, between the switch and the last stage, because the drain swings below `vss` at ff_cold (section 5.1) and its junction then injects into the substrate. The switch's gate is strapped at both ends of the fingers, and the two gate bars are joined by links at both sides of the ring, in metal4 to the west and metal5 to the east, so that the source's metal3 can leave at both ends. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. Its header (120 fingers of 24 µm) stands over the pfet in a ring of its own on `vdd`, a well spacing clear of the pfet's ring on `vls`, and a metal3 sheet over the `drv` bar joins the header's drain strap to the pfet's supply strap. The clamp sits under the switch on the lower bar, and `pd` runs from its bar to a bar over the header in metal1 under the vss rail. The gate's pull-down resistor stands west of the last stage's nfet, between the upper gate bar and the nfet's supply strap. The drain strap crosses the middle of the fingers and leaves to the east on 3.8 µm of metal2, metal3 and metal4 to the drain pad, where the shunt fill is. The source strap runs along the top of the fingers and leaves at both ends, west into the vss rail and east by a metal3 strap to the vss plane. Over the fingers both straps stay 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below on one metal3 sheet, which is the bottom plate of every capacitor on vss. The series chain of MIMs stands in one row east of the short-channel bank. The tank capacitor sits on top of the trap capacitor, and its bottom plate is joined to the top plate of the first series unit. The two series units stand side by side with their bottom plates joined in metal3 and their top plates over a metal4 bridge, and their bottom plate reaches the match capacitor's top plate.
 
 ![Drawn core](doc/scpa_core_layout.png)
 
@@ -342,7 +347,7 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 | `drain` | 4 | drain pad east of the switch |
 | `ser` | 4 | top plate of the tank capacitor Ctk |
 | `tank`, `mid`, `trap` | 4 | top plates of Cs (first unit), Cm and Ct |
-| `vdd` | 4 | trunk east of the last stage |
+| `vdd` | 4 | trunk east of the header pfet over the last stage |
 | `vddpa` | 4 | bar under the vddpa bank |
 | `vss` | 3 | rail west of the switch |
 
@@ -350,14 +355,16 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 
 | Figure | Value |
 |---|---|
-| Area (`scpa_core.area_um2`) | 68 396 µm², set by the vddpa bank |
-| Wiring capacitance, all nets | 6082 fF |
-| of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2595 fF and 2911 fF |
+| Area (`scpa_core.area_um2`) | 71 071 µm², set by the vddpa bank |
+| Wiring capacitance, all nets | 6941 fF |
+| of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2769 fF and 2911 fF |
+| `vdd` to `vls`, across the header | 489 fF |
 | Drain to `vss`, drain to gate | 80 fF, 33 fF |
-| Gate to `vss`, `vdd` and `drv` | 96 fF, 86 fF, 15 fF |
+| Gate to `vss`, `vls`, `vdd` and `drv` | 101 fF, 77 fF, 17 fF, 16 fF |
+| `pd` to `vss`, along its run under the vss rail | 27 fF |
 | `tank` to `mid`, `ser` to `tank`, `mid` to `vss`, `trap` to `vss` | 144 fF, 14 fF, 30 fF, 10 fF |
 
-Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. The gate to `vdd` capacitance rose from 68 fF to 86 fF with the guard ring and the wider gate bar. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The 144 fF from `tank` to `mid` is the metal4 bridge over the two series plates, in parallel with their 3.2 pF. Every transistor figure of sections 2, 5 and 7 is simulated on this extraction.
+Most of the gate and drain capacitance lies between the interleaved stripes of the fingers at the generator's minimum pitch. Most of the gate's capacitance to the last stage's supply is now to `vls`, because the pfet's ring and well moved there with its source. The MIM figures include the metal4 over each plate, which the extraction counts beside the capacitor itself. The 144 fF from `tank` to `mid` is the metal4 bridge over the two series plates, in parallel with their 3.2 pF. Every transistor figure of sections 2, 5 and 7 is simulated on this extraction.
 
 ### 8.1 Current exits
 
@@ -386,32 +393,41 @@ Every exit from the fingers to a port carries its current within the kit's curre
 | Last stage output drop, each of 13 | metal2 | 0.5 um | 100% | 0.5 | 2.1 | 0.36 | 0.69 |
 | Last stage supply strap, each | metal3 | 2.6 um | 100% | 6.4 | 27.1 | 0.37 | 0.70 |
 | nfet supply into the vss rail | via2 | 30 cuts | 100% | 6.4 |  | 0.45 |  |
-| pfet supply into the vdd island | via2 | 27 cuts | 100% | 6.4 |  | 0.50 |  |
+| Header drain strap and sheet to the pfet supply strap (`vls`) | metal3 | 2.6 um | 100% | 6.4 | 27.1 | 0.37 | 0.70 |
+| Header source into the vdd island | via2 | 27 cuts | 100% | 6.4 |  | 0.50 |  |
 | vdd island | via3 | 36 cuts | 100% | 6.4 |  | 0.38 |  |
 | vdd trunk to the short-channel bank | metal4 | 2.6 um | 100% | 6.4 | 27.1 | 0.37 | 0.70 |
+
+The port currents in the table are those of the design before the last stage's header. In the run of section 2 at ff_cold the drain port carries 17.4 mA and 36.9 mA and the `vss` port 24.6 mA and 31.5 mA, which raise the source rows' RMS ratios by 2%, to 0.68 at most. Their average ratios, taken from the drain port's mean, are unchanged. The header's path from the `vdd` trunk to the pfet's supply strap keeps the width and the via arrays of the supply strap that it replaced.
 
 Each port's project row (`drain_exit_*`, `vss_exit_*`, `vdd_exit_*` in `signoff/scpa.toml`) holds its mean and RMS current at every corner within what its narrowest exit carries for its share: 25.8 mA and 56.6 mA at `drain` (the metal4 pad), 28.4 mA and 46.0 mA at `vss` (the straps over the west end fingers, which carry 16% and 38% of the port's mean and 21% and 51% of its RMS) and 12.9 mA and 38.7 mA at `vdd` (the 27 via2 cuts of the pfet supply and the metal4 trunk). The highest ratio in the table is 0.83, on the source straps over the west end fingers. Those straps keep the 1.5 µm band over the fingers.
 
 ## 9. Power-down behaviour
 
-With `pd` high the buffer's header and footer are cut, its input is held on a capacitor at VDD/4, and a clamp holds the switch gate at `vss`, so the switch stays off with any carrier. The figures below are from the run of section 2 with the core extracted.
+With `pd` high the buffer's header and footer are cut, its input is held on a capacitor at VDD/4, and a 2880 µm pfet header on `pd` cuts the last stage's pull-up, so that the clamp, a 20 µm low-threshold nfet on `pd`, holds the switch gate at `vss` whatever `drv` does. While the supplies ramp from 0 V and no transistor conducts yet, a poly resistor of about 4 kΩ from the gate to `vss` holds the gate against the drain and `vdd`, which couple onto it. The switch therefore stays off with any carrier, and through a power-up with `pd` high. The header's gate makes `pd` an input of about 4.5 pF, estimated from the gate area. The figures below are from the run of section 2 with the core extracted.
 
 | Figure (bench) | Specification | Value |
 |---|---|---|
-| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.100 µA |
-| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.095 µA |
-| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −49.1 dBm and −46.2 dBm |
+| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.066 µA |
+| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.060 µA |
+| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −48.8 dBm and −45.8 dBm |
 | Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 40.4 nA |
-| Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.5 ns (ss_cold) |
-| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.15 mW (ff_cold) |
-| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.17 VDD (ff_cold) |
+| Switch gate while both supplies ramp from 0 V with `pd` high, worst corner (`pa_powerup`) | project ≤ 0.10 VDD | 0.079 VDD (ss_cold) |
+| Supply current during that ramp, largest, worst corner (`pa_powerup`) | | 18.3 mA (ff_cold) |
+| Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.4 ns (ss_cold) |
+| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.23 mW (ff_cold) |
+| Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.16 VDD (ff_cold) |
 | Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9800 V (ff_cold), the supply itself |
 
 Enabled with no carrier, the buffer output idles above the driver's trip point, the input at which the switch gate rises through VDD/2 (90 mV at sf_cold and more elsewhere, `buffer_levels`), so the switch stays off until the carrier arrives. At the hot crossings at 1.98 V the margin is smaller (section 14). In power-down the buffer's rail is cut from `vdd` by a slow pfet switch and held a few millivolts below it by a keeper, and the low level of `pdb` is lifted a few millivolts above `vss`, so that the carrier residue takes no buffer gate beyond the 1.98 V supply.
 
-With an ideal `vss` and the second revision's drawing the output in power-down was −146 dBm. The carrier's return current from `rfin` now leaves through the ground lead, and the −49 dBm is taken to come from that bounce of `vss`, which the network's capacitors to `vss` pass to `rfout`. This path was not traced further.
+`pa_powerup` ramps both supplies from 0 V through the package, once in 20 ns and once in 100 µs, with `pd` held high from a logic driver on the same rail through 500 Ω and no carrier, and runs for 200 µs from a start with every node at 0 V. The gate's largest value comes early in the fast ramp, before the clamp conducts, and is 0.12 V to 0.13 V at every corner. On the slow ramp the gate stays below 2 mV. The supply current during the ramp is the charge of the decoupling, 16 mA to 18 mA at its largest.
 
-After a burst the `vddpa` lead rings near 620 MHz, and a hand estimate put enough of that ring on `vss` to restart the switch through the buffer's input. `pa_gated` with the ground lead showed no restart of the switch at the five corners (7.15 mW idle at ff_cold) or at ff, 1.98 V and 85 °C (9.16 mW, `make crossings`), against the 10 mW row. At sf and 1.98 V, at −20 °C and at 85 °C, the switch keeps switching after the burst (74.2 mW and 82.1 mW in the same record), on this design and on the design before the turn-on retune alike (failure note on the restart after a burst). The buffer and d1 still share the IP's one `vss`, and a ground of their own on a second bond, or a damped `vddpa` bank, has not been tried. The miss is listed in `signoff/pending`.
+The header sits in the gate's charging path, and the last stage's pfet is widened to 400 µm to make up for most of its drop. Against the design before the header, in the same kind of run, the output power went from 10.52 dBm to 10.48 dBm at tt and from 7.16 dBm to 7.05 dBm at ss_hot, and from 6.88 dBm to 6.22 dBm at ss_cold from a −8 dBm carrier (section 6.2). The `vdd` power at tt rose from 24.5 mW to 25.5 mW, of which the pull-down takes about 0.4 mW while the switch runs, and PAE at tt fell from 23.2% to 22.6%. The drain at switch-on at ss_hot went from 0.449·VDD to 0.460·VDD against the 0.5 of `soft_switching`.
+
+With an ideal `vss` and the second revision's drawing the output in power-down was −146 dBm. The carrier's return current from `rfin` now leaves through the ground lead, and the −48.8 dBm is taken to come from that bounce of `vss`, which the network's capacitors to `vss` pass to `rfout`. This path was not traced further.
+
+After a burst the `vddpa` lead rings near 620 MHz, and a hand estimate put enough of that ring on `vss` to restart the switch through the buffer's input. `pa_gated` with the ground lead showed no restart of the switch at the five corners (7.23 mW idle at ff_cold) or at ff, 1.98 V and 85 °C (9.18 mW, `make crossings`), against the 10 mW row. At sf and 1.98 V, at −20 °C and at 85 °C, the switch keeps switching after the burst (76.0 mW and 83.8 mW in the same record), as on the designs before the header and before the turn-on retune (failure note on the restart after a burst). The buffer and d1 still share the IP's one `vss`, and a ground of their own on a second bond, or a damped `vddpa` bank, has not been tried. The miss is listed in `signoff/pending`.
 
 ## 10. Planted faults
 
@@ -420,13 +436,13 @@ The sign-off plants the faults below, each a patch under `tests/faults/` applied
 | Fault | Slip | Must fail |
 |---|---|---|
 | `buffer_feedback_to_pad` | the buffer's feedback resistor tied to the pad side of the coupling capacitor | `buffer_startup` |
-| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.286 VDD at tt) |
-| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.286 VDD at tt) |
-| `pair_dots_reversed_power` | the same patch | `pout_typical` (transistors, 8.21 dBm at tt) |
-| `pair_dots_reversed_model_power` | the same patch | `model_pout_typical` (model, 8.21 dBm at tt) |
+| `pair_dots_reversed` | the series winding L2 connected backwards, so that the pair's fluxes subtract | `zvs_voltage` (transistors, 0.295 VDD at tt) |
+| `pair_dots_reversed_model` | the same patch | `model_zvs` (model, 0.296 VDD at tt) |
+| `pair_dots_reversed_power` | the same patch | `pout_typical` (transistors, 8.18 dBm at tt) |
+| `pair_dots_reversed_model_power` | the same patch | `model_pout_typical` (model, 8.19 dBm at tt) |
 | `switch_drain_on_sources` (`signoff/scpa_core.toml`) | the switch's drain strap drawn on the source stripes in the layout script | LVS |
 
-L2 is small against L1 (n = 1.18 becomes 0.82 under the fault), so the reversed dots move the switching less than their size suggests. With the second revision's network they moved the drain at switch-on at tt only to 0.116 VDD, and with the ground lead to 0.065 VDD, below that design's own 0.076, where neither switching row caught them. With the retuned network of section 5.6, which holds the drain falling through switch-on by a narrow balance, they give 0.286 VDD on the transistors and on the model, and both switching rows catch them again. The same patch costs about 2.3 dB of output power (8.21 dBm on both at tt), which `pout_typical` and the project row `model_pout_typical` catch.
+L2 is small against L1 (n = 1.18 becomes 0.82 under the fault), so the reversed dots move the switching less than their size suggests. With the second revision's network they moved the drain at switch-on at tt only to 0.116 VDD, and with the ground lead to 0.065 VDD, below that design's own 0.076, where neither switching row caught them. With the retuned network of section 5.6, which holds the drain falling through switch-on by a narrow balance, they give 0.295 VDD on the transistors and 0.296 VDD on the model, and both switching rows catch them again. The same patch costs about 2.3 dB of output power (8.18 dBm and 8.19 dBm at tt), which `pout_typical` and the project row `model_pout_typical` catch.
 
 ## 11. Design values
 
@@ -437,7 +453,9 @@ The network was then fitted on transients of the whole IP with the core extracte
 | Element | Value | Note |
 |---|---|---|
 | Switch | 600 µm, 60 fingers, L 0.5 µm | about 6.6 Ω on, 409 fF of shunt capacitance with the fill and windings (`load_z`) |
-| Last driver stage | low-threshold nfet 156 µm, pfet 360 µm | balanced, gate rise 56 ps at tt |
+| Last driver stage | low-threshold nfet 156 µm, pfet 400 µm | gate rise 58 ps at tt |
+| Last-stage header | pfet 2880 µm, 120 fingers, gate on `pd` | cuts the pull-up in power-down |
+| Gate clamp and pull-down | low-threshold nfet 20 µm on `pd`, about 4 kΩ of `res_high_po` to `vss` | hold the gate at `vss` in power-down and during a supply ramp |
 | Driver | d1 (14 µm, 48 µm), two-inverter delay (pull-down 20 µm, pull-up 20 µm), NAND d2, taper e1 and e2 | on-time is d1's high time less one delay |
 | L1 | 7.25 nH, Q 13 | class-E feed inductance, above the 0.732·R/ω of 6.1 nH at 125 Ω for drain efficiency |
 | L2 | 0.367 nH, Q 10, k = 0.8 | n = 1.18 |
@@ -466,7 +484,7 @@ make test
 
 CI (`.ci/run`) runs both commands in this order on a fresh clone and prints `signoff/pending`.
 
-The records of sections 4 and 6 are make targets outside CI, because each takes from 5 to 25 minutes (in their last runs, beside one another: input sweep 12 minutes and supply sweep 18 minutes on two threads each, crossings 24 minutes on three, ground lead 5 minutes and band 6.5 minutes). Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
+The records of sections 4 and 6 are make targets outside CI, because each takes from 10 to 52 minutes (in their last runs, beside one another and beside other simulations: input sweep 19 minutes and supply sweep 30 minutes on two threads each, crossings 52 minutes on three, ground lead 10 minutes and band 11 minutes). Each runs a command bench of `records/scpa_records.toml`, a configuration that adds these benches to `signoff/scpa.toml`, and writes its table and plot under `doc/`.
 
 ```
 make pin-sweep
@@ -481,10 +499,11 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 
 | Bench | Run | Figures |
 |---|---|---|
-| `pa` | whole IP on the package and ground lead, wired as `scpa_top` with a 0 V source at each of the core's `drain`, `vdd` and `vss` ports, pd released at 1 ns with a 100 ps edge, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vdd_mw`, `vddpa_mw`, `vds_peak_ratio`, `vds_peak_v`, `vds_min_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `turn_on_peak_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `vss_bounce_mv`, `drain_avg_ma`, `drain_rms_ma`, `vdd_avg_ma`, `vdd_rms_ma`, `vss_avg_ma`, `vss_rms_ma`, `loss_*_pct` |
-| `pa_gated` | whole IP on the package and ground lead, enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
+| `pa` | whole IP on the package and ground lead, wired as `scpa_top` with a 0 V source at each of the core's `drain`, `vdd` and `vss` ports, pd from a 100 ps edge through 200 Ω, released at 1 ns, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vdd_mw`, `vddpa_mw`, `vds_peak_ratio`, `vds_peak_v`, `vds_min_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `turn_on_peak_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `vss_bounce_mv`, `drain_avg_ma`, `drain_rms_ma`, `vdd_avg_ma`, `vdd_rms_ma`, `vss_avg_ma`, `vss_rms_ma`, `loss_*_pct` |
+| `pa_gated` | whole IP on the package and ground lead, pd behind 10 Ω, enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
+| `pa_powerup` | whole IP on the package and ground lead, both supplies ramped from 0 V in 20 ns (one copy) and in 100 µs (another), pd high through 500 Ω from the same rail, no carrier, 200 µs from an all-zero start | `gate_peak_ratio`, `gate_fast_v`, `gate_slow_v`, `supply_peak_ma` |
 | `pa_off` | whole IP on the package and ground lead in power-down with 0 dBm and +3 dBm carriers, current over 30 to 40 ns | `current_ua`, `current_3dbm_ua` |
-| `load_z` | AC of the load network with the core's capacitors, the supplies on the package and `vss` on the ground lead, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
+| `load_z` | AC of the load network with the core's capacitors, the supplies on the package, `vss` on the ground lead and pd low through 200 Ω as in `pa`, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
 | `buffer_loop` | whole IP on the package and ground lead, loop broken at the feedback resistor | `pm_deg` |
 | `buffer_start` | buffer, driver, core and load on the package, pd released with a 100 ps edge | `settle_ns`, `power_mw` |
 | `buffer_levels` | two copies of the chain with core and load, each on its own package: idle margin to the input at which the switch gate rises through VDD/2, and power-down current, operating points only | `margin_mv`, `pd_na` |
@@ -499,9 +518,9 @@ The tests under `tests/` cover the measurement code, the model (section 7) and t
 
 ## 14. Notes
 
-One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 60 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 56.2 s to 65.7 s at the five corners in the run of section 2, beside seven other simulations), because the extraction holds one transistor for each of the switch's fingers, and about 5 s with the schematic core. One model run takes 7.4 s to 13.9 s of CPU time in Python (`model_cpu_s` in the same run), and the whole `model` bench about 2 minutes at one corner, of which the `pa` transient and the drain-charge sweep take most.
+One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 100 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 101 s to 108 s at the five corners in the run of section 2, beside six other simulations), because the extraction holds one transistor for each finger of the switch, the last stage and its header, and about 5 s with the schematic core. One model run takes 8.0 s to 8.5 s of CPU time in Python (`model_cpu_s` in the same run). Of the whole `model` bench, the `pa` transient and the drain-charge sweep take most. One `pa_powerup` run takes about a minute with the core extracted.
 
-The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner, and since this revision runs `pa_gated` there too. The last run, on the design as committed with the ground lead (24 minutes with three simulations at once, beside the input and supply sweeps), met every row at every crossing but 16: at the six 1.98 V crossings the rail peak (up to 2.031 V) and the last-stage stress (up to 2.137 V), as at ff_cold; the idle power after a burst at sf_cold_1v98 and sf_hot_1v98 (74.2 mW and 82.1 mW, section 9); the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.577·VDD against 0.5 (0.588·VDD before the turn-on retune). The current at every core port holds its row at every crossing.
+The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner, and runs `pa_gated` and `pa_powerup` there too. The last run, on the design as committed with the ground lead (52 minutes with three simulations at once, beside the supply sweep, the ground-lead record and the band record), met every row at every crossing but 16: at the six 1.98 V crossings the rail peak (up to 2.019 V) and the last-stage stress (up to 2.150 V), as at ff_cold; the idle power after a burst at sf_cold_1v98 and sf_hot_1v98 (76.0 mW and 83.8 mW, section 9); the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.595·VDD against 0.5 (0.577·VDD before the last stage's header). The current at every core port holds its row at every crossing, and the switch gate during a supply ramp with `pd` high stays at 0.079·VDD or less.
 
 `.ci/run` in a fresh clone of the design as committed (5d160aa, with only this datasheet changed since), with an empty HOME and `CI=true`, took 11 min 23 s of wall time on 8 cores and exited 0. It ran `make pa` first, which drew the core, ran the PA at tt and wrote its plot, and then the test command. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 34 of 36 spec items met and all 5 faults caught. The two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) are in `signoff/pending`. The 176 tests passed. The figures of sections 2, 5, 7 and 9 are those of a `signoff run signoff/scpa.toml` on the same design just before, and this run reproduced them (`pa_gated` at tt, which stopped there on its first time steps before the pad capacitance at `rfin` was raised to 20 fF, comes from this run).
 
