@@ -14,15 +14,14 @@ In power-down the buffer's rail is fed through its 500 kΩ keeper alone, so the 
 
 ## Attempts
 
-Each was run on a copy of the extracted core with the new devices added to its netlist by hand, on `pa_powerup` and `pa`. Figures are the largest gate voltage over VDD.
+Each was run on a copy of the extracted core with the new devices added to its netlist by hand, on `pa_powerup` and `pa`. Figures in the first three are the largest gate voltage over VDD.
 
 1. A pfet header on `pd` in the last stage's source, 1080 µm to 2880 µm, with the 2 µm clamp. The last stage no longer drives the gate, but it still reached 0.179·VDD at tt on the 20 ns ramp (0.32 V with the supply at 0.85 V). While the supply is below a threshold no device conducts, and the rising drain and `vdd` couple about 40% of the supply onto the gate.
 2. The header with a wider clamp: a 20 µm nfet, and 20 µm and 60 µm low-threshold nfets gave 0.149, 0.138 and 0.128 at tt and 0.184, 0.170 and 0.160 at ss_cold.
 3. The header and a resistor from the gate to `vss`: 3 kΩ with the 2 µm clamp gave 0.103 at tt, and 4 kΩ with the 20 µm low-threshold clamp 0.070 at tt, 0.076 at ss_cold, 0.066 at ff_cold, 0.074 at sf_cold and 0.072 at ss_hot.
+4. With the header, clamp and resistor of attempt 3 drawn, the small carrier lost 1.1 dB at ss_cold (5.82 dBm from a −8 dBm carrier, against 6.88 dBm), because the header's drop slows the gate's rise. Fingers added to the last stage's pfet in the extracted netlist gave 6.31, 6.50 and 6.66 dBm there with 400, 420 and 440 µm, and the drain at switch-on at ss_hot went to 0.458·VDD with 400 µm and 0.481·VDD with 440 µm, against the 0.5 of `soft_switching`. Moving the short-channel `vdd` bank behind the header changed nothing (5.84 dBm).
 
 A header between the pfet's drain and the gate was also tried, because it leaves the pfet its full gate drive. Its diffusion loaded the gate, and the gate's rise took 115 ps at tt with 1440 µm. The header's cost in the charging path fell with its width, from 6.71 dBm at ss_hot with 1440 µm to 6.94 dBm with 2880 µm and 7.00 dBm with 5760 µm, against 7.16 dBm without it. The widest one raised `vdd` on the `pd` edge to 1.878 V at tt, because its gate couples the edge onto the rail.
-
-4. With the header, clamp and resistor of attempt 3 drawn, the small carrier lost 1.1 dB at ss_cold (5.82 dBm from a −8 dBm carrier, against 6.88 dBm), because the header's drop slows the gate's rise. Fingers added to the last stage's pfet in the extracted netlist gave 6.31, 6.50 and 6.66 dBm there with 400, 420 and 440 µm, and the drain at switch-on at ss_hot went to 0.458·VDD with 400 µm and 0.481·VDD with 440 µm, against the 0.5 of `soft_switching`. Moving the short-channel `vdd` bank behind the header changed nothing (5.84 dBm).
 
 ## Fix
 
