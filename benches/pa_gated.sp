@@ -8,11 +8,10 @@ vddpa  vddpa_src 0  {vdd}
 xpkg   vdd_src vddpa_src vdd vddpa package
 xgnd   vss ground
 
-* power-down, released at 1 ns and asserted again at 100 ns
-* The 10 ohm is a numerical aid like the pad capacitance below. With pd's
-* header gate on an ideal source the first time steps collapse at tt.
-vpd    pd_src 0  pwl(0 {vdd} 1n {vdd} 1.1n 0 100n 0 100.1n {vdd})
-rpd    pd_src pd 10
+* power-down from a logic driver on the same rail, 500 ohm and 200 ps edges
+* Released at 2 ns and asserted again at 100 ns.
+vpd    pd_src 0  pwl(0 {vdd} 2n {vdd} 2.2n 0 100n 0 100.2n {vdd})
+rpd    pd_src pd 500
 
 * carrier burst from 15 ns to 45 ns, 0 dBm available behind 50 ohm
 * The second source cancels the first exactly, because the burst is a whole
@@ -58,7 +57,7 @@ if after_mw > before_mw
 end
 
 * drain peak from release to the end
-let enabled = time ge 1.05n
+let enabled = time ge 2.1n
 let vds_peak_ratio = vecmax((v(xpa.drain) - v(vss))*enabled)/supply
 print idle_mw before_mw after_mw vds_peak_ratio
 .endc
