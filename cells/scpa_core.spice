@@ -60,14 +60,20 @@ xcm    mid   vss  sky130_fd_pr__cap_mim_m3_1 w=1.00 l=1.00
 
 * vdd decoupling beside the last stage
 * The short-channel bank, about 16 pF, carries the gate-charge edges. The
-* long-channel bank, about 100 pF, has enough channel resistance to damp the
-* ring of the bond wire on pd edges. Wide fingers keep the extracted core
-* to few devices.
+* long-channel bank, about 160 pF, has enough channel resistance to damp the
+* ring of the bond wire on pd edges and after a burst. With two rows instead
+* of three, the ring after a burst restarted the switch at sf, 1.98 V, 85 C.
+* Wide fingers keep the extracted core to few devices.
 xdvf   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=500 l=2  nf=20 ad=72.5 as=79.8 pd=516 ps=568 m=2
-xdvs   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=375 l=16 nf=15 ad=58.0 as=58.0 pd=406 ps=406 m=2
+xdvs   vss   vdd   vss vss sky130_fd_pr__nfet_01v8 w=375 l=16 nf=15 ad=58.0 as=58.0 pd=406 ps=406 m=3
 
 * vddpa decoupling at the top of L1, about 60 pF
-* MIM, because the top of L1 rings above 1.98 V on pd edges at ff_cold.
-xdpa   vddpa vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
+* MIM, because the top of L1 rings above 1.98 V on pd edges at ff_cold. The
+* larger part returns through about 7.5 ohm, near the best damping of the
+* bond wire against the rest. Undamped, the ring after a burst moves vss
+* enough for the buffer to restart the switch at ff, 1.98 V, 85 C.
+xdpa   vddpa vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
+xdpd   vddpa damp  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=19
+xrdp   damp  vss   sky130_fd_pr__res_generic_po w=16 l=2.5
 
 .ends scpa_core

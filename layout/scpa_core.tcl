@@ -13,7 +13,7 @@ set mos(xlsp)     {pfet_01v8        400    0.15    80       1}
 set mos(xlsh)     {pfet_01v8        2880   0.15    120      1}
 set mos(xclamp)   {nfet_01v8_lvt    20     0.15    4        1}
 set mos(xdvf)     {nfet_01v8        500    2       20       2}
-set mos(xdvs)     {nfet_01v8        375    16      15       2}
+set mos(xdvs)     {nfet_01v8        375    16      15       3}
 
 #                  width  length  count
 set mim(xcsh)     {5.35   5.35    1}
@@ -21,10 +21,12 @@ set mim(xctk)     {12.43  12.43   1}
 set mim(xcs)      {28.09  28.09   2}
 set mim(xct)      {10.33  10.33   1}
 set mim(xcm)      {1.00   1.00    1}
-set mim(xdpa)     {30     30      33}
+set mim(xdpa)     {30     30      14}
+set mim(xdpd)     {30     30      19}
 
 #                  device            width  length
 set res(xrgd)     {res_high_po_0p69  0.69   7.5}
+set res(xrdp)     {res_generic_po    16     2.5}
 
 # ----------------------------------------------------------------------------
 # Exits
@@ -701,8 +703,12 @@ cascade $series $match
 # ----------------------------------------------------------------------------
 
 # Units are tiled below the rest of the core, as many columns as fit under
-# the long-channel bank, on one metal3 sheet that is their bottom plate.
-lassign $mim(xdpa) width length count
+# the long-channel bank. The plain units fill the upper rows and the damped
+# ones the rows below, each group on its own metal3 sheet that is their
+# bottom plate.
+lassign $mim(xdpa) width length direct
+set damped [lindex $mim(xdpd) 2]
+set count [expr {$direct + $damped}]
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
 set plate {}
 foreach value [cellname list property $unit FIXED_BBOX] {
@@ -718,15 +724,26 @@ set pitch_y [expr {$uy2 - $uy1 + 1.0}]
 set columns [expr {max(1, min($count, int(($vx2 + 1.6 - $rail1) / $pitch_x)))}]
 set rows [expr {($count + $columns - 1) / $columns}]
 set columns [expr {($count + $rows - 1) / $rows}]
+if {$direct % $columns != 0} {
+    error "the plain vddpa units fill [expr {$direct / double($columns)}] rows of $columns"
+}
 set origin_x [expr {$rail1 - $ux1}]
 set origin_y [expr {$top - $uy2}]
+
+# The gap between the two sheets is widened to keep the plates 1.34 um
+# from the other sheet.
+set widen 0.5
 for {set index 0} {$index < $count} {incr index} {
-    put xdpa_$index $unit [expr {$origin_x + ($index % $columns) * $pitch_x}] \
-        [expr {$origin_y - ($index / $columns) * $pitch_y}]
+    set name [expr {$index < $direct ? "xdpa_$index" : "xdpd_[expr {$index - $direct}]"}]
+    set drop [expr {$index < $direct ? 0 : $widen}]
+    put $name $unit [expr {$origin_x + ($index % $columns) * $pitch_x}] \
+        [expr {$origin_y - ($index / $columns) * $pitch_y - $drop}]
 }
-set bank_bottom [expr {$top - $rows * $pitch_y + 1.0}]
+set bank_bottom [expr {$top - $rows * $pitch_y + 1.0 - $widen}]
 set bank_right [expr {$rail1 + $columns * $pitch_x}]
-area m3 $rail1 $bank_bottom $bank_right $top
+set split [expr {$origin_y - ($direct / $columns) * $pitch_y + $uy2 + (1.0 - $widen) / 2}]
+area m3 $rail1 [expr {$split + (1.0 + $widen) / 2}] $bank_right $top
+area m3 $rail1 $bank_bottom $bank_right [expr {$split - (1.0 + $widen) / 2}]
 
 # top plates joined by columns and a bar along the bottom
 for {set column 0} {$column < $columns} {incr column} {
@@ -734,6 +751,40 @@ for {set column 0} {$column < $columns} {incr column} {
     area m4 [expr {$x - $width / 3}] [expr {$bank_bottom - 3.0}] [expr {$x + $width / 3}] $origin_y
 }
 area m4 $rail1 [expr {$bank_bottom - 3.0}] $bank_right [expr {$bank_bottom - 1.0}]
+
+# Damping resistor east of the bank, across the gap between the two sheets,
+# its upper head and its ring on the plain sheet and its lower head on the
+# damped one. The generator draws each head's metal1 from 0.055 um to
+# 2.1 um beyond the end of the body.
+lassign $res(xrdp) device width length
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $width l $length]
+set ring {}
+foreach value [cellname list property $cell FIXED_BBOX] {
+    lappend ring [magic::i2u $value]
+}
+lassign $ring rx1 ry1 rx2 ry2
+set rx [ongrid [expr {$bank_right + 1.5 - $rx1}]]
+set ry [ongrid $split]
+put xrdp $cell $rx $ry
+
+set head1 [expr {$length / 2 + 0.15}]
+set head2 [expr {$length / 2 + 2.0}]
+set reach [expr {$width / 2 - 0.2}]
+foreach side {1 -1} {
+    set y1 [expr {$ry + $side * $head1}]
+    set y2 [expr {$ry + $side * $head2}]
+    foreach type {via1 via2} {
+        via $type [expr {$rx - $reach}] [expr {min($y1, $y2)}] [expr {$rx + $reach}] [expr {max($y1, $y2)}]
+    }
+}
+area m3 [expr {$bank_right - 0.1}] [expr {$ry + $head1 - 0.1}] [expr {$rx + $reach + 0.1}] [expr {$ry + $ry2 + 0.5}]
+area m3 [expr {$bank_right - 0.1}] [expr {$ry - $head2 - 0.1}] [expr {$rx + $reach + 0.1}] [expr {$ry - $head1 + 0.1}]
+
+# ring tied up to the plain sheet along its upper side
+area m1 [expr {$rx - $reach}] [expr {$ry + $ry2 - 0.2}] [expr {$rx + $reach}] [expr {$ry + $ry2 + 0.45}]
+foreach type {via1 via2} {
+    via $type [expr {$rx - $reach}] [expr {$ry + $ry2 - 0.1}] [expr {$rx + $reach}] [expr {$ry + $ry2 + 0.45}]
+}
 
 # ----------------------------------------------------------------------------
 # Ports

@@ -162,7 +162,12 @@ def passive_values(setting, elements, folder, frequency=F0):
     for k, item in enumerate(kit):
         params = " ".join(f"{key}={value}" for key, value in item.params.items())
         if item.kind == "res":
-            lines += [f"r{k} a{k} 0 {item.model} {params}", f"i{k} 0 a{k} dc 1m"]
+            # The kit's poly resistors are subcircuits, its metal ones models.
+            if item.line.lower().startswith("x"):
+                lines.append(f"x{k} a{k} {' '.join(['0'] * (len(item.nodes) - 1))} {item.model} {params}")
+            else:
+                lines.append(f"r{k} a{k} 0 {item.model} {params}")
+            lines.append(f"i{k} 0 a{k} dc 1m")
             resistors.append(f"echo passive {k} $&v(a{k})")
             continue
         if item.kind == "mim":

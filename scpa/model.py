@@ -27,6 +27,7 @@ KIT_PREFIX = "sky130_fd_pr__"
 SWITCH_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_")
 MIM_MODELS = {"sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2"}
+RES_MODEL = re.compile(r"sky130_fd_pr__res_")
 PASSIVE_KINDS = {"r", "c", "l", "k", "res", "mim", "moscap"}
 CAPACITOR_KINDS = {"c", "mim", "moscap"}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -121,6 +122,8 @@ def element(line, cell, rename):
     if letter == "x" and len(plain) >= 2:
         model, nodes = plain[-1], plain[:-1]
         kind = "mim" if model in MIM_MODELS else "switch" if model == SWITCH_MODEL else "device"
+        if RES_MODEL.match(model):
+            kind = "res"
         return made(kind, nodes, model=model)
     return made(letter, plain)
 

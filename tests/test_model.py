@@ -285,6 +285,17 @@ def test_kit_passive_without_a_corner_value_fails():
         Network(flatten(text), {}, {"vdd": VDD})
 
 
+def test_kit_poly_resistor_is_read_as_a_resistor():
+    inductance, capacitance = resonator(10)
+    extra = ("xc9    x2    d9    sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n"
+             "xr9    d9    0     sky130_fd_pr__res_generic_po w=16 l=2.5")
+    text = deck(3e-9, inductance, capacitance, 0.8, extra=extra)
+    network = Network(flatten(text), {"xpa.xload.xc9": 1.8e-12, "xpa.xload.xr9": 7.5}, {"vdd": VDD})
+    assert network.values["xpa.xload.xr9"] == 7.5
+    with pytest.raises(ModelError, match="no corner value for xpa.xload.xr9"):
+        Network(flatten(text), {"xpa.xload.xc9": 1.8e-12}, {"vdd": VDD})
+
+
 def test_missing_supply_parameter_fails():
     inductance, capacitance = resonator(10)
     with pytest.raises(ModelError, match="parameter vdd"):
