@@ -389,3 +389,10 @@ lead in place.
      - A ``pd`` header on the last stage, a wider clamp and a gate
        pull-down.
      - ``powerup_gate_off`` (``pa_powerup``)
+   * - 36
+     - With ``pd`` from a 500 ohm driver, the switch kept switching after a
+       burst at ff, 1.98 V, 85 °C.
+     - high
+     - Part of the ``vddpa`` bank returns through 7.5 ohm, and the
+       long-channel ``vdd`` bank gained a row.
+     - ``idle_power`` (``pa_gated``) at the crossings

@@ -23,7 +23,7 @@ Every block is one SPICE subcircuit under `cells/` with kit devices only. The in
 |---|---|---|
 | `scpa_buffer` | MIM coupling capacitor, low-threshold resistive-feedback inverter with offset resistor, RC filters in its supply and ground, header and footer cut by pd, feedback switch, power-down hold at VDD/4, output park, pd inverter | `in out pd vdd vss` |
 | `scpa_driver` | inverter d1, a two-inverter delay, the NAND d2 that sets the switch duty, and a two-inverter taper to the last stage | `in out vdd vss` |
-| `scpa_core` | last driver stage with a header cut by pd, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp and pull-down, shunt fill, 2f0 tank capacitor Ctk, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`; drawn (section 8) | `drv gate pd drain ser tank mid trap vdd vddpa vss` |
+| `scpa_core` | last driver stage with a header cut by pd, switch `nfet_g5v0d10v5` (600 µm, L 0.5 µm), gate clamp and pull-down, shunt fill, 2f0 tank capacitor Ctk, series Cs, trap Ct and match Cm, decoupling of `vdd` and `vddpa`, part of the latter behind a damping resistor; drawn (section 8) | `drv gate pd drain ser tank mid trap vdd vddpa vss` |
 | `scpa_load` | coupled pair L1 (Q 13) and L2 (Q 10), inter-winding capacitance, 2f0 tank inductor Ltk, trap inductor Lt and match inductor Lm (Q 13) | `vddpa drain ser tank mid trap rfout` |
 | `scpa_top` | wiring of the four blocks | `rfin rfout pd vdd vddpa vss` |
 
@@ -33,43 +33,42 @@ The table below gives the main figures of the IP. Transistor figures are from on
 
 | Figure | Specification | Value | Source |
 |---|---|---|---|
-| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.48 dBm | extracted core |
-| Output power, worst corner | ≥ 6 dBm | 7.05 dBm (ss_hot) | extracted core |
-| Drain efficiency, worst corner | ≥ 30% | 37.4% (ss_hot) | extracted core |
-| Drain efficiency, tt | | 47.3% | extracted core |
-| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.18 VDD (ff_cold) | extracted core |
-| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −44.7 dBc (ff_cold) | extracted core |
-| Drain at switch-on, tt | ≤ 0.10 VDD | 0.050 VDD | extracted core |
-| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.22 ω·VDD | extracted core |
-| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.460 VDD (ss_hot) | extracted core |
-| Largest drain during the switch gate's rise, tt and worst corner | | 0.286 VDD, 0.618 VDD (ss_hot) | extracted core |
-| Total supply power, tt | ≤ 60 mW | 49.1 mW | extracted core |
-| Power-added efficiency, tt | stretch ≥ 36% | 22.6% | extracted core |
-| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.007 dB (ff_cold) | model and extracted core |
-| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.049 VDD | model |
-| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.066 µA | extracted core |
-| Switch gate while both supplies ramp from 0 V with `pd` high, worst corner | project ≤ 0.10 VDD | 0.079 VDD (ss_cold) | extracted core |
-| Core area | | 71 071 µm² | drawn core |
+| Output power at 2.4 GHz, tt | ≥ 9 dBm | 10.45 dBm | extracted core |
+| Output power, worst corner | ≥ 6 dBm | 7.00 dBm (ss_hot) | extracted core |
+| Drain efficiency, worst corner | ≥ 30% | 36.7% (ss_hot) | extracted core |
+| Drain efficiency, tt | | 46.3% | extracted core |
+| Peak drain voltage, worst corner | ≤ 4.0 VDD | 3.16 VDD (ff_cold) | extracted core |
+| Second harmonic at the load, worst corner | ≤ −25 dBc, stretch ≤ −35 dBc | −44.8 dBc (ff_cold) | extracted core |
+| Drain at switch-on, tt | ≤ 0.10 VDD | 0.043 VDD | extracted core |
+| Drain slope at switch-on, tt | ≤ 0.5 ω·VDD | 0.18 ω·VDD | extracted core |
+| Drain at switch-on, worst corner | ≤ 0.5 VDD | 0.453 VDD (ss_hot) | extracted core |
+| Largest drain during the switch gate's rise, tt and worst corner | | 0.298 VDD, 0.624 VDD (ss_hot) | extracted core |
+| Total supply power, tt | ≤ 60 mW | 49.4 mW | extracted core |
+| Power-added efficiency, tt | stretch ≥ 36% | 22.3% | extracted core |
+| Model output power against the transistors, worst corner | ≤ 0.5 dB | 0.006 dB (ff_cold) | model and extracted core |
+| Model drain at switch-on, tt | project ≤ 0.10 VDD | 0.042 VDD | model |
+| Power-down supply current, tt, 0 dBm carrier | project ≤ 1 µA | 0.072 µA | extracted core |
+| Switch gate while both supplies ramp from 0 V with `pd` high, worst corner | project ≤ 0.10 VDD | 0.078 VDD (ss_cold) | extracted core |
+| Core area | | 77 909 µm² | drawn core |
 
-The earlier revisions gave the figures below in the same kind of run with the core extracted. They are kept for comparison only. The first revision had 78 fingers and no tank. The second (section 11 as it was) had an ideal `vss` and the narrow current exits. The third revision first kept the second's network and driver with the widened exits, the guard ring and the ground lead, and then retuned the network, the fill and the delay for the switch's turn-on (section 5.6). The design as committed adds to that the last stage's header on `pd`, its wider pfet, the wider clamp and the gate's pull-down (section 9), and the table of section 2 gives its figures.
+The earlier revisions gave the figures below in the same kind of run with the core extracted. They are kept for comparison only. The first revision had 78 fingers and no tank. The second (section 11 as it was) had an ideal `vss` and the narrow current exits. The third revision first kept the second's network and driver with the widened exits, the guard ring and the ground lead, and then retuned the network, the fill and the delay for the switch's turn-on (section 5.6). The last stage's header on `pd`, its wider pfet, the wider clamp and the gate's pull-down followed (section 9). The design as committed adds to that the damping of the `vddpa` bank and a third row of the long-channel `vdd` bank (section 9), and the table of section 2 gives its figures.
 
-| Figure | First revision | Second revision | Third, exits and ground lead | Third, turn-on retuned | Third, pd header |
-|---|---|---|---|---|---|
-| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 | 10.52, 7.16 | 10.48, 7.05 |
-| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 | 47.5, 37.7 | 47.3, 37.4 |
-| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 | 0.041, 0.449 | 0.050, 0.460 |
-| Largest drain during the gate's rise, tt and ss_hot, x VDD | | 0.45, 0.78 | 0.440, 0.770 | 0.277, 0.611 | 0.286, 0.618 |
-| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 | 25.8, 32.8 | 26.1, 33.3 |
-| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 | 44.9 to 48.0 | 44.9 to 47.7 |
-| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% | 48.3 mW, 23.2% | 49.1 mW, 22.6% |
-| `vdd` power, tt, mW | | 24.0 | 24.3 | 24.5 | 25.5 |
-| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 | −44.5 | −44.7 |
-| Third harmonic, worst corner, dBc | | | −30.3 | −24.0 | −24.3 |
-| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 | 3.19 | 3.18 |
-| Ground | ideal | ideal | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω |
+| Figure | First revision | Second revision | Third, exits and ground lead | Third, turn-on retuned | Third, pd header | Third, damped banks |
+|---|---|---|---|---|---|---|
+| Output power, tt and ss_hot, dBm | 10.31, 6.17 | 10.47, 7.08 | 10.44, 7.06 | 10.52, 7.16 | 10.48, 7.05 | 10.45, 7.00 |
+| Drain efficiency, tt and ss_hot, % | 44.3, 28.1 | 45.9, 36.1 | 46.3, 36.4 | 47.5, 37.7 | 47.3, 37.4 | 46.3, 36.7 |
+| Drain at switch-on, tt and worst corner, x VDD | 0.079, 0.311 | 0.051, 0.463 | 0.076, 0.483 | 0.041, 0.449 | 0.050, 0.460 | 0.043, 0.453 |
+| Largest drain during the gate's rise, tt and ss_hot, x VDD | | 0.45, 0.78 | 0.440, 0.770 | 0.277, 0.611 | 0.286, 0.618 | 0.298, 0.624 |
+| Switch share of the vddpa power, tt and ss_hot, % | 26.2, 39.5 | 26.9, 33.8 | 26.5, 33.4 | 25.8, 32.8 | 26.1, 33.3 | 27.3, 34.2 |
+| Switch duty over the corners, % | 40.3 to 43.9 | 45.3 to 48.0 | 45.3 to 48.4 | 44.9 to 48.0 | 44.9 to 47.7 | 44.5 to 48.0 |
+| Total supply power and PAE, tt | 50.7 mW, 21.0% | 48.3 mW, 22.9% | 48.2 mW, 22.8% | 48.3 mW, 23.2% | 49.1 mW, 22.6% | 49.4 mW, 22.3% |
+| `vdd` power, tt, mW | | 24.0 | 24.3 | 24.5 | 25.5 | 25.5 |
+| Second harmonic, worst corner, dBc | −26.7 | −48.9 | −48.8 | −44.5 | −44.7 | −44.8 |
+| Third harmonic, worst corner, dBc | | | −30.3 | −24.0 | −24.3 | −24.3 |
+| Peak drain voltage, worst corner, x VDD | 3.05 | 3.16 | 3.14 | 3.19 | 3.18 | 3.16 |
+| Ground | ideal | ideal | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω | 0.1 nH and 0.05 Ω |
 
 ## 3. Pins
-
 
 The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is brought out separately so that drain efficiency can be measured.
 
@@ -86,12 +85,12 @@ The IP has the pins below. Both supplies sit on the same rail, and `vddpa` is br
 
 The IP runs from 1.62 V to 1.98 V on both supplies and from −20 °C to 85 °C, with a 2.4 GHz carrier from −10 dBm to +3 dBm available from a 50 Ω source and a 50 Ω load. At ss_cold the switch is fully driven only from −8 dBm upward (section 5.5). It was verified with each supply fed through 1 nH and 0.2 Ω of bond wire and `vss` returned to the board through 0.1 nH and 0.05 Ω, several downbonds to an exposed pad (`benches/package.spice`).
 
-The core carries the decoupling below, and the chip must add nothing at the IP. The supply leads must not exceed the inductance above. The ground lead was recorded from 0.05 nH to 0.3 nH at tt and ss_hot (`make ground-lead` on the design as committed, core extracted, doc/ground_lead.md). Every row that the `pa` bench reads holds at both corners up to 0.3 nH, the largest lead recorded, so the ground lead must not exceed 0.3 nH. At that lead the drain at switch-on reaches 0.056·VDD at tt against 0.10 and 0.461·VDD at ss_hot against 0.5, and the slope at tt 0.25 against 0.5. The other corners were not recorded with other leads.
+The core carries the decoupling below, and the chip must add nothing at the IP. The supply leads must not exceed the inductance above. The ground lead was recorded from 0.05 nH to 0.3 nH at tt and ss_hot (`make ground-lead` on the design as committed, core extracted, doc/ground_lead.md). Every row that the `pa` bench reads holds at both corners up to 0.3 nH, the largest lead recorded, so the ground lead must not exceed 0.3 nH. At that lead the drain at switch-on reaches 0.049·VDD at tt against 0.10 and 0.455·VDD at ss_hot against 0.5, and the slope at tt 0.20 against 0.5. The other corners were not recorded with other leads.
 
 | Rail | Decoupling in the core |
 |---|---|
-| `vdd` | 16 pF of short-channel nfet (L 2 µm) beside the last stage, for the gate-charge edges, and 100 pF of long-channel nfet (L 16 µm), whose channel resistance damps the bond wire's ring |
-| `vddpa` | 60 pF of MIM at the top of L1 |
+| `vdd` | 16 pF of short-channel nfet (L 2 µm) beside the last stage, for the gate-charge edges, and 160 pF of long-channel nfet (L 16 µm), whose channel resistance damps the bond wire's ring |
+| `vddpa` | 60 pF of MIM at the top of L1, 35 pF of it returning through 7.5 Ω, which damps the bond wire's ring |
 
 ## 5. Electrical characteristics
 
@@ -101,41 +100,41 @@ The figures below are the least and greatest over the five corners of the specif
 
 | Figure (bench) | Specification | Min | Typical (tt) | Max | Min at | Max at |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.05 | 10.48 | 12.84 | ss_hot | ff_cold |
-| Drain efficiency, % (`pa`) | ≥ 30 | 37.4 | 47.3 | 55.9 | ss_hot | ff_cold |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 14.8 | 22.6 | 29.4 | ss_hot | ff_cold |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.7 | 49.1 | 65.3 | ss_hot | ff_cold |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.17 | 2.66 | 3.18 | ss_hot | ff_cold |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 3.52 | 4.79 | 6.29 | ss_hot | ff_cold |
-| Lowest drain voltage, V (`pa`) |  | −0.77 | −0.18 | 0.34 | ff_cold | ss_hot |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.5 | −48.5 | −44.7 | tt | ff_cold |
-| Third harmonic, dBc (`pa`) |  | −35.9 | −28.6 | −24.3 | ss_cold | sf_cold |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.050 | 0.050 | 0.460 | tt | ss_hot |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.22 | 0.22 | 1.12 | tt | sf_cold |
-| Largest drain during the gate's rise over VDD (`pa`) |  | 0.122 | 0.286 | 0.618 | ff_cold | ss_hot |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 44.9 | 46.5 | 47.7 | ss_hot | sf_cold |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 43 | 58 | 80 | ff_cold | sf_cold |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.763 | 1.944 | 2.105 | ss_hot | ff_cold |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 10.8 | 23.1 | 23.1 | ss_cold | tt |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.635 | 1.826 | 2.019 | ss_hot | ff_cold |
-| vss against the board, peak to peak, mV (`pa`) |  | 52 | 64 | 88 | ss_hot | ff_cold |
-| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.4 | 13.1 | 17.4 | ss_hot | ff_cold |
-| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.7 | 27.2 | 36.9 | ss_hot | ff_cold |
-| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 15.0 | 20.2 | 24.6 | ss_hot | ff_cold |
-| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 18.7 | 25.4 | 31.5 | ss_hot | ff_cold |
-| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 6.33 | 6.83 | 7.01 | ss_cold | sf_cold |
-| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.75 | 8.96 | 10.08 | ss_cold | ff_cold |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.87 | 3.39 | 7.23 | ss_cold | ff_cold |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.13 | 2.64 | 3.16 | ss_hot | ff_cold |
-| Switch gate over VDD, supplies ramped with pd high (`pa_powerup`) | project ≤ 0.10 | 0.059 | 0.068 | 0.079 | ff_cold | ss_cold |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.2 | 7.4 | 10.4 | ff_cold | ss_cold |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 7.00 | 10.45 | 12.83 | ss_hot | ff_cold |
+| Drain efficiency, % (`pa`) | ≥ 30 | 36.7 | 46.3 | 54.6 | ss_hot | ff_cold |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 14.6 | 22.3 | 29.0 | ss_hot | ff_cold |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 33.8 | 49.4 | 66.0 | ss_hot | ff_cold |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.17 | 2.65 | 3.16 | ss_hot | ff_cold |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 3.51 | 4.77 | 6.27 | ss_hot | ff_cold |
+| Lowest drain voltage, V (`pa`) |  | −0.76 | −0.16 | 0.34 | ff_cold | ss_hot |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.4 | −48.4 | −44.8 | tt | ff_cold |
+| Third harmonic, dBc (`pa`) |  | −36.2 | −28.5 | −24.3 | ss_cold | sf_cold |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.043 | 0.043 | 0.453 | tt | ss_hot |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.18 | 0.18 | 1.08 | tt | sf_cold |
+| Largest drain during the gate's rise over VDD (`pa`) |  | 0.130 | 0.298 | 0.624 | ff_cold | ss_hot |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 44.5 | 46.9 | 48.0 | ss_hot | sf_cold |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 44 | 58 | 79 | ff_cold | sf_cold |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.766 | 1.940 | 2.099 | ss_hot | ff_cold |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 7.5 | 16.5 | 16.5 | ss_cold | tt |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.631 | 1.819 | 2.007 | ss_hot | ff_cold |
+| vss against the board, peak to peak, mV (`pa`) |  | 48 | 59 | 82 | ss_hot | ff_cold |
+| Core drain port current, mean, mA (`pa`) | project ≤ 25.8 | 8.5 | 13.3 | 17.8 | ss_hot | ff_cold |
+| Core drain port current, RMS, mA (`pa`) | project ≤ 56.6 | 17.7 | 27.4 | 37.2 | ss_hot | ff_cold |
+| Core vss port current, mean, mA (`pa`) | project ≤ 28.4 | 15.1 | 20.4 | 25.0 | ss_hot | ff_cold |
+| Core vss port current, RMS, mA (`pa`) | project ≤ 46.0 | 18.2 | 24.8 | 30.8 | ss_hot | ff_cold |
+| Core vdd port current, mean, mA (`pa`) | project ≤ 12.9 | 6.31 | 6.81 | 6.98 | ss_cold | sf_cold |
+| Core vdd port current, RMS, mA (`pa`) | project ≤ 38.7 | 7.69 | 8.90 | 10.04 | ss_cold | ff_cold |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 0.84 | 3.29 | 7.16 | ss_cold | ff_cold |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.12 | 2.59 | 3.16 | ss_hot | ff_cold |
+| Switch gate over VDD, supplies ramped with pd high (`pa_powerup`) | project ≤ 0.10 | 0.059 | 0.067 | 0.078 | ff_cold | ss_cold |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 5.0 | 7.4 | 10.4 | ff_cold | ss_cold |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 89.0 | 90.8 | 93.4 | ss_hot | ss_cold |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 90 | 96 | 136 | sf_cold | ss_cold |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 96.3 | 102.7 | 103.6 | ss_cold | ff_cold |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.659 | 1.805 | 1.948 | sf_cold | ff_cold |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 96.4 | 102.7 | 103.5 | ss_cold | ff_cold |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.658 | 1.806 | 1.948 | sf_cold | ff_cold |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6200 | 1.8000 | 1.9800 | ss_hot | ff_cold |
 
-Two rows are judged at tt alone. The mismatch sigma of the idle margin over 20 fixed-seed samples (`buffer_levels`, project row `buffer_idle_margin_spread`, ≤ 5 mV) is 2.89 mV, so the 90 mV of the worst corner holds 31 sigma. The buffer's supply power with a 0 dBm carrier (`buffer_start`, project row `buffer_power`, ≤ 2 mW) is 1.66 mW.
+Two rows are judged at tt alone. The mismatch sigma of the idle margin over 20 fixed-seed samples (`buffer_levels`, project row `buffer_idle_margin_spread`, ≤ 5 mV) is 2.89 mV, so the 90 mV of the worst corner holds 31 sigma. The buffer's supply power with a 0 dBm carrier (`buffer_start`, project row `buffer_power`, ≤ 2 mW) is 1.65 mW.
 
 ### 5.2 By corner
 
@@ -143,67 +142,67 @@ The same figures are given below at each corner (extracted core). The corners ar
 
 | Figure (bench) | Specification | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.48 | 7.05 | 8.39 | 12.84 | 9.52 |
-| Drain efficiency, % (`pa`) | ≥ 30 | 47.3 | 37.4 | 46.0 | 55.9 | 50.1 |
-| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 22.6 | 14.8 | 19.8 | 29.4 | 23.0 |
-| Total supply power, mW (`pa`) | ≤ 60 at tt | 49.1 | 33.7 | 34.5 | 65.3 | 38.6 |
-| `vdd` and `vddpa` power, mW (`pa`) | | 25.5, 23.6 | 20.1, 13.5 | 19.5, 15.0 | 30.9, 34.4 | 20.7, 17.9 |
-| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.66 | 2.17 | 2.41 | 3.18 | 2.54 |
-| Peak drain voltage, V (`pa`) | rating 10.5 | 4.79 | 3.52 | 3.91 | 6.29 | 4.12 |
-| Lowest drain voltage, V (`pa`) |  | −0.18 | 0.34 | 0.26 | −0.77 | 0.13 |
-| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.5 | −46.0 | −47.2 | −44.7 | −48.3 |
-| Third harmonic, dBc (`pa`) |  | −28.6 | −30.0 | −35.9 | −30.1 | −24.3 |
-| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.050 | 0.460 | 0.293 | 0.307 | 0.440 |
-| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.22 | 0.32 | 0.32 | 0.69 | 1.12 |
-| Largest drain during the gate's rise over VDD (`pa`) |  | 0.286 | 0.618 | 0.505 | 0.122 | 0.440 |
-| Switch duty, gate above VDD/2, % (`pa`) |  | 46.5 | 44.9 | 45.3 | 46.1 | 47.7 |
-| Switch gate rise, 10 to 90%, ps (`pa`) |  | 58 | 77 | 75 | 43 | 80 |
-| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.944 | 1.763 | 1.841 | 2.105 | 1.825 |
-| vdd ripple, mV (`pa`) | project ≤ 30 | 23.1 | 12.6 | 10.8 | 22.3 | 11.3 |
-| vdd peak, V (`pa`) | project ≤ 1.98 | 1.826 | 1.635 | 1.640 | 2.019 | 1.645 |
-| vss against the board, peak to peak, mV (`pa`) |  | 64 | 52 | 57 | 88 | 56 |
-| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 13.1, 27.2 | 8.4, 17.7 | 9.3, 20.1 | 17.4, 36.9 | 11.0, 23.2 |
-| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 20.2, 25.4 | 15.0, 18.7 | 15.8, 20.1 | 24.6, 31.5 | 18.2, 22.6 |
-| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.8, 9.0 | 6.4, 7.8 | 6.3, 7.7 | 6.8, 10.1 | 7.0, 8.6 |
-| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.39 | 1.55 | 0.87 | 7.23 | 1.12 |
-| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.64 | 2.13 | 2.39 | 3.16 | 2.89 |
-| Switch gate over VDD, supplies ramped with pd high (`pa_powerup`) | project ≤ 0.10 | 0.068 | 0.077 | 0.079 | 0.059 | 0.077 |
-| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.4 | 5.2 | 9.5 |
+| Output power, dBm (`pa`) | ≥ 9 at tt, ≥ 6 | 10.45 | 7.00 | 8.35 | 12.83 | 9.51 |
+| Drain efficiency, % (`pa`) | ≥ 30 | 46.3 | 36.7 | 45.1 | 54.6 | 49.2 |
+| Power-added efficiency, % (`pa`) | stretch ≥ 36 at tt | 22.3 | 14.6 | 19.6 | 29.0 | 22.8 |
+| Total supply power, mW (`pa`) | ≤ 60 at tt | 49.4 | 33.8 | 34.6 | 66.0 | 38.8 |
+| `vdd` and `vddpa` power, mW (`pa`) | | 25.5, 24.0 | 20.1, 13.7 | 19.4, 15.2 | 30.8, 35.1 | 20.7, 18.1 |
+| Peak drain voltage over VDD (`pa`) | ≤ 4.0 | 2.65 | 2.17 | 2.41 | 3.16 | 2.55 |
+| Peak drain voltage, V (`pa`) | rating 10.5 | 4.77 | 3.51 | 3.90 | 6.27 | 4.12 |
+| Lowest drain voltage, V (`pa`) |  | −0.16 | 0.34 | 0.28 | −0.76 | 0.12 |
+| Second harmonic, dBc (`pa`) | ≤ −25, stretch ≤ −35 | −48.4 | −45.9 | −47.2 | −44.8 | −48.3 |
+| Third harmonic, dBc (`pa`) |  | −28.5 | −30.1 | −36.2 | −30.0 | −24.3 |
+| Drain at switch-on over VDD (`pa`) | ≤ 0.10 at tt, ≤ 0.5 | 0.043 | 0.453 | 0.286 | 0.305 | 0.414 |
+| Drain slope at switch-on over ω·VDD (`pa`) | ≤ 0.5 at tt | 0.18 | 0.30 | 0.29 | 0.70 | 1.08 |
+| Largest drain during the gate's rise over VDD (`pa`) |  | 0.298 | 0.624 | 0.515 | 0.130 | 0.414 |
+| Switch duty, gate above VDD/2, % (`pa`) |  | 46.9 | 44.5 | 44.9 | 46.5 | 48.0 |
+| Switch gate rise, 10 to 90%, ps (`pa`) |  | 58 | 76 | 75 | 44 | 79 |
+| Last stage stress, V (`pa`) | project ≤ 1.98 | 1.940 | 1.766 | 1.837 | 2.099 | 1.822 |
+| vdd ripple, mV (`pa`) | project ≤ 30 | 16.5 | 8.9 | 7.5 | 15.7 | 7.9 |
+| vdd peak, V (`pa`) | project ≤ 1.98 | 1.819 | 1.631 | 1.634 | 2.007 | 1.637 |
+| vss against the board, peak to peak, mV (`pa`) |  | 59 | 48 | 53 | 82 | 52 |
+| Core drain port current, mean and RMS, mA (`pa`) | project ≤ 25.8 and ≤ 56.6 | 13.3, 27.4 | 8.5, 17.7 | 9.4, 20.2 | 17.8, 37.2 | 11.2, 23.4 |
+| Core vss port current, mean and RMS, mA (`pa`) | project ≤ 28.4 and ≤ 46.0 | 20.4, 24.8 | 15.1, 18.2 | 15.9, 19.6 | 25.0, 30.8 | 18.4, 22.1 |
+| Core vdd port current, mean and RMS, mA (`pa`) | project ≤ 12.9 and ≤ 38.7 | 6.8, 8.9 | 6.4, 7.7 | 6.3, 7.7 | 6.8, 10.0 | 7.0, 8.5 |
+| Supply power enabled, no carrier, mW (`pa_gated`) | project ≤ 10 | 3.29 | 1.51 | 0.84 | 7.16 | 1.12 |
+| Peak drain over VDD, carrier gated (`pa_gated`) | project ≤ 4.0 | 2.59 | 2.12 | 2.37 | 3.16 | 2.99 |
+| Switch gate over VDD, supplies ramped with pd high (`pa_powerup`) | project ≤ 0.10 | 0.067 | 0.076 | 0.078 | 0.059 | 0.077 |
+| Buffer bias settling, ns (`buffer_start`) | ≤ 20 | 7.4 | 10.3 | 10.4 | 5.0 | 9.5 |
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.8 | 89.0 | 93.4 | 91.6 | 89.9 |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 104 | 136 | 99 | 90 |
-| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 102.7 | 97.3 | 96.3 | 103.6 | 101.0 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.805 | 1.670 | 1.686 | 1.948 | 1.659 |
+| Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 102.7 | 97.3 | 96.4 | 103.5 | 101.0 |
+| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.806 | 1.670 | 1.686 | 1.948 | 1.658 |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8000 | 1.6200 | 1.6200 | 1.9800 | 1.6201 |
 
 The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted, the supplies on the package and `vss` on its ground lead. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 27% to 28% below the shunt capacitance and L1 alone.
 
 | Figure (`load_z`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Drain at f0, Ω | 65.6 + j76.9 | 78.6 + j70.2 | 74.1 + j76.3 | 54.3 + j78.8 | 71.3 + j76.2 |
-| Drain at 2f0, magnitude, Ω | 99.2 | 80.3 | 80.9 | 126 | 84.6 |
+| Drain at f0, Ω | 64.9 + j75.7 | 77.5 + j69.3 | 73.0 + j75.3 | 53.9 + j77.5 | 70.3 + j75.2 |
+| Drain at 2f0, magnitude, Ω | 99.3 | 80.4 | 81 | 127 | 84.7 |
 | Drain at 3f0, magnitude, Ω | 13.8 | 10.6 | 8.98 | 23.4 | 9.03 |
-| Branch at f0, Ω | 98.6 + j87.5 | 113.3 + j77.2 | 108.4 + j83.0 | 84.6 + j91.8 | 108.3 + j83.0 |
-| Branch at 2f0, Ω | 157.1 − j659.4 | 46.4 − j289.5 | 33.8 − j296.8 | 1407 + j2045 | 35.1 − j300.2 |
+| Branch at f0, Ω | 96.8 + j85.9 | 111.1 + j76.2 | 106.3 + j81.9 | 83.4 + j89.8 | 106.3 + j81.9 |
+| Branch at 2f0, Ω | 162.2 − j664.1 | 47.1 − j290.4 | 34.4 − j297.8 | 1337 + j1975 | 35.7 − j301.3 |
 | Branch at 3f0, Ω | 8.0 − j15.6 | 10.5 + j1.1 | 8.8 + j1.3 | 5.8 − j36.9 | 8.9 + j1.3 |
 | Shunt capacitance, fF | 409 | 423 | 422 | 396 | 405 |
-| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −14.4 | −27.3 | −27.0 | 4.1 | −27.9 |
+| Drain at 2f0 against C_sh and L1 alone, % (`drain_open_2f0`, within ±20 at tt) | −14.3 | −27.2 | −27.0 | 4.2 | −27.8 |
 
-The branch at f0 is about 99 + j88 Ω at tt, below the 115 to 130 Ω that the sizing equations start from and more inductive, because the trap's larger inductor shrinks the L-section's shunt arm, so that the drain is still falling as the switch gate rises (section 5.6). ω·C_sh·R is 0.61 at tt.
+The branch at f0 is about 97 + j86 Ω at tt, below the 115 to 130 Ω that the sizing equations start from and more inductive, because the trap's larger inductor shrinks the L-section's shunt arm, so that the drain is still falling as the switch gate rises (section 5.6). ω·C_sh·R is 0.60 at tt.
 
 ### 5.3 Harmonics and filtering
 
-At the load the second harmonic is −44.7 dBc to −48.5 dBc and the third −24.3 dBc to −35.9 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. The turn-on retune (section 5.6) raised both. With the earlier network the second harmonic was −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc, because the smaller trap inductor and the longer Lm filtered more. The band record of section 6.4 gives the harmonics across the channels.
+At the load the second harmonic is −44.8 dBc to −48.4 dBc and the third −24.3 dBc to −36.2 dBc over the five corners at 2.4 GHz (`pa` in the run of section 2, extracted core). The 2f0 tank and the trap together hold the second harmonic below the −35 dBc stretch goal at every corner. The turn-on retune (section 5.6) raised both. With the earlier network the second harmonic was −48.8 dBc to −54.8 dBc and the third −30.3 dBc to −38.9 dBc, because the smaller trap inductor and the longer Lm filtered more. The band record of section 6.4 gives the harmonics across the channels.
 
 The second harmonic of every Bluetooth LE channel (4.804 GHz to 4.960 GHz) falls in the restricted band of 4.5 GHz to 5.15 GHz, and the third of the channels from 2.418 GHz up (32 of the 40) in that of 7.25 GHz to 7.75 GHz (FCC Part 15, section 15.205). There the radiated limit of 500 µV/m at 3 m (section 15.209) is about −41 dBm EIRP. The table below gives each harmonic at `rfout` in dBm and the rejection that the chip must add between `rfout` and an antenna of 0 dBi to meet that limit. The third harmonic needs up to 26 dB and the second up to 9 dB, so the chip must carry a filter toward the antenna, for example a 3f0 trap or a low-pass section with its first zero near 7.2 GHz.
 
 | Harmonic at `rfout`, dBm (`pa`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Second, 4.8 GHz | −38.0 | −39.0 | −38.8 | −31.8 | −38.8 |
+| Second, 4.8 GHz | −37.9 | −38.9 | −38.8 | −31.9 | −38.8 |
 | Rejection needed for −41 dBm EIRP, dB | 3 | 2 | 2 | 9 | 2 |
-| Third, 7.2 GHz | −18.1 | −22.9 | −27.5 | −17.3 | −14.7 |
-| Rejection needed for −41 dBm EIRP, dB | 23 | 18 | 14 | 24 | 26 |
+| Third, 7.2 GHz | −18.0 | −23.1 | −27.8 | −17.2 | −14.8 |
+| Rejection needed for −41 dBm EIRP, dB | 23 | 18 | 13 | 24 | 26 |
 
-With the second harmonic of −40.7 dBc at 2.480 GHz and ss_hot (−33.8 dBm, section 6.4), it needs up to 8 dB of rejection across the band at that corner, and 9 dB at ff_cold at 2.4 GHz.
+With the second harmonic of −40.9 dBc at 2.480 GHz and ss_hot (−34.0 dBm, section 6.4), it needs up to 7 dB of rejection across the band at that corner, and 9 dB at ff_cold at 2.4 GHz.
 
 ### 5.4 Loss split
 
@@ -211,23 +210,23 @@ The `pa` bench splits the `vddpa` power over the measured window, as shown below
 
 | Share of the vddpa power, % | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Load (drain efficiency) | 47.3 | 37.4 | 46.0 | 55.9 | 50.1 |
-| Switch | 26.1 | 33.3 | 29.9 | 22.9 | 23.3 |
-| Feed winding L1 | 15.3 | 16.2 | 13.1 | 12.1 | 14.7 |
+| Load (drain efficiency) | 46.3 | 36.7 | 45.1 | 54.6 | 49.2 |
+| Switch | 27.3 | 34.2 | 31.0 | 24.3 | 24.3 |
+| Feed winding L1 | 15.3 | 16.3 | 13.1 | 12.2 | 14.8 |
 | Series winding L2 | 0.2 | 0.3 | 0.2 | 0.2 | 0.2 |
-| Tank inductor | 4.2 | 4.6 | 3.9 | 3.7 | 4.1 |
-| Trap inductor | 1.1 | 1.6 | 1.3 | 0.7 | 1.5 |
-| Match inductor | 5.8 | 6.5 | 5.5 | 4.5 | 6.1 |
+| Tank inductor | 4.1 | 4.6 | 3.9 | 3.6 | 4.1 |
+| Trap inductor | 1.0 | 1.6 | 1.3 | 0.6 | 1.5 |
+| Match inductor | 5.7 | 6.4 | 5.4 | 4.4 | 6.0 |
 
 The `model` bench splits the switch's own loss by the phase of its gate, as given below from the same run. The channel current is taken from the drawn switch's characterised current against gate and drain voltage, along the gate and drain of the `pa` transient (the model's own waveforms give the same split within 0.02 mW). Turn-on runs while the gate rises from 10% to 90% of VDD, conduction until its last fall through 90%, and turn-off until it is below 10%. The rest of the switch's share is the charge of its drain and its gate-drain capacitance, which the channel discharges and the network and the gate driver supply.
 
 | Switch loss, mW (`model`) | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Channel, turn-on | 0.62 | 1.22 | 0.94 | 0.37 | 0.46 |
-| Channel, conduction | 3.01 | 2.09 | 2.11 | 3.72 | 1.73 |
-| Channel, turn-off | 0.64 | 0.45 | 0.35 | 0.65 | 0.59 |
+| Channel, turn-on | 0.67 | 1.24 | 0.98 | 0.40 | 0.48 |
+| Channel, conduction | 3.10 | 2.16 | 2.19 | 3.86 | 1.79 |
+| Channel, turn-off | 0.65 | 0.45 | 0.35 | 0.66 | 0.60 |
 | Channel, off | 0.00 | 0.00 | 0.00 | 0.05 | 0.00 |
-| Whole switch, from the `pa` split above | 6.15 | 4.51 | 4.50 | 7.89 | 4.16 |
+| Whole switch, from the `pa` split above | 6.53 | 4.67 | 4.70 | 8.54 | 4.41 |
 | Switch gate charge, vss to VDD, pC | 2.51 | 2.22 | 2.17 | 2.82 | 2.24 |
 | Gate drive at that charge, mW | 10.9 | 8.6 | 8.5 | 13.4 | 8.7 |
 
@@ -237,50 +236,50 @@ The gate charge is taken from the AC capacitance of the gate node of the drawn c
 
 The items below are not met. The first four stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
 
-- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.019 V against `vss` (`rail_peak`) and the last stage sees 2.105 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.007 V against `vss` (`rail_peak`) and the last stage sees 2.099 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
 - At ss_cold a −10 dBm carrier does not drive the switch into class E (section 6.2). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
 - `make crossings` finds the misses of section 14 outside the five corners.
-- PAE is 22.6% at tt against the 36% stretch goal (run of section 2, extracted core). Section 5.6 shows that this architecture cannot reach it.
+- PAE is 22.3% at tt against the 36% stretch goal (run of section 2, extracted core). Section 5.6 shows that this architecture cannot reach it.
 
 The plan's aims for the third revision are not rows of the specification. The output power at every corner (7 dBm), the largest drain during the gate's rise (0.35·VDD at tt, 0.65·VDD at every corner), the drain at switch-on at tt (0.08·VDD), the current at every core exit, the peak drain voltage of 3.8·VDD and the power-down current are met. Those below are missed in the run of section 2, each with the best figure of the recorded attempts. The last stage's header on `pd` (section 9) took the output power at tt and the drain at switch-on at ss_hot past their aims, which the design before it met with 10.52 dBm and 0.449·VDD.
 
 | Aim | Figure | Best in the attempts | Where |
 |---|---|---|---|
-| Output power ≥ 10.5 dBm at tt | 10.48 dBm | 10.52 dBm before the header | tt |
-| Drain at switch-on ≤ 0.45·VDD at every corner | 0.460·VDD | 0.440·VDD with the header and the pfet at 360 µm, at a cost of 0.66 dB more from a −8 dBm carrier at ss_cold (failure note on the switch gate at power-up) | ss_hot |
-| Drain efficiency ≥ 48% at tt and ≥ 38% at every corner | 47.3% and 37.4% | 48.2% and 38.3% with a fill of 6 µm and the delay's pull-up at 14 µm, at a cost of 1.1 dB of output power from a −8 dBm carrier at ss_cold (failure note on the drain rising during the gate's rise) | tt and ss_hot |
+| Output power ≥ 10.5 dBm at tt | 10.45 dBm | 10.52 dBm before the header | tt |
+| Drain at switch-on ≤ 0.45·VDD at every corner | 0.453·VDD | 0.440·VDD with the header and the pfet at 360 µm, at a cost of 0.66 dB more from a −8 dBm carrier at ss_cold (failure note on the switch gate at power-up) | ss_hot |
+| Drain efficiency ≥ 48% at tt and ≥ 38% at every corner | 46.3% and 36.7% | 48.2% and 38.3% with a fill of 6 µm and the delay's pull-up at 14 µm, at a cost of 1.1 dB of output power from a −8 dBm carrier at ss_cold (failure note on the drain rising during the gate's rise) | tt and ss_hot |
 | Buffer and driver (`vdd`) ≤ 24 mW at tt, no more than before the retune (24.3 mW) | 25.5 mW | 24.1 mW, with the turn-on peak at 0.55·VDD and 6.4 dBm at ss_hot (failure note on the driver side of the turn-on) | tt |
-| PAE ≥ 24% at tt | 22.6% | 23.45% with Lm at 5.0 nH, a fill of 6 µm and the delay's pull-up at 15 µm (failure note on the drain rising during the gate's rise) | tt |
-| Second harmonic ≤ −45 dBc at every corner | −44.7 dBc | −54.8 dBc with the earlier network, whose turn-on peak was 0.44·VDD at tt | ff_cold |
+| PAE ≥ 24% at tt | 22.3% | 23.45% with Lm at 5.0 nH, a fill of 6 µm and the delay's pull-up at 15 µm (failure note on the drain rising during the gate's rise) | tt |
+| Second harmonic ≤ −45 dBc at every corner | −44.8 dBc | −54.8 dBc with the earlier network, whose turn-on peak was 0.44·VDD at tt | ff_cold |
 
 ### 5.6 Turn-on and the PAE bound
 
 A thick-oxide gate at 1.8 V conducts only above about 1 V, so the switch takes over from the network some 20 ps after its gate passes 10% of VDD. Meanwhile the gate's rising charge couples through the switch's own gate-drain capacitance and lifts the drain. With the earlier network the drain reached its valley just before the gate's 10% point and then rose to 0.44·VDD at tt and 0.77·VDD at ss_hot before the channel pulled it down, which cost 0.90 mW in the channel at tt (`model` bench on that design). The `pa` bench prints this rise as `turn_on_peak_ratio`, the largest drain voltage over VDD while the gate rises from 10% to 90% of VDD in steady state.
 
-A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH (failure note on the drain rising during the gate's rise, six attempts). A larger fill with a later switch-on met the efficiency aims of the plan, but it cost 1.1 dB of output power from a −8 dBm carrier at ss_cold and was not kept. The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.286·VDD at tt and 0.618·VDD at ss_hot, with turn-on losses of 0.62 mW and 1.22 mW (section 5.4). The cost is in the harmonics (section 5.3).
+A faster gate did not help. Width moved from the last stage's nfet to its pfet, a stronger taper and retimed delays shortened the rise to 1 V by 2 to 4 ps, and larger gains came only from an earlier gate, which broke `zvs_voltage` at tt or `soft_switching` at ss_hot (failure note on the driver side of the turn-on, seven attempts). The network was retuned instead, so that it still draws current from the drain while the gate rises. L1 went from 6.07 nH to 7.25 nH with L2 following, the trap from 3.17 nH to 4.4 nH at the same 5.1 GHz, the tank from 4.17 nH at 4.6 GHz to 3.6 nH at 4.7 GHz and Lm from 5.85 nH to 5.25 nH (failure note on the drain rising during the gate's rise, six attempts). A larger fill with a later switch-on met the efficiency aims of the plan, but it cost 1.1 dB of output power from a −8 dBm carrier at ss_cold and was not kept. The drain is now still falling at the gate's 10% point, and its largest value during the rise is 0.298·VDD at tt and 0.624·VDD at ss_hot, with turn-on losses of 0.67 mW and 1.24 mW (section 5.4). The cost is in the harmonics (section 5.3).
 
-PAE has a bound in this architecture, which the run of section 2 gives at tt as follows. The output power is 11.16 mW and the input power 0.08 mW. `vdd` takes 25.5 mW, of which the core's `vdd` port takes 12.3 mW for the last stage, the switch gate's charge of 2.51 pC a cycle takes 10.9 mW of that, the buffer takes 1.66 mW (`buffer_start`), and the rest of the driver takes 11.6 mW. `vddpa` takes 23.6 mW, of which the channel loses 0.62 mW at turn-on and 0.64 mW at turn-off. The table below gives PAE with parts of this power taken away.
+PAE has a bound in this architecture, which the run of section 2 gives at tt as follows. The output power is 11.09 mW and the input power 0.08 mW. `vdd` takes 25.5 mW, of which the core's `vdd` port takes 12.3 mW for the last stage, the switch gate's charge of 2.51 pC a cycle takes 10.9 mW of that, the buffer takes 1.65 mW (`buffer_start`), and the rest of the driver takes 11.6 mW. `vddpa` takes 24.0 mW, of which the channel loses 0.67 mW at turn-on and 0.65 mW at turn-off. The table below gives PAE with parts of this power taken away.
 
 | Case at tt | Supply power, mW | PAE, % |
 |---|---|---|
-| As built | 49.1 | 22.6 |
-| No turn-on or turn-off loss in the channel | 47.8 | 23.2 |
-| That, with `vdd` for the last stage and the buffer only (no predrivers) | 36.3 | 30.5 |
-| That, with `vdd` for the switch gate's charge only | 33.2 | 33.4 |
+| As built | 49.4 | 22.3 |
+| No turn-on or turn-off loss in the channel | 48.1 | 22.9 |
+| That, with `vdd` for the last stage and the buffer only (no predrivers) | 36.5 | 30.1 |
+| That, with `vdd` for the switch gate's charge only | 33.5 | 32.9 |
 
-Even a lossless driver that only charges the switch gate, with a switch that turns on and off without loss, stays below the 36% stretch row, because the gate charge of a switch large enough for 10 dBm at 1.8 V, the channel's conduction and the windings' Q take the rest. The stretch row is therefore out of reach in this architecture, and it stays printed as unmet with the figure of 22.6% (23.2% before the last stage's header on `pd`). A switch with less gate charge for its on-resistance, or a gate swing that recovers its charge, would be needed to approach it.
+Even a lossless driver that only charges the switch gate, with a switch that turns on and off without loss, stays below the 36% stretch row, because the gate charge of a switch large enough for 10 dBm at 1.8 V, the channel's conduction and the windings' Q take the rest. The stretch row is therefore out of reach in this architecture, and it stays printed as unmet with the figure of 22.3% (22.6% before the damping of the banks and 23.2% before the last stage's header on `pd`). A switch with less gate charge for its on-resistance, or a gate swing that recovers its charge, would be needed to approach it.
 
 ## 6. Curves
 
 ### 6.1 Drain and gate waveform
 
-The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.66 V, below the 4.79 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to 0.51 V (0.29·VDD) before the channel takes over, against about 0.8 V before the turn-on retune.
+The drain and gate at tt in steady state, each against the IP's `vss`, are shown below, as plotted by `scpa/plot.py` (`make plot`) from the `pa` run of `make pa` at tt on the design as committed, with the core extracted and the ground lead. The drain's peak in steady state is 4.65 V, below the 4.77 V of section 5.2, which is taken from release to the end of the run. After switch-on the drain rises again to 0.54 V (0.30·VDD) before the channel takes over, against about 0.8 V before the turn-on retune.
 
 ![Drain and gate at tt](doc/drain_gate_tt.png)
 
 ### 6.2 Output power and PAE against input power
 
-The figure below is from transistors with the core extracted and the ground lead (`make pin-sweep` on the design as committed, table in doc/pin_sweep.md). At tt the output power rises from 10.42 dBm at −10 dBm of input to 10.49 dBm at +3 dBm, and the PAE stays between 22.4% and 22.6%. At ss_cold the output power is 8.48 dBm at +3 dBm, 8.39 dBm at 0 dBm, 7.39 dBm at −6 dBm and 6.22 dBm at −8 dBm, and the point at −10 dBm fails its measurement, because the switch gate does not reach 90% of VDD there (section 5.5). The last stage's header on `pd` (section 9) cost 0.66 dB at −8 dBm at ss_cold, where the design before it gave 6.88 dBm.
+The figure below is from transistors with the core extracted and the ground lead (`make pin-sweep` on the design as committed, table in doc/pin_sweep.md). At tt the output power rises from 10.39 dBm at −10 dBm of input to 10.47 dBm at +3 dBm, and the PAE stays between 22.1% and 22.3%. At ss_cold the output power is 8.44 dBm at +3 dBm, 8.35 dBm at 0 dBm, 7.32 dBm at −6 dBm and 6.16 dBm at −8 dBm, and the point at −10 dBm fails its measurement, because the switch gate does not reach 90% of VDD there (section 5.5). The last stage's header on `pd` (section 9) cost 0.66 dB at −8 dBm at ss_cold, where the design before it gave 6.88 dBm, and the damping of the banks 0.06 dB more.
 
 ![Pout and PAE against input power](doc/pin_sweep.png)
 
@@ -292,13 +291,13 @@ The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so
 
 ### 6.4 Bluetooth LE band
 
-The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the design as committed, core extracted, ground lead, table in doc/band.md). At tt the output power falls from 10.47 dBm to 10.18 dBm across the band and the drain efficiency rises from 47.4% to 50.4%. At ss_hot the output power stays between 6.94 dBm and 7.05 dBm, the drain efficiency rises from 37.5% to 40.3%, and the second harmonic rises from −45.9 dBc to −40.7 dBc. Model and transistors agree to 0.01 dB at the six transistor points.
+The output power, drain efficiency and second harmonic over 2.402 GHz to 2.480 GHz are shown below from the model every 8 MHz and from transistors at 2.402, 2.440 and 2.480 GHz, at tt and ss_hot (`make band` on the design as committed, core extracted, ground lead, table in doc/band.md). At tt the output power falls from 10.45 dBm to 10.17 dBm across the band and the drain efficiency rises from 46.4% to 49.3%. At ss_hot the output power stays between 6.90 dBm and 7.01 dBm, the drain efficiency rises from 36.7% to 39.5%, and the second harmonic rises from −46.1 dBc to −40.9 dBc. Model and transistors agree to 0.01 dB at the six transistor points.
 
 ![Bluetooth LE band](doc/band.png)
 
 ## 7. Class-E model
 
-`scpa/model.py` is a piecewise class-E model of the switch stage. The switch is a channel current i(v_gs, v_ds), which is v_ds / R_on(v_gs) at small drain voltage, beside a drain charge Q_d(v_gs, v_ds), both taken against the IP's `vss`. It is driven by the switch gate against `vss` from the whole-IP transient at the same corner. The load network is written as its state equations from the netlists being simulated. The `pa` bench, the extracted core and the load network are read and flattened, and a 0 V source between two nets (the bench's meters at the core's ports) is read as a short. Every passive reached from the drain and from `vss` enters, including the coupled pair with its dots, the winding resistances, the inter-winding capacitance, the MIM capacitors with the 2f0 tank, the extraction's wiring capacitance, the `vddpa` decoupling bank, the supply bond wires and the ground lead. A netlist without a coupled pair on the network, or with an element that the model does not know, is refused. The network is integrated by TR-BDF2 over 1024 steps a period and brought to periodic steady state by shooting.
+`scpa/model.py` is a piecewise class-E model of the switch stage. The switch is a channel current i(v_gs, v_ds), which is v_ds / R_on(v_gs) at small drain voltage, beside a drain charge Q_d(v_gs, v_ds), both taken against the IP's `vss`. It is driven by the switch gate against `vss` from the whole-IP transient at the same corner. The load network is written as its state equations from the netlists being simulated. The `pa` bench, the extracted core and the load network are read and flattened, and a 0 V source between two nets (the bench's meters at the core's ports) is read as a short. Every passive reached from the drain and from `vss` enters, including the coupled pair with its dots, the winding resistances, the inter-winding capacitance, the MIM capacitors with the 2f0 tank, the extraction's wiring capacitance, the `vddpa` decoupling bank with its damping resistor, the supply bond wires and the ground lead. A netlist without a coupled pair on the network, or with an element that the model does not know, is refused. The network is integrated by TR-BDF2 over 1024 steps a period and brought to periodic steady state by shooting.
 
 The core's `vss` is a node of the network, returned to the board through the ground lead of `benches/package.spice`. The `vdd` decoupling banks enter as capacitors from `vdd` to `vss` at their corner value, and `vdd` is left behind its own bond wire, because it follows `vss` in the `pa` bench, where at tt the f0 component of vdd − vss is 3 mV against 27 mV of `vss`. The other currents into `vss` and `vdd`, from the last stage, the clamp, the buffer and the driver, are left out.
 
@@ -308,32 +307,32 @@ The model and the transistors are compared below at each corner, from the `model
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
-| Output power, dBm | model | 10.482 | 7.046 | 8.392 | 12.846 | 9.515 |
-| | transistors | 10.477 | 7.049 | 8.394 | 12.839 | 9.516 |
-| Drain efficiency, % | model | 47.3 | 37.3 | 45.9 | 55.9 | 50.0 |
-| | transistors | 47.3 | 37.4 | 46.0 | 55.9 | 50.1 |
-| Drain at switch-on, x VDD | model | 0.049 | 0.461 | 0.294 | 0.306 | 0.440 |
-| | transistors | 0.050 | 0.460 | 0.293 | 0.307 | 0.440 |
-| Largest drain during the gate's rise, x VDD | model | 0.290 | 0.620 | 0.507 | 0.125 | 0.440 |
-| | transistors | 0.286 | 0.618 | 0.505 | 0.122 | 0.440 |
-| Second harmonic, dBc | model | −48.7 | −46.4 | −47.7 | −44.5 | −48.8 |
-| | transistors | −48.5 | −46.0 | −47.2 | −44.7 | −48.3 |
-| vss against the board, peak to peak, mV | model | 59 | 41 | 46 | 85 | 48 |
-| | transistors | 64 | 52 | 57 | 88 | 56 |
-| Switch dissipation, mW | model | 6.05 | 4.48 | 4.47 | 7.60 | 4.08 |
-| | transistors | 6.15 | 4.51 | 4.50 | 7.89 | 4.16 |
-| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.004 | 0.003 | 0.003 | 0.007 | 0.002 |
-| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.11, 0.32 | 0.02, 0.11, 0.31 | 0.02, 0.11, 0.37 | 0.01, 0.11, 0.25 | 0.01, 0.09, 0.37 |
+| Output power, dBm | model | 10.455 | 6.998 | 8.350 | 12.836 | 9.504 |
+| | transistors | 10.450 | 7.002 | 8.353 | 12.831 | 9.506 |
+| Drain efficiency, % | model | 46.3 | 36.6 | 45.0 | 54.6 | 49.1 |
+| | transistors | 46.3 | 36.7 | 45.1 | 54.6 | 49.2 |
+| Drain at switch-on, x VDD | model | 0.042 | 0.454 | 0.286 | 0.304 | 0.414 |
+| | transistors | 0.043 | 0.453 | 0.286 | 0.305 | 0.414 |
+| Largest drain during the gate's rise, x VDD | model | 0.303 | 0.626 | 0.518 | 0.133 | 0.414 |
+| | transistors | 0.298 | 0.624 | 0.515 | 0.130 | 0.414 |
+| Second harmonic, dBc | model | −48.5 | −46.2 | −47.6 | −44.7 | −48.8 |
+| | transistors | −48.4 | −45.9 | −47.2 | −44.8 | −48.3 |
+| vss against the board, peak to peak, mV | model | 54 | 37 | 43 | 78 | 44 |
+| | transistors | 59 | 48 | 53 | 82 | 52 |
+| Switch dissipation, mW | model | 6.21 | 4.58 | 4.57 | 7.78 | 4.21 |
+| | transistors | 6.53 | 4.67 | 4.70 | 8.54 | 4.41 |
+| Output power difference, dB (`model_pout`, ≤ 0.5) | | 0.004 | 0.003 | 0.002 | 0.006 | 0.002 |
+| Drain impedance error at f0, 2f0, 3f0, % | | 0.02, 0.10, 0.32 | 0.02, 0.11, 0.31 | 0.02, 0.11, 0.37 | 0.01, 0.11, 0.25 | 0.01, 0.09, 0.37 |
 
-The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.29 mW below the transistors'. Its cause was not traced. The model leaves out the currents that the last stage, the clamp and the gate's pull-down put into `vss`, and its `vss` moves 4 to 11 mV less than the transistors'. The `model` bench also prints the channel loss split and the gate charge of section 5.4.
+The largest difference of the table is at ff_cold, where the drain swings below ground before switch-on and the model's switch dissipation is 0.76 mW below the transistors'. Its cause was not traced. The model leaves out the currents that the last stage, the clamp and the gate's pull-down put into `vss`, and its `vss` moves 4 to 11 mV less than the transistors'. The `model` bench also prints the channel loss split and the gate charge of section 5.4.
 
-The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, the merging of 0 V sources, the drain impedance of a switch that returns through a ground lead beside a decoupling bank, and the grounded result under a vanishing lead. They refuse a netlist without the pair, one with an unknown element on the network or on `vss`, a kit passive or decoupling bank without its corner value, and a garbled number.
+The model's own tests (`tests/test_model.py`) run it with an ideal switch. With an RF choke and a loaded Q of 300 it gives Raab's output power of 0.5768·VDD²/R and peak drain of 3.562·VDD within 1%, and its drain at switch-on changes sign between 0.99 and 1.01 of Raab's shunt capacitance 0.1836/(ωR) (Raab, Idealized Operation of the Class E Tuned Power Amplifier). With a finite feed at q = 1.412 and no series reactance it gives the output power of Acar, Annema and Nauta within 2% (Analytical Design Equations for Class-E Power Amplifiers with Finite DC-Feed Inductance and Switch On-Resistance). Further tests hold the sign of the mutual inductance to the dots, the switch tables to known charges, the merging of 0 V sources, the drain impedance of a switch that returns through a ground lead beside a decoupling bank, the grounded result under a vanishing lead, and the reading of the kit's poly resistors, which are subcircuits, as resistors. They refuse a netlist without the pair, one with an unknown element on the network or on `vss`, a kit passive or decoupling bank without its corner value, and a garbled number.
 
 ## 8. Drawn core
 
 The core is drawn by one Magic script, `layout/scpa_core.tcl`, which places the kit's generated devices and draws its own straps. `make layout` runs it headless and writes `build/gds/scpa_core.gds`, which is not kept in the repository. Every device size is set in the table at the top of the script, so a change of sizes in `cells/scpa_core.spice` is a change of numbers there.
 
-The switch is one generated device of 60 fingers in one guard ring, and an n-well guard ring tied to `vdd` surrounds that ring 1.1 µm out, between the switch and the last stage, because the drain swings below `vss` at ff_cold (section 5.1) and its junction then injects into the substrate. The switch's gate is strapped at both ends of the fingers, and the two gate bars are joined by links at both sides of the ring, in metal4 to the west and metal5 to the east, so that the source's metal3 can leave at both ends. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. Its header (120 fingers of 24 µm) stands over the pfet in a ring of its own on `vdd`, a well spacing clear of the pfet's ring on `vls`, and a metal3 sheet over the `drv` bar joins the header's drain strap to the pfet's supply strap. The clamp sits under the switch on the lower bar, and `pd` runs from its bar to a bar over the header in metal1 under the vss rail. The gate's pull-down resistor stands west of the last stage's nfet, between the upper gate bar and the nfet's supply strap. The drain strap crosses the middle of the fingers and leaves to the east on 3.8 µm of metal2, metal3 and metal4 to the drain pad, where the shunt fill is. The source strap runs along the top of the fingers and leaves at both ends, west into the vss rail and east by a metal3 strap to the vss plane. Over the fingers both straps stay 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below on one metal3 sheet, which is the bottom plate of every capacitor on vss. The series chain of MIMs stands in one row east of the short-channel bank. The tank capacitor sits on top of the trap capacitor, and its bottom plate is joined to the top plate of the first series unit. The two series units stand side by side with their bottom plates joined in metal3 and their top plates over a metal4 bridge, and their bottom plate reaches the match capacitor's top plate.
+The switch is one generated device of 60 fingers in one guard ring, and an n-well guard ring tied to `vdd` surrounds that ring 1.1 µm out, between the switch and the last stage, because the drain swings below `vss` at ff_cold (section 5.1) and its junction then injects into the substrate. The switch's gate is strapped at both ends of the fingers, and the two gate bars are joined by links at both sides of the ring, in metal4 to the west and metal5 to the east, so that the source's metal3 can leave at both ends. The last stage sits over the switch, nfet to the west and pfet to the east, and each of its output stripes drops straight onto the upper gate bar. Its header (120 fingers of 24 µm) stands over the pfet in a ring of its own on `vdd`, a well spacing clear of the pfet's ring on `vls`, and a metal3 sheet over the `drv` bar joins the header's drain strap to the pfet's supply strap. The clamp sits under the switch on the lower bar, and `pd` runs from its bar to a bar over the header in metal1 under the vss rail. The gate's pull-down resistor stands west of the last stage's nfet, between the upper gate bar and the nfet's supply strap. The drain strap crosses the middle of the fingers and leaves to the east on 3.8 µm of metal2, metal3 and metal4 to the drain pad, where the shunt fill is. The source strap runs along the top of the fingers and leaves at both ends, west into the vss rail and east by a metal3 strap to the vss plane. Over the fingers both straps stay 1.5 µm wide, because a strap over the fingers couples the drain to every source stripe under it. The short-channel vdd bank stands beside the last stage and the long-channel bank's three rows above everything, each row of fingers in its own ring, under a vss plane in metal3 and a vdd plane in metal4. The 33 units of the vddpa bank are tiled below. The upper two rows of seven stand on one metal3 sheet, which is the bottom plate of every capacitor on vss, and the lower 19 units on a sheet of their own 1.5 µm below it. The damping resistor stands east of the bank across the gap between the sheets, its upper head and guard ring on the vss sheet and its lower head on the damped one. The series chain of MIMs stands in one row east of the short-channel bank. The tank capacitor sits on top of the trap capacitor, and its bottom plate is joined to the top plate of the first series unit. The two series units stand side by side with their bottom plates joined in metal3 and their top plates over a metal4 bridge, and their bottom plate reaches the match capacitor's top plate.
 
 ![Drawn core](doc/scpa_core_layout.png)
 
@@ -355,9 +354,9 @@ The picture is rendered from the GDS by `layout/scpa_core_png.py` (`make layout-
 
 | Figure | Value |
 |---|---|
-| Area (`scpa_core.area_um2`) | 71 071 µm², set by the vddpa bank |
-| Wiring capacitance, all nets | 6941 fF |
-| of which `vdd` to `vss` and `vddpa` to `vss`, over the decoupling banks | 2769 fF and 2911 fF |
+| Area (`scpa_core.area_um2`) | 77 909 µm², set by the vddpa bank and the long-channel vdd bank |
+| Wiring capacitance, all nets | 8210 fF |
+| of which `vdd` to `vss`, `vddpa` to `vss` and `vddpa` to the damped units' sheet, over the decoupling banks | 3744 fF, 1197 fF and 1710 fF |
 | `vdd` to `vls`, across the header | 489 fF |
 | Drain to `vss`, drain to gate | 80 fF, 33 fF |
 | Gate to `vss`, `vls`, `vdd` and `drv` | 101 fF, 77 fF, 17 fF, 16 fF |
@@ -398,7 +397,7 @@ Every exit from the fingers to a port carries its current within the kit's curre
 | vdd island | via3 | 36 cuts | 100% | 6.4 |  | 0.38 |  |
 | vdd trunk to the short-channel bank | metal4 | 2.6 um | 100% | 6.4 | 27.1 | 0.37 | 0.70 |
 
-The port currents in the table are those of the design before the last stage's header. In the run of section 2 at ff_cold the drain port carries 17.4 mA and 36.9 mA and the `vss` port 24.6 mA and 31.5 mA, which raise the source rows' RMS ratios by 2%, to 0.68 at most. Their average ratios, taken from the drain port's mean, are unchanged. The header's path from the `vdd` trunk to the pfet's supply strap keeps the width and the via arrays of the supply strap that it replaced.
+The port currents in the table are those of the design before the last stage's header. In the run of section 2 at ff_cold the drain port carries 17.8 mA and 37.2 mA and the `vss` port 25.0 mA and 30.8 mA. The average ratios, taken from the drain port's mean, rise by 2%, to 0.85 at most on the source straps over the west end fingers, and the source rows' RMS ratios fall by 2%. The header's path from the `vdd` trunk to the pfet's supply strap keeps the width and the via arrays of the supply strap that it replaced.
 
 Each port's project row (`drain_exit_*`, `vss_exit_*`, `vdd_exit_*` in `signoff/scpa.toml`) holds its mean and RMS current at every corner within what its narrowest exit carries for its share: 25.8 mA and 56.6 mA at `drain` (the metal4 pad), 28.4 mA and 46.0 mA at `vss` (the straps over the west end fingers, which carry 16% and 38% of the port's mean and 21% and 51% of its RMS) and 12.9 mA and 38.7 mA at `vdd` (the 27 via2 cuts of the pfet supply and the metal4 trunk). The highest ratio in the table is 0.83, on the source straps over the west end fingers. Those straps keep the 1.5 µm band over the fingers.
 
@@ -408,26 +407,26 @@ With `pd` high the buffer's header and footer are cut, its input is held on a ca
 
 | Figure (bench) | Specification | Value |
 |---|---|---|
-| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.066 µA |
-| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.060 µA |
-| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −48.8 dBm and −45.8 dBm |
+| Supply current in power-down, 0 dBm carrier, tt (`pa_off`) | project ≤ 1 µA | 0.072 µA |
+| Supply current in power-down, +3 dBm carrier, tt (`pa_off`) | | 0.068 µA |
+| Output in power-down, 0 dBm and +3 dBm carrier, tt (`pa_off`) | | −50.2 dBm and −47.3 dBm |
 | Buffer current in power-down, tt (`buffer_levels`) | project ≤ 1000 nA | 40.4 nA |
-| Switch gate while both supplies ramp from 0 V with `pd` high, worst corner (`pa_powerup`) | project ≤ 0.10 VDD | 0.079 VDD (ss_cold) |
-| Supply current during that ramp, largest, worst corner (`pa_powerup`) | | 18.3 mA (ff_cold) |
+| Switch gate while both supplies ramp from 0 V with `pd` high, worst corner (`pa_powerup`) | project ≤ 0.10 VDD | 0.078 VDD (ss_cold) |
+| Supply current during that ramp, largest, worst corner (`pa_powerup`) | | 22.3 mA (ff_cold) |
 | Buffer settled after release, worst corner (`buffer_start`) | ≤ 20 ns | 10.4 ns (ss_cold) |
-| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.23 mW (ff_cold) |
+| Supply power enabled with no carrier, worst corner (`pa_gated`) | project ≤ 10 mW | 7.16 mW (ff_cold) |
 | Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.16 VDD (ff_cold) |
 | Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9800 V (ff_cold), the supply itself |
 
 Enabled with no carrier, the buffer output idles above the driver's trip point, the input at which the switch gate rises through VDD/2 (90 mV at sf_cold and more elsewhere, `buffer_levels`), so the switch stays off until the carrier arrives. At the hot crossings at 1.98 V the margin is smaller (section 14). In power-down the buffer's rail is cut from `vdd` by a slow pfet switch and held a few millivolts below it by a keeper, and the low level of `pdb` is lifted a few millivolts above `vss`, so that the carrier residue takes no buffer gate beyond the 1.98 V supply.
 
-`pa_powerup` ramps both supplies from 0 V through the package, once in 20 ns and once in 100 µs, with `pd` held high from a logic driver on the same rail through 500 Ω and no carrier, and runs for 200 µs from a start with every node at 0 V. The gate's largest value comes early in the fast ramp, before the clamp conducts, and is 0.12 V to 0.13 V at every corner. On the slow ramp the gate stays below 2 mV. The supply current during the ramp is the charge of the decoupling, 16 mA to 18 mA at its largest.
+`pa_powerup` ramps both supplies from 0 V through the package, once in 20 ns and once in 100 µs, with `pd` held high from a logic driver on the same rail through 500 Ω and no carrier, and runs for 200 µs from a start with every node at 0 V. The gate's largest value comes early in the fast ramp, before the clamp conducts, and is 0.12 V to 0.13 V at every corner. On the slow ramp the gate stays below 3 mV. The supply current during the ramp is the charge of the decoupling, 20 mA to 22 mA at its largest.
 
 The header sits in the gate's charging path, and the last stage's pfet is widened to 400 µm to make up for most of its drop. Against the design before the header, in the same kind of run, the output power went from 10.52 dBm to 10.48 dBm at tt and from 7.16 dBm to 7.05 dBm at ss_hot, and from 6.88 dBm to 6.22 dBm at ss_cold from a −8 dBm carrier (section 6.2). The `vdd` power at tt rose from 24.5 mW to 25.5 mW, of which the pull-down takes about 0.4 mW while the switch runs, and PAE at tt fell from 23.2% to 22.6%. The drain at switch-on at ss_hot went from 0.449·VDD to 0.460·VDD against the 0.5 of `soft_switching`.
 
-With an ideal `vss` and the second revision's drawing the output in power-down was −146 dBm. The carrier's return current from `rfin` now leaves through the ground lead, and the −48.8 dBm is taken to come from that bounce of `vss`, which the network's capacitors to `vss` pass to `rfout`. This path was not traced further.
+With an ideal `vss` and the second revision's drawing the output in power-down was −146 dBm. The carrier's return current from `rfin` now leaves through the ground lead, and the −50.2 dBm is taken to come from that bounce of `vss`, which the network's capacitors to `vss` pass to `rfout`. This path was not traced further.
 
-After a burst the `vddpa` lead rings near 620 MHz, and a hand estimate put enough of that ring on `vss` to restart the switch through the buffer's input. `pa_gated` with the ground lead showed no restart of the switch at the five corners (7.23 mW idle at ff_cold) or at ff, 1.98 V and 85 °C (9.18 mW, `make crossings`), against the 10 mW row. At sf and 1.98 V, at −20 °C and at 85 °C, the switch keeps switching after the burst (76.0 mW and 83.8 mW in the same record), as on the designs before the header and before the turn-on retune (failure note on the restart after a burst). The buffer and d1 still share the IP's one `vss`, and a ground of their own on a second bond, or a damped `vddpa` bank, has not been tried. The miss is listed in `signoff/pending`.
+After a burst the leads ring, and the ring moves `vss` under the buffer's input, which the carrier's source holds to the board, so that d1 can fire the switch again. Of the 33 units of the `vddpa` bank, 19 therefore return to `vss` through a poly resistor of about 7.5 Ω, near the best damping of the bond wire against the other 14, and the long-channel `vdd` bank has a third row. `pa_gated` drives `pd` from a logic driver on the same rail through 500 Ω with 200 ps edges, because an ideal source on the header's gate ties `vdd` to the board and damps the leads as no real driver does. With the ground lead it shows no restart of the switch at the five corners (7.16 mW idle at ff_cold) or at any of the 14 crossings of `make crossings`, where the idle power is at most 9.26 mW, at ff, 1.98 V and 85 °C, against the 10 mW row (failure note on the restart after a burst). Against the design before the damping, in the same kind of run, the output power went from 10.48 dBm to 10.45 dBm at tt, from 7.05 dBm to 7.00 dBm at ss_hot and from 6.22 dBm to 6.16 dBm at ss_cold from a −8 dBm carrier, and the drain efficiency at tt from 47.3% to 46.3%. The drain at switch-on at ss_hot went from 0.460·VDD to 0.453·VDD, `vdd` at ff_cold from 2.019 V to 2.007 V, and the core's area from 71 071 µm² to 77 909 µm². While the switch runs at tt the resistor carries about 5.3 mA RMS and takes 0.21 mW, from its voltage in a rerun of the `pa` deck of `make pa` that also saved it, with a nominal 7.5 Ω. The kit on this machine gives no current limit for its poly, so this current is not checked against one.
 
 ## 10. Planted faults
 
@@ -466,8 +465,8 @@ The network was then fitted on transients of the whole IP with the core extracte
 | Cs | 3.2 pF MIM in two plates | DC block |
 | Lt, Ct | 4.4 nH (Q 13), 0.22 pF MIM | series trap at 5.1 GHz, its small capacitance keeping the drain falling at switch-on |
 | Lm, Cm | 5.25 nH (Q 13), 3 fF MIM | L-section to 50 Ω with the trap's capacitance at f0 |
-| vdd decoupling | 16 pF nfet L 2 µm, 100 pF nfet L 16 µm | in the core |
-| vddpa decoupling | 60 pF MIM | in the core |
+| vdd decoupling | 16 pF nfet L 2 µm, 160 pF nfet L 16 µm | in the core, the long-channel bank in three rows |
+| vddpa decoupling | 60 pF MIM, 35 pF of it behind 7.5 Ω of `res_generic_po` (16 µm by 2.5 µm) | in the core, damping the ring of the bond wire after a burst |
 
 ## 12. Set-up and use
 
@@ -500,7 +499,7 @@ The benches are plain ngspice decks under `benches/`. They feed the carrier thro
 | Bench | Run | Figures |
 |---|---|---|
 | `pa` | whole IP on the package and ground lead, wired as `scpa_top` with a 0 V source at each of the core's `drain`, `vdd` and `vss` ports, pd from a 100 ps edge through 200 Ω, released at 1 ns, steady state, pd asserted at 60 ns | `pout_dbm`, `de_pct`, `pae_pct`, `ptotal_mw`, `vdd_mw`, `vddpa_mw`, `vds_peak_ratio`, `vds_peak_v`, `vds_min_v`, `h2_dbc`, `h3_dbc`, `von_ratio`, `slope_ratio`, `turn_on_peak_ratio`, `gate_rise_ps`, `duty_pct`, `gate_stress_v`, `vdd_ripple_mv`, `vdd_peak_v`, `vss_bounce_mv`, `drain_avg_ma`, `drain_rms_ma`, `vdd_avg_ma`, `vdd_rms_ma`, `vss_avg_ma`, `vss_rms_ma`, `loss_*_pct` |
-| `pa_gated` | whole IP on the package and ground lead, pd behind 10 Ω, enabled with no carrier for 14 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
+| `pa_gated` | whole IP on the package and ground lead, pd from a logic driver on the rail through 500 Ω with 200 ps edges, enabled at 2 ns with no carrier for 13 ns, a 30 ns burst, then no carrier for 55 ns, power measured before the burst and from 35 ns after it | `idle_mw`, `vds_peak_ratio` |
 | `pa_powerup` | whole IP on the package and ground lead, both supplies ramped from 0 V in 20 ns (one copy) and in 100 µs (another), pd high through 500 Ω from the same rail, no carrier, 200 µs from an all-zero start | `gate_peak_ratio`, `gate_fast_v`, `gate_slow_v`, `supply_peak_ma` |
 | `pa_off` | whole IP on the package and ground lead in power-down with 0 dBm and +3 dBm carriers, current over 30 to 40 ns | `current_ua`, `current_3dbm_ua` |
 | `load_z` | AC of the load network with the core's capacitors, the supplies on the package, `vss` on the ground lead and pd low through 200 Ω as in `pa`, from the drain, beside a second core alone and a second load with the branch open | `z_f0_re`, `z_f0_im`, `z_2f0_ohm`, `z_3f0_ohm`, `csh_ff`, `l1_nh`, `branch_*_re`, `branch_*_im`, `open_2f0_pct` |
@@ -518,9 +517,9 @@ The tests under `tests/` cover the measurement code, the model (section 7) and t
 
 ## 14. Notes
 
-One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 100 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 101 s to 108 s at the five corners in the run of section 2, beside six other simulations), because the extraction holds one transistor for each finger of the switch, the last stage and its header, and about 5 s with the schematic core. One model run takes 8.0 s to 8.5 s of CPU time in Python (`model_cpu_s` in the same run). Of the whole `model` bench, the `pa` transient and the drain-charge sweep take most. One `pa_powerup` run takes about a minute with the core extracted.
+One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 100 s of CPU time in ngspice on one thread with the core extracted (the `model` bench's `pa_cpu_s`, 102 s to 112 s at the five corners in the run of section 2, beside six other simulations), because the extraction holds one transistor for each finger of the switch, the last stage and its header, and about 5 s with the schematic core. One model run takes 8.0 s to 11.4 s of CPU time in Python (`model_cpu_s` in the same run). Of the whole `model` bench, the `pa` transient and the drain-charge sweep take most. One `pa_powerup` run takes about a minute with the core extracted.
 
-The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner, and runs `pa_gated` and `pa_powerup` there too. The last run, on the design as committed with the ground lead (52 minutes with three simulations at once, beside the supply sweep, the ground-lead record and the band record), met every row at every crossing but 16: at the six 1.98 V crossings the rail peak (up to 2.019 V) and the last-stage stress (up to 2.150 V), as at ff_cold; the idle power after a burst at sf_cold_1v98 and sf_hot_1v98 (76.0 mW and 83.8 mW, section 9); the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.595·VDD against 0.5 (0.577·VDD before the last stage's header). The current at every core port holds its row at every crossing, and the switch gate during a supply ramp with `pd` high stays at 0.079·VDD or less.
+The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner, and runs `pa_gated` and `pa_powerup` there too. The last run, on the design as committed with the ground lead (42 minutes with five simulations at once, beside the input sweep and the ground-lead record), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.011 V) and the last-stage stress (up to 2.146 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.576·VDD against 0.5 (0.595·VDD before the damping of the banks). The switch stops after a burst at every crossing, with at most 9.26 mW of idle power (ff_hot), where the design before the damping kept switching at sf_cold_1v98 and sf_hot_1v98 and, with `pd` from a real driver, at ff_hot (section 9). The current at every core port holds its row at every crossing, and the switch gate during a supply ramp with `pd` high stays at 0.078·VDD or less.
 
 `.ci/run` in a fresh clone of the design as committed (ed043aa, with only this paragraph changed since), with an empty HOME and `CI=true`, took 18 min 27 s of wall time on 8 cores and exited 0. It ran `make pa` first, which drew the core, ran the PA at tt and wrote its plot, and then the test command. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 35 of 37 spec items met and all 5 faults caught. The two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) are in `signoff/pending`. The 176 tests passed. The figures of sections 2, 5, 7 and 9 are those of a `signoff run signoff/scpa.toml` on the same design just before, and this run reproduced every one of them.
 

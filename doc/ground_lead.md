@@ -18,19 +18,19 @@ Table 1 gives the pa bench's figures at tt against the ground lead's inductance.
 
 | Figure | Unit | 0.05 nH | 0.1 nH | 0.2 nH | 0.3 nH | Limit |
 |---|---|---|---|---|---|---|
-| `pout_dbm` | dBm | 10.49 | 10.48 | 10.45 | 10.43 | min 9 (pout_typical, tt only), min 6 (pout) |
-| `de_pct` | % | 47.2 | 47.3 | 47.5 | 47.6 | min 30 (drain_efficiency) |
-| `pae_pct` | % | 22.6 | 22.6 | 22.5 | 22.5 | min 36 (pae, stretch, tt only) |
-| `ptotal_mw` | mW | 49.3 | 49.1 | 48.9 | 48.7 | max 60 (supply_power, tt only) |
-| `vds_peak_ratio` | x VDD | 2.666 | 2.663 | 2.661 | 2.660 | max 4.0 (vds_peak) |
-| `vds_min_v` | V | -0.183 | -0.183 | -0.177 | -0.163 | none |
-| `h2_dbc` | dBc | -48.6 | -48.5 | -48.4 | -48.2 | max -25 (h2), max -35 (h2_stretch, stretch) |
-| `von_ratio` | x VDD | 0.048 | 0.050 | 0.053 | 0.056 | max 0.10 (zvs_voltage, tt only), max 0.5 (soft_switching) |
-| `slope_ratio` | x VDD w | 0.213 | 0.223 | 0.239 | 0.252 | max 0.5 (zvs_slope, tt only) |
-| `gate_stress_v` | V | 1.944 | 1.944 | 1.944 | 1.943 | max 1.98 (last_stage_overstress) |
-| `vdd_peak_v` | V | 1.825 | 1.826 | 1.824 | 1.830 | max 1.98 (rail_peak) |
-| `vdd_ripple_mv` | mV | 24.0 | 23.1 | 21.9 | 21.0 | max 30 (vdd_ripple) |
-| `vss_bounce_mv` | mV | 35.1 | 64.2 | 109.5 | 143.0 | none |
+| `pout_dbm` | dBm | 10.47 | 10.45 | 10.43 | 10.41 | min 9 (pout_typical, tt only), min 6 (pout) |
+| `de_pct` | % | 46.2 | 46.3 | 46.4 | 46.4 | min 30 (drain_efficiency) |
+| `pae_pct` | % | 22.3 | 22.3 | 22.2 | 22.2 | min 36 (pae, stretch, tt only) |
+| `ptotal_mw` | mW | 49.6 | 49.4 | 49.2 | 49.1 | max 60 (supply_power, tt only) |
+| `vds_peak_ratio` | x VDD | 2.651 | 2.648 | 2.644 | 2.641 | max 4.0 (vds_peak) |
+| `vds_min_v` | V | -0.164 | -0.159 | -0.148 | -0.135 | none |
+| `h2_dbc` | dBc | -48.5 | -48.4 | -48.2 | -48.0 | max -25 (h2), max -35 (h2_stretch, stretch) |
+| `von_ratio` | x VDD | 0.041 | 0.043 | 0.046 | 0.049 | max 0.10 (zvs_voltage, tt only), max 0.5 (soft_switching) |
+| `slope_ratio` | x VDD w | 0.166 | 0.175 | 0.190 | 0.201 | max 0.5 (zvs_slope, tt only) |
+| `gate_stress_v` | V | 1.940 | 1.940 | 1.939 | 1.939 | max 1.98 (last_stage_overstress) |
+| `vdd_peak_v` | V | 1.819 | 1.819 | 1.820 | 1.826 | max 1.98 (rail_peak) |
+| `vdd_ripple_mv` | mV | 17.1 | 16.5 | 15.6 | 15.0 | max 30 (vdd_ripple) |
+| `vss_bounce_mv` | mV | 32.3 | 59.0 | 100.2 | 130.5 | none |
 
 ## 3. Figures at ss_hot
 
@@ -38,16 +38,16 @@ Table 2 gives the pa bench's figures at ss_hot against the ground lead's inducta
 
 | Figure | Unit | 0.05 nH | 0.1 nH | 0.2 nH | 0.3 nH | Limit |
 |---|---|---|---|---|---|---|
-| `pout_dbm` | dBm | 7.05 | 7.05 | 7.04 | 7.04 | min 6 (pout) |
-| `de_pct` | % | 37.3 | 37.4 | 37.7 | 37.8 | min 30 (drain_efficiency) |
-| `pae_pct` | % | 14.8 | 14.8 | 14.8 | 14.8 | none |
-| `ptotal_mw` | mW | 33.7 | 33.7 | 33.5 | 33.4 | none |
-| `vds_peak_ratio` | x VDD | 2.173 | 2.174 | 2.177 | 2.179 | max 4.0 (vds_peak) |
-| `vds_min_v` | V | 0.337 | 0.335 | 0.332 | 0.329 | none |
-| `h2_dbc` | dBc | -46.1 | -46.0 | -46.0 | -46.0 | max -25 (h2), max -35 (h2_stretch, stretch) |
-| `von_ratio` | x VDD | 0.459 | 0.460 | 0.460 | 0.461 | max 0.5 (soft_switching) |
-| `slope_ratio` | x VDD w | 0.321 | 0.323 | 0.328 | 0.331 | none |
-| `gate_stress_v` | V | 1.761 | 1.763 | 1.766 | 1.768 | max 1.98 (last_stage_overstress) |
-| `vdd_peak_v` | V | 1.635 | 1.635 | 1.636 | 1.641 | max 1.98 (rail_peak) |
-| `vdd_ripple_mv` | mV | 12.9 | 12.6 | 11.9 | 11.4 | max 30 (vdd_ripple) |
-| `vss_bounce_mv` | mV | 28.2 | 51.9 | 88.9 | 116.1 | none |
+| `pout_dbm` | dBm | 7.01 | 7.00 | 6.99 | 6.99 | min 6 (pout) |
+| `de_pct` | % | 36.6 | 36.7 | 36.8 | 37.0 | min 30 (drain_efficiency) |
+| `pae_pct` | % | 14.6 | 14.6 | 14.6 | 14.6 | none |
+| `ptotal_mw` | mW | 33.8 | 33.8 | 33.6 | 33.6 | none |
+| `vds_peak_ratio` | x VDD | 2.164 | 2.168 | 2.173 | 2.176 | max 4.0 (vds_peak) |
+| `vds_min_v` | V | 0.346 | 0.344 | 0.341 | 0.339 | none |
+| `h2_dbc` | dBc | -45.9 | -45.9 | -46.0 | -46.0 | max -25 (h2), max -35 (h2_stretch, stretch) |
+| `von_ratio` | x VDD | 0.453 | 0.453 | 0.454 | 0.455 | max 0.5 (soft_switching) |
+| `slope_ratio` | x VDD w | 0.299 | 0.302 | 0.307 | 0.310 | none |
+| `gate_stress_v` | V | 1.764 | 1.766 | 1.768 | 1.770 | max 1.98 (last_stage_overstress) |
+| `vdd_peak_v` | V | 1.631 | 1.631 | 1.634 | 1.639 | max 1.98 (rail_peak) |
+| `vdd_ripple_mv` | mV | 9.1 | 8.9 | 8.5 | 8.1 | max 30 (vdd_ripple) |
+| `vss_bounce_mv` | mV | 26.2 | 48.1 | 82.1 | 106.9 | none |
