@@ -396,3 +396,9 @@ lead in place.
      - Part of the ``vddpa`` bank returns through 7.5 ohm, and the
        long-channel ``vdd`` bank gained a row.
      - ``idle_power`` (``pa_gated``) at the crossings
+   * - 37
+     - The datasheet read as if only the last stage exceeded 1.95 V, and
+       omitted the pd release edge and the power-down current at 85 °C.
+     - low
+     - Sections 5.1, 5.2, 5.5 and 9 state each limit.
+     - datasheet only, no row

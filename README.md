@@ -131,7 +131,7 @@ The figures below are the least and greatest over the five corners of the specif
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 89.0 | 90.8 | 93.4 | ss_hot | ss_cold |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 90 | 96 | 136 | sf_cold | ss_cold |
 | Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 96.4 | 102.7 | 103.5 | ss_cold | ff_cold |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.658 | 1.806 | 1.948 | sf_cold | ff_cold |
+| Largest gate voltage at +3 dBm, enabled (steady state; the `pd` release edge is not included), V (`buffer_drive`) | project ≤ 1.98 | 1.658 | 1.806 | 1.948 | sf_cold | ff_cold |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.6200 | 1.8000 | 1.9800 | ss_hot | ff_cold |
 
 Two rows are judged at tt alone. The mismatch sigma of the idle margin over 20 fixed-seed samples (`buffer_levels`, project row `buffer_idle_margin_spread`, ≤ 5 mV) is 2.89 mV, so the 90 mV of the worst corner holds 31 sigma. The buffer's supply power with a 0 dBm carrier (`buffer_start`, project row `buffer_power`, ≤ 2 mW) is 1.65 mW.
@@ -171,7 +171,7 @@ The same figures are given below at each corner (extracted core). The corners ar
 | Buffer loop phase margin, degrees (`buffer_loop`) | ≥ 60 | 90.8 | 89.0 | 93.4 | 91.6 | 89.9 |
 | Idle margin over the driver's trip point, mV (`buffer_levels`) | project ≥ 30 | 96 | 104 | 136 | 99 | 90 |
 | Driver swing at −10 dBm, % of VDD (`buffer_drive`) | project ≥ 90 | 102.7 | 97.3 | 96.4 | 103.5 | 101.0 |
-| Largest gate voltage at +3 dBm, enabled, V (`buffer_drive`) | project ≤ 1.98 | 1.806 | 1.670 | 1.686 | 1.948 | 1.658 |
+| Largest gate voltage at +3 dBm, enabled (steady state; the `pd` release edge is not included), V (`buffer_drive`) | project ≤ 1.98 | 1.806 | 1.670 | 1.686 | 1.948 | 1.658 |
 | Largest gate voltage at +3 dBm, powered down, V (`buffer_drive`) | project ≤ 1.98 | 1.8000 | 1.6200 | 1.6200 | 1.9800 | 1.6201 |
 
 The load network seen from the drain is given below at each corner, from `signoff sim signoff/scpa.toml load_z --corner CORNER` with the core extracted, the supplies on the package and `vss` on its ground lead. The branch is the drain reading with the shunt capacitance and L1 taken out. The `drain_open_2f0` row holds the 2f0 reading at tt only, where the tank is tuned. At the high capacitor corners the tank resonates lower and the drain at 2f0 reads 27% to 28% below the shunt capacitance and L1 alone.
@@ -236,7 +236,7 @@ The gate charge is taken from the AC capacitance of the gate node of the drawn c
 
 The items below are not met. The first four stand in `signoff/pending` with these figures; the last is a stretch row, which signoff prints as a note.
 
-- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.007 V against `vss` (`rail_peak`) and the last stage sees 2.099 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range.
+- At ff_cold the supply equals the 1.98 V ceiling. The core's `vdd` rings to 2.007 V against `vss` (`rail_peak`) and the last stage sees 2.099 V (`last_stage_overstress`), in the run of section 2 with the core extracted and the ground lead. Three attempts for each revision, three more on the last stage that the second revision kept, and three on each row in the third revision are recorded in the failure notes on `vdd` at ff_cold and on the gate overshoot. The best were 2.001 V for the rail with a bank of twice the area and a soft stop, 2.011 V in the third revision with a damped bank of 100 pF behind 2 Ω, and 2.041 V for the last stage at an output power at ss_hot that the design could not afford. The kit's models are valid to 1.95 V on the 1.8 V devices, and the specification's 1.98 V supply is itself above that, so the last stage runs beyond the models' range at the 1.98 V end of the supply range. Overshoot on the driver's delay and NAND nodes takes some of the driver's 1.8 V devices beyond 1.95 V at every supply, tt included. The driver's device voltages are not a row.
 - At ss_cold a −10 dBm carrier does not drive the switch into class E (section 6.2). The idle offset that holds the switch off shortens d1's high time at a small carrier, and every change that lengthens it takes the idle margin at the ff_hot crossing further below its row (failure note on the small carrier at cold corners, with three recorded attempts for each revision). The project row on the driver's swing at −10 dBm holds `drv`, which still reaches the rails in short pulses.
 - `make crossings` finds the misses of section 14 outside the five corners.
 - PAE is 22.3% at tt against the 36% stretch goal (run of section 2, extracted core). Section 5.6 shows that this architecture cannot reach it.
@@ -418,7 +418,9 @@ With `pd` high the buffer's header and footer are cut, its input is held on a ca
 | Peak drain with the carrier gated, worst corner (`pa_gated`) | project ≤ 4.0 VDD | 3.16 VDD (ff_cold) |
 | Largest buffer gate voltage at +3 dBm in power-down, worst corner (`buffer_drive`) | project ≤ 1.98 V | 1.9800 V (ff_cold), the supply itself |
 
-Enabled with no carrier, the buffer output idles above the driver's trip point, the input at which the switch gate rises through VDD/2 (90 mV at sf_cold and more elsewhere, `buffer_levels`), so the switch stays off until the carrier arrives. At the hot crossings at 1.98 V the margin is smaller (section 14). In power-down the buffer's rail is cut from `vdd` by a slow pfet switch and held a few millivolts below it by a keeper, and the low level of `pdb` is lifted a few millivolts above `vss`, so that the carrier residue takes no buffer gate beyond the 1.98 V supply.
+The power-down current is given at tt. At 85 °C d1 conducts from its parked input, and the current rises steeply, most at fast corners and at the 1.98 V supply.
+
+Enabled with no carrier, the buffer output idles above the driver's trip point, the input at which the switch gate rises through VDD/2 (90 mV at sf_cold and more elsewhere, `buffer_levels`), so the switch stays off until the carrier arrives. At the hot crossings at 1.98 V the margin is smaller (section 14). In power-down the buffer's rail is cut from `vdd` by a slow pfet switch and held a few millivolts below it at 27 °C by a keeper, and the low level of `pdb` is lifted a few millivolts above `vss` at 27 °C, so that the carrier residue takes no buffer gate beyond the 1.98 V supply.
 
 `pa_powerup` ramps both supplies from 0 V through the package, once in 20 ns and once in 100 µs, with `pd` held high from a logic driver on the same rail through 500 Ω and no carrier, and runs for 200 µs from a start with every node at 0 V. The gate's largest value comes early in the fast ramp, before the clamp conducts, and is 0.12 V to 0.13 V at every corner. On the slow ramp the gate stays below 3 mV. The supply current during the ramp is the charge of the decoupling, 20 mA to 22 mA at its largest.
 
