@@ -285,7 +285,7 @@ The figure below is from transistors with the core extracted and the ground lead
 
 ### 6.3 AM-AM and AM-PM against the PA supply
 
-The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep` on the design as committed, core extracted, ground lead, table in doc/supply_sweep.md and doc/supply_sweep.csv). At tt the model's output power moves from 5.43 dBm at 1.0 V to 11.25 dBm at 1.98 V (transistors 5.49 dBm and 11.24 dBm), and the phase from −15.5° to +2.2° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.08 dB in output power and 1.78° in phase. With each transistor run's own gate the phase agrees to 0.11°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
+The output amplitude follows `vddpa` while `vdd` holds the buffer and driver, so the PA can be amplitude-modulated through its own supply. The curves below are from the model (lines) with transistor points at 1.0, 1.4, 1.8 and 1.98 V (circles), at tt, ss_hot and ss_cold (`make supply-sweep` on the design as committed, core extracted, ground lead, table in doc/supply_sweep.md and doc/supply_sweep.csv). At tt the model's output power moves from 5.42 dBm at 1.0 V to 11.22 dBm at 1.98 V (transistors 5.47 dBm and 11.21 dBm), and the phase from −15.4° to +2.1° against its value at 1.8 V. The model uses the gate waveform of the run at the corner's own supply at every point, and it agrees with the transistors to 0.08 dB in output power and 1.65° in phase. With each transistor run's own gate the phase agrees to 0.11°, so the rest is the gate's own small change with `vddpa`. The CSV is the table from which supply-modulated polar operation can be driven.
 
 ![AM-AM and AM-PM](doc/supply_sweep.png)
 
