@@ -21,9 +21,8 @@ vrfoff mid    0    sin(0 0.632 2.4g 45n 0 180)
 rsrc   src    rfin 50
 
 * a small part of the pad's capacitance to the board
-* Without it ngspice's first time steps collapse at tt, once vss sits behind
-* its lead, at rfin with the earlier network and at pd's source with 10 fF
-* and the network as it is. It is a numerical aid, not a pad model.
+* Without it ngspice's first time steps collapse at tt once vss sits behind
+* its lead. It is a numerical aid, not a pad model.
 cpad   rfin   0    20f
 
 * IP and load
