@@ -73,6 +73,11 @@ set kit(nfet_g5v0d10v5) {0.275   0}
 
 proc ongrid {value} {expr {round($value * 200.0) / 200.0}}
 
+# The generator's fixed box of a cell, in um, about its origin.
+proc fixed_box {cell} {
+    lmap value [cellname list property $cell FIXED_BBOX] {magic::i2u $value}
+}
+
 proc area {layer x1 y1 x2 y2} {
     box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     paint $layer
@@ -106,12 +111,8 @@ proc mos {name args} {
     set finger [expr {double($width) / $fingers}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $finger \
         l $length nf $fingers m 1 guard 1 full_metal 1 {*}$args]
-    set ring {}
-    foreach value [cellname list property $cell FIXED_BBOX] {
-        lappend ring [magic::i2u $value]
-    }
     set geo($name) [dict create cell $cell finger $finger fingers $fingers \
-        multiplier $multiplier pad [expr {$finger / 2 + $contact}] ring $ring \
+        multiplier $multiplier pad [expr {$finger / 2 + $contact}] ring [fixed_box $cell] \
         pitch [expr {0.01 * (round(100 * max($length, $shortest) + 1e-6) + 29)}]]
 }
 
@@ -193,11 +194,7 @@ proc capacitor {name x y} {
     global mim
     lassign $mim($name) width length count
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
-    set plate {}
-    foreach value [cellname list property $cell FIXED_BBOX] {
-        lappend plate [magic::i2u $value]
-    }
-    lassign $plate x1 y1 x2 y2
+    lassign [fixed_box $cell] x1 y1 x2 y2
     set span [expr {$x2 - $x1}]
     set ceiling [expr {$y + $y2 - $y1}]
     for {set index 0} {$index < $count} {incr index} {
@@ -518,11 +515,7 @@ foreach bar [list [lindex $pd_bar 1] $pd_low] {
 # upper gate bar and its vss end carried up to the nfet supply strap.
 lassign $res(xrgd) device width length
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $width l $length viagt 100]
-set ring {}
-foreach value [cellname list property $cell FIXED_BBOX] {
-    lappend ring [magic::i2u $value]
-}
-lassign $ring rx1 ry1 rx2 ry2
+lassign [fixed_box $cell] rx1 ry1 rx2 ry2
 set rx [ongrid [expr {$ex1 - 2.0 - $rx2}]]
 set ry [ongrid [expr {$gate_top + 1.0 - $ry1}]]
 put xrgd $cell $rx $ry
@@ -710,11 +703,7 @@ lassign $mim(xdpa) width length direct
 set damped [lindex $mim(xdpd) 2]
 set count [expr {$direct + $damped}]
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
-set plate {}
-foreach value [cellname list property $unit FIXED_BBOX] {
-    lappend plate [magic::i2u $value]
-}
-lassign $plate ux1 uy1 ux2 uy2
+lassign [fixed_box $unit] ux1 uy1 ux2 uy2
 put xdpa_0 $unit 0 0
 select cell xdpa_0
 lassign [box values] bx1 by1 bx2 by2
@@ -758,11 +747,7 @@ area m4 $rail1 [expr {$bank_bottom - 3.0}] $bank_right [expr {$bank_bottom - 1.0
 # 2.1 um beyond the end of the body.
 lassign $res(xrdp) device width length
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device w $width l $length]
-set ring {}
-foreach value [cellname list property $cell FIXED_BBOX] {
-    lappend ring [magic::i2u $value]
-}
-lassign $ring rx1 ry1 rx2 ry2
+lassign [fixed_box $cell] rx1 ry1 rx2 ry2
 set rx [ongrid [expr {$bank_right + 1.5 - $rx1}]]
 set ry [ongrid $split]
 put xrdp $cell $rx $ry
