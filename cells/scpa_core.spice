@@ -60,7 +60,7 @@ xcm    mid   vss  sky130_fd_pr__cap_mim_m3_1 w=1.00 l=1.00
 
 * vdd decoupling beside the last stage
 * The short-channel bank, about 16 pF, carries the gate-charge edges. The
-* long-channel bank, about 160 pF, has enough channel resistance to damp the
+* long-channel bank, about 140 pF, has enough channel resistance to damp the
 * ring of the bond wire on pd edges and after a burst. With two rows instead
 * of three, the ring after a burst restarted the switch at sf, 1.98 V, 85 C.
 * Wide fingers keep the extracted core to few devices.

@@ -89,7 +89,7 @@ The core carries the decoupling below, and the chip must add nothing at the IP. 
 
 | Rail | Decoupling in the core |
 |---|---|
-| `vdd` | 16 pF of short-channel nfet (L 2 µm) beside the last stage, for the gate-charge edges, and 160 pF of long-channel nfet (L 16 µm), whose channel resistance damps the bond wire's ring |
+| `vdd` | 16 pF of short-channel nfet (L 2 µm) beside the last stage, for the gate-charge edges, and 140 pF of long-channel nfet (L 16 µm), whose channel resistance damps the bond wire's ring |
 | `vddpa` | 60 pF of MIM at the top of L1, 35 pF of it returning through 7.5 Ω, which damps the bond wire's ring |
 
 ## 5. Electrical characteristics
@@ -467,7 +467,7 @@ The network was then fitted on transients of the whole IP with the core extracte
 | Cs | 3.2 pF MIM in two plates | DC block |
 | Lt, Ct | 4.4 nH (Q 13), 0.22 pF MIM | series trap at 5.1 GHz, its small capacitance keeping the drain falling at switch-on |
 | Lm, Cm | 5.25 nH (Q 13), 3 fF MIM | L-section to 50 Ω with the trap's capacitance at f0 |
-| vdd decoupling | 16 pF nfet L 2 µm, 160 pF nfet L 16 µm | in the core, the long-channel bank in three rows |
+| vdd decoupling | 16 pF nfet L 2 µm, 140 pF nfet L 16 µm | in the core, the long-channel bank in three rows |
 | vddpa decoupling | 60 pF MIM, 35 pF of it behind 7.5 Ω of `res_generic_po` (16 µm by 2.5 µm) | in the core, damping the ring of the bond wire after a burst |
 
 ## 12. Set-up and use

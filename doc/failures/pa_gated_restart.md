@@ -44,4 +44,4 @@ The core's `pd` decides it. The header's gate puts about 4.5 pF from `vdd` onto 
 
 ### Fix
 
-The `vddpa` bank is drawn in two groups, 14 MIM units tied to `vss` and 19 that return through a 7.5 Ω poly resistor (`res_generic_po`, 16 µm by 2.5 µm), near the best damping of the 1 nH bond wire against the direct part. The long-channel `vdd` bank gained a third row, about 160 pF in all. The core grew from 71 071 µm² to 77 909 µm². With the core extracted, `pa_gated` with `pd` through 500 Ω gives 9.26 mW at ff_hot, 4.64 mW at `sf_cold_1v98` and 6.32 mW at `sf_hot_1v98`. `make crossings` on the design as kept finds no restart at any of the 14 crossings, with at most 9.26 mW (ff_hot), nor does the run of the five corners (at most 7.16 mW, ff_cold). The cost at the five corners is given in the datasheet's section 9.
+The `vddpa` bank is drawn in two groups, 14 MIM units tied to `vss` and 19 that return through a 7.5 Ω poly resistor (`res_generic_po`, 16 µm by 2.5 µm), near the best damping of the 1 nH bond wire against the direct part. The long-channel `vdd` bank gained a third row, about 140 pF in all. The core grew from 71 071 µm² to 77 909 µm². With the core extracted, `pa_gated` with `pd` through 500 Ω gives 9.26 mW at ff_hot, 4.64 mW at `sf_cold_1v98` and 6.32 mW at `sf_hot_1v98`. `make crossings` on the design as kept finds no restart at any of the 14 crossings, with at most 9.26 mW (ff_hot), nor does the run of the five corners (at most 7.16 mW, ff_cold). The cost at the five corners is given in the datasheet's section 9.
