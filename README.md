@@ -523,6 +523,6 @@ One `pa` run (62 ns, 1 ps step, at most 2 ps) takes about 100 s of CPU time in n
 
 The crossings of process, supply, temperature and passives outside the five corners are run by `make crossings` (`scpa/crossings.py`, configuration `crossings/scpa_crossings.toml`), which writes `doc/crossings.md` with signoff's verdict on every row that holds at every corner, and runs `pa_gated` and `pa_powerup` there too. The last run, on the design as committed with the ground lead (42 minutes with five simulations at once, beside the input sweep and the ground-lead record), met every row at every crossing but 14: at the six 1.98 V crossings the rail peak (up to 2.011 V) and the last-stage stress (up to 2.146 V), as at ff_cold; the driver's idle margin at ff_hot, 28 mV against 30 mV (failure note on the buffer idle level); and the drain at switch-on at sf_hot, 0.576·VDD against 0.5 (0.595·VDD before the damping of the banks). The switch stops after a burst at every crossing, with at most 9.26 mW of idle power (ff_hot), where the design before the damping kept switching at sf_cold_1v98 and sf_hot_1v98 and, with `pd` from a real driver, at ff_hot (section 9). The current at every core port holds its row at every crossing, and the switch gate during a supply ramp with `pd` high stays at 0.078·VDD or less.
 
-`.ci/run` in a fresh clone of the design as committed (b06131a, with only this paragraph and a comment in `benches/pa_gated.sp` changed since), with an empty HOME and `CI=true`, took 17 min 50 s of wall time on 8 cores and exited 0. It ran `make pa` first, which drew the core, ran the PA at tt and wrote its plot, and then the test command. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 35 of 37 spec items met and all 5 faults caught. The two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) are in `signoff/pending`. The 177 tests passed. The figures of sections 2, 5, 7 and 9 are those of a `signoff run signoff/scpa.toml` on the same design just before, and this run reproduced every one of them.
+`.ci/run` in a fresh clone of the design as committed (6378a1e, with only this paragraph changed since), with an empty HOME and `CI=true`, took 20 min 0 s of wall time on 8 cores and exited 0. It ran `make pa` first, which drew the core, ran the PA at tt and wrote its plot, and then the test command. Its sign-off gave SIGNOFF PASS for the drawn core (`signoff/scpa_core.toml`: DRC, LVS, extraction, the `pout` row at the five corners and the layout fault) and SIGNOFF OPEN for the whole IP, with 35 of 37 spec items met and all 5 faults caught. The two open rows (`rail_peak` and `last_stage_overstress` at ff_cold) are in `signoff/pending`. The 177 tests passed. The figures of sections 2, 5, 7 and 9 are those of a `signoff run signoff/scpa.toml` on the same design just before, and this run reproduced every one of them.
 
 The design failures met so far, with their causes and fixes, are kept in `doc/failures/`. The reviews of the plan, of the first circuit and of the first two revisions are in `doc/design_review.rst`.
